@@ -1,0 +1,35 @@
+# ==========================================================================
+# Makefile  Control logic synthesis and netlist
+# ==========================================================================
+
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+PYTHON  ?= python3
+YOSYS   ?= yosys
+
+.PHONY: all logic clean
+
+all: logic
+
+logic: build/eld_ctrl.sp
+
+# ---- control logic -------------------------------------------------------
+build/eld_ctrl.json: rtl/eld_ctrl.sv
+	mkdir -p build
+	TMPDIR=/tmp $(YOSYS) -q -l build/eld_ctrl.yosys.log -p "\
+	  read_liberty -lib $(LIBERTY); \
+	  read_slang $<; \
+	  synth -top eld_ctrl -flatten; \
+	  dfflibmap -liberty $(LIBERTY); \
+	  abc -liberty $(LIBERTY); \
+	  opt_clean -purge; \
+	  check -assert; \
+	  stat -liberty $(LIBERTY); \
+	  write_json $@"
+
+build/eld_ctrl.sp: build/eld_ctrl.json scripts/logic_netlist.py
+	$(PYTHON) scripts/logic_netlist.py $< $(KITSPICE) $@
+
+clean:
+	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log

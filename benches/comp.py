@@ -1,0 +1,193 @@
+# ==========================================================================
+# comp.py  Compensation charge per transition, whole loop
+# ==========================================================================
+import re
+
+import numpy as np
+
+from meitrak import measure
+from meitrak.bench import (FS, TS, BenchError, Corner, fail, figure, read_table, run_ngspice,
+                           write_deck)
+from meitrak import loop
+
+TARGETS = (0.1, 0.2, 0.3, 0.4, 0.5)
+PROBE_CODES = (0, 1, 2, 4, 8, 16)
+PROBE_PERIODS = 5
+SETTLE = 24
+PER_SETTING = 36
+AMPLITUDE_FS = 0.5
+FULL_SCALE = 0.5
+FREQUENCY = FS / 256
+RC_NODES = ("xdut.xcomp.rcp", "xdut.xcomp.rcn")
+
+
+# ---- delay table ----------------------------------------------------------
+
+def probe_delays(corner):
+    """Loop delay of each single section, the rest predicted by adding them."""
+    steps = [(loop.first_clock() + (i * PROBE_PERIODS - 0.5) * TS, code)
+             for i, code in enumerate(PROBE_CODES)]
+    steps[0] = (0.0, PROBE_CODES[0])
+    table = loop.run_loop(corner, "comp_probe", corner.vcm, corner.vcm, steps,
+                          len(PROBE_CODES) * PROBE_PERIODS, minutes=20)
+    edges = loop.clock_edges(table, corner)
+    dacs = loop.dac_edges(table)
+    measured = {}
+    for i, code in enumerate(PROBE_CODES):
+        ours = edges[i * PROBE_PERIODS + 2:(i + 1) * PROBE_PERIODS]
+        measured[code] = float(np.mean(measure.loop_delays(ours, dacs, TS)))
+    base = measured[0]
+
+    def predict(code):
+        return base + sum(measured[1 << b] - base for b in range(5) if code >> b & 1)
+
+    return {code: predict(code) for code in range(32)}, measured, table["cpu_s"]
+
+
+def choose_codes(predicted):
+    chosen = []
+    for target in TARGETS:
+        code = min(predicted, key=lambda c: abs(predicted[c] - target * TS))
+        if code not in chosen:
+            chosen.append(code)
+    return chosen
+
+
+# ---- resistor values at this corner ---------------------------------------
+
+def instance_params(netlist, cell, instance):
+    text = netlist.read_text().lower()
+    body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S)
+    if not body:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    line = re.search(rf"^{instance}\s+(.*(?:\n\+.*)*)", body.group(0), re.M)
+    if not line:
+        raise BenchError(f"no instance {instance} in {cell}")
+    params = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", line.group(1).replace("\n+", " ")))
+    return {k: v for k, v in params.items() if k in ("w", "l", "b", "ps", "m")}
+
+
+def rppd_ohms(corner, params):
+    """DC resistance of one rppd at this corner, from a one-line deck."""
+    values = " ".join(f"{k}={v}" for k, v in params.items())
+    lines = ["vtest a 0 0.1", f"xr a 0 0 rppd {values}"]
+    control = ["op", "let ohms = 0.1 / abs(i(vtest))", "print ohms"]
+    deck = write_deck(corner, "rc_value", lines, control)
+    log, _, _ = run_ngspice(deck, 5)
+    found = re.search(r"^ohms\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise BenchError("resistor deck printed no value")
+    return float(found.group(1))
+
+
+def dac2_resistance(corner):
+    """Effective DAC2 resistance, from int2 held in its loop with the DAC ends at +-0.25 V."""
+    lines = [f"vsup vdd 0 {corner.vdd}", f"vcms vcm 0 {corner.vcm}",
+             "ibias vdd ib 20u", "rbias vdd ib 1meg",
+             f"vdp dp 0 {corner.vcm + 0.25}", f"vdn dn 0 {corner.vcm - 0.25}",
+             "x1 vcm vcm dp dn sp sn sp sn outp outn cm cm ib vcm vdd 0 int2"]
+    control = ["op", "let ohms = (v(dp) - v(sn)) / abs(i(vdp))", "print ohms"]
+    deck = write_deck(corner, "rdac2_value", lines, control)
+    log, _, _ = run_ngspice(deck, 5)
+    found = re.search(r"^ohms\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise BenchError("DAC2 resistance deck printed no value")
+    return float(found.group(1))
+
+
+# ---- main -----------------------------------------------------------------
+
+def main():
+    corner = Corner()
+
+    predicted, measured, probe_cpu = probe_delays(corner)
+    codes = choose_codes(predicted)
+    print("section delays " + ", ".join(f"{c}: {measured[c] / TS:.3f} Ts" for c in PROBE_CODES),
+          flush=True)
+    print("codes " + ", ".join(f"{c} ({predicted[c] / TS:.3f} Ts)" for c in codes), flush=True)
+
+    rc = rppd_ohms(corner, instance_params(corner.netlist, "eld_comp", "xrcp"))
+    rdac2 = dac2_resistance(corner)
+    print(f"Rc {rc:.0f} ohm, R_dac2 effective {rdac2:.0f} ohm", flush=True)
+
+    starts = [0.0] + [loop.first_clock() + (SETTLE + i * PER_SETTING - 0.5) * TS
+                      for i in range(1, len(codes))]
+    steps = list(zip(starts, codes))
+    clocks = SETTLE + len(codes) * PER_SETTING
+    half = AMPLITUDE_FS * FULL_SCALE / 2
+    table = loop.run_loop(corner, "comp", f"sin({corner.vcm} {half} {FREQUENCY})",
+                          f"sin({corner.vcm} {-half} {FREQUENCY})", steps, clocks,
+                          extra_nodes=RC_NODES + ("xdut.s2p", "xdut.s2n"), minutes=50)
+
+    time = table["time"]
+    edges = loop.clock_edges(table, corner)
+    bits = loop.bits(table, corner, edges)
+    dacs = loop.dac_edges(table)
+    current_p = (table["v(xdut.xcomp.rcp)"] - table["v(xdut.s2p)"]) / rc
+    current_n = (table["v(xdut.xcomp.rcn)"] - table["v(xdut.s2n)"]) / rc
+    current = (current_n - current_p) / 2
+
+    sample = edges + 0.9 * TS
+    sample = sample[sample < time[-1]]
+    dac_drop = np.abs(measure.sample_at(time, table["v(xdut.d2p)"], sample)
+                      - measure.sample_at(time, table["v(xdut.s2n)"], sample))
+    i_dac2 = float(np.mean(dac_drop)) / rdac2
+
+    periods = min(bits.size, edges.size - 1)
+    charges = np.zeros(periods)
+    expected = np.zeros(periods)
+    delays = np.zeros(periods)
+    setting = np.zeros(periods, dtype=int)
+    residues = []
+    for k in range(periods):
+        inside = (time >= edges[k]) & (time <= edges[k + 1])
+        charges[k] = np.trapezoid(current[inside], time[inside])
+        setting[k] = max(0, (k - SETTLE) // PER_SETTING) if k >= SETTLE else -1
+        if k == 0 or bits[k] == bits[k - 1]:
+            continue
+        later = dacs[(dacs > edges[k]) & (dacs < edges[k + 1])]
+        if later.size == 0:
+            raise BenchError(f"period {k}: bit changed but no DAC2 edge")
+        delays[k] = later[0] - edges[k]
+        expected[k] = 2 * i_dac2 * delays[k] * (1 if bits[k] else -1)
+        tail = measure.sample_at(time, current, [edges[k + 1] - 2e-9, edges[k + 1] - 0.5e-9,
+                                                 edges[k + 1]])
+        if tail[0] * tail[1] > 0 and abs(tail[0]) > abs(tail[1]):
+            tau = 1.5e-9 / np.log(tail[0] / tail[1])
+            residues.append(abs(tail[2] * tau / charges[k]))
+
+    record = np.arange(periods) >= SETTLE
+    errors = measure.charge_categories(bits[:periods][record], charges[record], expected[record])
+    worst_name, worst = measure.worst_category(errors)
+    for name, value in errors.items():
+        print(f"{name}: " + ("none" if value is None else f"{100 * value:+.2f} %"), flush=True)
+    print(f"worst category {worst_name}", flush=True)
+
+    for index, code in enumerate(codes):
+        mine = record & (setting == index)
+        part = measure.charge_categories(bits[:periods][mine], charges[mine], expected[mine])
+        name, value = measure.worst_category(part)
+        tau = delays[mine & (delays > 0)]
+        print(f"code {code}: tau_d {np.mean(tau) / TS:.3f} Ts, worst {name} {100 * value:+.2f} %",
+              flush=True)
+
+    quiet = record & (expected == 0)
+    quiet[:1] = False
+    rise = [v for k, v in errors.items() if k.startswith("rise") and v is not None]
+    fall = [v for k, v in errors.items() if k.startswith("fall") and v is not None]
+    figure("charge_error_pct", 100 * abs(worst))
+    figure("rise_mean_pct", 100 * float(np.mean(rise)))
+    figure("fall_mean_pct", 100 * float(np.mean(fall)))
+    figure("stray_pct", 100 * float(np.mean(np.abs(charges[quiet]))) / (2 * i_dac2 * 0.5 * TS))
+    figure("residue_pct", 100 * max(residues) if residues else float("nan"))
+    figure("i_dac2_ua", i_dac2 * 1e6)
+    figure("tau_d_min_ts", float(np.min(delays[record & (delays > 0)])) / TS)
+    figure("tau_d_max_ts", float(np.max(delays[record & (delays > 0)])) / TS)
+    figure("cpu_s", probe_cpu + table["cpu_s"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        fail(str(error))

@@ -1,0 +1,141 @@
+Meitrak ota2 loop gain, second integrator with comparator and compensation loads
+* ==========================================================================
+* ota2.sp  Loop gain and DC gain of the second integrator
+* ==========================================================================
+
+* --------------------------------------------------------------------------
+* Supplies, references and bias
+* --------------------------------------------------------------------------
+vsup1   vdd1x  0      {vdd}
+rsup1   vdd1x  vdd1   0.5
+vsup2   vdd2x  0      {vdd}
+rsup2   vdd2x  vdd2   0.5
+vsup3   vdd3x  0      {vdd}
+rsup3   vdd3x  vdd3   0.5
+vvcm    vcmx   0      {vcm}
+rvcm    vcmx   vcm    10
+vrefp   vrefpx 0      {vrefp}
+rrefp   vrefpx vrefp  10
+vrefn   vrefnx 0      {vrefn}
+rrefn   vrefnx vrefn  10
+
+ibias1  vdd1   ib1    {ibias}
+rib1    vdd1   ib1    1meg
+ibias2  vdd2   ib2    {ibias}
+rib2    vdd2   ib2    1meg
+
+* --------------------------------------------------------------------------
+* DC servos
+* --------------------------------------------------------------------------
+* Both integrators lack DC feedback, so slow ideal servos set their
+* differential outputs (int1 through its input, int2 through its DAC ends).
+* They cross over far below 1 Hz and have no noise.
+vtarget target 0 dc 0
+gservo1 0 srv1 cur='1e-3*(v(out1p)-v(out1n)-v(target))'
+gleak1  srv1 0 srv1 0 1e-6
+cservo1 srv1 0 1k
+vtarget2 target2 0 dc 0
+gservo2 0 srv2 cur='1e-3*(v(out2p)-v(out2n)-v(target2))'
+gleak2  srv2 0 srv2 0 1e-6
+cservo2 srv2 0 1k
+
+* --------------------------------------------------------------------------
+* Input and DAC ends
+* --------------------------------------------------------------------------
+einp    inpx   0 vol='vrefp-0.25*tanh(v(srv1))'
+einn    innx   0 vol='vrefn+0.25*tanh(v(srv1))'
+rsrcp   inpx in1p 100
+rsrcn   innx   in1n  100
+
+* DAC1 switch resistance to the references
+rdac1p  vrefp  d1p   50
+rdac1n  vrefn  d1n   50
+
+* DAC2 ends around vcm, moved by the servo
+ed2p    d2px   0 vol='vcm+0.25*tanh(v(srv2))'
+ed2n    d2nx   0 vol='vcm-0.25*tanh(v(srv2))'
+rdac2p  d2px   d2p   50
+rdac2n  d2nx   d2n   50
+
+* --------------------------------------------------------------------------
+* Integrators and loads
+* --------------------------------------------------------------------------
+xint1   in1p in1n d1p d1n s1p s1n s1p s1n out1p out1n cm1 cm1 ib1 vcm vdd1 0 int1
+xint2   out1p out1n d2p d2n s2p s2n g2p g2n out2p out2n cm2 cm2 ib2 vcm vdd2 0 int2
+
+* comparator in its reset phase, clock held low
+vclk    clkx   0     0
+rclk    clkx   clk   50
+xcmp    out2p out2n clk q qb vdd3 0 comparator
+
+* compensation network on the int2 summing nodes (Rc 4 k, Cc 0.2 pF)
+xrcp    s2p  rcp  0  rppd      w=1u     l=15.3u
+xccp    rcp  0       cap_cmim  w=11.4u  l=11.4u
+xrcn    s2n  rcn  0  rppd      w=1u     l=15.3u
+xccn    rcn  0       cap_cmim  w=11.4u  l=11.4u
+
+* --------------------------------------------------------------------------
+* Loop break at the OTA input
+* --------------------------------------------------------------------------
+vprbp   g2p  s2p  dc 0 ac 0
+vprbn   g2n  s2n  dc 0 ac 0 180
+iprbp   0    g2p  dc 0 ac 0
+iprbn   0    g2n  dc 0 ac 0 180
+
+.control
+set num_threads=1
+
+* operating point, int2 supply power
+op
+let power_mw = -i(vsup2)*v(vdd2x)*1e3
+print power_mw
+
+* voltage injection, OTA gain at 1 kHz
+alter vprbp acmag=0.5
+alter vprbn acmag=0.5
+ac dec 40 1k 10g
+let gain_v   = (v(out2p)-v(out2n))/(v(g2p)-v(g2n))
+let gain_mag = vdb(gain_v)
+meas ac gain_db find gain_mag at=1k
+let t_volt   = -(v(s2p)-v(s2n))/(v(g2p)-v(g2n))
+
+* current injection
+alter vprbp acmag=0
+alter vprbn acmag=0
+alter iprbp acmag=0.5
+alter iprbn acmag=0.5
+ac dec 40 1k 10g
+let t_curr  = (i(vprbp)-i(vprbn))/(1-i(vprbp)+i(vprbn))
+let t_volt2 = ac1.t_volt
+let loop    = (t_volt2*t_curr-1)/(t_volt2+t_curr+2)
+let loop_db = db(loop)
+let loop_ph = cph(loop)*180/pi
+meas ac loop_ugf when loop_db=0 fall=last
+meas ac loop_phase find loop_ph when loop_db=0 fall=last
+let ugf_mhz = loop_ugf/1e6
+let pm_deg  = 180+loop_phase
+print ugf_mhz
+* the integrator loop starts near +90 deg, more means a right-half-plane pole
+let phase_max = vecmax(loop_ph)
+if phase_max < 135
+  print pm_deg
+else
+  echo loop phase reaches $&phase_max deg, pm_deg withheld
+end
+
+* linear swing, the servo steps the differential output
+alter iprbp acmag=0
+alter iprbn acmag=0
+dc vtarget2 -1.0 1.0 0.01
+* the servo clips at the ends, where both slopes vanish and the ratio goes to zero
+let slope_out = abs(deriv(v(out2p)-v(out2n)))
+let slope_in  = abs(deriv(v(g2p)-v(g2n)))
+let gain_dc   = slope_out/(slope_in+1e-9)
+let gain_half = vecmax(gain_dc)/2
+meas dc swing_low  when gain_dc=$&gain_half rise=last to=0
+meas dc swing_high when gain_dc=$&gain_half fall=1 from=0
+let swing_v = (swing_high-swing_low)/2-abs(swing_high+swing_low)/2
+print swing_v
+.endc
+
+.end

@@ -1,0 +1,58 @@
+# ==========================================================================
+# pilot.py  Twenty-clock whole-loop run for time steps and CPU cost
+# ==========================================================================
+import re
+
+from meitrak import measure
+from meitrak.bench import TS, BenchError, Corner, fail, figure
+from meitrak import loop
+
+CLOCKS = 20
+CODE = 16
+
+
+def transistors(netlist):
+    """MOS instances under each subcircuit, expanded through the hierarchy."""
+    cells = {}
+    current = None
+    for line in netlist.read_text().lower().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            current = cells.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            current.append(words[-1] if "=" not in words[-1] else
+                           next(w for w in reversed(words) if "=" not in w))
+
+    def count(cell):
+        return sum(1 if child in ("sg13_lv_nmos", "sg13_lv_pmos") else
+                   count(child) if child in cells else 0 for child in cells[cell])
+
+    return {cell: count(cell) for cell in cells if not cell.startswith("sg13g2_")}
+
+
+def main():
+    corner = Corner()
+    counts = transistors(corner.netlist)
+    for cell, number in sorted(counts.items()):
+        print(f"{cell}: {number} transistors", flush=True)
+
+    table = loop.run_loop(corner, "pilot", corner.vcm, corner.vcm, CODE, CLOCKS, minutes=20)
+    edges = loop.clock_edges(table, corner)
+    inside = (table["time"] >= edges[2]) & (table["time"] < edges[-1])
+    periods = edges.size - 3
+
+    figure("transistors", sum(counts.values()))
+    figure("steps_per_ts", inside.sum() / periods)
+    figure("cpu_s_per_clock", table["cpu_s"] / (CLOCKS + 3))
+    figure("tau_d_ts", float(loop.loop_delays(table, corner).mean()) / TS)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        fail(str(error))

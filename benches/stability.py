@@ -1,0 +1,62 @@
+# ==========================================================================
+# stability.py  DC tracking and integrator swing, whole loop
+# ==========================================================================
+import sys
+
+import numpy as np
+
+from meitrak import measure
+from meitrak.bench import TS, BenchError, Corner, fail, figure
+from meitrak import loop
+
+SETTLE = 32
+RECORD = 256
+INPUT_FS = 0.25
+FULL_SCALE = 0.5
+
+
+def main():
+    corner = Corner()
+
+    code, tried, trim_cpu = loop.trim(corner, 0.5 * TS)
+    print(f"dsel code {code}, predicted tau_d {tried[code] / TS:.3f} Ts", flush=True)
+
+    swing = {}
+    for cell in ("int1", "int2"):
+        vout, gain = loop.swing_sweep(corner, cell)
+        swing[cell] = measure.linear_swing(vout, gain)
+        print(f"{cell} linear swing {swing[cell][0]:.3f} V to {swing[cell][1]:.3f} V", flush=True)
+
+    vin = INPUT_FS * FULL_SCALE
+    table = loop.run_loop(corner, "stability", corner.vcm + vin / 2, corner.vcm - vin / 2, code,
+                          SETTLE + RECORD, minutes=45)
+
+    edges = loop.clock_edges(table, corner)
+    if edges.size < SETTLE + RECORD:
+        raise BenchError(f"only {edges.size} clk0 edges")
+    start = edges[SETTLE - 1]
+    bits = loop.bits(table, corner, edges)[SETTLE:SETTLE + RECORD]
+    if bits.size != RECORD:
+        raise BenchError(f"only {bits.size} bits in the record")
+    mean = measure.triangular_mean(bits)
+
+    window = table["time"] >= start
+    o1 = (table["v(xdut.o1p)"] - table["v(xdut.o1n)"])[window]
+    o2 = (table["v(xdut.o2p)"] - table["v(xdut.o2n)"])[window]
+    delays = loop.loop_delays(table, corner, after=start)
+
+    print(f"weighted mean {mean:.4f} FS for {INPUT_FS} FS in", flush=True)
+    figure("mean_error_fs", abs(mean - INPUT_FS))
+    figure("int1_swing_pct", measure.swing_share_pct(o1, *swing["int1"]))
+    figure("int2_swing_pct", measure.swing_share_pct(o2, *swing["int2"]))
+    figure("tau_d_ts", float(np.mean(delays)) / TS)
+    figure("tau_d_spread_ps", float(np.ptp(delays)) * 1e12)
+    figure("dsel_code", code)
+    figure("cpu_s", trim_cpu + table["cpu_s"])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError) as error:
+        fail(str(error))

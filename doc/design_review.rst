@@ -1,0 +1,127 @@
+.. ==========================================================================
+.. design_review.rst  Findings against the plan and what covers them
+.. ==========================================================================
+
+Design review
+=============
+
+1. Findings
+-----------
+
+The plan was reviewed before any circuit was drawn. Each finding below was
+shown with a worked case, and revision 2 of the architecture carries every
+fix. The table gives the failing case in short, its severity, the fix, the
+test or run that covers it, and its state in this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 24 20 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - DR1
+     - serious
+     - Dump into an int2 virtual ground of 2.4 kOhm with Cc = 2 pF leaves 27 %
+       of the charge at the next clk0 edge (tau_d = 0.5 Ts).
+     - C2 = 2 pF, Cc = 0.2 pF, Cc (Rc + R_on + Z_vg) at most 1.25 ns.
+     - comp bench: charge left at the next clk0 edge and charge per
+       transition, inside the loop.
+     - see 2
+   * - DR2
+     - serious
+     - Cc charged through a resistor stores 3.3 mV at 0.1 Ts, below the
+       virtual-ground ripple, so the delivered charge has the wrong sign.
+     - Steered current sources of 2 I_DAC2 from a replica of R_dac2/2.
+     - comp bench at 0.1 Ts by category; replica bench for the new
+       amplifier.
+     - see 2
+   * - DR3
+     - serious
+     - k2/k1 = 1.5 loses damping at the fast corner (R C = 0.82).
+     - k2/k1 = 2.0 with C1 = 6 pF.
+     - int1_swing and int2_swing at every corner; the model's sndr.
+     - see 2
+   * - DR4
+     - serious
+     - Window opened by a falling and closed by a rising NAND3 edge is
+       120 to 200 ps short, 8 to 13 % of the charge at 0.1 Ts.
+     - Matched start and stop paths, hand-placed cells, start from the
+       comparator clock and stop from the DAC2 driver input.
+     - comp bench at 0.1 Ts at every corner; ctrl bench (T2 - T1).
+     - see 2
+   * - DR5
+     - serious
+     - Races at the period boundary: a level clear loses transitions,
+       and RST2 recovery has 6 to 35 ps of margin.
+     - MD in its own latch cleared by the clk0 edge, window and transition
+       flip-flops cleared during RST2, window clocked 0.3 ns after RST2.
+     - ctrl bench with the patterns 0000, 0011 and 0101; comp bench by
+       category.
+     - see 2
+   * - DR6
+     - serious
+     - Comparator regeneration time moves the DAC edge from period to
+       period, an error that is not noise-shaped.
+     - Retiming flip-flop on clkd launches dout.
+     - stability bench prints the spread of tau_d.
+     - see 2
+   * - DR7
+     - serious
+     - Kit flip-flops make the loop 430 to 600 transistors and CI too long
+       on 2 cores.
+     - About 450 transistors, dsel stepped inside one comp run.
+     - 20-clock pilot (Section 3) and the CPU time that each loop bench
+       prints.
+     - see 2
+   * - DR8
+     - moderate
+     - A halved Miller capacitor leaves the model's sndr unchanged.
+     - That fault is caught by ota1_pm; the Sp/Sn swap moves sndr.
+     - The planted faults.
+     - not built
+   * - DR9
+     - moderate
+     - A comp bench without DAC and int1 cannot see tau_d or the
+       virtual-ground movement.
+     - The comp bench is the whole loop.
+     - comp bench.
+     - see 2
+   * - DR10
+     - moderate
+     - The charge budget summed to exactly 10 % and left out the RST3
+       residue and the passive corners.
+     - Budget at every corner and both ends of tau_d with 2.2 % reserve.
+     - comp bench at every corner.
+     - see 2
+   * - DR11
+     - moderate
+     - The int2 and Cc noise line was too small, and .noise cannot show
+       the kT/C of Cc.
+     - 5 uVrms line; the model adds sqrt(kT Cc) per transition.
+     - noise bench; the model's noise sources.
+     - noise bench built, model not built
+   * - DR12
+     - moderate
+     - The uncompensated loop was claimed unstable from 0.3 Ts, but a
+       1-bit run stays bounded and loses 11 dB.
+     - Behavioural figures stated instead.
+     - The model's tau_d sweep with and without compensation.
+     - not built
+   * - DR13
+     - serious
+     - Window edges are matched on the synthesised netlist only. A buffer
+       that routing adds on the window-end path (100 ps at 0.1 Ts) adds
+       6.4 % to the charge error, and the flow rows check no skew.
+     - The flow must report routed T2 - T1 at the slow and fast corners
+       and fail above 60 ps, or the comp bench must run on the routed
+       netlist with its wire capacitances.
+     - flow bench (not built yet).
+     - not built, listed in the pending list
+
+2. State of this landing
+------------------------
+

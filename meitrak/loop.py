@@ -1,0 +1,133 @@
+# ==========================================================================
+# loop.py  Whole-loop runs, delay trim and swing sweeps
+# ==========================================================================
+import numpy as np
+
+from meitrak import measure
+from meitrak.bench import (TCLK, TS, RESET_RELEASE, BenchError, board, read_table,
+                           run_ngspice, write_deck)
+
+LOOP_NODES = ["clk0", "dout", "xdut.d2p", "xdut.d2n", "xdut.o1p", "xdut.o1n",
+              "xdut.o2p", "xdut.o2n"]
+
+
+def first_clock():
+    """Approximate time of the first clk0 rising edge after reset."""
+    return RESET_RELEASE + TCLK
+
+
+def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40, step=20e-12,
+             extra_control=()):
+    """Run the whole loop for a number of clk0 periods and return its waveforms."""
+    stop = first_clock() + clocks * TS + TS / 2
+    nodes = list(LOOP_NODES) + list(extra_nodes)
+    lines = board(corner, inp, inn, dsel, stop)
+    control = ["save " + " ".join(f"v({n})" for n in nodes) + " i(vsup) i(vrefps) i(vrefns)",
+               f"tran {step:.3g} {stop:.6g}",
+               *extra_control,
+               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"wrdata {name}.dat " + " ".join(f"v({n})" for n in nodes)
+               + " i(vsup) i(vrefps) i(vrefns)"]
+    deck = write_deck(corner, name, lines, control)
+    log, wall, cpu = run_ngspice(deck, minutes)
+    table = read_table(deck.parent / f"{name}.dat",
+                       ["time"] + [f"v({n})" for n in nodes] + ["i(vsup)", "i(vrefps)", "i(vrefns)"])
+    table["cpu_s"] = cpu
+    table["wall_s"] = wall
+    return table
+
+
+def clock_edges(table, corner):
+    edges = measure.crossings(table["time"], table["v(clk0)"], corner.vdd / 2, "rise")
+    if edges.size < 3:
+        raise BenchError("clk0 does not run")
+    return edges
+
+
+def dac_edges(table):
+    diff = table["v(xdut.d2p)"] - table["v(xdut.d2n)"]
+    return np.sort(np.concatenate([measure.crossings(table["time"], diff, 0.0, "rise"),
+                                   measure.crossings(table["time"], diff, 0.0, "fall")]))
+
+
+def bits(table, corner, edges):
+    """Bit decided at each clk0 edge, read from the DAC2 output 0.8 Ts later."""
+    instants = edges + 0.8 * TS
+    instants = instants[instants < table["time"][-1]]
+    diff = table["v(xdut.d2p)"] - table["v(xdut.d2n)"]
+    return measure.bits_from_levels(measure.sample_at(table["time"], diff, instants), 0.0)
+
+
+def loop_delays(table, corner, after=None):
+    edges = clock_edges(table, corner)
+    if after is not None:
+        edges = edges[edges > after]
+    return measure.loop_delays(edges, dac_edges(table), TS)
+
+
+# ---- delay trim -----------------------------------------------------------
+
+def delay_of(corner, code, clocks=10):
+    """Mean loop delay of one dsel code, with zero input so the bit toggles often."""
+    table = run_loop(corner, f"trim{code:02d}", corner.vcm, corner.vcm, code, clocks,
+                     minutes=15)
+    delays = loop_delays(table, corner, after=first_clock() + 3 * TS)
+    return float(np.mean(delays)), table["cpu_s"]
+
+
+def trim(corner, target, log=print):
+    """dsel code whose loop delay lies nearest target, by bisection over the codes."""
+    results = {}
+    cpu = 0.0
+
+    def delay(code):
+        nonlocal cpu
+        if code not in results:
+            results[code], spent = delay_of(corner, code)
+            cpu += spent
+            log(f"trim code {code:2d}: tau_d {results[code] / TS:.3f} Ts")
+        return results[code]
+
+    low, high = 0, 31
+    if delay(low) >= target:
+        return low, results, cpu
+    if delay(high) <= target:
+        return high, results, cpu
+    while high - low > 1:
+        middle = (low + high) // 2
+        if delay(middle) <= target:
+            low = middle
+        else:
+            high = middle
+    best = min((low, high), key=lambda c: abs(results[c] - target))
+    return best, results, cpu
+
+
+# ---- linear swing of an integrator ----------------------------------------
+
+def swing_sweep(corner, cell, span=0.02, points=801):
+    """DC sweep of an integrator's OTA input; returns differential output and gain."""
+    name = f"swing_{cell}"
+    lines = [
+        f"vsup vdd 0 {corner.vdd}",
+        f"vcms vcm 0 {corner.vcm}",
+        f"ibias vdd ib {20e-6}",
+        "rbias vdd ib 1meg",
+        "vdiff vd 0 0",
+        "egp gp vcm vd 0 0.5",
+        "egn gn vcm vd 0 -0.5",
+        f"x1 vcm vcm vcm vcm sp sn gp gn outp outn cm cm ib vcm vdd 0 {cell}",
+    ]
+    control = [f"dc vdiff {-span} {span} {2 * span / (points - 1):.6g}",
+               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"wrdata {name}.dat v(outp) v(outn)"]
+    deck = write_deck(corner, name, lines, control)
+    run_ngspice(deck, 5)
+    table = read_table(deck.parent / f"{name}.dat", ["v-sweep", "v(outp)", "v(outn)"])
+    vd = table["v-sweep"]
+    vout = table["v(outp)"] - table["v(outn)"]
+    gain = np.gradient(vout, vd)
+    if np.median(gain) < 0:
+        vd, vout, gain = vd[::-1], vout[::-1], -gain[::-1]
+    vout, keep = np.unique(vout, return_index=True)
+    return vout, gain[keep]

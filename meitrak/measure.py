@@ -1,0 +1,191 @@
+# ==========================================================================
+# measure.py  Measurements on whole-loop waveforms
+# ==========================================================================
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _array(values, name, minimum=1):
+    data = np.asarray(values, dtype=float)
+    if data.ndim != 1 or data.size < minimum:
+        raise MeasureError(f"{name}: need at least {minimum} samples, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{name}: holds NaN or infinite values")
+    return data
+
+
+# ---- edges and crossings ------------------------------------------------
+
+def crossings(time, wave, level, edge):
+    """Interpolated times where wave crosses level, edge 'rise' or 'fall'."""
+    t = _array(time, "time", 2)
+    v = _array(wave, "wave", 2)
+    if t.size != v.size:
+        raise MeasureError("time and wave differ in length")
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"unknown edge {edge!r}")
+    above = v > level
+    if edge == "rise":
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[idx], t[idx + 1], v[idx], v[idx + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample_at(time, wave, instants):
+    t = _array(time, "time", 2)
+    v = _array(wave, "wave", 2)
+    inst = np.asarray(instants, dtype=float)
+    if inst.size and (inst.min() < t[0] or inst.max() > t[-1]):
+        raise MeasureError("sample instant outside the record")
+    return np.interp(inst, t, v)
+
+
+# ---- bitstream ----------------------------------------------------------
+
+def bits_from_levels(levels, threshold):
+    """Bits (0/1) from sampled logic levels; a level near the threshold is an error."""
+    data = _array(levels, "levels")
+    span = np.max(np.abs(data - threshold))
+    if span == 0 or np.any(np.abs(data - threshold) < 0.1 * span):
+        raise MeasureError("a sampled bit lies near the threshold")
+    return (data > threshold).astype(int)
+
+
+def triangular_mean(bits):
+    """Triangular-weighted mean of a 0/1 bitstream, mapped to +-1 (full scale)."""
+    data = _array(bits, "bits", 2)
+    if not np.all((data == 0) | (data == 1)):
+        raise MeasureError("bits must be 0 or 1")
+    n = data.size
+    ramp = np.minimum(np.arange(1, n + 1), np.arange(n, 0, -1)).astype(float)
+    return float(np.sum(ramp * (2 * data - 1)) / np.sum(ramp))
+
+
+# ---- integrator swing ---------------------------------------------------
+
+def linear_swing(vout, gain):
+    """Output range (low, high) around the gain peak where gain stays within 6 dB of it."""
+    v = _array(vout, "vout", 3)
+    g = np.abs(_array(gain, "gain", 3))
+    if v.size != g.size:
+        raise MeasureError("vout and gain differ in length")
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("vout must rise monotonically along the sweep")
+    peak = int(np.argmax(g))
+    keep = g >= g[peak] / 2
+    low = peak
+    while low > 0 and keep[low - 1]:
+        low -= 1
+    high = peak
+    while high < v.size - 1 and keep[high + 1]:
+        high += 1
+    if low == 0 or high == v.size - 1:
+        raise MeasureError("the sweep ends inside the linear range")
+    return float(v[low]), float(v[high])
+
+
+def swing_share_pct(wave, low, high):
+    """Worst use of the linear range, as a percentage, either direction."""
+    w = _array(wave, "wave")
+    if not low < 0 < high:
+        raise MeasureError("linear range must straddle zero")
+    return float(100 * max(w.max() / high, w.min() / low, 0.0))
+
+
+# ---- loop delay ---------------------------------------------------------
+
+def loop_delays(clock_edges, dac_edges, period):
+    """Delay from each clock edge to the DAC edge that follows within one period."""
+    clocks = _array(clock_edges, "clock edges")
+    dacs = np.sort(_array(dac_edges, "DAC edges"))
+    delays = []
+    for edge in clocks:
+        later = dacs[(dacs > edge) & (dacs < edge + period)]
+        if later.size:
+            delays.append(later[0] - edge)
+    if not delays:
+        raise MeasureError("no DAC edge follows a clock edge")
+    return np.array(delays)
+
+
+# ---- compensation charge ------------------------------------------------
+
+CATEGORIES = ("rise_after_repeat", "rise_after_transition",
+              "fall_after_repeat", "fall_after_transition")
+
+
+def charge_categories(bits, charges, expected):
+    """Mean relative charge error per category of transition.
+
+    bits[k] is the bit decided in period k, charges[k] the charge delivered
+    in period k and expected[k] the ideal 2 I_DAC2 tau_d with the sign of
+    the new bit. Periods without a transition are skipped.
+    """
+    b = _array(bits, "bits", 3)
+    q = _array(charges, "charges", 3)
+    e = _array(expected, "expected", 3)
+    if not (b.size == q.size == e.size):
+        raise MeasureError("bits, charges and expected differ in length")
+    errors = {name: [] for name in CATEGORIES}
+    for k in range(2, b.size):
+        if b[k] == b[k - 1]:
+            continue
+        if e[k] == 0 or np.sign(e[k]) != (1 if b[k] else -1):
+            raise MeasureError(f"expected charge of period {k} has the wrong sign")
+        kind = "rise" if b[k] else "fall"
+        history = "after_repeat" if b[k - 1] == b[k - 2] else "after_transition"
+        errors[f"{kind}_{history}"].append((q[k] - e[k]) / e[k])
+    return {name: (float(np.mean(v)) if v else None) for name, v in errors.items()}
+
+
+def worst_category(errors):
+    """Name and value of the category with the largest absolute mean error."""
+    present = {k: v for k, v in errors.items() if v is not None}
+    if not present:
+        raise MeasureError("no transition in the record")
+    name = max(present, key=lambda k: abs(present[k]))
+    return name, present[name]
+
+
+# ---- spectrum of a short record -----------------------------------------
+
+def lowpass_taps(cutoff, rate, length):
+    """Blackman-windowed sinc low-pass, unity gain at DC."""
+    if length % 2 == 0 or not 0 < cutoff < rate / 2:
+        raise MeasureError("odd length and 0 < cutoff < rate/2 required")
+    n = np.arange(length) - (length - 1) / 2
+    taps = np.sinc(2 * cutoff / rate * n) * np.blackman(length)
+    return taps / taps.sum()
+
+
+def sine_fit_sinad(samples, frequency, rate):
+    """SINAD in dB of a record against a three-parameter fit at a known frequency."""
+    y = _array(samples, "samples", 16)
+    t = np.arange(y.size) / rate
+    basis = np.column_stack([np.cos(2 * np.pi * frequency * t),
+                             np.sin(2 * np.pi * frequency * t),
+                             np.ones_like(t)])
+    coef, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    residual = y - basis @ coef
+    signal = (coef[0] ** 2 + coef[1] ** 2) / 2
+    noise = float(np.mean(residual ** 2))
+    if noise == 0:
+        raise MeasureError("residual is exactly zero")
+    return float(10 * np.log10(signal / noise)), float(np.hypot(coef[0], coef[1]))
+
+
+def bitstream_sinad(bits, frequency, rate, band, decimation=8, taps=129):
+    """Filter a 0/1 bitstream to the band, decimate, and fit the input sine."""
+    b = _array(bits, "bits", taps + 16 * decimation)
+    if not np.all((b == 0) | (b == 1)):
+        raise MeasureError("bits must be 0 or 1")
+    kernel = lowpass_taps(band * 1.2, rate, taps)
+    filtered = np.convolve(2 * b - 1, kernel, mode="valid")
+    sinad, amplitude = sine_fit_sinad(filtered[::decimation], frequency, rate / decimation)
+    response = abs(np.sum(kernel * np.exp(-2j * np.pi * frequency / rate * np.arange(taps))))
+    return sinad, amplitude / response

@@ -1,0 +1,88 @@
+// ==========================================================================
+// eld_ctrl.sv  Loop-delay compensation control logic
+// ==========================================================================
+
+module eld_ctrl (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic cmp,
+  input  logic clkd,
+  output logic clk0,
+  output logic dout,
+  output logic doutb,
+  output logic up,
+  output logic dn,
+  output logic md,
+  output logic rst3
+);
+
+  // ---- clock divider -----------------------------------------------------
+  logic divide;
+  logic divide_delayed;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) divide <= 1'b0;
+    else        divide <= ~divide;
+
+  // The delay cell holds clk0 back so that RST2 is released well before
+  // the window flip-flop is clocked (recovery at the fast corner).
+  (* keep *) sg13g2_dlygate4sd1_1 clk0_delay  (.X(divide_delayed), .A(divide));
+  (* keep *) sg13g2_buf_4         clk0_driver (.X(clk0), .A(divide_delayed));
+
+  // ---- period resets -----------------------------------------------------
+  logic rst2_n;
+  logic clear_n;
+
+  assign rst2_n  = clk | clk0;
+  assign clear_n = rst2_n & rst_n;
+  assign rst3    = ~(clk | clk0 | md);
+
+  // ---- retiming ----------------------------------------------------------
+  (* keep *) sg13g2_dfrbp_1 retime (
+    .Q(dout), .Q_N(doutb), .CLK(clkd), .D(cmp), .RESET_B(rst_n)
+  );
+
+  // y_old is taken when RST2 is released, after the window is cleared,
+  // to avoid a race between its clock-to-Q and the clear of the window.
+  logic y_old;
+
+  always_ff @(posedge rst2_n or negedge rst_n)
+    if (!rst_n) y_old <= 1'b0;
+    else        y_old <= dout;
+
+  // ---- window and transition flip-flops ----------------------------------
+  logic window_unused, window_n;
+  logic rise_seen, rise_unused;
+  logic fall_seen, fall_unused;
+
+  (* keep *) sg13g2_dfrbp_1 window_ff (
+    .Q(window_unused), .Q_N(window_n), .CLK(clk0), .D(1'b1), .RESET_B(clear_n)
+  );
+  (* keep *) sg13g2_dfrbp_1 rise_ff (
+    .Q(rise_seen), .Q_N(rise_unused), .CLK(dout), .D(1'b1), .RESET_B(clear_n)
+  );
+  (* keep *) sg13g2_dfrbp_1 fall_ff (
+    .Q(fall_seen), .Q_N(fall_unused), .CLK(doutb), .D(1'b1), .RESET_B(clear_n)
+  );
+
+  // ---- window gates ------------------------------------------------------
+  // The opening edge enters on C, the input next to the output in the
+  // series pull-up, to shorten the rising edge against the falling one.
+  (* keep *) sg13g2_nor3_1 up_gate (.Y(up), .A(y_old),  .B(rise_seen), .C(window_n));
+  (* keep *) sg13g2_nor3_1 dn_gate (.Y(dn), .A(~y_old), .B(fall_seen), .C(window_n));
+
+  // ---- dump latch --------------------------------------------------------
+  // md is stored inverted because the kit has no flip-flop with an
+  // asynchronous set: a transition clears md_n, the next clk0 edge loads 1.
+  logic md_n;
+  logic md_clear_n;
+
+  assign md_clear_n = rst_n & ~(rise_seen | fall_seen);
+
+  always_ff @(posedge clk0 or negedge md_clear_n)
+    if (!md_clear_n) md_n <= 1'b0;
+    else             md_n <= 1'b1;
+
+  assign md = ~md_n;
+
+endmodule

@@ -1,0 +1,87 @@
+* ==========================================================================
+* int1.sp  First integrator, ota1 with input and DAC resistors
+* ==========================================================================
+
+.subckt int1 inp inn dp dn sp sn gp gn outp outn cmo cmg ib vcm vdd vss
+
+* --------------------------------------------------------------------------
+* Input and DAC resistors, integrating capacitors
+* --------------------------------------------------------------------------
+* 10 k rppd segments, same geometry for R_in and R_dac1 so that they track
+xrinp   inp  sp   vss  rppd  w=1u  l=38.5u
+xrdacp  dn   sp   vss  rppd  w=1u  l=38.5u
+xrinn   inn  sn   vss  rppd  w=1u  l=38.5u
+xrdacn  dp   sn   vss  rppd  w=1u  l=38.5u
+
+* C1 = 6 pF as four 1.5 pF units per side
+xc1p1   sp   outn  cap_cmim  w=31.55u  l=31.55u
+xc1p2   sp   outn  cap_cmim  w=31.55u  l=31.55u
+xc1p3   sp   outn  cap_cmim  w=31.55u  l=31.55u
+xc1p4   sp   outn  cap_cmim  w=31.55u  l=31.55u
+xc1n1   sn   outp  cap_cmim  w=31.55u  l=31.55u
+xc1n2   sn   outp  cap_cmim  w=31.55u  l=31.55u
+xc1n3   sn   outp  cap_cmim  w=31.55u  l=31.55u
+xc1n4   sn   outp  cap_cmim  w=31.55u  l=31.55u
+
+* --------------------------------------------------------------------------
+* ota1 bias
+* --------------------------------------------------------------------------
+xrb     ib   nbr  vss  rppd          w=1u   l=53.9u                      $ ib x R lifts the cascode gates above nbr
+xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=16u  l=2u    ng=4            $ 20 uA reference, low Vov leaves room under the cascodes
+xmt     tail nbr  vss  vss  sg13_lv_nmos  w=160u l=2u    ng=40           $ 10x reference, 200 uA tail
+
+* --------------------------------------------------------------------------
+* ota1 first stage
+* --------------------------------------------------------------------------
+xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=64u  l=0.7u  ng=16           $ 100 uA at gm/Id 18, keeps 0.2 V on the tail at slow
+xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=64u  l=0.7u  ng=16           $ as xm1p
+xm3p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=40u  l=1u  ng=8              $ long PMOS load, high ro and low flicker
+xm3n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=40u  l=1u  ng=8              $ as xm3p
+
+* --------------------------------------------------------------------------
+* ota1 second stage and Miller compensation
+* --------------------------------------------------------------------------
+xm5p    outp x1p  vdd  vdd  sg13_lv_pmos  w=160u l=0.5u  ng=40           $ 250 uA, wide so that x1p sits high and xm1p stays saturated
+xm5n    outn x1n  vdd  vdd  sg13_lv_pmos  w=160u l=0.5u  ng=40           $ as xm5p
+xm6p    s6p  nbr  vss  vss  sg13_lv_nmos  w=200u l=2u    ng=50           $ 12.5x reference, 250 uA sink
+xm6cp   outp ib   s6p  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ cascode, needed for 55 dB with the 42 k load
+xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=200u l=2u    ng=50           $ as xm6p
+xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ as xm6cp
+
+xrzp    x1p  zp   vss  rppd      w=1u  l=3u                              $ nulling resistor, puts the zero near 2x UGF
+xccp    zp   outp      cap_cmim  w=27u  l=27u                            $ 1.1 pF Miller capacitor, sets about 250 MHz
+xrzn    x1n  zn   vss  rppd      w=1u  l=3u                              $ as xrzp
+xccn    zn   outn      cap_cmim  w=27u  l=27u                            $ as xccp
+
+* --------------------------------------------------------------------------
+* Common-mode feedback
+* --------------------------------------------------------------------------
+xrsp    outp cms  vss  rppd      w=0.5u  l=311u                          $ 160 k sense, light next to the 42 k load
+xrsn    outn cms  vss  rppd      w=0.5u  l=311u                          $ as xrsp
+xcsp    outp cms       cap_cmim  w=8u  l=8u                              $ feedforward zero in the CM loop
+xcsn    outn cms       cap_cmim  w=8u  l=8u                              $ as xcsp
+
+xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=32u  l=2u    ng=8            $ 2x reference, 40 uA CMFB tail
+xm7     ycm  vcm  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the vcm side
+xm8     cmo  cms  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the sense side
+xm11    ycm  ycm  vdd  vdd  sg13_lv_pmos  w=8u   l=1u    ng=2            $ matches xm10
+xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=8u   l=1u    ng=2            $ diode that the loads mirror at 5:1
+
+* --------------------------------------------------------------------------
+* Estimated wire loads
+* --------------------------------------------------------------------------
+xwsp    sp   vss  cparasitic  c=10f
+xwsn    sn   vss  cparasitic  c=10f
+xwgp    gp   vss  cparasitic  c=3f
+xwgn    gn   vss  cparasitic  c=3f
+xwx1p   x1p  vss  cparasitic  c=3f
+xwx1n   x1n  vss  cparasitic  c=3f
+xwop    outp vss  cparasitic  c=10f
+xwon    outn vss  cparasitic  c=10f
+xwtail  tail vss  cparasitic  c=2f
+xwcms   cms  vss  cparasitic  c=2f
+xwcmo   cmo  vss  cparasitic  c=3f
+xwcmg   cmg  vss  cparasitic  c=3f
+xwib    ib   vss  cparasitic  c=3f
+
+.ends int1

@@ -1,0 +1,87 @@
+* ==========================================================================
+* int2.sp  Second integrator, ota2 with input and DAC resistors
+* ==========================================================================
+
+.subckt int2 inp inn dp dn sp sn gp gn outp outn cmo cmg ib vcm vdd vss
+
+* --------------------------------------------------------------------------
+* Input and DAC resistors, integrating capacitors
+* --------------------------------------------------------------------------
+* R2 = 2 x 21 k and R_dac2 = 2 x 40 k, the 40 k unit shared with the bias replica
+xr2p1   inp  r2p  vss  rppd  w=1u  l=81u
+xr2p2   r2p  sp   vss  rppd  w=1u  l=81u
+xrdacp1 dn   rdp  vss  rppd  w=1u  l=154.5u
+xrdacp2 rdp  sp   vss  rppd  w=1u  l=154.5u
+xr2n1   inn  r2n  vss  rppd  w=1u  l=81u
+xr2n2   r2n  sn   vss  rppd  w=1u  l=81u
+xrdacn1 dp   rdn  vss  rppd  w=1u  l=154.5u
+xrdacn2 rdn  sn   vss  rppd  w=1u  l=154.5u
+
+* C2 = 2 pF as two 1 pF units per side
+xc2p1   sp   outn  cap_cmim  w=25.77u  l=25.77u
+xc2p2   sp   outn  cap_cmim  w=25.77u  l=25.77u
+xc2n1   sn   outp  cap_cmim  w=25.77u  l=25.77u
+xc2n2   sn   outp  cap_cmim  w=25.77u  l=25.77u
+
+* --------------------------------------------------------------------------
+* ota2 bias
+* --------------------------------------------------------------------------
+xrb     ib   nbr  vss  rppd          w=1u   l=53.9u                      $ ib x R lifts the cascode gates above nbr
+xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=16u  l=2u    ng=4            $ 20 uA reference, low Vov leaves room under the cascodes
+xmt     tail nbr  vss  vss  sg13_lv_nmos  w=96u  l=2u    ng=24           $ 6x reference, 120 uA tail
+
+* --------------------------------------------------------------------------
+* ota2 first stage
+* --------------------------------------------------------------------------
+xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=32u  l=0.5u  ng=8            $ 60 uA, short channel for a small load on the summing node
+xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=32u  l=0.5u  ng=8            $ as xm1p
+xm3p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=24u  l=1u  ng=6              $ long PMOS load, high ro and low flicker
+xm3n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=24u  l=1u  ng=6              $ as xm3p
+
+* --------------------------------------------------------------------------
+* ota2 second stage and Miller compensation
+* --------------------------------------------------------------------------
+xm5p    outp x1p  vdd  vdd  sg13_lv_pmos  w=100u l=0.5u  ng=25           $ 160 uA, gm for the non-dominant pole
+xm5n    outn x1n  vdd  vdd  sg13_lv_pmos  w=100u l=0.5u  ng=25           $ as xm5p
+xm6p    s6p  nbr  vss  vss  sg13_lv_nmos  w=128u l=2u    ng=32           $ 8x reference, 160 uA sink
+xm6cp   outp ib   s6p  vss  sg13_lv_nmos  w=64u  l=0.5u  ng=16           $ cascode, keeps the gain near 60 dB
+xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=128u l=2u    ng=32           $ as xm6p
+xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=64u  l=0.5u  ng=16           $ as xm6cp
+
+xrzp    x1p  zp   vss  rppd      w=1u  l=6u                              $ nulling resistor, LHP zero below 2x UGF holds the margin at fast
+xccp    zp   outp      cap_cmim  w=17.2u  l=17.2u                        $ 0.45 pF Miller capacitor, UGF 250 MHz as loaded
+xrzn    x1n  zn   vss  rppd      w=1u  l=6u                              $ as xrzp
+xccn    zn   outn      cap_cmim  w=17.2u  l=17.2u                        $ as xccp
+
+* --------------------------------------------------------------------------
+* Common-mode feedback
+* --------------------------------------------------------------------------
+xrsp    outp cms  vss  rppd      w=0.5u  l=311u                          $ 160 k sense, light next to the 42 k load
+xrsn    outn cms  vss  rppd      w=0.5u  l=311u                          $ as xrsp
+xcsp    outp cms       cap_cmim  w=5u  l=5u                              $ feedforward zero in the CM loop
+xcsn    outn cms       cap_cmim  w=5u  l=5u                              $ as xcsp
+
+xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=8u   l=2u    ng=2            $ half the reference, 10 uA CMFB tail
+xm7     ycm  vcm  tcm  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1            $ CMFB pair at the vcm side
+xm8     cmo  cms  tcm  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1            $ CMFB pair at the sense side
+xm11    ycm  ycm  vdd  vdd  sg13_lv_pmos  w=2u   l=1u    ng=1            $ matches xm10
+xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=2u   l=1u    ng=1            $ diode that the loads mirror at 12:1
+
+* --------------------------------------------------------------------------
+* Estimated wire loads
+* --------------------------------------------------------------------------
+xwsp    sp   vss  cparasitic  c=10f
+xwsn    sn   vss  cparasitic  c=10f
+xwgp    gp   vss  cparasitic  c=3f
+xwgn    gn   vss  cparasitic  c=3f
+xwx1p   x1p  vss  cparasitic  c=3f
+xwx1n   x1n  vss  cparasitic  c=3f
+xwop    outp vss  cparasitic  c=10f
+xwon    outn vss  cparasitic  c=10f
+xwtail  tail vss  cparasitic  c=2f
+xwcms   cms  vss  cparasitic  c=2f
+xwcmo   cmo  vss  cparasitic  c=3f
+xwcmg   cmg  vss  cparasitic  c=3f
+xwib    ib   vss  cparasitic  c=3f
+
+.ends int2

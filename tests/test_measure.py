@@ -1,0 +1,158 @@
+# ==========================================================================
+# test_measure.py  Known-answer tests of the loop measurements
+# ==========================================================================
+import numpy as np
+import pytest
+
+from meitrak import measure as m
+
+
+# ---- crossings and delays -----------------------------------------------
+
+def test_crossings_rise_and_fall_are_not_swapped():
+    t = np.linspace(0, 4, 401)
+    v = np.where((t > 1) & (t < 3), 1.0, 0.0)
+    assert m.crossings(t, v, 0.5, "rise") == pytest.approx([1.005], abs=0.006)
+    assert m.crossings(t, v, 0.5, "fall") == pytest.approx([2.995], abs=0.006)
+
+
+def test_crossings_reject_garbled_input():
+    with pytest.raises(m.MeasureError):
+        m.crossings([0, 1, 2], [0, np.nan, 1], 0.5, "rise")
+    with pytest.raises(m.MeasureError):
+        m.crossings([0, 1], [0, 1, 2], 0.5, "rise")
+    with pytest.raises(m.MeasureError):
+        m.crossings([0, 1], [0, 1], 0.5, "up")
+
+
+def test_loop_delays_known_answer():
+    clocks = np.arange(5) * 10.0
+    dacs = clocks[[0, 2, 3]] + np.array([4.0, 5.0, 6.0])
+    assert m.loop_delays(clocks, dacs, 10.0) == pytest.approx([4.0, 5.0, 6.0])
+
+
+def test_loop_delays_without_dac_edge_fails():
+    with pytest.raises(m.MeasureError):
+        m.loop_delays([0.0, 10.0], [30.0], 10.0)
+
+
+# ---- bitstream ----------------------------------------------------------
+
+def test_triangular_mean_known_answers():
+    assert m.triangular_mean(np.ones(256)) == pytest.approx(1.0)
+    assert m.triangular_mean(np.zeros(256)) == pytest.approx(-1.0)
+    assert m.triangular_mean(np.tile([1, 0], 128)) == pytest.approx(0.0, abs=0.01)
+    # five ones in eight bits is +0.25 of full scale, not +0.5 or -0.25
+    assert m.triangular_mean(np.tile([1, 1, 0, 1, 0, 1, 1, 0], 32)) == pytest.approx(0.25, abs=0.01)
+
+
+def test_triangular_mean_weights_the_middle():
+    bits = np.zeros(9)
+    bits[4] = 1
+    # weights 1..5..1 sum to 25, the middle one is 5
+    assert m.triangular_mean(bits) == pytest.approx(-1 + 2 * 5 / 25)
+
+
+def test_triangular_mean_rejects_non_bits():
+    with pytest.raises(m.MeasureError):
+        m.triangular_mean([0, 1, 2, 1])
+    with pytest.raises(m.MeasureError):
+        m.triangular_mean([])
+
+
+def test_bits_from_levels():
+    assert list(m.bits_from_levels([0.0, 1.2, 1.1, 0.05], 0.6)) == [0, 1, 1, 0]
+    with pytest.raises(m.MeasureError):
+        m.bits_from_levels([0.0, 1.2, 0.61], 0.6)
+
+
+# ---- swing --------------------------------------------------------------
+
+def test_linear_swing_and_share():
+    v = np.linspace(-1, 1, 201)
+    gain = 1000 / (1 + (v / 0.5) ** 4)        # falls to half at |v| = 0.5
+    low, high = m.linear_swing(v, gain)
+    assert low == pytest.approx(-0.5, abs=0.011)
+    assert high == pytest.approx(0.5, abs=0.011)
+    assert m.swing_share_pct([0.1, -0.25, 0.2], low, high) == pytest.approx(50, abs=1.5)
+
+
+def test_swing_share_picks_the_worse_side_in_both_orders():
+    assert m.swing_share_pct([0.3, -0.1], -0.5, 0.4) == pytest.approx(75)
+    assert m.swing_share_pct([0.1, -0.3], -0.4, 0.5) == pytest.approx(75)
+
+
+def test_linear_swing_fails_when_sweep_is_too_short():
+    v = np.linspace(-0.2, 0.2, 41)
+    with pytest.raises(m.MeasureError):
+        m.linear_swing(v, np.ones_like(v))
+    with pytest.raises(m.MeasureError):
+        m.linear_swing(v[::-1], np.ones_like(v))
+
+
+# ---- compensation charge ------------------------------------------------
+
+def test_charge_categories_known_answer():
+    bits = np.array([0, 0, 1, 0, 0, 1, 1, 0])
+    expected = np.where(bits == 1, 1.0, -1.0)
+    charges = expected.copy()
+    charges[2] = 1.1      # rise after repeat, +10 %
+    charges[3] = -0.8     # fall after transition, -20 %
+    charges[5] = 1.2      # rise after repeat, +20 %
+    charges[7] = -0.95    # fall after repeat, -5 %
+    errors = m.charge_categories(bits, charges, expected)
+    assert errors["rise_after_repeat"] == pytest.approx(0.15)
+    assert errors["fall_after_transition"] == pytest.approx(-0.2)
+    assert errors["fall_after_repeat"] == pytest.approx(-0.05)
+    assert errors["rise_after_transition"] is None
+    assert m.worst_category(errors) == ("fall_after_transition", pytest.approx(-0.2))
+
+
+def test_worst_category_in_both_orders():
+    assert m.worst_category({"a": 0.05, "b": -0.07})[0] == "b"
+    assert m.worst_category({"a": -0.07, "b": 0.05})[0] == "a"
+
+
+def test_charge_with_wrong_sign_fails():
+    bits = np.array([0, 0, 1])
+    with pytest.raises(m.MeasureError):
+        m.charge_categories(bits, [0, 0, 1.0], [0, 0, -1.0])
+
+
+def test_no_transition_fails():
+    with pytest.raises(m.MeasureError):
+        m.worst_category(m.charge_categories([1, 1, 1, 1], [0] * 4, [1] * 4))
+
+
+# ---- sine fit -----------------------------------------------------------
+
+def test_sine_fit_known_snr():
+    rng = np.random.default_rng(7)
+    rate, freq = 1e6, 12.5e3
+    t = np.arange(4000) / rate
+    noise = rng.normal(0, 0.01, t.size)
+    sinad, amplitude = m.sine_fit_sinad(0.5 * np.sin(2 * np.pi * freq * t + 0.3) + noise, freq, rate)
+    assert amplitude == pytest.approx(0.5, rel=0.01)
+    assert sinad == pytest.approx(10 * np.log10(0.125 / 1e-4), abs=0.3)
+
+
+def test_bitstream_sinad_of_a_second_order_loop():
+    rate, freq, n = 64e6, 64e6 / 256, 4096
+    x = 0.5 * np.sin(2 * np.pi * freq * np.arange(n) / rate)
+    s1 = s2 = 0.0
+    bits = np.zeros(n, dtype=int)
+    for k in range(n):
+        y = 1.0 if s2 >= 0 else -1.0
+        bits[k] = y > 0
+        s1 += x[k] - y
+        s2 += s1 - 2 * y
+    sinad, amplitude = m.bitstream_sinad(bits, freq, rate, 500e3)
+    assert amplitude == pytest.approx(0.5, rel=0.03)
+    assert sinad > 55
+
+
+def test_sinad_rejects_short_or_garbled_records():
+    with pytest.raises(m.MeasureError):
+        m.bitstream_sinad(np.ones(100, dtype=int), 250e3, 64e6, 500e3)
+    with pytest.raises(m.MeasureError):
+        m.bitstream_sinad(np.full(400, 2), 250e3, 64e6, 500e3)
