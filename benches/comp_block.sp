@@ -36,7 +36,8 @@ rlp    lp     outp   300
 vln    vgnd   ln     0
 rln    ln     outn   300
 
-* DAC2 resistor of the same unit, for the corner value of I_DAC2
+* DAC2 resistor of the same unit. The charge is judged against the I_DAC2 of
+* the corner, which the replica must track. The nominal 3.125 uA is printed too.
 vd2    vrefp  d2a    0
 xd2a   d2a    d2b    0 rppd w=1u l=77.5u
 xd2b   d2b    d2c    0 rppd w=1u l=77.5u
@@ -46,6 +47,10 @@ xd2d   d2d    vcm    0 rppd w=1u l=77.5u
 * --------------------------------------------------------------------------
 * Control pulses, 100 ps edges through 1 kohm
 * --------------------------------------------------------------------------
+* The first period starts at 600 ns because the replica loop slews its 1.5 pF
+* for about 150 ns after the supply ramp and then settles at about 2 MHz.
+* Each tau_d (0.1, 0.3, 0.5 Ts) gets four periods: an up transition, a repeat
+* with dn for 0.75 Ts and RST3, a dn transition and a repeat with up and RST3.
 vup    up_drv 0 pwl(0 0 599.95n 0 600.05n {vdd} 601.5125n {vdd}
 + 601.6125n 0 646.825n 0 646.925n {vdd} 658.5437n {vdd}
 + 658.6438n 0 662.45n 0 662.55n {vdd} 667.1375n {vdd}

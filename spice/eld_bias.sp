@@ -27,8 +27,7 @@ xcomp  gate  vss   cap_cmim w=31.6u l=31.6u           $ 1.5 pF, dominant pole of
 * --------------------------------------------------------------------------
 * The resistor hangs from vrefp and its low end is held at vcm, so the
 * amplifier input sits at 0.6 V, where an NMOS pair still has headroom at 1.08 V.
-xrep1  vrefp rmid vss rppd w=1u l=77.5u              $ 20 kohm unit, two in series
-xrep2  rmid  rep  vss rppd w=1u l=77.5u
+xrep   vrefp rep  vss rppd w=1u l=154.5u             $ one R_dac2 unit (40 kohm), so it tracks R_dac2/2
 xsink  rep   gate  vss vss sg13_lv_nmos w=1u  l=4u    $ gate near the load diode level, low systematic offset
 
 * --------------------------------------------------------------------------

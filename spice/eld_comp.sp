@@ -52,11 +52,11 @@ xrnp   ccn   rstb vcm  vdd sg13_lv_pmos w=12u  l=0.13u
 * --------------------------------------------------------------------------
 * MD switches and Rc
 * --------------------------------------------------------------------------
-xmpn   ccp   md   rcp  vss sg13_lv_nmos w=8u   l=0.13u  $ R_on near 1 kohm at mid-rail, slow corner
+xmpn   ccp   md   rcp  vss sg13_lv_nmos w=8u   l=0.13u  $ about 3 kohm near 0.6 V at slow, wider adds more charge
 xmpp   ccp   mdb  rcp  vdd sg13_lv_pmos w=16u  l=0.13u
 xmnn   ccn   md   rcn  vss sg13_lv_nmos w=8u   l=0.13u
 xmnp   ccn   mdb  rcn  vdd sg13_lv_pmos w=16u  l=0.13u
-xrcp   rcp   outp vss  rppd w=1u l=9.4u              $ 2.5 kohm, tau at most 1.25 ns at the slow corner
+xrcp   rcp   outp vss  rppd w=1u l=9.4u              $ 2.5 kohm, tau 0.9 ns at typ
 xrcn   rcn   outn vss  rppd w=1u l=9.4u
 
 * --------------------------------------------------------------------------

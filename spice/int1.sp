@@ -35,8 +35,19 @@ xmt     tail nbr  vss  vss  sg13_lv_nmos  w=160u l=2u    ng=40           $ 10x r
 * --------------------------------------------------------------------------
 xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=64u  l=0.7u  ng=16           $ 100 uA at gm/Id 18, keeps 0.2 V on the tail at slow
 xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=64u  l=0.7u  ng=16           $ as xm1p
-xm3p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=40u  l=1u  ng=8              $ long PMOS load, high ro and low flicker
-xm3n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=40u  l=1u  ng=8              $ as xm3p
+xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=80u  l=1u    ng=20           $ long wide load for low flicker, sets x1 near 0.71 V
+xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=80u  l=1u    ng=20           $ as xm3p
+xm4p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ CMFB trim, 30 uA of the 100 uA load current
+xm4n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ as xm4p
+
+* The load gates sit at the common mode of x1p and x1n, so the first stage
+* holds its own common mode at 1/gm of the loads. Without it the output
+* common mode fed back through C1 and the tail conductance is integrated on
+* Cc, a positive loop that leaves a right-half-plane pole when cmo/cmg is open.
+xrlp    x1p  lg   vss  rppd      w=0.5u  l=155u                          $ 80 k, costs about 1 dB of gain
+xrln    x1n  lg   vss  rppd      w=0.5u  l=155u                          $ as xrlp
+xclp    x1p  lg        cap_cmim  w=18u  l=18u                            $ 0.5 pF, keeps lg on x1 above the 80 k x gate pole
+xcln    x1n  lg        cap_cmim  w=18u  l=18u                            $ as xclp
 
 * --------------------------------------------------------------------------
 * ota1 second stage and Miller compensation
@@ -64,8 +75,8 @@ xcsn    outn cms       cap_cmim  w=8u  l=8u                              $ as xc
 xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=32u  l=2u    ng=8            $ 2x reference, 40 uA CMFB tail
 xm7     ycm  vcm  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the vcm side
 xm8     cmo  cms  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the sense side
-xm11    ycm  ycm  vdd  vdd  sg13_lv_pmos  w=8u   l=1u    ng=2            $ matches xm10
-xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=8u   l=1u    ng=2            $ diode that the loads mirror at 5:1
+xm11    ycm  ycm  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ matches xm10
+xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ diode that xm4 mirrors at 1.5:1, small gate load on cmo
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
@@ -76,6 +87,7 @@ xwgp    gp   vss  cparasitic  c=3f
 xwgn    gn   vss  cparasitic  c=3f
 xwx1p   x1p  vss  cparasitic  c=3f
 xwx1n   x1n  vss  cparasitic  c=3f
+xwlg    lg   vss  cparasitic  c=3f
 xwop    outp vss  cparasitic  c=10f
 xwon    outn vss  cparasitic  c=10f
 xwtail  tail vss  cparasitic  c=2f
