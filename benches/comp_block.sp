@@ -36,13 +36,12 @@ rlp    lp     outp   300
 vln    vgnd   ln     0
 rln    ln     outn   300
 
-* DAC2 resistor of the same unit. The charge is judged against the I_DAC2 of
-* the corner, which the replica must track. The nominal 3.125 uA is printed too.
+* R_dac2 as int2 draws it, two 40 kohm units. The charge is judged against
+* the I_DAC2 of the corner, which the replica must track. The nominal
+* 3.125 uA is printed too.
 vd2    vrefp  d2a    0
-xd2a   d2a    d2b    0 rppd w=1u l=77.5u
-xd2b   d2b    d2c    0 rppd w=1u l=77.5u
-xd2c   d2c    d2d    0 rppd w=1u l=77.5u
-xd2d   d2d    vcm    0 rppd w=1u l=77.5u
+xd2a   d2a    d2b    0 rppd w=1u l=154.5u
+xd2b   d2b    vcm    0 rppd w=1u l=154.5u
 
 * --------------------------------------------------------------------------
 * Control pulses, 100 ps edges through 1 kohm

@@ -1,7 +1,7 @@
 # ==========================================================================
 # pilot.py  Twenty-clock whole-loop run for time steps and CPU cost
 # ==========================================================================
-import re
+from pathlib import Path
 
 from meitrak import measure
 from meitrak.bench import TS, BenchError, Corner, fail, figure
@@ -15,11 +15,14 @@ def transistors(netlist):
     """MOS instances under each subcircuit, expanded through the hierarchy."""
     cells = {}
     current = None
-    for line in netlist.read_text().lower().splitlines():
-        words = line.split()
+    lines = netlist.read_text().lower().splitlines()
+    while lines:
+        words = lines.pop(0).split()
         if not words:
             continue
-        if words[0] == ".subckt":
+        if words[0] == ".include":
+            lines[:0] = Path(words[1].strip('"')).read_text().lower().splitlines()
+        elif words[0] == ".subckt":
             current = cells.setdefault(words[1], [])
         elif words[0] == ".ends":
             current = None
@@ -34,18 +37,25 @@ def transistors(netlist):
     return {cell: count(cell) for cell in cells if not cell.startswith("sg13g2_")}
 
 
+def leaves(counts, netlist):
+    """Transistors of the cells that the top level instantiates once each."""
+    top = ["int1", "int2", "comparator", "delay_line", "dac", "eld_bias", "eld_comp", "eld_ctrl"]
+    return sum(counts[cell] for cell in top)
+
+
 def main():
     corner = Corner()
     counts = transistors(corner.netlist)
     for cell, number in sorted(counts.items()):
         print(f"{cell}: {number} transistors", flush=True)
+    total = leaves(counts, corner.netlist)
 
     table = loop.run_loop(corner, "pilot", corner.vcm, corner.vcm, CODE, CLOCKS, minutes=20)
     edges = loop.clock_edges(table, corner)
     inside = (table["time"] >= edges[2]) & (table["time"] < edges[-1])
     periods = edges.size - 3
 
-    figure("transistors", sum(counts.values()))
+    figure("transistors", total)
     figure("steps_per_ts", inside.sum() / periods)
     figure("cpu_s_per_clock", table["cpu_s"] / (CLOCKS + 3))
     figure("tau_d_ts", float(loop.loop_delays(table, corner).mean()) / TS)

@@ -16,7 +16,7 @@ def first_clock():
     return RESET_RELEASE + TCLK
 
 
-def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40, step=20e-12,
+def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40, step=500e-12,
              extra_control=()):
     """Run the whole loop for a number of clk0 periods and return its waveforms."""
     stop = first_clock() + clocks * TS + TS / 2

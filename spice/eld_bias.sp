@@ -6,37 +6,34 @@
 * --------------------------------------------------------------------------
 * Bias input and integrator bias outputs
 * --------------------------------------------------------------------------
-xin    ibias ibias vss vss sg13_lv_nmos w=4u  l=2u   $ 20 uA diode, long for mirror ratio
-xmir   pbias ibias vss vss sg13_lv_nmos w=4u  l=2u   $ 1:1 into the PMOS diode
-xpdio  pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u   $ 20 uA at about 0.5 V source-gate
-xib1   ib1   pbias vdd vdd sg13_lv_pmos w=16u l=2u   $ int1 bias, 1:1
-xib2   ib2   pbias vdd vdd sg13_lv_pmos w=16u l=2u   $ int2 bias, 1:1
+xin    ibias ibias vss vss sg13_lv_nmos w=4u   l=2u   $ 20 uA diode, long for mirror ratio
+xmir   pbias ibias vss vss sg13_lv_nmos w=4u   l=2u   $ 1:1 into the PMOS diode
+xpdio  pbias pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ 20 uA at about 0.5 V source-gate
+xib1   ib1   pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ int1 bias, 1:1
+xib2   ib2   pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ int2 bias, 1:1
 
 * --------------------------------------------------------------------------
 * Replica amplifier
 * --------------------------------------------------------------------------
-xtail  tail  ibias vss vss sg13_lv_nmos w=2u  l=4u   $ about 5 uA
-xinref gate  vcm   tail vss sg13_lv_nmos w=2u  l=8u   $ long pair, DIBL limits the gain at shorter lengths
-xinfb  amid  rep   tail vss sg13_lv_nmos w=2u  l=8u
-xldd   amid  amid  vdd vdd sg13_lv_pmos w=8u  l=4u
-xldo   gate  amid  vdd vdd sg13_lv_pmos w=8u  l=4u
-xcomp  gate  vss   cap_cmim w=31.6u l=31.6u           $ 1.5 pF, dominant pole of the replica loop
+* The output is pb itself. The loads run at the current density of xsrc, so
+* that amid and pb sit at one level and the systematic offset vanishes.
+xtail  tail  ibias vss vss sg13_lv_nmos w=2u   l=4u          $ 5 uA
+xinref amid  vcm   tail vss sg13_lv_nmos w=2u   l=8u          $ long pair, DIBL limits the gain at shorter lengths
+xinfb  pb    rep   tail vss sg13_lv_nmos w=2u   l=8u
+xldd   amid  amid  vdd vdd sg13_lv_pmos w=6.4u l=4u
+xldo   pb    amid  vdd vdd sg13_lv_pmos w=6.4u l=4u
+xcomp  pb    vdd   cap_cmim w=31.6u l=31.6u                  $ 1.5 pF, dominant pole, to vdd so that pb starts near its level
 
 * --------------------------------------------------------------------------
-* Replica of R_dac2/2 and its sink
+* Replica of R_dac2/2 and its mirrors
 * --------------------------------------------------------------------------
-* The resistor hangs from vrefp and its low end is held at vcm, so the
-* amplifier input sits at 0.6 V, where an NMOS pair still has headroom at 1.08 V.
-xrep   vrefp rep  vss rppd w=1u l=154.5u             $ one R_dac2 unit (40 kohm), so it tracks R_dac2/2
-xsink  rep   gate  vss vss sg13_lv_nmos w=1u  l=4u    $ gate near the load diode level, low systematic offset
-
-* --------------------------------------------------------------------------
-* Gate lines for eld_comp
-* --------------------------------------------------------------------------
-xcopy  pb    gate  vss vss sg13_lv_nmos w=1u  l=4u    $ same as xsink
-xpbd   pb    pb   vdd vdd sg13_lv_pmos w=16u l=4u    $ same as the eld_comp sources
-xpnb   nb    pb   vdd vdd sg13_lv_pmos w=16u l=4u
-xnbd   nb    nb   vss vss sg13_lv_nmos w=2u  l=8u    $ same as the eld_comp sinks
+* The resistor hangs from vrefp and its low end is held at vcm. xsrc and
+* xsink are the devices that eld_comp copies, each with its drain near the
+* mean level of Cc, so the copies need no further mirror.
+xrep   vrefp rep   vss rppd w=1u l=154.5u                     $ one R_dac2 unit (40 kohm), so it tracks R_dac2/2
+xsrc   nb    pb    vdd vdd sg13_lv_pmos w=16u  l=4u   ng=2   $ as the eld_comp sources
+xnbd   nb    nb    vss vss sg13_lv_nmos w=2u   l=8u          $ as the eld_comp sinks
+xsink  rep   nb    vss vss sg13_lv_nmos w=2u   l=8u
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
@@ -47,8 +44,7 @@ xw3    ib1   vss cparasitic c=10f
 xw4    ib2   vss cparasitic c=10f
 xw5    tail  vss cparasitic c=1f
 xw6    amid  vss cparasitic c=1f
-xw7    gate  vss cparasitic c=3f
-xw8    rep   vss cparasitic c=3f
-xw9    pb    vss cparasitic c=10f
-xw10   nb    vss cparasitic c=10f
+xw7    rep   vss cparasitic c=3f
+xw8    pb    vss cparasitic c=10f
+xw9    nb    vss cparasitic c=10f
 .ends eld_bias

@@ -28,30 +28,52 @@ xc2n2   sn   outp  cap_cmim  w=25.77u  l=25.77u
 * --------------------------------------------------------------------------
 xrb     ib   nbr  vss  rppd          w=1u   l=53.9u                      $ ib x R lifts the cascode gates above nbr
 xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=16u  l=2u    ng=4            $ 20 uA reference, low Vov leaves room under the cascodes
-xmt     tail nbr  vss  vss  sg13_lv_nmos  w=96u  l=2u    ng=24           $ 6x reference, 120 uA tail
+xmt     tail nbt  vss  vss  sg13_lv_nmos  w=112u l=2u    ng=28           $ 7x reference, 140 uA tail for UGF at fast
+
+* The tail gate is filtered from nbr so that the tail's Cgd cannot lift its
+* own gate and the sink gates when the input common mode moves.
+xrt     nbr  nbt  vss  rppd      w=0.5u  l=100u                          $ 51 k
+xct     nbt  vss       cap_cmim  w=30u   l=30u                           $ 1.35 pF
 
 * --------------------------------------------------------------------------
 * ota2 first stage
 * --------------------------------------------------------------------------
-xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=32u  l=0.5u  ng=8            $ 60 uA, short channel for a small load on the summing node
+xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=32u  l=0.5u  ng=8            $ 70 uA, short channel for a small load on the summing node
 xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=32u  l=0.5u  ng=8            $ as xm1p
-xm3p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=24u  l=1u  ng=6              $ long PMOS load, high ro and low flicker
-xm3n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=24u  l=1u  ng=6              $ as xm3p
+xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=35u  l=0.5u  ng=7            $ 54 uA of the 70 uA, short so that lg stays fast
+xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=35u  l=0.5u  ng=7            $ as xm3p
+xm4p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ CMFB trim, 10 to 20 uA over the corners
+xm4n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ as xm4p
+
+* The loads take their gates from the common mode of x1p and x1n, so the
+* first stage holds its own common mode at 1/gm of the loads. With the loads
+* on cmg the tail conductance was integrated on Cc and the common-mode loop
+* broken at cmo/cmg had a right-half-plane pole.
+xrlp    x1p  lg   vss  rppd      w=0.5u  l=200u                          $ 100 k, no bypass capacitor because it cost ota2 margin
+xrln    x1n  lg   vss  rppd      w=0.5u  l=200u                          $ as xrlp
 
 * --------------------------------------------------------------------------
 * ota2 second stage and Miller compensation
 * --------------------------------------------------------------------------
 xm5p    outp x1p  vdd  vdd  sg13_lv_pmos  w=100u l=0.5u  ng=25           $ 160 uA, gm for the non-dominant pole
 xm5n    outn x1n  vdd  vdd  sg13_lv_pmos  w=100u l=0.5u  ng=25           $ as xm5p
-xm6p    s6p  nbr  vss  vss  sg13_lv_nmos  w=128u l=2u    ng=32           $ 8x reference, 160 uA sink
+xm6p    s6p  ns   vss  vss  sg13_lv_nmos  w=128u l=2u    ng=32           $ 8x reference, 160 uA sink
 xm6cp   outp ib   s6p  vss  sg13_lv_nmos  w=64u  l=0.5u  ng=16           $ cascode, keeps the gain near 60 dB
-xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=128u l=2u    ng=32           $ as xm6p
+xm6n    s6n  ns   vss  vss  sg13_lv_nmos  w=128u l=2u    ng=32           $ as xm6p
 xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=64u  l=0.5u  ng=16           $ as xm6cp
 
+* Tail feedforward to the sinks. C2 returns the output common mode to the
+* input gates, and the tail conductance turns it into first-stage current
+* that M5 passes to the outputs. The tail node drives the sink gates through
+* xcff so that the sinks take that current back above the corner set by xrs
+* and the sink gates.
+xrs     nbr  ns   vss  rppd      w=0.5u  l=60u                           $ 31 k, a quarter of this length failed at slow
+xcff    tail ns        cap_cmim  w=22u   l=22u                           $ 0.73 pF
+
 xrzp    x1p  zp   vss  rppd      w=1u  l=6u                              $ nulling resistor, LHP zero below 2x UGF holds the margin at fast
-xccp    zp   outp      cap_cmim  w=17.2u  l=17.2u                        $ 0.45 pF Miller capacitor, UGF 250 MHz as loaded
+xccp    zp   outp      cap_cmim  w=18u  l=18u                            $ 0.49 pF Miller capacitor, UGF 250 MHz as loaded
 xrzn    x1n  zn   vss  rppd      w=1u  l=6u                              $ as xrzp
-xccn    zn   outn      cap_cmim  w=17.2u  l=17.2u                        $ as xccp
+xccn    zn   outn      cap_cmim  w=18u  l=18u                            $ as xccp
 
 * --------------------------------------------------------------------------
 * Common-mode feedback
@@ -61,11 +83,11 @@ xrsn    outn cms  vss  rppd      w=0.5u  l=311u                          $ as xr
 xcsp    outp cms       cap_cmim  w=5u  l=5u                              $ feedforward zero in the CM loop
 xcsn    outn cms       cap_cmim  w=5u  l=5u                              $ as xcsp
 
-xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=8u   l=2u    ng=2            $ half the reference, 10 uA CMFB tail
+xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=12u  l=2u    ng=3            $ 0.75x reference, 15 uA CMFB tail covers the trim range
 xm7     ycm  vcm  tcm  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1            $ CMFB pair at the vcm side
 xm8     cmo  cms  tcm  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1            $ CMFB pair at the sense side
-xm11    ycm  ycm  vdd  vdd  sg13_lv_pmos  w=2u   l=1u    ng=1            $ matches xm10
-xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=2u   l=1u    ng=1            $ diode that the loads mirror at 12:1
+xm11    ycm  ycm  vdd  vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=1            $ matches xm10
+xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=1            $ diode that xm4 mirrors at 2:1, small gate load on cmo
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
@@ -79,6 +101,9 @@ xwx1n   x1n  vss  cparasitic  c=3f
 xwop    outp vss  cparasitic  c=10f
 xwon    outn vss  cparasitic  c=10f
 xwtail  tail vss  cparasitic  c=2f
+xwlg    lg   vss  cparasitic  c=3f
+xwns    ns   vss  cparasitic  c=3f
+xwnbt   nbt  vss  cparasitic  c=2f
 xwcms   cms  vss  cparasitic  c=2f
 xwcmo   cmo  vss  cparasitic  c=3f
 xwcmg   cmg  vss  cparasitic  c=3f
