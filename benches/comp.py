@@ -11,43 +11,20 @@ from meitrak.bench import (FS, TS, BenchError, Corner, fail, figure, read_table,
 from meitrak import loop
 
 TARGETS = (0.1, 0.2, 0.3, 0.4, 0.5)
-PROBE_CODES = (0, 1, 2, 4, 8, 16)
-PROBE_PERIODS = 5
 SETTLE = 24
-PER_SETTING = 36
+PER_SETTING = 28
 AMPLITUDE_FS = 0.5
 FULL_SCALE = 0.5
 FREQUENCY = FS / 256
 RC_NODES = ("xdut.xcomp.rcp", "xdut.xcomp.rcn")
 
 
-# ---- delay table ----------------------------------------------------------
-
-def probe_delays(corner):
-    """Loop delay of each single section, the rest predicted by adding them."""
-    steps = [(loop.first_clock() + (i * PROBE_PERIODS - 0.5) * TS, code)
-             for i, code in enumerate(PROBE_CODES)]
-    steps[0] = (0.0, PROBE_CODES[0])
-    table = loop.run_loop(corner, "comp_probe", corner.vcm, corner.vcm, steps,
-                          len(PROBE_CODES) * PROBE_PERIODS, minutes=20)
-    edges = loop.clock_edges(table, corner)
-    dacs = loop.dac_edges(table)
-    measured = {}
-    for i, code in enumerate(PROBE_CODES):
-        ours = edges[i * PROBE_PERIODS + 2:(i + 1) * PROBE_PERIODS]
-        measured[code] = float(np.mean(measure.loop_delays(ours, dacs, TS)))
-    base = measured[0]
-
-    def predict(code):
-        return base + sum(measured[1 << b] - base for b in range(5) if code >> b & 1)
-
-    return {code: predict(code) for code in range(32)}, measured, table["cpu_s"]
-
+# ---- codes ----------------------------------------------------------------
 
 def choose_codes(predicted):
     chosen = []
     for target in TARGETS:
-        code = min(predicted, key=lambda c: abs(predicted[c] - target * TS))
+        code = measure.nearest_code(predicted, target * TS)
         if code not in chosen:
             chosen.append(code)
     return chosen
@@ -100,9 +77,9 @@ def dac2_resistance(corner):
 def main():
     corner = Corner()
 
-    predicted, measured, probe_cpu = probe_delays(corner)
+    predicted, measured, probe_cpu = loop.probe_delays(corner)
     codes = choose_codes(predicted)
-    print("section delays " + ", ".join(f"{c}: {measured[c] / TS:.3f} Ts" for c in PROBE_CODES),
+    print("section delays " + ", ".join(f"{c}: {t / TS:.3f} Ts" for c, t in measured.items()),
           flush=True)
     print("codes " + ", ".join(f"{c} ({predicted[c] / TS:.3f} Ts)" for c in codes), flush=True)
 

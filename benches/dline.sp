@@ -34,7 +34,8 @@ let delays = vector(32)*0
 
 * ---- one run per setting -------------------------------------------------
 * The second clock edge is timed, so that the line starts from the state
-* that the previous falling edge left.
+* that the previous falling edge left. The run ends 0.75 ns per step after
+* that edge, longer than the step at the slow corner.
 let k = 0
 while k < 32
   let rest = k
@@ -52,7 +53,8 @@ while k < 32
   alterparam b3 = $&bit3
   alterparam b4 = $&bit4
   reset
-  tran 10p 42n
+  let tstop = 18n + 0.75n*k
+  tran 10p $&tstop
   meas tran vsupply find v(vdd) at=0.4n
   let half = vsupply/2
   meas tran delay trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2

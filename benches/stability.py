@@ -18,8 +18,9 @@ FULL_SCALE = 0.5
 def main():
     corner = Corner()
 
-    code, tried, trim_cpu = loop.trim(corner, 0.5 * TS)
-    print(f"dsel code {code}, predicted tau_d {tried[code] / TS:.3f} Ts", flush=True)
+    predicted, _, trim_cpu = loop.probe_delays(corner)
+    code = measure.nearest_code(predicted, 0.5 * TS)
+    print(f"dsel code {code}, predicted tau_d {predicted[code] / TS:.3f} Ts", flush=True)
 
     swing = {}
     for cell in ("int1", "int2"):

@@ -22,6 +22,9 @@ def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40, s
     stop = first_clock() + clocks * TS + TS / 2
     nodes = list(LOOP_NODES) + list(extra_nodes)
     lines = board(corner, inp, inn, dsel, stop)
+    # Looser truncation error than the default halves the steps per period.
+    # The 20-clock pilot gave the same tau_d within 0.5 % as a 20 ps step cap.
+    lines.append(".options trtol=15")
     control = ["save " + " ".join(f"v({n})" for n in nodes) + " i(vsup) i(vrefps) i(vrefns)",
                f"tran {step:.3g} {stop:.6g}",
                *extra_control,
@@ -67,40 +70,25 @@ def loop_delays(table, corner, after=None):
 
 # ---- delay trim -----------------------------------------------------------
 
-def delay_of(corner, code, clocks=10):
-    """Mean loop delay of one dsel code, with zero input so the bit toggles often."""
-    table = run_loop(corner, f"trim{code:02d}", corner.vcm, corner.vcm, code, clocks,
-                     minutes=15)
-    delays = loop_delays(table, corner, after=first_clock() + 3 * TS)
-    return float(np.mean(delays)), table["cpu_s"]
+PROBE_CODES = (0, 1, 2, 4, 8, 16)
+PROBE_PERIODS = 4
+PROBE_SETTLE = 12
 
 
-def trim(corner, target, log=print):
-    """dsel code whose loop delay lies nearest target, by bisection over the codes."""
-    results = {}
-    cpu = 0.0
-
-    def delay(code):
-        nonlocal cpu
-        if code not in results:
-            results[code], spent = delay_of(corner, code)
-            cpu += spent
-            log(f"trim code {code:2d}: tau_d {results[code] / TS:.3f} Ts")
-        return results[code]
-
-    low, high = 0, 31
-    if delay(low) >= target:
-        return low, results, cpu
-    if delay(high) <= target:
-        return high, results, cpu
-    while high - low > 1:
-        middle = (low + high) // 2
-        if delay(middle) <= target:
-            low = middle
-        else:
-            high = middle
-    best = min((low, high), key=lambda c: abs(results[c] - target))
-    return best, results, cpu
+def probe_delays(corner):
+    """Loop delay of each single section in one run; other codes add them up."""
+    starts = [0.0] + [first_clock() + (PROBE_SETTLE + i * PROBE_PERIODS - 0.5) * TS
+                      for i in range(1, len(PROBE_CODES))]
+    table = run_loop(corner, "probe", corner.vcm, corner.vcm, list(zip(starts, PROBE_CODES)),
+                     PROBE_SETTLE + len(PROBE_CODES) * PROBE_PERIODS, minutes=20)
+    edges = clock_edges(table, corner)
+    dacs = dac_edges(table)
+    measured = {}
+    for i, code in enumerate(PROBE_CODES):
+        first = PROBE_SETTLE + i * PROBE_PERIODS + 2
+        ours = edges[first:first + PROBE_PERIODS - 2]
+        measured[code] = float(np.mean(measure.loop_delays(ours, dacs, TS)))
+    return measure.predict_codes(measured), measured, table["cpu_s"]
 
 
 # ---- linear swing of an integrator ----------------------------------------

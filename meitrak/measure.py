@@ -113,6 +113,27 @@ def loop_delays(clock_edges, dac_edges, period):
     return np.array(delays)
 
 
+def predict_codes(single):
+    """Delay of every dsel code from code 0 and the five single-section codes."""
+    needed = [0, 1, 2, 4, 8, 16]
+    missing = [code for code in needed if code not in single]
+    if missing:
+        raise MeasureError(f"no delay for codes {missing}")
+    base = single[0]
+    steps = [single[1 << bit] - base for bit in range(5)]
+    if any(step <= 0 for step in steps):
+        raise MeasureError("a section adds no delay")
+    return {code: base + sum(steps[bit] for bit in range(5) if code >> bit & 1)
+            for code in range(32)}
+
+
+def nearest_code(predicted, target):
+    """The dsel code whose delay lies nearest the target; the lower code on a tie."""
+    if not predicted:
+        raise MeasureError("no delay table")
+    return min(sorted(predicted), key=lambda code: abs(predicted[code] - target))
+
+
 # ---- compensation charge ------------------------------------------------
 
 CATEGORIES = ("rise_after_repeat", "rise_after_transition",

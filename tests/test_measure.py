@@ -156,3 +156,28 @@ def test_sinad_rejects_short_or_garbled_records():
         m.bitstream_sinad(np.ones(100, dtype=int), 250e3, 64e6, 500e3)
     with pytest.raises(m.MeasureError):
         m.bitstream_sinad(np.full(400, 2), 250e3, 64e6, 500e3)
+
+
+# ---- delay codes --------------------------------------------------------
+
+def test_predict_codes_adds_sections():
+    single = {0: 1.0, 1: 1.4, 2: 1.8, 4: 2.6, 8: 4.2, 16: 7.4}
+    table = m.predict_codes(single)
+    assert table[0] == pytest.approx(1.0)
+    assert table[3] == pytest.approx(1.8 + 0.4)
+    assert table[31] == pytest.approx(1.0 + 0.4 + 0.8 + 1.6 + 3.2 + 6.4)
+    assert m.nearest_code(table, 7.8) == 17
+    assert m.nearest_code(table, 7.35) == 16
+    assert m.nearest_code(table, 5.0) == 10
+
+
+def test_nearest_code_in_both_orders():
+    assert m.nearest_code({3: 5.0, 4: 6.0}, 5.4) == 3
+    assert m.nearest_code({4: 6.0, 3: 5.0}, 5.6) == 4
+
+
+def test_predict_codes_rejects_missing_or_flat_sections():
+    with pytest.raises(m.MeasureError):
+        m.predict_codes({0: 1.0, 1: 1.4})
+    with pytest.raises(m.MeasureError):
+        m.predict_codes({0: 1.0, 1: 0.9, 2: 1.8, 4: 2.6, 8: 4.2, 16: 7.4})
