@@ -8,7 +8,7 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic clean
+.PHONY: all logic test loop clean
 
 all: logic
 
@@ -30,6 +30,13 @@ build/eld_ctrl.json: rtl/eld_ctrl.sv
 
 build/eld_ctrl.sp: build/eld_ctrl.json scripts/logic_netlist.py
 	$(PYTHON) scripts/logic_netlist.py $< $(KITSPICE) $@
+
+# ---- checks --------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+loop: logic
+	signoff sim signoff/meitrak.toml sine --corner typ --samples 0
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log

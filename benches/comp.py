@@ -16,7 +16,7 @@ PER_SETTING = 28
 AMPLITUDE_FS = 0.5
 FULL_SCALE = 0.5
 FREQUENCY = FS / 256
-RC_NODES = ("xdut.xcomp.rcp", "xdut.xcomp.rcn")
+RC_NODES = ("xdut.xcomp.ccp", "xdut.xcomp.mxp", "xdut.xcomp.ccn", "xdut.xcomp.mxn")
 
 
 # ---- codes ----------------------------------------------------------------
@@ -100,8 +100,8 @@ def main():
     edges = loop.clock_edges(table, corner)
     bits = loop.bits(table, corner, edges)
     dacs = loop.dac_edges(table)
-    current_p = (table["v(xdut.xcomp.rcp)"] - table["v(xdut.s2p)"]) / rc
-    current_n = (table["v(xdut.xcomp.rcn)"] - table["v(xdut.s2n)"]) / rc
+    current_p = (table["v(xdut.xcomp.ccp)"] - table["v(xdut.xcomp.mxp)"]) / rc
+    current_n = (table["v(xdut.xcomp.ccn)"] - table["v(xdut.xcomp.mxn)"]) / rc
     current = (current_n - current_p) / 2
 
     sample = edges + 0.9 * TS

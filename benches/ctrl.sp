@@ -61,22 +61,22 @@ tline  line  0     clkd  0  z0=50 td={tdelay}
 xcmp   inp inn clk0 q qb vdd 0 comparator
 xdut   clk rst_n q clkd clk0 dout doutb up dn md rst3 vdd 0 eld_ctrl
 xdac   dout doutb d1p d1n d2p d2n vrefp vrefn vdd 0 dac
-xdly   clk0 dly_out 0 0 0 0 vdd vdd 0 delay_line
 
 * ---- loads ---------------------------------------------------------------
 rd1p   d1p   vcmb  10k
 rd1n   d1n   vcmb  10k
 rd2p   d2p   vcmb  80k
 rd2n   d2n   vcmb  80k
-xw_clk0  clk0    0 cparasitic c=10f
+* clk0 carries its wire and the delay line input, about 10 fF each.
+xw_clk0  clk0    0 cparasitic c=20f
 xw_dout  dout    0 cparasitic c=6f
 xw_doutb doutb   0 cparasitic c=4f
 xw_q     q       0 cparasitic c=3f
-xw_up    up      0 cparasitic c=6f
-xw_dn    dn      0 cparasitic c=6f
-xw_md    md      0 cparasitic c=6f
-xw_rst3  rst3    0 cparasitic c=6f
-xw_dly   dly_out 0 cparasitic c=4f
+* The compensation switches are gate loads, estimated from their widths.
+xw_up    up      0 cparasitic c=12f
+xw_dn    dn      0 cparasitic c=12f
+xw_md    md      0 cparasitic c=14f
+xw_rst3  rst3    0 cparasitic c=18f
 
 .control
 set num_threads=1
@@ -92,13 +92,15 @@ let rst3_pulses = 0
 let md_expected = 0
 let rst3_expected = 0
 let recovery_min = 1
+let t2_minus_t1_short_ps = 0
+let t2_minus_t1_long_ps = 0
 let run = 0
 
 * ---- two runs, clkd at 0.1 Ts and 0.5 Ts ---------------------------------
 foreach delay 1.5625n 7.8125n
   alterparam tdelay = $delay
   reset
-  tran 20p 345n
+  tran 50p 345n
   meas tran vsupply find v(vdd) at=20n
   let half = vsupply/2
   let worst_run = 0

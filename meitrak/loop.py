@@ -5,7 +5,7 @@ import numpy as np
 
 from meitrak import measure
 from meitrak.bench import (TCLK, TS, RESET_RELEASE, BenchError, board, read_table,
-                           run_ngspice, write_deck)
+                           resource_seconds, run_ngspice, write_deck)
 
 LOOP_NODES = ["clk0", "dout", "xdut.d2p", "xdut.d2n", "xdut.o1p", "xdut.o1n",
               "xdut.o2p", "xdut.o2n"]
@@ -16,26 +16,38 @@ def first_clock():
     return RESET_RELEASE + TCLK
 
 
-def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40, step=500e-12,
-             extra_control=()):
+# The trapezoidal rule stopped on a too small time step in most loop runs, so
+# Gear is used. A looser truncation error (trtol=30) cut the steps per period
+# from 311 to 233 in the 20-clock pilot with the same tau_d within 0.1 %.
+# Where Gear also stops, the run is repeated once at a tight reltol.
+INTEGRATION = (".options method=gear trtol=30", ".options method=gear reltol=1e-4")
+
+
+def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40, step=500e-12):
     """Run the whole loop for a number of clk0 periods and return its waveforms."""
     stop = first_clock() + clocks * TS + TS / 2
     nodes = list(LOOP_NODES) + list(extra_nodes)
-    lines = board(corner, inp, inn, dsel, stop)
-    # Looser truncation error than the default halves the steps per period.
-    # The 20-clock pilot gave the same tau_d within 0.5 % as a 20 ps step cap.
-    lines.append(".options trtol=15")
-    control = ["save " + " ".join(f"v({n})" for n in nodes) + " i(vsup) i(vrefps) i(vrefns)",
-               f"tran {step:.3g} {stop:.6g}",
-               *extra_control,
+    vectors = " ".join(f"v({n})" for n in nodes) + " i(vsup) i(vrefps) i(vrefns)"
+    control = [f"save {vectors}", f"tran {step:.3g} {stop:.6g}",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               f"wrdata {name}.dat " + " ".join(f"v({n})" for n in nodes)
-               + " i(vsup) i(vrefps) i(vrefns)"]
-    deck = write_deck(corner, name, lines, control)
-    log, wall, cpu = run_ngspice(deck, minutes)
+               f"wrdata {name}.dat {vectors}"]
+    started = resource_seconds()
+    for attempt, options in enumerate(INTEGRATION):
+        lines = board(corner, inp, inn, dsel, stop) + [options]
+        deck = write_deck(corner, name, lines, control)
+        try:
+            log, wall, _ = run_ngspice(deck, minutes)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or attempt:
+                raise
+            log_path = deck.with_suffix(".log")
+            log_path.rename(log_path.with_suffix(".trap.log"))
+            print(f"{name}: time step too small, repeated at reltol=1e-4", flush=True)
+            continue
+        break
     table = read_table(deck.parent / f"{name}.dat",
                        ["time"] + [f"v({n})" for n in nodes] + ["i(vsup)", "i(vrefps)", "i(vrefns)"])
-    table["cpu_s"] = cpu
+    table["cpu_s"] = resource_seconds() - started
     table["wall_s"] = wall
     return table
 
@@ -71,8 +83,8 @@ def loop_delays(table, corner, after=None):
 # ---- delay trim -----------------------------------------------------------
 
 PROBE_CODES = (0, 1, 2, 4, 8, 16)
-PROBE_PERIODS = 4
-PROBE_SETTLE = 12
+PROBE_PERIODS = 5
+PROBE_SETTLE = 40
 
 
 def probe_delays(corner):

@@ -19,15 +19,17 @@ module eld_ctrl (
   // ---- clock divider -----------------------------------------------------
   logic divide;
   logic divide_delayed;
+  logic divide_held;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) divide <= 1'b0;
     else        divide <= ~divide;
 
-  // The delay cell holds clk0 back so that RST2 is released well before
-  // the window flip-flop is clocked (recovery at the fast corner).
-  (* keep *) sg13g2_dlygate4sd1_1 clk0_delay  (.X(divide_delayed), .A(divide));
-  (* keep *) sg13g2_buf_4         clk0_driver (.X(clk0), .A(divide_delayed));
+  // The delay cells hold clk0 back so that RST2 is released at least
+  // 0.3 ns before the window flip-flop is clocked, also at the fast corner.
+  (* keep *) sg13g2_dlygate4sd3_1 clk0_delay  (.X(divide_delayed), .A(divide));
+  (* keep *) sg13g2_dlygate4sd2_1 clk0_hold   (.X(divide_held), .A(divide_delayed));
+  (* keep *) sg13g2_buf_4         clk0_driver (.X(clk0), .A(divide_held));
 
   // ---- period resets -----------------------------------------------------
   logic rst2_n;
@@ -66,10 +68,12 @@ module eld_ctrl (
   );
 
   // ---- window gates ------------------------------------------------------
-  // The opening edge enters on C, the input next to the output in the
-  // series pull-up, to shorten the rising edge against the falling one.
-  (* keep *) sg13g2_nor3_1 up_gate (.Y(up), .A(y_old),  .B(rise_seen), .C(window_n));
-  (* keep *) sg13g2_nor3_1 dn_gate (.Y(dn), .A(~y_old), .B(fall_seen), .C(window_n));
+  // The window opens on a rise through three PMOS in series and closes on
+  // a fall through one NMOS. The opening edge enters on C, next to the
+  // output, and the double-strength gate keeps the rise short under the
+  // switch load.
+  (* keep *) sg13g2_nor3_2 up_gate (.Y(up), .A(y_old),  .B(rise_seen), .C(window_n));
+  (* keep *) sg13g2_nor3_2 dn_gate (.Y(dn), .A(~y_old), .B(fall_seen), .C(window_n));
 
   // ---- dump latch --------------------------------------------------------
   // md is stored inverted because the kit has no flip-flop with an

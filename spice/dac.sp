@@ -13,15 +13,15 @@ xpb_n  d1n_g  db     vss    vss   sg13_lv_nmos w=3u  l=0.13u ng=2   $ as xpa_n
 xpb_p  d1n_g  db     vdd    vdd   sg13_lv_pmos w=6u  l=0.13u ng=3   $ as xpa_p
 
 * ---- DAC1 switches, into R_dac1 = 10 k -------------------------------------
-xs1p_n d1p    d1p_g  vrefn  vss   sg13_lv_nmos w=48u l=0.13u ng=16  $ R_on 80 ohm at ss, 1.08 V, 0 C (limit 100)
-xs1p_p d1p    d1p_g  vrefp  vdd   sg13_lv_pmos w=60u l=0.13u ng=20  $ R_on 82 ohm at ss, 1.08 V, 0 C (limit 100)
+xs1p_n d1p    d1p_g  vrefn  vss   sg13_lv_nmos w=48u l=0.13u ng=16  $ R_on 73 ohm at ss, 1.08 V, 0 C (limit 100)
+xs1p_p d1p    d1p_g  vrefp  vdd   sg13_lv_pmos w=60u l=0.13u ng=20  $ R_on 83 ohm at ss, 1.08 V, 0 C (limit 100)
 xs1n_n d1n    d1n_g  vrefn  vss   sg13_lv_nmos w=48u l=0.13u ng=16  $ as xs1p_n
 xs1n_p d1n    d1n_g  vrefp  vdd   sg13_lv_pmos w=60u l=0.13u ng=20  $ as xs1p_p
 
 * ---- DAC2 switches, into R_dac2 = 80 k -------------------------------------
 * R_on is kept near 0.5% of R_dac2 because the eld_bias replica has no
 * switch in series, so R_on shows up as a ratio error of the compensation.
-xs2p_n d2p    db     vrefn  vss   sg13_lv_nmos w=8u  l=0.13u ng=4   $ R_on 480 ohm at ss
+xs2p_n d2p    db     vrefn  vss   sg13_lv_nmos w=8u  l=0.13u ng=4   $ R_on 477 ohm at ss
 xs2p_p d2p    db     vrefp  vdd   sg13_lv_pmos w=12u l=0.13u ng=6   $ R_on 410 ohm at ss
 xs2n_n d2n    d      vrefn  vss   sg13_lv_nmos w=8u  l=0.13u ng=4   $ as xs2p_n
 xs2n_p d2n    d      vrefp  vdd   sg13_lv_pmos w=12u l=0.13u ng=6   $ as xs2p_p

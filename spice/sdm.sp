@@ -23,6 +23,14 @@ xctrl  clk rst_n q clkd clk0 dout doutb up dn md rst3 vdd vss eld_ctrl
 xdac   dout doutb d1p d1n d2p d2n vrefp vrefn vdd vss dac
 xcomp  up dn md rst3 s2p s2n pb nb vcm vdd vss eld_comp
 
+* ---- local decoupling ---------------------------------------------------
+* The DAC1 pre-drivers pull sharp currents from vdd, and without local
+* charge the supply pin rings against its bond wire and board.
+xdec_vdd   vdd   vss cap_cmim w=40u l=40u      $ 2.4 pF, one of two
+xdec_vdd2  vdd   vss cap_cmim w=40u l=40u
+xdec_refp  vrefp vss cap_cmim w=30u l=30u      $ 1.4 pF
+xdec_refn  vrefn vss cap_cmim w=30u l=30u
+
 * ---- wire loads between blocks -------------------------------------------
 xw_o1p o1p vss cparasitic c=8f
 xw_o1n o1n vss cparasitic c=8f

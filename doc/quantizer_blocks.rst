@@ -1,0 +1,196 @@
+.. ==========================================================================
+.. quantizer_blocks.rst  Comparator, delay line, DAC switches, control logic
+.. ==========================================================================
+
+Quantizer, loop delay and control logic
+=======================================
+
+1. Design
+---------
+
+The comparator decides on the rising edge of clk0. The delay line delays
+clk0 to clkd, and the retiming flip-flop in eld_ctrl launches the bit on
+clkd, so the loop delay is set by the clock path and not by regeneration.
+dout and doutb drive the DAC switches. The control logic opens a window on
+the clk0 edge and closes it on the dout or doutb edge, and the compensation
+network steers its current into Cc while up or dn is asserted.
+
+Every figure in this note comes from schematic simulation with estimated
+wire loads, at the three locked corners (typ, slow and fast).
+
+2. Comparator
+-------------
+
+The comparator is a StrongARM stage with an NMOS input pair, followed by a
+set-reset latch of two NAND gates. Both StrongARM outputs are precharged
+high while clk is low, and the latch holds q and qb through that half
+period. The table below lists its ports.
+
+============  =========  ===================================================
+Port          Direction  Function
+============  =========  ===================================================
+inp, inn      in         second integrator outputs, about 0.6 V common mode
+clk           in         clk0, decision on the rising edge
+q, qb         out        decision, q = 1 when inp > inn
+vdd, vss      supply
+============  =========  ===================================================
+
+The comparator testbench drives 10 mV of alternating sign through 1 kOhm on
+each input and loads q with a retiming flip-flop. The resolution time runs
+from the 50% crossing of clk at the comparator to the 50% crossing of q,
+worst over both signs. Kickback is the peak-to-peak differential disturbance
+at the inputs over one period with a static input.
+
+====================  ======  ======  ======  =====
+Figure                typ     slow    fast    Limit
+====================  ======  ======  ======  =====
+t_resolve_ns          0.329   0.545   0.227   0.6
+kickback_mv           22.5    14.4    30.7
+====================  ======  ======  ======  =====
+
+The comparator has 19 transistors.
+
+3. Delay line
+-------------
+
+Five sections of weight 1, 2, 4, 8 and 16 units are placed in series. Each
+section is one inverter pair (two pairs for weights 8 and 16) with a
+cap_cmim on the node between the inverters, and a transmission-gate
+multiplexer that either passes the pair or bypasses it. Setting s_i = 1
+puts section i in the path. The first inverter of each pair has a 0.5 um
+channel, which halves the corner spread of the step against a minimum
+channel. The caps were fitted for a 0.35 ns unit at typ.
+
+============  =========  ===================================================
+Port          Direction  Function
+============  =========  ===================================================
+in            in         clk0
+out           out        clkd, to the retiming flip-flop
+s0 to s4      in         static setting, s_i = 1 adds 2^i units
+vdd, vss      supply
+============  =========  ===================================================
+
+The dline testbench drives the line through 50 Ohm with 50 ps edges, loads
+it with a flip-flop clock pin and 4 fF, and times the second rising edge of
+every setting in its own run. The table gives the results. The step is the
+largest change between adjacent settings.
+
+================  ======  ======  ======  ===============================
+Figure            typ     slow    fast    Need
+================  ======  ======  ======  ===============================
+unit_ns           0.342   0.544   0.296
+step_max_ns       0.384   0.686   0.480   below 0.78 at every corner
+step_min_ns       0.295   0.229   0.260
+delay_min_ns      0.411   0.718   0.260   with flip-flop and DAC, below 1.56
+delay_max_ns      11.00   17.57   9.42    with flip-flop and DAC, above 8.6 at fast
+================  ======  ======  ======  ===============================
+
+The delay line has 58 transistors.
+
+4. DAC switches
+---------------
+
+Each output is an inverter whose rails are vrefp and vrefn. The DAC2
+switches are driven by d and db directly. The wide DAC1 switches are driven
+through one predriver inverter each, crossed so that d and db carry the same
+load, which places the DAC1 edge 0.1 to 0.3 ns after the DAC2 edge.
+
+============  =========  ===================================================
+Port          Direction  Function
+============  =========  ===================================================
+d, db         in         bit and its complement from eld_ctrl
+d1p, d1n      out        to R_dac1, d1p = vrefp when d = 1
+d2p, d2n      out        to R_dac2, d2p = vrefp when d = 1
+vrefp, vrefn  in         0.85 V and 0.35 V
+vdd, vss      supply
+============  =========  ===================================================
+
+The on-resistance was checked in a sizing run with 10 kOhm and 80 kOhm loads
+to vcm (not a project bench). The table lists the worst switch of each DAC.
+
+==================  ======  ======  ======  =====
+R_on (Ohm)          typ     slow    fast    Limit
+==================  ======  ======  ======  =====
+DAC1                68      83      55      100
+DAC2                335     477     270
+==================  ======  ======  ======  =====
+
+The DAC has 12 transistors.
+
+5. Control logic
+----------------
+
+eld_ctrl is written in SystemVerilog and synthesised to the kit's standard
+cells. The cells on the window paths are instantiated by hand and kept:
+the window flip-flop, both transition flip-flops, the retiming flip-flop and
+the two NOR3 gates that drive up and dn. The open edge and the close edge
+each pass a dfrbp_1 clocked on a rising edge and then one NOR3 input. The
+flip-flop and gate count below is from the synthesised netlist.
+
+============  =========  ===================================================
+Port          Direction  Function
+============  =========  ===================================================
+clk           in         128 MHz clock
+rst_n         in         asynchronous reset, low active
+cmp           in         comparator q
+clkd          in         delayed clk0 from the delay line
+clk0          out        clk divided by two, to comparator and delay line
+dout, doutb   out        retimed bit and complement, to the DAC
+up, dn        out        charge window, up for a 0 to 1 transition
+md            out        dump Cc into the int2 virtual ground
+rst3          out        reset Cc to vcm
+vdd, vss      supply
+============  =========  ===================================================
+
+The registers are listed below. RST2 is asserted while clk and clk0 are
+both low, from 0.75 Ts to Ts.
+
+==========  ==========  ===========  =======================================
+Register    Clock       Clear        Content
+==========  ==========  ===========  =======================================
+divide      clk         rst_n        toggles, gives clk0 through three cells
+retime      clkd        rst_n        dout = cmp, doutb from Q_N
+y_old       RST2 fall   rst_n        dout of the period before
+window      clk0        RST2, rst_n  1 from the clk0 edge
+rise_seen   dout        RST2, rst_n  1 after dout rises
+fall_seen   doutb       RST2, rst_n  1 after doutb rises
+md_n        clk0        transition   loads 1 at clk0, cleared by a transition
+==========  ==========  ===========  =======================================
+
+The outputs follow from these registers: up = window and not rise_seen and
+not y_old, dn = window and not fall_seen and y_old, md = not md_n and
+rst3 = RST2 and not md. md is stored inverted because the kit has no
+flip-flop with an asynchronous set. It is therefore asserted while rst_n is
+low, and the first clk0 edge after reset releases it. y_old is loaded when
+RST2 is released, not when it is asserted. Loading it at 0.75 Ts would race
+the clear of the window and give a short pulse on the other window output.
+The same value reaches the gates either way, because dout does not change
+between 0.75 Ts and the next clkd edge.
+
+clk0 passes two delay cells and a buffer, so that RST2 is released well
+before the window flip-flop is clocked.
+
+The ctrl testbench runs the synthesised netlist with the comparator and the
+DAC as neighbours, a 128 MHz clock through 50 Ohm and the bit pattern
+0000 1100 1101 0101 1100. An ideal line delays clk0 to clkd by 0.1 Ts in
+one run and 0.5 Ts in the other. Each window error is the up or dn high
+time minus the time from the clk0 edge to the dout or doutb edge, all at
+50% of the supply. A negative error is a short window.
+
+=========================  ======  ======  ======
+Figure                     typ     slow    fast
+=========================  ======  ======  ======
+t2_minus_t1_ps, worst      -36.2   SLOW_T  -14.9
+t2_minus_t1_short_ps       -36.2   SLOW_S  -14.9
+t2_minus_t1_long_ps        -35.7   SLOW_L  -14.2
+recovery_margin_ns         0.606   SLOW_R  0.503
+md_pulses (expected 20)    20      SLOW_M  20
+rst3_pulses (expected 20)  20      SLOW_P  20
+sequence_errors            0       SLOW_E  0
+bit_errors                 0       SLOW_B  0
+=========================  ======  ======  ======
+
+The up and dn loads in the testbench are 12 fF, estimated from the gate
+widths of the compensation switches. The window error depends on that load,
+because up and dn rise through three PMOS in series and fall through one
+NMOS. The control logic has 294 transistors.
