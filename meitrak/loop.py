@@ -84,7 +84,7 @@ def loop_delays(table, corner, after=None):
 
 PROBE_CODES = (0, 1, 2, 4, 8, 16)
 PROBE_PERIODS = 5
-PROBE_SETTLE = 40
+PROBE_SETTLE = 60
 
 
 def probe_delays(corner):

@@ -33,7 +33,7 @@ xmt     tail nbt  vss  vss  sg13_lv_nmos  w=112u l=2u    ng=28           $ 7x re
 * The tail gate is filtered from nbr so that the tail's Cgd cannot lift its
 * own gate and the sink gates when the input common mode moves.
 xrt     nbr  nbt  vss  rppd      w=0.5u  l=100u                          $ 51 k
-xct     nbt  vss       cap_cmim  w=30u   l=30u                           $ 1.35 pF
+xct     nbt  vss       cap_cmim  w=14u   l=14u                           $ 0.3 pF, start-up within 40 ns
 
 * --------------------------------------------------------------------------
 * ota2 first stage

@@ -1,0 +1,108 @@
+.. ==========================================================================
+.. datasheet.rst  Meitrak modulator datasheet
+.. ==========================================================================
+
+Meitrak second-order CT sigma-delta modulator
+=============================================
+
+1. Description
+--------------
+
+Meitrak digitizes a differential voltage of up to 0.5 V peak in a 500 kHz
+band. It samples at fs = 64 MHz (Ts = 15.625 ns), so the oversampling ratio
+is 64, and delivers a 1-bit stream on dout with clk0 beside it for the
+decimator. The loop is a cascade of two fully differential active-RC
+integrators with distributed 1-bit NRZ feedback. Each integrator runs on a
+two-stage Miller OTA with continuous resistive-sense common-mode feedback.
+A StrongARM comparator with a set-reset latch quantizes the second
+integrator on the rising edge of clk0.
+
+The excess loop delay tau_d is set by a clock path, not by the comparator.
+A pin-selected delay line delays clk0 to clkd, and a retiming flip-flop
+clocked by clkd launches dout into both DACs, so tau_d is held near 0.5 Ts
+and does not move with the input. The control logic measures tau_d in every
+period. A current of 2 I_DAC2 is steered into Cc from the clk0 edge until
+the DAC2 input changes, and the charge is then dumped through Rc into the
+virtual ground of the second integrator. Every transition of the bit thus
+receives the DAC2 charge that the delay withheld (2 I_DAC2 tau_d, with the
+sign of the new bit). The technique follows the paper on ELD tracking
+compensation for active-RC CT sigma-delta modulators (Sections II and III).
+
+2. Ports
+--------
+
+The top cell sdm has the ports below.
+
+============  =========  ==================================================
+Port          Direction  Function
+============  =========  ==================================================
+vdd, vss      supply     1.08 to 1.32 V
+inp, inn      in         input around vcm, 0.5 V differential full scale
+vrefp, vrefn  in         DAC reference, 0.85 V and 0.35 V
+vcm           in         0.60 V, common-mode target and Cc reset level
+ibias         in         20 uA bias current into the IP
+clk           in         128 MHz, 50 % duty
+rst_n         in         asynchronous reset, low active
+dsel[4:0]     in         loop-delay setting
+dout          out        bitstream, launched by clkd
+clk0          out        64 MHz sampling clock
+============  =========  ==================================================
+
+3. Operation
+------------
+
+3.1 Loop coefficients
+~~~~~~~~~~~~~~~~~~~~~
+
+The first integrator has R_in = R_dac1 = 10 kOhm and C1 = 6 pF, the second
+R2 = 42 kOhm, R_dac2 = 80 kOhm and C2 = 2 pF. The ratio of the DAC2 path to
+the double-integration path is k2/k1 = R_dac1 C1 R2 / (R_dac2 Ts) = 2.0. The
+zero-delay value is 1.5. The compensation restores every DAC2 transition,
+but the DAC1 error is left, and it lowers the effective k2 by about
+k1 tau_d, so k2/k1 is raised by 0.5.
+
+3.2 Clock and reset signals
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench supplies clk at 2 fs. The control logic divides it to clk0 and
+decodes RST2 (clk and clk0 both low, 0.75 Ts to Ts) from the two. Running
+clk at twice the sample rate gives the quarter-period reset phases without
+a second clock input, so the IP takes one clock pin. The paper's design ran
+at 250 MS/s for a 2 MHz band. At 64 MS/s the same OSR covers 500 kHz, and
+the longer period leaves room for a transistor-level loop delay of up to
+0.55 Ts from a delay line of cap-loaded inverters.
+
+The table below lists the signals of one period, with t from the clk0 edge.
+
+========  ======================================  =========================
+Signal    Asserted                                Released
+========  ======================================  =========================
+up / dn   0, when y_old is 0 / 1                  dout / doutb edge, or RST2
+md        dout or doutb edge                      next clk0 edge
+RST2      0.75 Ts                                 Ts
+rst3      0.75 Ts, only where md stayed off       Ts
+========  ======================================  =========================
+
+3.3 Choice of Cc and Rc
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The virtual ground of int2 looks like 1/(2 pi GBW2 C2), about 0.3 kOhm, and
+moves by a few millivolts at each transition. The voltage stored on Cc must
+be far larger, so Cc = 0.2 pF (0.1 C2) is charged by a current of 2 I_DAC2
+= 6.25 uA to about 0.24 V at tau_d = 0.5 Ts. The sources run all the time
+and are steered between Cc and vcm, because a switched source would inject
+its drain charge into Cc. Rc = 1.56 kOhm in series with the MD switch sets
+tau = Cc (Rc + R_on + Z_vg). The paper's settling measure
+N = (Ts - tau_d) / tau must stay at 4 or more. The specification allows
+tau up to 1.95 ns at tau_d = 0.5 Ts.
+
+3.4 Noise budget
+~~~~~~~~~~~~~~~~
+
+The input-referred noise is integrated from 100 Hz to 500 kHz. The four
+10 kOhm resistors of int1 contribute 20 uVrms at 100 C, and ota1 is doubled
+by the noise gain 1 + R_in/R_dac1. The second integrator, the comparator
+and the kT/C of Cc are divided by the gain of int1 in the band. The target
+is 25 uVrms (the stretch row) against 40 uVrms in the specification.
+
+RESULTS_SECTIONS
