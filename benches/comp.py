@@ -94,7 +94,7 @@ def main():
     half = AMPLITUDE_FS * FULL_SCALE / 2
     table = loop.run_loop(corner, "comp", f"sin({corner.vcm} {half} {FREQUENCY})",
                           f"sin({corner.vcm} {-half} {FREQUENCY})", steps, clocks,
-                          extra_nodes=RC_NODES + ("xdut.s2p", "xdut.s2n"), minutes=50)
+                          extra_nodes=RC_NODES + ("xdut.s2p", "xdut.s2n"), minutes=70)
 
     time = table["time"]
     edges = loop.clock_edges(table, corner)
@@ -142,9 +142,15 @@ def main():
 
     for index, code in enumerate(codes):
         mine = record & (setting == index)
-        part = measure.charge_categories(bits[:periods][mine], charges[mine], expected[mine])
-        name, value = measure.worst_category(part)
         tau = delays[mine & (delays > 0)]
+        if tau.size == 0:
+            print(f"code {code}: no transition", flush=True)
+            continue
+        part = measure.charge_categories(bits[:periods][mine], charges[mine], expected[mine])
+        if all(value is None for value in part.values()):
+            print(f"code {code}: no transition inside the setting", flush=True)
+            continue
+        name, value = measure.worst_category(part)
         print(f"code {code}: tau_d {np.mean(tau) / TS:.3f} Ts, worst {name} {100 * value:+.2f} %",
               flush=True)
 

@@ -25,7 +25,7 @@ def main():
     half = AMPLITUDE_FS * FULL_SCALE / 2
     table = loop.run_loop(corner, "sine", f"sin({corner.vcm} {half} {FREQUENCY})",
                           f"sin({corner.vcm} {-half} {FREQUENCY})", code, SETTLE + RECORD,
-                          minutes=50)
+                          minutes=100)
 
     edges = loop.clock_edges(table, corner)
     bits = loop.bits(table, corner, edges)[SETTLE:SETTLE + RECORD]

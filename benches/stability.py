@@ -30,7 +30,7 @@ def main():
 
     vin = INPUT_FS * FULL_SCALE
     table = loop.run_loop(corner, "stability", corner.vcm + vin / 2, corner.vcm - vin / 2, code,
-                          SETTLE + RECORD, minutes=45)
+                          SETTLE + RECORD, minutes=80)
 
     edges = loop.clock_edges(table, corner)
     if edges.size < SETTLE + RECORD:

@@ -121,11 +121,11 @@ The DAC has 12 transistors.
 ----------------
 
 eld_ctrl is written in SystemVerilog and synthesised to the kit's standard
-cells. The cells on the window paths are instantiated by hand and kept:
-the window flip-flop, both transition flip-flops, the retiming flip-flop and
-the two NOR3 gates that drive up and dn. The open edge and the close edge
-each pass a dfrbp_1 clocked on a rising edge and then one NOR3 input. The
-flip-flop and gate count below is from the synthesised netlist.
+cells. The cells on the window paths are instantiated by hand and kept: the
+window flip-flop, both transition flip-flops, the retiming flip-flop and the
+two NOR3 gates (sg13g2_nor3_2) that drive up and dn. The open edge and the
+close edge each pass a dfrbp_1 clocked on a rising edge and then one NOR3
+input.
 
 ============  =========  ===================================================
 Port          Direction  Function
@@ -180,17 +180,19 @@ time minus the time from the clk0 edge to the dout or doutb edge, all at
 =========================  ======  ======  ======
 Figure                     typ     slow    fast
 =========================  ======  ======  ======
-t2_minus_t1_ps, worst      -36.2   SLOW_T  -14.9
-t2_minus_t1_short_ps       -36.2   SLOW_S  -14.9
-t2_minus_t1_long_ps        -35.7   SLOW_L  -14.2
-recovery_margin_ns         0.606   SLOW_R  0.503
-md_pulses (expected 20)    20      SLOW_M  20
-rst3_pulses (expected 20)  20      SLOW_P  20
-sequence_errors            0       SLOW_E  0
-bit_errors                 0       SLOW_B  0
+t2_minus_t1_ps, worst      9.8     21.0    9.0
+t2_minus_t1_short_ps       9.5     20.5    9.0
+t2_minus_t1_long_ps        9.8     21.0    8.9
+recovery_margin_ns         0.606   0.864   0.503
+md_pulses (expected 20)    20      20      20
+rst3_pulses (expected 20)  20      20      20
+sequence_errors            0       0       0
+bit_errors                 0       0       0
 =========================  ======  ======  ======
 
 The up and dn loads in the testbench are 12 fF, estimated from the gate
 widths of the compensation switches. The window error depends on that load,
 because up and dn rise through three PMOS in series and fall through one
-NMOS. The control logic has 294 transistors.
+NMOS, so the final gates are the double-strength NOR3. The switch
+thresholds of the compensation network are not part of this figure. The
+control logic has 294 transistors.

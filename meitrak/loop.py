@@ -19,20 +19,23 @@ def first_clock():
 # The trapezoidal rule stopped on a too small time step in most loop runs, so
 # Gear is used. A looser truncation error (trtol=30) cut the steps per period
 # from 311 to 233 in the 20-clock pilot with the same tau_d within 0.1 %.
-# Where Gear also stops, the run is repeated once at a tight reltol.
-INTEGRATION = (".options method=gear trtol=30", ".options method=gear reltol=1e-4")
+# Gear also stopped once, near a DAC edge, with a time step of 1e-21 s. The
+# 1 Tohm shunt on every node and a second try on a shifted time grid are there
+# for that case; the shunt leaks under 1 pA, against 10 fC a transition.
+INTEGRATION = ((".options method=gear trtol=30 rshunt=1e12", 500e-12),
+               (".options method=gear trtol=30 rshunt=1e12", 370e-12))
 
 
-def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40, step=500e-12):
+def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40):
     """Run the whole loop for a number of clk0 periods and return its waveforms."""
     stop = first_clock() + clocks * TS + TS / 2
     nodes = list(LOOP_NODES) + list(extra_nodes)
     vectors = " ".join(f"v({n})" for n in nodes) + " i(vsup) i(vrefps) i(vrefns)"
-    control = [f"save {vectors}", f"tran {step:.3g} {stop:.6g}",
-               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               f"wrdata {name}.dat {vectors}"]
     started = resource_seconds()
-    for attempt, options in enumerate(INTEGRATION):
+    for attempt, (options, step) in enumerate(INTEGRATION):
+        control = [f"save {vectors}", f"tran {step:.3g} {stop:.6g}",
+                   "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                   f"wrdata {name}.dat {vectors}"]
         lines = board(corner, inp, inn, dsel, stop) + [options]
         deck = write_deck(corner, name, lines, control)
         try:
@@ -41,8 +44,8 @@ def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40, s
             if "timestep too small" not in str(error).lower() or attempt:
                 raise
             log_path = deck.with_suffix(".log")
-            log_path.rename(log_path.with_suffix(".trap.log"))
-            print(f"{name}: time step too small, repeated at reltol=1e-4", flush=True)
+            log_path.rename(log_path.with_suffix(".first.log"))
+            print(f"{name}: time step too small, repeated on a shifted time grid", flush=True)
             continue
         break
     table = read_table(deck.parent / f"{name}.dat",

@@ -26,5 +26,5 @@ Fix
 
 The final gates are sg13g2_nor3_2, the double-strength cell with the same
 topology and transistor count, so both edges still pass the same cell
-type. The results of the ctrl testbench after the change are in the
-control logic section of the block notes.
+type. The ctrl testbench then gave +9.8 ps at typ, +21.0 ps at slow and
++9.0 ps at fast (schematic), with the window now slightly long.
