@@ -95,7 +95,7 @@ def probe_delays(corner):
     starts = [0.0] + [first_clock() + (PROBE_SETTLE + i * PROBE_PERIODS - 0.5) * TS
                       for i in range(1, len(PROBE_CODES))]
     table = run_loop(corner, "probe", corner.vcm, corner.vcm, list(zip(starts, PROBE_CODES)),
-                     PROBE_SETTLE + len(PROBE_CODES) * PROBE_PERIODS, minutes=20)
+                     PROBE_SETTLE + len(PROBE_CODES) * PROBE_PERIODS, minutes=40)
     edges = clock_edges(table, corner)
     dacs = dac_edges(table)
     measured = {}
