@@ -105,4 +105,41 @@ by the noise gain 1 + R_in/R_dac1. The second integrator, the comparator
 and the kT/C of Cc are divided by the gain of int1 in the band. The target
 is 25 uVrms (the stretch row) against 40 uVrms in the specification.
 
+4. Block characteristics
+------------------------
+
+The figures in this section come from the block benches of the sign-off
+run of this tree (schematic with estimated wire loads, no extraction). The
+loop gains and margins are taken by Tian's method with the loop opened at
+the split ports of each integrator and every load in place.
+
+=========================  ======  ======  ======  ===========
+Figure                     typ     slow    fast    Limit
+=========================  ======  ======  ======  ===========
+ota1 DC gain (dB)          60.3    59.2    59.9    55 min
+int1 loop UGF (MHz)        207     221     173     150 min
+int1 loop PM (deg)         68.3    70.4    65.6    60 min
+int1 CM loop PM (deg)      73.5    74.6    72.7    45 min
+ota2 DC gain (dB)          60.2    59.2    59.9
+int2 loop UGF (MHz)        340     392     264
+int2 loop PM (deg)         65.7    63.4    64.8    60 min
+int2 CM loop PM (deg)      62.7    62.4    61.9    45 min
+replica loop PM (deg)      66.5    65.7    70.2    60 min
+replica current (uA)       6.28    5.73    6.87
+noise, 100 Hz-500 kHz      32.9    31.8    37.8    40 max
+(uVrms, input-referred)
+int1 power (mW)            0.90    0.78    1.05
+int2 power (mW)            0.59    0.51    0.68
+=========================  ======  ======  ======  ===========
+
+Ten mismatch samples of the ota1 bench at typ gave a gain of 60.26 to
+60.32 dB, a UGF of 204 to 210 MHz and a phase margin of 68.2 to 68.7
+degrees. The noise is an estimate from .noise, which cannot show the
+switched kT/C of Cc. The kit's rppd makes 4kTR noise in .noise (checked
+against a single resistor in the noise bench). The noise stays above the
+25 uVrms target because ota1 adds more than its 6.5 uVrms share.
+
+The quantizer, delay line and control logic are described with their own
+figures in the block notes (doc/quantizer_blocks.rst).
+
 RESULTS_SECTIONS

@@ -125,3 +125,27 @@ test or run that covers it, and its state in this landing.
 2. State of this landing
 ------------------------
 
+The findings marked "see 2" have their test or run in this landing. The
+comp bench measures the charge per transition through Rc inside the whole
+loop, per category (rise or fall, after a repeat or after a transition),
+with the settings nearest 0.1 to 0.5 Ts in one run at every corner, and
+prints the charge left at the next clk0 edge (residue_pct) and the charge in
+periods without a transition (stray_pct). The stability bench prints both
+integrator peaks against the linear swing measured at the same corner, and
+the spread of tau_d over the run. The pilot bench records steps per Ts and
+CPU seconds per clock, and every loop bench prints its CPU time (cpu_s).
+The ctrl bench runs the synthesised control logic on transistors with the
+patterns 0000, 0011 and 0101 and prints T2 - T1. The figures are in the
+datasheet. The model and the planted faults are not built, so DR8, DR12
+and the model half of DR3 and DR11 have no run yet and stand in the
+pending list.
+
+DR13 came from a later reading of the plan. It holds for this design,
+because the comp bench simulates the synthesised netlist with estimated
+wire loads only, and the flow rows judge route violations, setup and hold.
+The flow is not built in this landing, so the rule is given here and the
+item is in the pending list. The flow script must extract the routed delays
+of the window start path (clk0 at the window flip-flop to up/dn) and the
+window end path (dout/doutb to up/dn) at the slow and fast corners and fail
+when they differ by more than 60 ps, or the comp bench must be run on the
+routed netlist with its extracted wire capacitances.

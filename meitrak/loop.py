@@ -86,22 +86,70 @@ def loop_delays(table, corner, after=None):
 # ---- delay trim -----------------------------------------------------------
 
 PROBE_CODES = (0, 1, 2, 4, 8, 16)
-PROBE_PERIODS = 5
-PROBE_SETTLE = 60
+PROBE_PERIODS = 3
+PROBE_SETTLE = 3
+
+
+def run_path(corner, name, dsel, clocks, minutes=20):
+    """The delay path alone: comparator, delay line, control logic and DAC.
+
+    The comparator input is a bench square wave that changes sign in the
+    middle of every period, so the bit toggles in every period from the
+    first clock on, without the start-up of the loop filter. The DAC and the
+    control outputs carry the loads that they see in the loop.
+    """
+    stop = first_clock() + clocks * TS + TS / 2
+    lines = board(corner, corner.vcm, corner.vcm, dsel, stop)[:-1] + [
+        f"vcmp cmps 0 pulse({-0.025} {0.025} {first_clock() - TS / 2:.6g} 50p 50p "
+        f"{TS - 50e-12:.6g} {2 * TS:.6g})",
+        f"ecmpp cmpp vcm cmps 0 1",
+        f"ecmpn cmpn vcm cmps 0 -1",
+        "rcmpp cmpp qinp 1k", "rcmpn cmpn qinn 1k",
+        "xcmp qinp qinn clk0 q qb vdd 0 comparator",
+        "xdly clk0 clkd dsel0 dsel1 dsel2 dsel3 dsel4 vdd 0 delay_line",
+        "xctrl clk rst_n q clkd clk0 dout doutb up dn md rst3 vdd 0 eld_ctrl",
+        "xdac dout doutb d1p d1n d2p d2n vrefp vrefn vdd 0 dac",
+        "rl1p d1p vcm 10k", "rl1n d1n vcm 10k", "rl2p d2p vcm 80k", "rl2n d2n vcm 80k",
+        "cl1p d1p 0 6f", "cl1n d1n 0 6f", "cl2p d2p 0 4f", "cl2n d2n 0 4f",
+        "cclk0 clk0 0 10f", "cclkd clkd 0 4f", "cq q 0 3f",
+        "cup up 0 12f", "cdn dn 0 12f", "cmd md 0 12f", "crst3 rst3 0 12f",
+    ]
+    vectors = "v(clk0) v(d2p) v(d2n)"
+    started = resource_seconds()
+    for attempt, (options, step) in enumerate(INTEGRATION):
+        control = [f"save {vectors}", f"tran {step:.3g} {stop:.6g}",
+                   "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                   f"wrdata {name}.dat {vectors}"]
+        deck = write_deck(corner, name, lines + [options], control)
+        try:
+            run_ngspice(deck, minutes)
+        except BenchError as error:
+            if "timestep too small" not in str(error).lower() or attempt:
+                raise
+            log_path = deck.with_suffix(".log")
+            log_path.rename(log_path.with_suffix(".first.log"))
+            print(f"{name}: time step too small, repeated on a shifted time grid", flush=True)
+            continue
+        break
+    table = read_table(deck.parent / f"{name}.dat", ["time", "v(clk0)", "v(d2p)", "v(d2n)"])
+    table["v(xdut.d2p)"] = table.pop("v(d2p)")
+    table["v(xdut.d2n)"] = table.pop("v(d2n)")
+    table["cpu_s"] = resource_seconds() - started
+    return table
 
 
 def probe_delays(corner):
     """Loop delay of each single section in one run; other codes add them up."""
     starts = [0.0] + [first_clock() + (PROBE_SETTLE + i * PROBE_PERIODS - 0.5) * TS
                       for i in range(1, len(PROBE_CODES))]
-    table = run_loop(corner, "probe", corner.vcm, corner.vcm, list(zip(starts, PROBE_CODES)),
-                     PROBE_SETTLE + len(PROBE_CODES) * PROBE_PERIODS, minutes=40)
+    table = run_path(corner, "probe", list(zip(starts, PROBE_CODES)),
+                     PROBE_SETTLE + len(PROBE_CODES) * PROBE_PERIODS)
     edges = clock_edges(table, corner)
     dacs = dac_edges(table)
     measured = {}
     for i, code in enumerate(PROBE_CODES):
-        first = PROBE_SETTLE + i * PROBE_PERIODS + 2
-        ours = edges[first:first + PROBE_PERIODS - 2]
+        first = PROBE_SETTLE + i * PROBE_PERIODS + 1
+        ours = edges[first:first + PROBE_PERIODS - 1]
         measured[code] = float(np.mean(measure.loop_delays(ours, dacs, TS)))
     return measure.predict_codes(measured), measured, table["cpu_s"]
 
