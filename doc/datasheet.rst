@@ -142,4 +142,59 @@ against a single resistor in the noise bench). The noise stays above the
 The quantizer, delay line and control logic are described with their own
 figures in the block notes (doc/quantizer_blocks.rst).
 
-RESULTS_SECTIONS
+5. Whole-loop characteristics
+-----------------------------
+
+The figures in this section come from the whole loop on transistors
+(schematic with estimated wire loads, control logic as the synthesised
+sg13g2 netlist) in the sign-off run of commit caa8a4a, started by .ci/run
+on a clean clone. Each loop bench first measures the loop delay of the
+single delay sections and picks the dsel code nearest its target, then runs
+the loop from a supply ramp. The stability bench holds +0.25 FS at the input
+for 32 settling and 256 recorded clocks.
+
+=================================  =======  =======  =======  ===========
+Figure                             typ      slow     fast     Limit
+=================================  =======  =======  =======  ===========
+dsel code                          20       11       (1)
+tau_d (Ts)                         0.506    0.496    (1)      0.45 to 0.55
+tau_d spread over the run (ps)     43       103      (1)
+weighted mean error (FS)           0.0002   0.0016   (1)      0.02 max
+int1 peak, share of swing (%)      51.5     48.7     (1)      80 max
+int2 peak, share of swing (%)      27.2     21.9     (1)      80 max
+int1 linear swing (V, diff.)       +-0.61   +-0.55   +-0.66
+int2 linear swing (V, diff.)       +-0.65   +-0.57   +-0.69
+=================================  =======  =======  =======  ===========
+
+(1) The fast-corner stability run of that sign-off run stopped in its delay
+probe on a 20-minute limit, which the probe no longer has. The delay probe
+has since been moved to the quantizer path alone (comparator, delay line,
+control logic and DAC with a driven comparator input), which picked the
+same codes at typ and slow within 5 ps of the in-loop probe.
+
+The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
+0.5 Ts in one run with a -6 dBFS sine at the input, and integrates the
+current through Rc in every period. The table below gives mismatch sample 3
+at typ from the same sign-off run, as the error of the charge against
+2 I_DAC2 tau_d per category.
+
+================================  ========
+Category                          Error
+================================  ========
+rise after a repeat               -6.8 %
+rise after a transition           -9.0 %
+fall after a repeat               -7.7 %
+fall after a transition           -7.2 %
+worst setting (0.110 Ts, fall     -14.8 %
+after a transition)
+charge in periods without a       0.4 %
+transition
+================================  ========
+
+The charge is 6 to 9 % short in every category, so most of the 10 % is used
+by one systematic term. The row takes the worst category over all settings
+(9.0 %), and the 0.1 Ts setting alone is worse. The slow-corner comp run
+stopped in ngspice on both of its tries, so comp_charge is not shown at every
+corner. Both points are in the pending list.
+
+SINE_SECTION

@@ -56,13 +56,17 @@ Gear with trtol = 30 and repeat a run once at reltol = 1e-4 if it stops.
 3. Budget
 ---------
 
-At 6.3 CPU seconds per clock, a stability run (70 clocks of delay probe and
-288 clocks of loop) costs about 38 CPU minutes, against 25 minutes in the
-plan. The sine run (70 plus 384 clocks) costs about 48 minutes and each comp
-run (70 plus 164 clocks) about 25. With stability at three corners, comp at
-three corners and three mismatch samples, and sine at typ, the loop benches
-need about 320 CPU minutes, against a plan of 180. The CPU time of every loop
-run is printed as its cpu_s figure. The sign-off run spreads the runs over
-the cores, so on 8 cores its length is set by the sine run. The transistor
-count is over the plan because the kit flip-flops in eld_ctrl take 294 of
-the 474 transistors.
+In the sign-off run of commit caa8a4a, most loop runs stopped once on a too
+small time step (ngspice named vdd, and an OSDI debug line named the rppd
+nulling resistor of int1) and were repeated on a shifted time grid. A
+stability run then cost 62 to 64 CPU minutes and a comp run about 55,
+against 25 minutes in the plan, and the slow comp run stopped on both
+tries. The cause is not found yet and stands in the pending list. The delay
+probe, which ran 90 clocks of the loop in that run, now runs 21 clocks of
+the quantizer path alone in about 2.4 CPU minutes. Without the repeats, a
+stability run is about 288 clocks at 6.3 s, 30 CPU minutes, and the loop
+benches together (stability at three corners, comp at three corners and
+three mismatch samples, sine at typ) about 230 CPU minutes, against a plan
+of 180. The CPU time of every loop run is printed as its cpu_s figure. The
+transistor count is over the plan because the kit flip-flops in eld_ctrl
+take 294 of the 474 transistors.

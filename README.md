@@ -33,7 +33,28 @@ The table below holds the figures of the last sign-off run of this tree
 (`signoff run signoff/meitrak.toml`, run by `.ci/run`). Every figure comes
 from the schematic with estimated wire loads; nothing is extracted yet.
 
-RESULTS_TABLE
+| Row | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| ota1_gain (dB) | 55 min | 60.3 | 59.2 | 59.9 |
+| ota1_ugf (MHz) | 150 min | 207 | 221 | 173 |
+| ota1_pm (deg) | 60 min | 68.3 | 70.4 | 65.6 |
+| ota2_pm (deg) | 60 min | 65.7 | 63.4 | 64.8 |
+| cmfb1_pm / cmfb2_pm (deg) | 45 min | 73.5 / 62.7 | 74.6 / 62.4 | 72.7 / 61.9 |
+| replica_pm (deg) | 60 min | 66.5 | 65.7 | 70.2 |
+| noise (uVrms, 100 Hz to 500 kHz, .noise estimate) | 40 max | 32.9 | 31.8 | 37.8 |
+| dc_tracking (FS) | 0.02 max | 0.0002 | 0.0016 | not run |
+| int1_swing / int2_swing (%) | 80 max | 51.5 / 27.2 | 48.7 / 21.9 | not run |
+| loop_delay (Ts) | 0.45 to 0.55 | 0.506 | 0.496 | not run |
+| comp_charge (%) | 10 max | 9.0 (sample 3) | stopped | not run |
+SINE_ROWS
+
+The figures come from the sign-off run of commit caa8a4a (`.ci/run` on a
+clean clone). Ten mismatch samples of ota1 met every ota1 row. The fast
+stability run of that run stopped in its delay probe on a time limit that
+has since been raised, and the slow comp run stopped in ngspice. Rows that
+are not met or not run, and every part not built yet (the model, the logic
+bench, the flow, the int1 layout and the planted faults), are listed in
+`signoff/pending` with their reasons.
 
 ## Use
 
