@@ -197,4 +197,29 @@ by one systematic term. The row takes the worst category over all settings
 stopped in ngspice on both of its tries, so comp_charge is not shown at every
 corner. Both points are in the pending list.
 
-SINE_SECTION
+The sine bench drives a -6 dBFS sine at fs/256 (250 kHz) and records 352
+clocks after 32 settling clocks at typ. The bitstream is filtered to the band
+by a 129-tap windowed-sinc low-pass, decimated by 4 and fitted with a sine of
+the known frequency. The table below gives the result of the same sign-off
+run. The short record holds just over one period of the input, so the SINAD
+of this run shows that the loop converts, and it is not the 500 kHz-band
+SNDR of the specification, which the model must give.
+
+=============================  =========  ========
+Figure                         typ        Limit
+=============================  =========  ========
+SINAD of the short record      59.6 dB    40 min
+fitted amplitude               0.498 FS
+power (vdd, vrefp and vrefn)   1.87 mW    5 max
+tau_d at dsel = 20             0.506 Ts
+=============================  =========  ========
+
+6. Limitations of this revision
+-------------------------------
+
+The model, the control-logic bench, the flow of the control logic, the
+drawn first integrator and the planted faults are not built. Every row
+that they judge stands in the pending list. Most loop runs stop once in
+ngspice on a too small time step and are repeated, the loop takes 45 to 55
+clocks to recover from power-up, and the compensation charge is 6 to 9 %
+short at typ. These are listed too.

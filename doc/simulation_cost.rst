@@ -66,7 +66,7 @@ probe, which ran 90 clocks of the loop in that run, now runs 21 clocks of
 the quantizer path alone in about 2.4 CPU minutes. Without the repeats, a
 stability run is about 288 clocks at 6.3 s, 30 CPU minutes, and the loop
 benches together (stability at three corners, comp at three corners and
-three mismatch samples, sine at typ) about 230 CPU minutes, against a plan
+three mismatch samples, sine at typ) about 260 CPU minutes, against a plan
 of 180. The CPU time of every loop run is printed as its cpu_s figure. The
 transistor count is over the plan because the kit flip-flops in eld_ctrl
 take 294 of the 474 transistors.

@@ -46,7 +46,8 @@ from the schematic with estimated wire loads; nothing is extracted yet.
 | int1_swing / int2_swing (%) | 80 max | 51.5 / 27.2 | 48.7 / 21.9 | not run |
 | loop_delay (Ts) | 0.45 to 0.55 | 0.506 | 0.496 | not run |
 | comp_charge (%) | 10 max | 9.0 (sample 3) | stopped | not run |
-SINE_ROWS
+| function_typ, SINAD of 352 clocks, -6 dBFS (dB) | 40 min | 59.6 | | |
+| power (mW) | 5 max | 1.87 | | |
 
 The figures come from the sign-off run of commit caa8a4a (`.ci/run` on a
 clean clone). Ten mismatch samples of ota1 met every ota1 row. The fast
@@ -59,7 +60,8 @@ bench, the flow, the int1 layout and the planted faults), are listed in
 ## Use
 
 The main job runs the whole loop on transistors at the typical corner with a
--6 dBFS sine, and prints its SINAD, power and loop delay:
+-6 dBFS sine, and prints its SINAD, power and loop delay. It takes about
+45 CPU minutes:
 
     make loop
 
