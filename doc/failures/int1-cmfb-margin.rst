@@ -60,7 +60,5 @@ local run of the cmfb deck at typ and did not help. The rising phase stayed
 (226 degrees at 31 MHz) and the ota2 margin fell to 59 degrees. The local loop
 gain scales with gm5/gm3 times the output impedance against 1/R, and with R =
 R2 || R_dac2 = 27.5 k and only 0.45 pF of Cc it stays near 2 in ota2 by the
-same estimate. int2 is left as it was, and cmfb2_pm is still open. Candidates
-are a tail whose gate is driven down by the tail node (cancelling its output
-conductance) and a capacitive feedforward from the tail node to the sink
-gates.
+same estimate. int2 was later mended by a different change, which its own
+note describes.

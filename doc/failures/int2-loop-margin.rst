@@ -27,3 +27,8 @@ The input pair is 32u/0.5u, the second stage runs at 160 uA, the CMFB tail is
 moves the zero below the crossover. The ota2 bench then read 319 MHz and 66.8
 degrees at typ, 363 MHz and 66.4 degrees at slow, and 255 MHz and 64.3 degrees
 at fast, with 0.56 mW at typ (schematic).
+
+The common-mode fix that followed (its own note) raised the CMFB tail to
+15 uA and Cc to 0.49 pF. The ota2 bench in the sign-off run of commit
+caa8a4a read 340 MHz and 65.7 degrees at typ, 392 MHz and 63.4 degrees at
+slow, and 264 MHz and 64.8 degrees at fast (schematic).
