@@ -31,15 +31,20 @@ def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40):
     stop = first_clock() + clocks * TS + TS / 2
     nodes = list(LOOP_NODES) + list(extra_nodes)
     vectors = " ".join(f"v({n})" for n in nodes) + " i(vsup) i(vrefps) i(vrefns)"
+    lines = board(corner, inp, inn, dsel, stop)
+    return transient(corner, name, lines, vectors, stop, minutes)
+
+
+def transient(corner, name, lines, vectors, stop, minutes):
+    """One transient, repeated once on a shifted time grid if it stops."""
     started = resource_seconds()
     for attempt, (options, step) in enumerate(INTEGRATION):
         control = [f"save {vectors}", f"tran {step:.3g} {stop:.6g}",
                    "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                    f"wrdata {name}.dat {vectors}"]
-        lines = board(corner, inp, inn, dsel, stop) + [options]
-        deck = write_deck(corner, name, lines, control)
+        deck = write_deck(corner, name, lines + [options], control)
         try:
-            log, wall, _ = run_ngspice(deck, minutes)
+            _, wall, _ = run_ngspice(deck, minutes)
         except BenchError as error:
             if "timestep too small" not in str(error).lower() or attempt:
                 raise
@@ -48,8 +53,7 @@ def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40):
             print(f"{name}: time step too small, repeated on a shifted time grid", flush=True)
             continue
         break
-    table = read_table(deck.parent / f"{name}.dat",
-                       ["time"] + [f"v({n})" for n in nodes] + ["i(vsup)", "i(vrefps)", "i(vrefns)"])
+    table = read_table(deck.parent / f"{name}.dat", ["time"] + vectors.split())
     table["cpu_s"] = resource_seconds() - started
     table["wall_s"] = wall
     return table
@@ -114,27 +118,9 @@ def run_path(corner, name, dsel, clocks, minutes=20):
         "cclk0 clk0 0 10f", "cclkd clkd 0 4f", "cq q 0 3f",
         "cup up 0 12f", "cdn dn 0 12f", "cmd md 0 12f", "crst3 rst3 0 12f",
     ]
-    vectors = "v(clk0) v(d2p) v(d2n)"
-    started = resource_seconds()
-    for attempt, (options, step) in enumerate(INTEGRATION):
-        control = [f"save {vectors}", f"tran {step:.3g} {stop:.6g}",
-                   "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-                   f"wrdata {name}.dat {vectors}"]
-        deck = write_deck(corner, name, lines + [options], control)
-        try:
-            run_ngspice(deck, minutes)
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower() or attempt:
-                raise
-            log_path = deck.with_suffix(".log")
-            log_path.rename(log_path.with_suffix(".first.log"))
-            print(f"{name}: time step too small, repeated on a shifted time grid", flush=True)
-            continue
-        break
-    table = read_table(deck.parent / f"{name}.dat", ["time", "v(clk0)", "v(d2p)", "v(d2n)"])
+    table = transient(corner, name, lines, "v(clk0) v(d2p) v(d2n)", stop, minutes)
     table["v(xdut.d2p)"] = table.pop("v(d2p)")
     table["v(xdut.d2n)"] = table.pop("v(d2n)")
-    table["cpu_s"] = resource_seconds() - started
     return table
 
 
