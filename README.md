@@ -31,7 +31,7 @@ cells and simulated as their transistors inside the loop. The datasheet is
 
 The table below holds the figures of the last sign-off run of this tree
 (`signoff run signoff/meitrak.toml`, run by `.ci/run`). Every figure comes
-from the schematic with estimated wire loads; nothing is extracted yet.
+from the schematic with estimated wire loads. Nothing is extracted yet.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -45,14 +45,16 @@ from the schematic with estimated wire loads; nothing is extracted yet.
 | dc_tracking (FS) | 0.02 max | 0.0002 | 0.0016 | not run |
 | int1_swing / int2_swing (%) | 80 max | 51.5 / 27.2 | 48.7 / 21.9 | not run |
 | loop_delay (Ts) | 0.45 to 0.55 | 0.506 | 0.496 | not run |
-| comp_charge (%) | 10 max | 9.0 (sample 3) | stopped | not run |
+| comp_charge (%) | 10 max | not run | stopped | not run |
+| comp_charge_mismatch (%, typ samples 2 and 3) | 10 max | 9.3 / 9.0 | | |
 | function_typ, SINAD of 352 clocks, -6 dBFS (dB) | 40 min | 59.6 | | |
 | power (mW) | 5 max | 1.87 | | |
 
 The figures come from the sign-off run of commit caa8a4a (`.ci/run` on a
 clean clone). Ten mismatch samples of ota1 met every ota1 row. The fast
 stability run of that run stopped in its delay probe on a time limit that
-has since been raised, and the slow comp run stopped in ngspice. Rows that
+has since been raised, the typical comp run and mismatch sample 1 stopped
+there too, and the slow comp run stopped in ngspice. Rows that
 are not met or not run, and every part not built yet (the model, the logic
 bench, the flow, the int1 layout and the planted faults), are listed in
 `signoff/pending` with their reasons.
