@@ -156,21 +156,24 @@ for 32 settling and 256 recorded clocks.
 =================================  =======  =======  =======  ===========
 Figure                             typ      slow     fast     Limit
 =================================  =======  =======  =======  ===========
-dsel code                          20       11       (1)
-tau_d (Ts)                         0.506    0.496    (1)      0.45 to 0.55
-tau_d spread over the run (ps)     43       103      (1)
-weighted mean error (FS)           0.0002   0.0016   (1)      0.02 max
-int1 peak, share of swing (%)      51.5     48.7     (1)      80 max
-int2 peak, share of swing (%)      27.2     21.9     (1)      80 max
+dsel code                          20       11       24 (1)
+tau_d (Ts)                         0.506    0.496    0.501      0.45 to 0.55
+tau_d spread over the run (ps)     43       103      33
+weighted mean error (FS)           0.0002   0.0016   0.0018      0.02 max
+int1 peak, share of swing (%)      51.5     48.7     89.8      80 max
+int2 peak, share of swing (%)      27.2     21.9     44.7      80 max
 int1 linear swing (V, diff.)       +-0.61   +-0.55   +-0.66
 int2 linear swing (V, diff.)       +-0.65   +-0.57   +-0.69
 =================================  =======  =======  =======  ===========
 
 (1) The fast-corner stability run of that sign-off run stopped in its delay
-probe on a 20-minute limit, which the probe no longer has. The delay probe
-has since been moved to the quantizer path alone (comparator, delay line,
-control logic and DAC with a driven comparator input), which picked the
-same codes at typ and slow within 5 ps of the in-loop probe.
+probe on a 20-minute limit. The fast column comes from a single run of the
+stability bench on commit 05a37b1 (`signoff sim`), whose delay probe runs on
+the quantizer path alone (comparator, delay line, control logic and DAC with
+a driven comparator input). That probe picked the same codes at typ and slow
+within 5 ps of the in-loop probe. The int1 peak at fast (0.60 V) falls in
+clocks 31 to 47, while the loop still recovers from power-up, and misses the
+80 % row. Later peaks stay between 0.3 and 0.5 V.
 
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
 0.5 Ts in one run with a -6 dBFS sine at the input, and integrates the

@@ -42,16 +42,18 @@ from the schematic with estimated wire loads. Nothing is extracted yet.
 | cmfb1_pm / cmfb2_pm (deg) | 45 min | 73.5 / 62.7 | 74.6 / 62.4 | 72.7 / 61.9 |
 | replica_pm (deg) | 60 min | 66.5 | 65.7 | 70.2 |
 | noise (uVrms, 100 Hz to 500 kHz, .noise estimate) | 40 max | 32.9 | 31.8 | 37.8 |
-| dc_tracking (FS) | 0.02 max | 0.0002 | 0.0016 | not run |
-| int1_swing / int2_swing (%) | 80 max | 51.5 / 27.2 | 48.7 / 21.9 | not run |
-| loop_delay (Ts) | 0.45 to 0.55 | 0.506 | 0.496 | not run |
+| dc_tracking (FS) | 0.02 max | 0.0002 | 0.0016 | 0.0018 (1) |
+| int1_swing / int2_swing (%) | 80 max | 51.5 / 27.2 | 48.7 / 21.9 | 89.8 / 44.7 (1) |
+| loop_delay (Ts) | 0.45 to 0.55 | 0.506 | 0.496 | 0.501 (1) |
 | comp_charge (%) | 10 max | not run | stopped | not run |
 | comp_charge_mismatch (%, typ samples 2 and 3) | 10 max | 9.3 / 9.0 | | |
 | function_typ, SINAD of 352 clocks, -6 dBFS (dB) | 40 min | 59.6 | | |
 | power (mW) | 5 max | 1.87 | | |
 
 The figures come from the sign-off run of commit caa8a4a (`.ci/run` on a
-clean clone). Ten mismatch samples of ota1 met every ota1 row. The fast
+clean clone), except those marked (1), which come from a single run of the
+stability bench at the fast corner on commit 05a37b1 (`signoff sim`). The
+int1 peak at fast falls in the recovery from power-up and misses its row. Ten mismatch samples of ota1 met every ota1 row. The fast
 stability run of that run stopped in its delay probe on a time limit that
 has since been raised, the typical comp run and mismatch sample 1 stopped
 there too, and the slow comp run stopped in ngspice. Rows that
