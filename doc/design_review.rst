@@ -149,3 +149,9 @@ of the window start path (clk0 at the window flip-flop to up/dn) and the
 window end path (dout/doutb to up/dn) at the slow and fast corners and fail
 when they differ by more than 60 ps, or the comp bench must be run on the
 routed netlist with its extracted wire capacitances.
+
+For DR3, the stability bench at fast (single run on commit 05a37b1) gave
+an int1 peak of 89.8 % of its linear swing. The peak falls in clocks 31 to
+47, while the loop still recovers from power-up, and the later peaks stay
+between 0.3 and 0.5 V against 0.66 V. The row is in the pending list with
+the start-up item.
