@@ -37,7 +37,7 @@ def transistors(netlist):
     return {cell: count(cell) for cell in cells if not cell.startswith("sg13g2_")}
 
 
-def leaves(counts, netlist):
+def leaves(counts):
     """Transistors of the cells that the top level instantiates once each."""
     top = ["int1", "int2", "comparator", "delay_line", "dac", "eld_bias", "eld_comp", "eld_ctrl"]
     return sum(counts[cell] for cell in top)
@@ -48,7 +48,7 @@ def main():
     counts = transistors(corner.netlist)
     for cell, number in sorted(counts.items()):
         print(f"{cell}: {number} transistors", flush=True)
-    total = leaves(counts, corner.netlist)
+    total = leaves(counts)
 
     table = loop.run_loop(corner, "pilot", corner.vcm, corner.vcm, CODE, CLOCKS, minutes=20)
     edges = loop.clock_edges(table, corner)

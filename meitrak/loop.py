@@ -19,9 +19,10 @@ def first_clock():
 # The trapezoidal rule stopped on a too small time step in most loop runs, so
 # Gear is used. A looser truncation error (trtol=30) cut the steps per period
 # from 311 to 233 in the 20-clock pilot with the same tau_d within 0.1 %.
-# Gear also stopped once, near a DAC edge, with a time step of 1e-21 s. The
-# 1 Tohm shunt on every node and a second try on a shifted time grid are there
-# for that case; the shunt leaks under 1 pA, against 10 fC a transition.
+# Gear also stops in most loop runs, with a time step near 1e-21 s and vdd
+# named as the node. A second try on a shifted time grid gets through in most
+# of them. The 1 Tohm shunt on every node leaks under 1 pA, against 10 fC a
+# transition, and did not cure the stops.
 INTEGRATION = ((".options method=gear trtol=30 rshunt=1e12", 500e-12),
                (".options method=gear trtol=30 rshunt=1e12", 370e-12))
 
