@@ -11,8 +11,9 @@ from meitrak.bench import (FS, TS, BenchError, Corner, fail, figure, read_table,
 from meitrak import loop
 
 TARGETS = (0.1, 0.2, 0.3, 0.4, 0.5)
-SETTLE = 24
-PER_SETTING = 28
+SAMPLE_TARGETS = (0.1, 0.5)
+SETTLE = 16
+PER_SETTING = 24
 AMPLITUDE_FS = 0.5
 FULL_SCALE = 0.5
 FREQUENCY = FS / 256
@@ -21,9 +22,9 @@ RC_NODES = ("xdut.xcomp.ccp", "xdut.xcomp.mxp", "xdut.xcomp.ccn", "xdut.xcomp.mx
 
 # ---- codes ----------------------------------------------------------------
 
-def choose_codes(predicted):
+def choose_codes(predicted, targets):
     chosen = []
-    for target in TARGETS:
+    for target in targets:
         code = measure.nearest_code(predicted, target * TS)
         if code not in chosen:
             chosen.append(code)
@@ -62,7 +63,7 @@ def dac2_resistance(corner):
     lines = [f"vsup vdd 0 {corner.vdd}", f"vcms vcm 0 {corner.vcm}",
              "ibias vdd ib 20u", "rbias vdd ib 1meg",
              f"vdp dp 0 {corner.vcm + 0.25}", f"vdn dn 0 {corner.vcm - 0.25}",
-             "x1 vcm vcm dp dn sp sn sp sn outp outn cm cm ib vcm vdd 0 int2"]
+             "x1 vcm vcm dp dn sp sn sp sn outp outn cm cm ib vcm vdd vdd 0 int2"]
     control = ["op", "let ohms = (v(dp) - v(sn)) / abs(i(vdp))", "print ohms"]
     deck = write_deck(corner, "rdac2_value", lines, control)
     log, _, _ = run_ngspice(deck, 5)
@@ -78,7 +79,8 @@ def main():
     corner = Corner()
 
     predicted, measured, probe_cpu = loop.probe_delays(corner)
-    codes = choose_codes(predicted)
+    # A mismatch sample runs only the ends of the sweep, to keep its CPU time short.
+    codes = choose_codes(predicted, SAMPLE_TARGETS if corner.seed else TARGETS)
     print("section delays " + ", ".join(f"{c}: {t / TS:.3f} Ts" for c, t in measured.items()),
           flush=True)
     print("codes " + ", ".join(f"{c} ({predicted[c] / TS:.3f} Ts)" for c in codes), flush=True)
@@ -94,7 +96,7 @@ def main():
     half = AMPLITUDE_FS * FULL_SCALE / 2
     table = loop.run_loop(corner, "comp", f"sin({corner.vcm} {half} {FREQUENCY})",
                           f"sin({corner.vcm} {-half} {FREQUENCY})", steps, clocks,
-                          extra_nodes=RC_NODES + ("xdut.s2p", "xdut.s2n"), minutes=70)
+                          extra_nodes=RC_NODES + ("xdut.s2p", "xdut.s2n"), minutes=60)
 
     time = table["time"]
     edges = loop.clock_edges(table, corner)

@@ -16,10 +16,11 @@ rcm    vcms  vcmb  10
 
 * ---- clock and reset -----------------------------------------------------
 * clk rises at 1 ns + m*7.8125 ns. rst_n is released in the low phase after
-* four periods, so clk0 rises with the clk edge at 32.25 ns.
+* three periods, the synchroniser takes it at 24.44 ns, and clk0 rises with
+* the clk edge at 32.25 ns.
 vclk   clks  0     pulse(0 {vdd} 1n 50p 50p 3.85625n 7.8125n)
 rclk   clks  clk   50
-vrst   rsts  0     pwl(0 0 30.25n 0 30.35n {vdd})
+vrst   rsts  0     pwl(0 0 22.4375n 0 22.5375n {vdd})
 rrst   rsts  rst_n 1k
 
 * ---- comparator input, bits 0000 1100 1101 0101 1100 ----------------------
@@ -59,7 +60,7 @@ tline  line  0     clkd  0  z0=50 td={tdelay}
 
 * ---- device and its neighbours -------------------------------------------
 xcmp   inp inn clk0 q qb vdd 0 comparator
-xdut   clk rst_n q clkd clk0 dout doutb up dn md rst3 vdd 0 eld_ctrl
+xdut   clk rst_n q clkd clk0 dout doutb up dn md rst3 rst_sync_n vdd 0 eld_ctrl
 xdac   dout doutb d1p d1n d2p d2n vrefp vrefn vdd 0 dac
 
 * ---- loads ---------------------------------------------------------------

@@ -8,11 +8,17 @@ from meitrak.bench import FS, TS, BenchError, Corner, fail, figure
 from meitrak import loop
 
 SETTLE = 32
-RECORD = 352
+RECORD = 160
 AMPLITUDE_FS = 0.5          # -6 dBFS
 FULL_SCALE = 0.5
-FREQUENCY = FS / 256
+FREQUENCY = FS / RECORD
 BAND = 500e3
+
+# An 81-tap band filter leaves 80 outputs of the 160-clock record, 20 after
+# decimation by 4. An ideal second-order loop reads about 55 dB this way,
+# against 61 dB from 352 clocks and a 129-tap filter.
+TAPS = 81
+DECIMATION = 4
 
 
 def main():
@@ -25,13 +31,13 @@ def main():
     half = AMPLITUDE_FS * FULL_SCALE / 2
     table = loop.run_loop(corner, "sine", f"sin({corner.vcm} {half} {FREQUENCY})",
                           f"sin({corner.vcm} {-half} {FREQUENCY})", code, SETTLE + RECORD,
-                          minutes=100)
+                          minutes=60)
 
     edges = loop.clock_edges(table, corner)
     bits = loop.bits(table, corner, edges)[SETTLE:SETTLE + RECORD]
     if bits.size != RECORD:
         raise BenchError(f"only {bits.size} bits in the record")
-    sinad, amplitude = measure.bitstream_sinad(bits, FREQUENCY, FS, BAND, decimation=4)
+    sinad, amplitude = measure.bitstream_sinad(bits, FREQUENCY, FS, BAND, DECIMATION, TAPS)
 
     window = (table["time"] >= edges[SETTLE]) & (table["time"] <= edges[SETTLE + RECORD - 1])
     time = table["time"][window]

@@ -13,6 +13,7 @@ SETTLE = 32
 RECORD = 256
 INPUT_FS = 0.25
 FULL_SCALE = 0.5
+SETTLED_PCT = 50
 
 
 def main():
@@ -41,15 +42,20 @@ def main():
         raise BenchError(f"only {bits.size} bits in the record")
     mean = measure.triangular_mean(bits)
 
+    o1 = table["v(xdut.o1p)"] - table["v(xdut.o1n)"]
+    o2 = table["v(xdut.o2p)"] - table["v(xdut.o2n)"]
+    running = table["time"] >= edges[0]
+    shares = [measure.swing_shares_pct(o1[running], *swing["int1"]),
+              measure.swing_shares_pct(o2[running], *swing["int2"])]
+    settled = measure.settled_clock(table["time"][running], shares, edges, SETTLED_PCT)
     window = table["time"] >= start
-    o1 = (table["v(xdut.o1p)"] - table["v(xdut.o1n)"])[window]
-    o2 = (table["v(xdut.o2p)"] - table["v(xdut.o2n)"])[window]
     delays = loop.loop_delays(table, corner, after=start)
 
     print(f"weighted mean {mean:.4f} FS for {INPUT_FS} FS in", flush=True)
     figure("mean_error_fs", abs(mean - INPUT_FS))
-    figure("int1_swing_pct", measure.swing_share_pct(o1, *swing["int1"]))
-    figure("int2_swing_pct", measure.swing_share_pct(o2, *swing["int2"]))
+    figure("int1_swing_pct", measure.swing_share_pct(o1[window], *swing["int1"]))
+    figure("int2_swing_pct", measure.swing_share_pct(o2[window], *swing["int2"]))
+    figure("settled_clock", settled)
     figure("tau_d_ts", float(np.mean(delays)) / TS)
     figure("tau_d_spread_ps", float(np.ptp(delays)) * 1e12)
     figure("dsel_code", code)

@@ -122,6 +122,100 @@ test or run that covers it, and its state in this landing.
      - flow bench (not built yet).
      - not built, listed in the pending list
 
+   * - DR14
+     - serious
+     - charge_error_pct pooled the settings per category, so a setting
+       at -15.8 % read as 9.05 %.
+     - The figure is the largest absolute mean error over every setting
+       and category.
+     - comp bench; unit tests of the worst pick.
+     - not built
+   * - DR15
+     - serious
+     - The charge is short by a fixed time, because the window stops on
+       dout and the DAC2 output crosses 166 ps later.
+     - Stop the window on an edge that follows the DAC2 switching, trim
+       the source ratio.
+     - comp bench at every corner; fit of t_off and g as a diagnostic.
+     - not built
+   * - DR16
+     - serious
+     - The loop started from an operating point at vdd = 0 with the
+       references up, and its integrators took about 40 clocks to recover
+       from power-up.
+     - Reset switches across C1 and C2, references and bias ramped with
+       vdd, rst_n released after the bias settles, clocks counted from
+       the release.
+     - stability bench (settled_clock, int1_swing at fast); startup bench.
+     - see 3
+   * - DR17
+     - serious
+     - Whole-loop transients stopped with a time step too small at vdd.
+     - Maximum step in every loop transient, no repeat.
+     - Every loop bench finishes on its first try in the sign-off run.
+     - see 3
+   * - DR18
+     - serious
+     - The noise row had 5.5 % margin at fast before extraction.
+     - Size ota1's input stage and load for noise.
+     - noise bench.
+     - not built
+   * - DR19
+     - moderate
+     - The block benches loaded the int2 summing nodes with a stand-in
+       for eld_comp.
+     - Load them with eld_comp itself.
+     - ota1, ota2, cmfb and noise benches.
+     - not built
+   * - DR20
+     - moderate
+     - The shortest delay setting at slow is 0.115 Ts.
+     - Shorten the fixed part of the delay path.
+     - delay probe at slow.
+     - not built
+   * - DR21
+     - moderate
+     - residue_pct and the charge in quiet periods disagree.
+     - Check the estimate against a known exponential.
+     - unit test; comp bench.
+     - not built
+   * - DR22
+     - moderate
+     - Loop runs cost 9 CPU seconds a clock, over the plan.
+     - Compare KLU with SPARSE and keep the cheaper robust setting.
+     - cpu_s of every loop bench.
+     - see 3
+   * - DR23
+     - serious
+     - CI did not fit 120 minutes on 2 cores.
+     - Capped step, bias settled in 200 ns, shorter sine record, two
+       settings in the comp mismatch samples.
+     - cpu_s of every loop bench; the two-core run in the simulation cost
+       document.
+     - see 3
+   * - DR24
+     - serious
+     - A copy of the DAC2 switch on the stop path swings only from vrefn
+       to vrefp and does not track.
+     - Full-swing DAC2 gate buffer and a matched buffer on the stop path.
+     - comp bench; ctrl bench T2 - T1.
+     - not built
+   * - DR25
+     - serious
+     - The fit of t_off and g is ill-posed, and ota2's offset adds a
+       charge of one sign after a repeat.
+     - t_off and g as diagnostics only; ota2's pair sized for 0.5 mV.
+     - comp bench per category and setting; mismatch samples.
+     - not built
+   * - DR26
+     - moderate
+     - rst_n, asynchronous to clk, could give a short first clk0 period,
+       and the reset state differed from the plan.
+     - The release of rst_n is synchronised to clk in eld_ctrl; the C1
+       reset switch holds int1 within 10 mV at slow.
+     - ctrl bench; startup bench.
+     - see 3
+
 2. State of this landing
 ------------------------
 

@@ -48,29 +48,37 @@ class Corner:
 
 # ---- board-level sources ------------------------------------------------
 
-RESET_RELEASE = 20e-9 + 4 * TCLK
+# vdd and the references ramp up together over SUPPLY_RAMP. The bias settles
+# within 200 ns, and rst_n is released then, in a low phase of clk.
+SUPPLY_RAMP = 20e-9
+CLOCK_START = 20e-9
+RESET_RELEASE = SUPPLY_RAMP + 200e-9
 
 
-def board(corner, inp, inn, dsel, stop):
+def ramp(value):
+    return f"pwl(0 0 {SUPPLY_RAMP:.6g} {value})"
+
+
+def board(corner, inp, inn, dsel, stop, release=RESET_RELEASE):
     """Sources of a board around the sdm top level, as ngspice lines."""
     lines = [
-        f"vsup vsup 0 pwl(0 0 20n {corner.vdd})",
+        f"vsup vsup 0 {ramp(corner.vdd)}",
         "rsup vsup vdd 0.5",
-        f"vclk clks 0 pulse(0 {corner.vdd} 20n 50p 50p {TCLK / 2 - 50e-12:.6g} {TCLK:.6g})",
+        f"vclk clks 0 pulse(0 {corner.vdd} {CLOCK_START:.6g} 50p 50p {TCLK / 2 - 50e-12:.6g} {TCLK:.6g})",
         "rclk clks clk 50",
-        f"vrefps vrefps 0 {corner.vrefp}",
+        f"vrefps vrefps 0 {ramp(corner.vrefp)}",
         "rrefp vrefps vrefp 10",
-        f"vrefns vrefns 0 {corner.vrefn}",
+        f"vrefns vrefns 0 {ramp(corner.vrefn)}",
         "rrefn vrefns vrefn 10",
-        f"vcms vcms 0 {corner.vcm}",
+        f"vcms vcms 0 {ramp(corner.vcm)}",
         "rcm vcms vcm 10",
-        f"ibias vdd ibias {corner.ibias}",
+        f"ibias vdd ibias {ramp(corner.ibias)}",
         "rbias vdd ibias 1meg",
         f"vinp inps 0 {inp}",
         "rinp inps inp 100",
         f"vinn inns 0 {inn}",
         "rinn inns inn 100",
-        f"vrst rsts 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 100e-12:.6g} {corner.vdd})",
+        f"vrst rsts 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} {corner.vdd})",
         "rrst rsts rst_n 1k",
     ]
     for bit in range(5):

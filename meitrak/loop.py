@@ -1,30 +1,36 @@
 # ==========================================================================
 # loop.py  Whole-loop runs, delay trim and swing sweeps
 # ==========================================================================
+import math
+
 import numpy as np
 
 from meitrak import measure
-from meitrak.bench import (TCLK, TS, RESET_RELEASE, BenchError, board, read_table,
+from meitrak.bench import (CLOCK_START, TCLK, TS, RESET_RELEASE, BenchError, board, read_table,
                            resource_seconds, run_ngspice, write_deck)
 
 LOOP_NODES = ["clk0", "dout", "xdut.d2p", "xdut.d2n", "xdut.o1p", "xdut.o1n",
               "xdut.o2p", "xdut.o2n"]
 
 
-def first_clock():
-    """Approximate time of the first clk0 rising edge after reset."""
-    return RESET_RELEASE + TCLK
+def first_clock(release=RESET_RELEASE):
+    """Approximate time of the first clk0 rising edge after reset.
+
+    The synchroniser in eld_ctrl takes the release of rst_n on the next clk
+    edge, and the divider raises clk0 one clk period later.
+    """
+    taken = math.ceil((release - CLOCK_START) / TCLK)
+    return CLOCK_START + (taken + 1) * TCLK
 
 
-# The trapezoidal rule stopped on a too small time step in most loop runs, so
-# Gear is used. A looser truncation error (trtol=30) cut the steps per period
-# from 311 to 233 in the 20-clock pilot with the same tau_d within 0.1 %.
-# Gear also stops in most loop runs, with a time step near 1e-21 s and vdd
-# named as the node. A second try on a shifted time grid gets through in most
-# of them. The 1 Tohm shunt on every node leaks under 1 pA, against 10 fC a
-# transition, and did not cure the stops.
-INTEGRATION = ((".options method=gear trtol=30 rshunt=1e12", 500e-12),
-               (".options method=gear trtol=30 rshunt=1e12", 370e-12))
+# Gear with trtol=30 took 233 steps a period in the 20-clock pilot against
+# 311 at trtol=15, with the same tau_d within 0.1 %. The step is capped at
+# 100 ps. With larger steps across the quiet part of a period, the run could
+# stop when the delay line's last section switched, with the step collapsing
+# to 2.5e-22 s at node vdd. KLU took a few per cent less CPU than SPARSE.
+OPTIONS = ".options method=gear trtol=30 klu"
+TSTEP = 500e-12
+MAX_STEP = 100e-12
 
 
 def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40):
@@ -37,23 +43,13 @@ def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40):
 
 
 def transient(corner, name, lines, vectors, stop, minutes):
-    """One transient, repeated once on a shifted time grid if it stops."""
+    """One transient with a capped step; a stop is an error."""
     started = resource_seconds()
-    for attempt, (options, step) in enumerate(INTEGRATION):
-        control = [f"save {vectors}", f"tran {step:.3g} {stop:.6g}",
-                   "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-                   f"wrdata {name}.dat {vectors}"]
-        deck = write_deck(corner, name, lines + [options], control)
-        try:
-            _, wall, _ = run_ngspice(deck, minutes)
-        except BenchError as error:
-            if "timestep too small" not in str(error).lower() or attempt:
-                raise
-            log_path = deck.with_suffix(".log")
-            log_path.rename(log_path.with_suffix(".first.log"))
-            print(f"{name}: time step too small, repeated on a shifted time grid", flush=True)
-            continue
-        break
+    control = [f"save {vectors}", f"tran {TSTEP:.3g} {stop:.6g} 0 {MAX_STEP:.3g}",
+               "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"wrdata {name}.dat {vectors}"]
+    deck = write_deck(corner, name, lines + [OPTIONS], control)
+    _, wall, _ = run_ngspice(deck, minutes)
     table = read_table(deck.parent / f"{name}.dat", ["time"] + vectors.split())
     table["cpu_s"] = resource_seconds() - started
     table["wall_s"] = wall
@@ -94,6 +90,10 @@ PROBE_CODES = (0, 1, 2, 4, 8, 16)
 PROBE_PERIODS = 3
 PROBE_SETTLE = 3
 
+# The path has no integrator and no bias to wait for, so its reset ends
+# early, in the clk low phase before the fifth clk edge.
+PATH_RELEASE = CLOCK_START + 30e-9
+
 
 def run_path(corner, name, dsel, clocks, minutes=20):
     """The delay path alone: comparator, delay line, control logic and DAC.
@@ -103,16 +103,16 @@ def run_path(corner, name, dsel, clocks, minutes=20):
     first clock on, without the start-up of the loop filter. The DAC and the
     control outputs carry the loads that they see in the loop.
     """
-    stop = first_clock() + clocks * TS + TS / 2
-    lines = board(corner, corner.vcm, corner.vcm, dsel, stop)[:-1] + [
-        f"vcmp cmps 0 pulse({-0.025} {0.025} {first_clock() - TS / 2:.6g} 50p 50p "
+    stop = first_clock(PATH_RELEASE) + clocks * TS + TS / 2
+    lines = board(corner, corner.vcm, corner.vcm, dsel, stop, PATH_RELEASE)[:-1] + [
+        f"vcmp cmps 0 pulse({-0.025} {0.025} {first_clock(PATH_RELEASE) - TS / 2:.6g} 50p 50p "
         f"{TS - 50e-12:.6g} {2 * TS:.6g})",
         f"ecmpp cmpp vcm cmps 0 1",
         f"ecmpn cmpn vcm cmps 0 -1",
         "rcmpp cmpp qinp 1k", "rcmpn cmpn qinn 1k",
         "xcmp qinp qinn clk0 q qb vdd 0 comparator",
         "xdly clk0 clkd dsel0 dsel1 dsel2 dsel3 dsel4 vdd 0 delay_line",
-        "xctrl clk rst_n q clkd clk0 dout doutb up dn md rst3 vdd 0 eld_ctrl",
+        "xctrl clk rst_n q clkd clk0 dout doutb up dn md rst3 rst_sync_n vdd 0 eld_ctrl",
         "xdac dout doutb d1p d1n d2p d2n vrefp vrefn vdd 0 dac",
         "rl1p d1p vcm 10k", "rl1n d1n vcm 10k", "rl2p d2p vcm 80k", "rl2n d2n vcm 80k",
         "cl1p d1p 0 6f", "cl1n d1n 0 6f", "cl2p d2p 0 4f", "cl2n d2n 0 4f",
@@ -127,7 +127,7 @@ def run_path(corner, name, dsel, clocks, minutes=20):
 
 def probe_delays(corner):
     """Loop delay of each single section in one run; other codes add them up."""
-    starts = [0.0] + [first_clock() + (PROBE_SETTLE + i * PROBE_PERIODS - 0.5) * TS
+    starts = [0.0] + [first_clock(PATH_RELEASE) + (PROBE_SETTLE + i * PROBE_PERIODS - 0.5) * TS
                       for i in range(1, len(PROBE_CODES))]
     table = run_path(corner, "probe", list(zip(starts, PROBE_CODES)),
                      PROBE_SETTLE + len(PROBE_CODES) * PROBE_PERIODS)
@@ -154,7 +154,7 @@ def swing_sweep(corner, cell, span=0.02, points=801):
         "vdiff vd 0 0",
         "egp gp vcm vd 0 0.5",
         "egn gn vcm vd 0 -0.5",
-        f"x1 vcm vcm vcm vcm sp sn gp gn outp outn cm cm ib vcm vdd 0 {cell}",
+        f"x1 vcm vcm vcm vcm sp sn gp gn outp outn cm cm ib vcm vdd vdd 0 {cell}",
     ]
     control = [f"dc vdiff {-span} {span} {2 * span / (points - 1):.6g}",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",

@@ -91,10 +91,34 @@ def linear_swing(vout, gain):
 
 def swing_share_pct(wave, low, high):
     """Worst use of the linear range, as a percentage, either direction."""
+    return float(max(swing_shares_pct(wave, low, high).max(), 0.0))
+
+
+def swing_shares_pct(wave, low, high):
+    """Use of the linear range at every sample, as a percentage."""
     w = _array(wave, "wave")
     if not low < 0 < high:
         raise MeasureError("linear range must straddle zero")
-    return float(100 * max(w.max() / high, w.min() / low, 0.0))
+    return 100 * np.maximum(w / high, w / low)
+
+
+def settled_clock(time, shares, edges, limit):
+    """Index of the first clock edge after which every share stays within limit.
+
+    A record that ends outside the limit gives the number of edges.
+    """
+    t = _array(time, "time", 2)
+    edge_times = _array(edges, "clock edges")
+    outside = np.zeros(t.size, dtype=bool)
+    for share in shares:
+        data = _array(share, "share")
+        if data.size != t.size:
+            raise MeasureError("time and share differ in length")
+        outside |= data > limit
+    if not outside.any():
+        return 0
+    last = t[np.nonzero(outside)[0][-1]]
+    return int(np.searchsorted(edge_times, last, side="right"))
 
 
 # ---- loop delay ---------------------------------------------------------

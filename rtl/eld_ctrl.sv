@@ -13,16 +13,27 @@ module eld_ctrl (
   output logic up,
   output logic dn,
   output logic md,
-  output logic rst3
+  output logic rst3,
+  output logic rst_sync_n
 );
+
+  // ---- reset synchroniser ------------------------------------------------
+  // rst_n comes from the power manager and is asynchronous to clk. Its
+  // release is taken on a clk edge, so that the first clk0 period is never
+  // short. One stage is kept because the release happens once after
+  // power-up, and the stage has a whole clk period to settle before the
+  // divider samples.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) rst_sync_n <= 1'b0;
+    else        rst_sync_n <= 1'b1;
 
   // ---- clock divider -----------------------------------------------------
   logic divide;
   logic divide_delayed;
   logic divide_held;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) divide <= 1'b0;
+  always_ff @(posedge clk or negedge rst_sync_n)
+    if (!rst_sync_n) divide <= 1'b0;
     else        divide <= ~divide;
 
   // The delay cells hold clk0 back so that RST2 is released at least
@@ -36,20 +47,20 @@ module eld_ctrl (
   logic clear_n;
 
   assign rst2_n  = clk | clk0;
-  assign clear_n = rst2_n & rst_n;
+  assign clear_n = rst2_n & rst_sync_n;
   assign rst3    = ~(clk | clk0 | md);
 
   // ---- retiming ----------------------------------------------------------
   (* keep *) sg13g2_dfrbp_1 retime (
-    .Q(dout), .Q_N(doutb), .CLK(clkd), .D(cmp), .RESET_B(rst_n)
+    .Q(dout), .Q_N(doutb), .CLK(clkd), .D(cmp), .RESET_B(rst_sync_n)
   );
 
   // y_old is taken when RST2 is released, after the window is cleared,
   // to avoid a race between its clock-to-Q and the clear of the window.
   logic y_old;
 
-  always_ff @(posedge rst2_n or negedge rst_n)
-    if (!rst_n) y_old <= 1'b0;
+  always_ff @(posedge rst2_n or negedge rst_sync_n)
+    if (!rst_sync_n) y_old <= 1'b0;
     else        y_old <= dout;
 
   // ---- window and transition flip-flops ----------------------------------
@@ -81,7 +92,7 @@ module eld_ctrl (
   logic md_n;
   logic md_clear_n;
 
-  assign md_clear_n = rst_n & ~(rise_seen | fall_seen);
+  assign md_clear_n = rst_sync_n & ~(rise_seen | fall_seen);
 
   always_ff @(posedge clk0 or negedge md_clear_n)
     if (!md_clear_n) md_n <= 1'b0;

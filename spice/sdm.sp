@@ -11,13 +11,14 @@
 xbias  ibias vrefp vcm ib1 ib2 pb nb vdd vss eld_bias
 
 * ---- loop filter ---------------------------------------------------------
-xint1  inp inn d1p d1n s1p s1n s1p s1n o1p o1n cm1 cm1 ib1 vcm vdd vss int1
-xint2  o1p o1n d2p d2n s2p s2n s2p s2n o2p o2n cm2 cm2 ib2 vcm vdd vss int2
+* Both integrators are held at zero until the synchronised reset is released.
+xint1  inp inn d1p d1n s1p s1n s1p s1n o1p o1n cm1 cm1 ib1 vcm rst_sync_n vdd vss int1
+xint2  o1p o1n d2p d2n s2p s2n s2p s2n o2p o2n cm2 cm2 ib2 vcm rst_sync_n vdd vss int2
 
 * ---- quantizer, delay and retiming ---------------------------------------
 xcmp   o2p o2n clk0 q qb vdd vss comparator
 xdly   clk0 clkd dsel0 dsel1 dsel2 dsel3 dsel4 vdd vss delay_line
-xctrl  clk rst_n q clkd clk0 dout doutb up dn md rst3 vdd vss eld_ctrl
+xctrl  clk rst_n q clkd clk0 dout doutb up dn md rst3 rst_sync_n vdd vss eld_ctrl
 
 * ---- feedback ------------------------------------------------------------
 xdac   dout doutb d1p d1n d2p d2n vrefp vrefn vdd vss dac

@@ -82,6 +82,36 @@ def test_swing_share_picks_the_worse_side_in_both_orders():
     assert m.swing_share_pct([0.1, -0.3], -0.4, 0.5) == pytest.approx(75)
 
 
+def test_settled_clock_known_answer():
+    t = np.arange(100.0)
+    edges = np.arange(0.0, 100.0, 10.0)
+    first = np.where(t < 35, 90.0, 20.0)
+    second = np.where(t < 52, 60.0, 10.0)
+    # the second integrator leaves 50 % last, at t = 51, so edge 6 (t = 60) is the first after it
+    assert m.settled_clock(t, [first, second], edges, 50) == 6
+    assert m.settled_clock(t, [second, first], edges, 50) == 6
+    assert m.settled_clock(t, [first], edges, 50) == 4
+    assert m.settled_clock(t, [np.full(100, 10.0)], edges, 50) == 0
+    assert m.settled_clock(t, [np.full(100, 60.0)], edges, 50) == edges.size
+
+
+def test_swing_shares_take_the_side_of_the_sign():
+    shares = m.swing_shares_pct([0.2, -0.2, 0.0], -0.4, 0.8)
+    assert shares == pytest.approx([25.0, 50.0, 0.0])
+
+
+def test_settled_clock_rejects_garbled_input():
+    t = np.arange(10.0)
+    with pytest.raises(m.MeasureError):
+        m.settled_clock(t, [np.zeros(9)], [0.0, 5.0], 50)
+    with pytest.raises(m.MeasureError):
+        m.settled_clock(t, [np.full(10, np.nan)], [0.0, 5.0], 50)
+    with pytest.raises(m.MeasureError):
+        m.settled_clock(t, [np.zeros(10)], [], 50)
+    with pytest.raises(m.MeasureError):
+        m.swing_shares_pct([0.1], 0.2, 0.8)
+
+
 def test_linear_swing_fails_when_sweep_is_too_short():
     v = np.linspace(-0.2, 0.2, 41)
     with pytest.raises(m.MeasureError):
@@ -149,6 +179,24 @@ def test_bitstream_sinad_of_a_second_order_loop():
     sinad, amplitude = m.bitstream_sinad(bits, freq, rate, 500e3)
     assert amplitude == pytest.approx(0.5, rel=0.03)
     assert sinad > 55
+
+
+def test_bitstream_sinad_of_the_short_sine_record():
+    # the sine bench: one cycle in 160 clocks after 32 settling clocks, 81 taps
+    rate, record, settle = 64e6, 160, 32
+    freq = rate / record
+    n = settle + record
+    x = 0.5 * np.sin(2 * np.pi * freq * np.arange(n) / rate + 0.3)
+    s1 = s2 = 0.0
+    bits = np.zeros(n, dtype=int)
+    for k in range(n):
+        y = 1.0 if s2 >= 0 else -1.0
+        bits[k] = y > 0
+        s1 += x[k] - y
+        s2 += s1 - 1.5 * y
+    sinad, amplitude = m.bitstream_sinad(bits[settle:], freq, rate, 500e3, 4, 81)
+    assert amplitude == pytest.approx(0.5, rel=0.05)
+    assert 45 < sinad < 70
 
 
 def test_sinad_rejects_short_or_garbled_records():
