@@ -59,8 +59,8 @@ rdac2n  d2nx   d2n   50
 * --------------------------------------------------------------------------
 * Integrators and loads
 * --------------------------------------------------------------------------
-xint1   in1p in1n d1p d1n s1p s1n g1p g1n out1p out1n cm1 cm1 ib1 vcm vdd1 0 int1
-xint2   out1p out1n d2p d2n s2p s2n s2p s2n out2p out2n cm2 cm2 ib2 vcm vdd2 0 int2
+xint1   in1p in1n d1p d1n s1p s1n g1p g1n out1p out1n cm1 cm1 ib1 vcm vdd1 vdd1 0 int1
+xint2   out1p out1n d2p d2n s2p s2n s2p s2n out2p out2n cm2 cm2 ib2 vcm vdd2 vdd2 0 int2
 
 * comparator in its reset phase, clock held low
 vclk    clkx   0     0

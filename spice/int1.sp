@@ -2,7 +2,7 @@
 * int1.sp  First integrator, ota1 with input and DAC resistors
 * ==========================================================================
 
-.subckt int1 inp inn dp dn sp sn gp gn outp outn cmo cmg ib vcm vdd vss
+.subckt int1 inp inn dp dn sp sn gp gn outp outn cmo cmg ib vcm rst_n vdd vss
 
 * --------------------------------------------------------------------------
 * Input and DAC resistors, integrating capacitors
@@ -27,8 +27,8 @@ xc1n4   sn   outp  cap_cmim  w=31.55u  l=31.55u
 * ota1 bias
 * --------------------------------------------------------------------------
 xrb     ib   nbr  vss  rppd          w=1u   l=53.9u                      $ ib x R lifts the cascode gates above nbr
-xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=16u  l=2u    ng=4            $ 20 uA reference, low Vov leaves room under the cascodes
-xmt     tail nbr  vss  vss  sg13_lv_nmos  w=160u l=2u    ng=40           $ 10x reference, 200 uA tail
+xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=8u   l=1u    ng=2            $ 20 uA reference, low Vov leaves room under the cascodes
+xmt     tail nbr  vss  vss  sg13_lv_nmos  w=80u  l=1u    ng=20           $ 10x reference, 200 uA tail
 
 * --------------------------------------------------------------------------
 * ota1 first stage
@@ -54,9 +54,9 @@ xcln    x1n  lg        cap_cmim  w=18u  l=18u                            $ as xc
 * --------------------------------------------------------------------------
 xm5p    outp x1p  vdd  vdd  sg13_lv_pmos  w=160u l=0.5u  ng=40           $ 250 uA, wide so that x1p sits high and xm1p stays saturated
 xm5n    outn x1n  vdd  vdd  sg13_lv_pmos  w=160u l=0.5u  ng=40           $ as xm5p
-xm6p    s6p  nbr  vss  vss  sg13_lv_nmos  w=200u l=2u    ng=50           $ 12.5x reference, 250 uA sink
+xm6p    s6p  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ 12.5x reference, 250 uA sink
 xm6cp   outp ib   s6p  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ cascode, needed for 55 dB with the 42 k load
-xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=200u l=2u    ng=50           $ as xm6p
+xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ as xm6p
 xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ as xm6cp
 
 xrzp    x1p  zp   vss  rppd      w=1u  l=3u                              $ nulling resistor, puts the zero near 2x UGF
@@ -72,11 +72,24 @@ xrsn    outn cms  vss  rppd      w=0.5u  l=311u                          $ as xr
 xcsp    outp cms       cap_cmim  w=8u  l=8u                              $ feedforward zero in the CM loop
 xcsn    outn cms       cap_cmim  w=8u  l=8u                              $ as xcsp
 
-xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=32u  l=2u    ng=8            $ 2x reference, 40 uA CMFB tail
+xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=16u  l=1u    ng=4            $ 2x reference, 40 uA CMFB tail
 xm7     ycm  vcm  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the vcm side
 xm8     cmo  cms  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the sense side
 xm11    ycm  ycm  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ matches xm10
 xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ diode that xm4 mirrors at 1.5:1, small gate load on cmo
+
+* --------------------------------------------------------------------------
+* Reset switches across C1
+* --------------------------------------------------------------------------
+xrin    rst   rst_n vss  vss  sg13_lv_nmos  w=1u   l=0.13u
+xrip    rst   rst_n vdd  vdd  sg13_lv_pmos  w=2u   l=0.13u
+
+* The PMOS wells sit on the summing nodes, which removes the body effect at
+* 0.6 V and puts the output junction across C1 instead of on ground.
+xswpp   outn rst_n sp   sp   sg13_lv_pmos  w=144u  l=0.13u ng=24          $ 124 ohm at ss, 1.08 V, 0 C with xswpn, 7.7 mV with the 31 uA of reset
+xswpn   outn rst   sp   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ adds little at ss, lowers R_on at typ and fast
+xswnp   outp rst_n sn   sn   sg13_lv_pmos  w=144u  l=0.13u ng=24          $ as xswpp
+xswnn   outp rst   sn   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ as xswpn
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
@@ -95,5 +108,9 @@ xwcms   cms  vss  cparasitic  c=2f
 xwcmo   cmo  vss  cparasitic  c=3f
 xwcmg   cmg  vss  cparasitic  c=3f
 xwib    ib   vss  cparasitic  c=3f
+xwrstn  rst_n vss cparasitic  c=3f
+xwrst   rst  vss  cparasitic  c=5f
+xwswp   sp   vss  cparasitic  c=40f                                 $ well of xswpp, about 160 um2 and 54 um of edge
+xwswn   sn   vss  cparasitic  c=40f                                 $ well of xswnp
 
 .ends int1

@@ -2,7 +2,7 @@
 * int2.sp  Second integrator, ota2 with input and DAC resistors
 * ==========================================================================
 
-.subckt int2 inp inn dp dn sp sn gp gn outp outn cmo cmg ib vcm vdd vss
+.subckt int2 inp inn dp dn sp sn gp gn outp outn cmo cmg ib vcm rst_n vdd vss
 
 * --------------------------------------------------------------------------
 * Input and DAC resistors, integrating capacitors
@@ -27,13 +27,13 @@ xc2n2   sn   outp  cap_cmim  w=25.77u  l=25.77u
 * ota2 bias
 * --------------------------------------------------------------------------
 xrb     ib   nbr  vss  rppd          w=1u   l=53.9u                      $ ib x R lifts the cascode gates above nbr
-xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=16u  l=2u    ng=4            $ 20 uA reference, low Vov leaves room under the cascodes
-xmt     tail nbt  vss  vss  sg13_lv_nmos  w=112u l=2u    ng=28           $ 7x reference, 140 uA tail for UGF at fast
+xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=8u   l=1u    ng=2            $ 20 uA reference, low Vov leaves room under the cascodes
+xmt     tail nbt  vss  vss  sg13_lv_nmos  w=56u  l=1u    ng=14           $ 7x reference, 140 uA tail for UGF at fast
 
 * The tail gate is filtered from nbr so that the tail's Cgd cannot lift its
 * own gate and the sink gates when the input common mode moves.
-xrt     nbr  nbt  vss  rppd      w=0.5u  l=100u                          $ 51 k
-xct     nbt  vss       cap_cmim  w=14u   l=14u                           $ 0.3 pF, start-up within 40 ns
+xrt     nbr  nbt  vss  rppd      w=0.5u  l=50u                           $ 26 k
+xct     nbt  vss       cap_cmim  w=14u   l=14u                           $ 0.3 pF
 
 * --------------------------------------------------------------------------
 * ota2 first stage
@@ -57,9 +57,9 @@ xrln    x1n  lg   vss  rppd      w=0.5u  l=200u                          $ as xr
 * --------------------------------------------------------------------------
 xm5p    outp x1p  vdd  vdd  sg13_lv_pmos  w=100u l=0.5u  ng=25           $ 160 uA, gm for the non-dominant pole
 xm5n    outn x1n  vdd  vdd  sg13_lv_pmos  w=100u l=0.5u  ng=25           $ as xm5p
-xm6p    s6p  ns   vss  vss  sg13_lv_nmos  w=128u l=2u    ng=32           $ 8x reference, 160 uA sink
+xm6p    s6p  ns   vss  vss  sg13_lv_nmos  w=64u  l=1u    ng=16           $ 8x reference, 160 uA sink
 xm6cp   outp ib   s6p  vss  sg13_lv_nmos  w=64u  l=0.5u  ng=16           $ cascode, keeps the gain near 60 dB
-xm6n    s6n  ns   vss  vss  sg13_lv_nmos  w=128u l=2u    ng=32           $ as xm6p
+xm6n    s6n  ns   vss  vss  sg13_lv_nmos  w=64u  l=1u    ng=16           $ as xm6p
 xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=64u  l=0.5u  ng=16           $ as xm6cp
 
 * Tail feedforward to the sinks. C2 returns the output common mode to the
@@ -67,8 +67,9 @@ xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=64u  l=0.5u  ng=16           $ as xm
 * that M5 passes to the outputs. The tail node drives the sink gates through
 * xcff so that the sinks take that current back above the corner set by xrs
 * and the sink gates.
-xrs     nbr  ns   vss  rppd      w=0.5u  l=60u                           $ 31 k, a quarter of this length failed at slow
+xrs     nbr  ns   vss  rppd      w=0.5u  l=30u                           $ 16 k
 xcff    tail ns        cap_cmim  w=22u   l=22u                           $ 0.73 pF
+
 
 xrzp    x1p  zp   vss  rppd      w=1u  l=6u                              $ nulling resistor, LHP zero below 2x UGF holds the margin at fast
 xccp    zp   outp      cap_cmim  w=18u  l=18u                            $ 0.49 pF Miller capacitor, UGF 250 MHz as loaded
@@ -83,11 +84,24 @@ xrsn    outn cms  vss  rppd      w=0.5u  l=311u                          $ as xr
 xcsp    outp cms       cap_cmim  w=5u  l=5u                              $ feedforward zero in the CM loop
 xcsn    outn cms       cap_cmim  w=5u  l=5u                              $ as xcsp
 
-xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=12u  l=2u    ng=3            $ 0.75x reference, 15 uA CMFB tail covers the trim range
+xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=6u   l=1u    ng=3            $ 0.75x reference, 15 uA CMFB tail covers the trim range
 xm7     ycm  vcm  tcm  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1            $ CMFB pair at the vcm side
 xm8     cmo  cms  tcm  vss  sg13_lv_nmos  w=4u   l=0.5u  ng=1            $ CMFB pair at the sense side
 xm11    ycm  ycm  vdd  vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=1            $ matches xm10
 xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=1            $ diode that xm4 mirrors at 2:1, small gate load on cmo
+
+* --------------------------------------------------------------------------
+* Reset switches across C2
+* --------------------------------------------------------------------------
+xrin    rst   rst_n vss  vss  sg13_lv_nmos  w=1u   l=0.13u
+xrip    rst   rst_n vdd  vdd  sg13_lv_pmos  w=2u   l=0.13u
+
+* The PMOS wells sit on the summing nodes, which removes the body effect at
+* 0.6 V and puts the output junction across C2 instead of on ground.
+xswpp   outn rst_n sp   sp   sg13_lv_pmos  w=16u   l=0.13u ng=4           $ 1.1 k at ss with xswpn, 7 mV with the 3.2 uA of DAC2 in reset
+xswpn   outn rst   sp   vss  sg13_lv_nmos  w=2u    l=0.13u ng=1           $ as in int1
+xswnp   outp rst_n sn   sn   sg13_lv_pmos  w=16u   l=0.13u ng=4           $ as xswpp
+xswnn   outp rst   sn   vss  sg13_lv_nmos  w=2u    l=0.13u ng=1           $ as xswpn
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
@@ -108,5 +122,9 @@ xwcms   cms  vss  cparasitic  c=2f
 xwcmo   cmo  vss  cparasitic  c=3f
 xwcmg   cmg  vss  cparasitic  c=3f
 xwib    ib   vss  cparasitic  c=3f
+xwrstn  rst_n vss cparasitic  c=3f
+xwrst   rst  vss  cparasitic  c=3f
+xwswp   sp   vss  cparasitic  c=15f                                 $ well of xswpp
+xwswn   sn   vss  cparasitic  c=15f                                 $ well of xswnp
 
 .ends int2
