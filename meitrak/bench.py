@@ -126,6 +126,24 @@ def write_deck(corner, name, lines, control):
 
 ERROR_PATTERNS = re.compile(r"timestep too small|singular matrix|simulation interrupted|"
                             r"error[: ]|could not find|unknown subckt|fatal", re.IGNORECASE)
+SINGULAR = re.compile(r"warning: singular matrix", re.IGNORECASE)
+TRANSIENT_START = "Initial Transient Solution"
+
+
+def log_errors(text):
+    """Error lines of an ngspice log.
+
+    A loop transient starts with every supply at zero, so the operating point
+    before it meets a singular matrix and ngspice steps gmin. That warning is
+    passed over before the transient starts, and nowhere else.
+    """
+    before, marker, after = text.partition(TRANSIENT_START)
+    if not marker:
+        before, after = "", text
+    found = [line for line in before.splitlines()
+             if ERROR_PATTERNS.search(line) and not SINGULAR.search(line)]
+    found += [line for line in after.splitlines() if ERROR_PATTERNS.search(line)]
+    return [line for line in found if "no error" not in line.lower()]
 
 
 def run_ngspice(deck, minutes):
@@ -140,8 +158,7 @@ def run_ngspice(deck, minutes):
         except subprocess.TimeoutExpired:
             raise BenchError(f"{deck.name}: ngspice ran past {minutes} minutes") from None
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines() if ERROR_PATTERNS.search(line)
-           and "no error" not in line.lower()]
+    bad = log_errors(text)
     if proc.returncode != 0 or bad:
         raise BenchError(f"{deck.name}: ngspice exit {proc.returncode}; " + " | ".join(bad[:3]))
     cpu = resource_seconds()

@@ -25,9 +25,9 @@ def first_clock(release=RESET_RELEASE):
 
 # Gear with trtol=30 took 233 steps a period in the 20-clock pilot against
 # 311 at trtol=15, with the same tau_d within 0.1 %. The step is capped at
-# 100 ps. With larger steps across the quiet part of a period, the run could
-# stop when the delay line's last section switched, with the step collapsing
-# to 2.5e-22 s at node vdd. KLU took a few per cent less CPU than SPARSE.
+# 100 ps. With a 200 ps cap, two of eight runs still stopped about 0.4 ns
+# before a DAC edge, after a string of 200 ps steps, with the step
+# collapsing to 2.5e-22 s at node vdd. KLU took about 5 % less CPU.
 OPTIONS = ".options method=gear trtol=30 klu"
 TSTEP = 500e-12
 MAX_STEP = 100e-12
