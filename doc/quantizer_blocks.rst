@@ -139,6 +139,7 @@ dout, doutb   out        retimed bit and complement, to the DAC
 up, dn        out        charge window, up for a 0 to 1 transition
 md            out        dump Cc into the int2 virtual ground
 rst3          out        reset Cc to vcm
+rst_sync_n    out        rst_n released on a clk edge, holds the integrators
 vdd, vss      supply
 ============  =========  ===================================================
 
@@ -148,20 +149,21 @@ both low, from 0.75 Ts to Ts.
 ==========  ==========  ===========  =======================================
 Register    Clock       Clear        Content
 ==========  ==========  ===========  =======================================
-divide      clk         rst_n        toggles, gives clk0 through three cells
-retime      clkd        rst_n        dout = cmp, doutb from Q_N
-y_old       RST2 fall   rst_n        dout of the period before
-window      clk0        RST2, rst_n  1 from the clk0 edge
-rise_seen   dout        RST2, rst_n  1 after dout rises
-fall_seen   doutb       RST2, rst_n  1 after doutb rises
+rst_sync_n  clk         rst_n        loads 1, releases the other clears
+divide      clk         rst_sync_n   toggles, gives clk0 through three cells
+retime      clkd        rst_sync_n   dout = cmp, doutb from Q_N
+y_old       RST2 fall   rst_sync_n   dout of the period before
+window      clk0        RST2, reset  1 from the clk0 edge
+rise_seen   dout        RST2, reset  1 after dout rises
+fall_seen   doutb       RST2, reset  1 after doutb rises
 md_n        clk0        transition   loads 1 at clk0, cleared by a transition
 ==========  ==========  ===========  =======================================
 
 The outputs follow from these registers: up = window and not rise_seen and
 not y_old, dn = window and not fall_seen and y_old, md = not md_n and
 rst3 = RST2 and not md. md is stored inverted because the kit has no
-flip-flop with an asynchronous set. It is therefore asserted while rst_n is
-low, and the first clk0 edge after reset releases it. y_old is loaded when
+flip-flop with an asynchronous set. It is therefore asserted during reset,
+and the first clk0 edge after reset releases it. y_old is loaded when
 RST2 is released, not when it is asserted. Loading it at 0.75 Ts would race
 the clear of the window and give a short pulse on the other window output.
 The same value reaches the gates either way, because dout does not change
@@ -170,9 +172,18 @@ between 0.75 Ts and the next clkd edge.
 clk0 passes two delay cells and a buffer, so that RST2 is released well
 before the window flip-flop is clocked.
 
+rst_n comes from the power manager and is asynchronous to clk. Its assertion
+clears rst_sync_n at once, and its release is loaded on the next clk edge.
+The divider then toggles one clk period later, so the first clk0 period is
+never short. One stage is used because the release happens once after
+power-up and the stage has a whole clk period to settle before the divider
+samples. rst_sync_n also holds the reset switches of both integrators, so
+the loop filter and the logic leave reset together.
+
 The ctrl testbench runs the synthesised netlist with the comparator and the
 DAC as neighbours, a 128 MHz clock through 50 Ohm and the bit pattern
-0000 1100 1101 0101 1100. An ideal line delays clk0 to clkd by 0.1 Ts in
+0000 1100 1101 0101 1100. rst_n is released in the clk low phase before
+the synchroniser takes it. An ideal line delays clk0 to clkd by 0.1 Ts in
 one run and 0.5 Ts in the other. Each window error is the up or dn high
 time minus the time from the clk0 edge to the dout or doutb edge, all at
 50% of the supply. A negative error is a short window.
@@ -195,4 +206,4 @@ widths of the compensation switches. The window error depends on that load,
 because up and dn rise through three PMOS in series and fall through one
 NMOS, so the final gates are the double-strength NOR3. The switch
 thresholds of the compensation network are not part of this figure. The
-control logic has 294 transistors.
+control logic has 326 transistors, 32 of them in the reset synchroniser.
