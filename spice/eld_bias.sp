@@ -17,12 +17,12 @@ xib2   ib2   pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ int2 bias, 1:1
 * --------------------------------------------------------------------------
 * The output is pb itself. The loads run at the current density of xsrc, so
 * that amid and pb sit at one level and the systematic offset vanishes.
-xtail  tail  ibias vss vss sg13_lv_nmos w=2u   l=4u          $ 5 uA
-xinref amid  vcm   tail vss sg13_lv_nmos w=2u   l=8u          $ long pair, DIBL limits the gain at shorter lengths
-xinfb  pb    rep   tail vss sg13_lv_nmos w=2u   l=8u
-xldd   amid  amid  vdd vdd sg13_lv_pmos w=6.4u l=4u
-xldo   pb    amid  vdd vdd sg13_lv_pmos w=6.4u l=4u
-xcomp  pb    vdd   cap_cmim w=31.6u l=31.6u                  $ 1.5 pF, dominant pole, to vdd so that pb starts near its level
+xtail  tail  ibias vss vss sg13_lv_nmos w=2u   l=2u          $ 10 uA, slews pb faster
+xinref amid  vcm   tail vss sg13_lv_nmos w=2u   l=4u          $ shorter at 5 uA keeps the tail headroom and unloads rep
+xinfb  pb    rep   tail vss sg13_lv_nmos w=2u   l=4u
+xldd   amid  amid  vdd vdd sg13_lv_pmos w=6.4u l=2u          $ 5 uA at the density of xsrc
+xldo   pb    amid  vdd vdd sg13_lv_pmos w=6.4u l=2u
+xcomp  pb    vdd   cap_cmim w=28u   l=28u                    $ 1.2 pF, dominant pole, to vdd so that the sources reject vdd
 
 * --------------------------------------------------------------------------
 * Replica of R_dac2/2 and its mirrors
@@ -31,9 +31,21 @@ xcomp  pb    vdd   cap_cmim w=31.6u l=31.6u                  $ 1.5 pF, dominant 
 * xsink are the devices that eld_comp copies, each with its drain near the
 * mean level of Cc, so the copies need no further mirror.
 xrep   vrefp rep   vss rppd w=1u l=154.5u                     $ one R_dac2 unit (40 kohm), so it tracks R_dac2/2
-xsrc   nb    pb    vdd vdd sg13_lv_pmos w=16u  l=4u   ng=2   $ as the eld_comp sources
-xnbd   nb    nb    vss vss sg13_lv_nmos w=2u   l=8u          $ as the eld_comp sinks
-xsink  rep   nb    vss vss sg13_lv_nmos w=2u   l=8u
+xsrc   nb    pb    vdd vdd sg13_lv_pmos w=8u   l=2u   ng=2   $ as the eld_comp sources, short for less gate on pb
+xnbd   nb    nb    vss vss sg13_lv_nmos w=1u   l=4u          $ as the eld_comp sinks, short so that the nb pole passes 25 MHz
+xsink  rep   nb    vss vss sg13_lv_nmos w=1u   l=4u
+
+* --------------------------------------------------------------------------
+* Start-up of pb
+* --------------------------------------------------------------------------
+* pb comes up with vdd through xcomp and the source gates. Until the sense
+* copy of xsrc carries more than 1.5 uA, kickb stays low and xkd draws up to
+* 20 uA from pb. The pull stops near half the final current, well before
+* nb catches up, so pb does not undershoot. In operation kickb sits at vdd.
+xks    kickb pb    vdd vdd sg13_lv_pmos w=4u   l=2u          $ half of xsrc
+xkr    kickb ibias vss vss sg13_lv_nmos w=0.6u l=4u          $ 1.5 uA threshold
+xkd    kx    kickb pb  vdd sg13_lv_pmos w=1u   l=0.5u
+xkc    kx    ibias vss vss sg13_lv_nmos w=4u   l=2u          $ 20 uA limit on the pull-down
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
@@ -47,4 +59,6 @@ xw6    amid  vss cparasitic c=1f
 xw7    rep   vss cparasitic c=3f
 xw8    pb    vss cparasitic c=10f
 xw9    nb    vss cparasitic c=10f
+xw10   kickb vss cparasitic c=2f
+xw11   kx    vss cparasitic c=1f
 .ends eld_bias

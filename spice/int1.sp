@@ -44,10 +44,10 @@ xm4n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ as xm
 * holds its own common mode at 1/gm of the loads. Without it the output
 * common mode fed back through C1 and the tail conductance is integrated on
 * Cc, a positive loop that leaves a right-half-plane pole when cmo/cmg is open.
-xrlp    x1p  lg   vss  rppd      w=0.5u  l=155u                          $ 80 k, costs about 1 dB of gain
-xrln    x1n  lg   vss  rppd      w=0.5u  l=155u                          $ as xrlp
-xclp    x1p  lg        cap_cmim  w=18u  l=18u                            $ 0.5 pF, keeps lg on x1 above the 80 k x gate pole
-xcln    x1n  lg        cap_cmim  w=18u  l=18u                            $ as xclp
+xrlp    x1p  lg   vss  rppd      w=0.5u  l=77.5u                         $ 40 k, halves the lg settling at start-up for about 1 dB of gain
+xrln    x1n  lg   vss  rppd      w=0.5u  l=77.5u                         $ as xrlp
+xclp    x1p  lg        cap_cmim  w=9u   l=9u                             $ 0.12 pF, enough above the 40 k x gate pole, less slow tail in the CM loop
+xcln    x1n  lg        cap_cmim  w=9u   l=9u                             $ as xclp
 
 * --------------------------------------------------------------------------
 * ota1 second stage and Miller compensation
