@@ -137,24 +137,23 @@ def main():
 
     record = np.arange(periods) >= SETTLE
     errors = measure.charge_categories(bits[:periods][record], charges[record], expected[record])
-    worst_name, worst = measure.worst_category(errors)
     for name, value in errors.items():
         print(f"{name}: " + ("none" if value is None else f"{100 * value:+.2f} %"), flush=True)
-    print(f"worst category {worst_name}", flush=True)
 
+    per_setting = {}
     for index, code in enumerate(codes):
         mine = record & (setting == index)
         tau = delays[mine & (delays > 0)]
-        if tau.size == 0:
-            print(f"code {code}: no transition", flush=True)
-            continue
         part = measure.charge_categories(bits[:periods][mine], charges[mine], expected[mine])
-        if all(value is None for value in part.values()):
+        if tau.size == 0 or all(value is None for value in part.values()):
             print(f"code {code}: no transition inside the setting", flush=True)
             continue
+        per_setting[code] = part
         name, value = measure.worst_category(part)
         print(f"code {code}: tau_d {np.mean(tau) / TS:.3f} Ts, worst {name} {100 * value:+.2f} %",
               flush=True)
+    worst_code, worst_name, worst = measure.worst_setting(per_setting)
+    print(f"worst: code {worst_code}, {worst_name}", flush=True)
 
     quiet = record & (expected == 0)
     quiet[:1] = False

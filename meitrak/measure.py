@@ -197,6 +197,25 @@ def worst_category(errors):
     return name, present[name]
 
 
+def worst_setting(per_setting):
+    """Setting, category and value of the largest absolute mean error.
+
+    per_setting maps each delay setting to its category errors. A setting
+    without a transition is skipped.
+    """
+    worst = None
+    for setting, errors in per_setting.items():
+        present = {k: v for k, v in errors.items() if v is not None}
+        if not present:
+            continue
+        name, value = worst_category(present)
+        if worst is None or abs(value) > abs(worst[2]):
+            worst = (setting, name, value)
+    if worst is None:
+        raise MeasureError("no transition in any setting")
+    return worst
+
+
 # ---- spectrum of a short record -----------------------------------------
 
 def lowpass_taps(cutoff, rate, length):

@@ -143,6 +143,25 @@ def test_worst_category_in_both_orders():
     assert m.worst_category({"a": -0.07, "b": 0.05})[0] == "a"
 
 
+def test_worst_setting_over_settings_and_categories_in_both_orders():
+    short = {"rise_after_repeat": -0.158, "fall_after_repeat": -0.05}
+    long = {"rise_after_repeat": -0.047, "fall_after_repeat": 0.09}
+    # pooled by category these read near -10 %, but one setting is at -15.8 %
+    assert m.worst_setting({2: short, 20: long}) == (2, "rise_after_repeat", pytest.approx(-0.158))
+    assert m.worst_setting({20: long, 2: short}) == (2, "rise_after_repeat", pytest.approx(-0.158))
+    assert m.worst_setting({2: long, 20: short})[0] == 20
+
+
+def test_worst_setting_skips_a_setting_without_transition():
+    quiet = {"rise_after_repeat": None, "fall_after_repeat": None}
+    assert m.worst_setting({1: quiet, 5: {"rise_after_repeat": 0.03}}) == (5, "rise_after_repeat",
+                                                                          pytest.approx(0.03))
+    with pytest.raises(m.MeasureError):
+        m.worst_setting({1: quiet})
+    with pytest.raises(m.MeasureError):
+        m.worst_setting({})
+
+
 def test_charge_with_wrong_sign_fails():
     bits = np.array([0, 0, 1])
     with pytest.raises(m.MeasureError):
