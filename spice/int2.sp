@@ -70,6 +70,14 @@ xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=64u  l=0.5u  ng=16           $ as xm
 xrs     nbr  ns   vss  rppd      w=0.5u  l=30u                           $ 16 k
 xcff    tail ns        cap_cmim  w=22u   l=22u                           $ 0.73 pF
 
+* In reset C2 is shorted and the tail follows the output common mode, so
+* xcff charged through 16 k left a 100 ns tail on ns and the outputs. About
+* 7 k more from ns to nbr during reset settles xcff in time. With 5 k (2u
+* switch and 1.6 k) the outputs fell until the tail switched off, and the
+* stage latched at slow.
+xrsw    ns   rst   nsk  vss  sg13_lv_nmos  w=4u   l=0.13u                $ 1.7 k at ss
+xrsk    nsk  nbr  vss  rppd      w=0.5u  l=10u                           $ 5.3 k, ns settles with xcff in reset
+
 
 xrzp    x1p  zp   vss  rppd      w=1u  l=6u                              $ nulling resistor, LHP zero below 2x UGF holds the margin at fast
 xccp    zp   outp      cap_cmim  w=18u  l=18u                            $ 0.49 pF Miller capacitor, UGF 250 MHz as loaded
@@ -118,6 +126,7 @@ xwtail  tail vss  cparasitic  c=2f
 xwlg    lg   vss  cparasitic  c=3f
 xwns    ns   vss  cparasitic  c=3f
 xwnbt   nbt  vss  cparasitic  c=2f
+xwnsk   nsk  vss  cparasitic  c=2f
 xwcms   cms  vss  cparasitic  c=2f
 xwcmo   cmo  vss  cparasitic  c=3f
 xwcmg   cmg  vss  cparasitic  c=3f
