@@ -8,7 +8,7 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic test loop clean
+.PHONY: all logic test loop blocks clean
 
 all: logic
 
@@ -37,6 +37,15 @@ test:
 
 loop: logic
 	signoff sim signoff/meitrak.toml sine --corner typ --samples 0
+
+# Design benches that no row of the specification names, so the sign-off
+# run leaves them out: start-up, comparator, compensation block, delay
+# line, control logic and the loop pilot.
+BLOCKS := startup comparator comp_block dline ctrl pilot
+
+blocks: logic
+	signoff sim signoff/meitrak.toml $(BLOCKS) --corner typ,slow,fast --samples 0 \
+	  --out build/blocks
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log

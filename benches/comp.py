@@ -117,7 +117,6 @@ def main():
     expected = np.zeros(periods)
     delays = np.zeros(periods)
     setting = np.zeros(periods, dtype=int)
-    residues = []
     for k in range(periods):
         inside = (time >= edges[k]) & (time <= edges[k + 1])
         charges[k] = np.trapezoid(current[inside], time[inside])
@@ -129,11 +128,13 @@ def main():
             raise BenchError(f"period {k}: bit changed but no DAC2 edge")
         delays[k] = later[0] - edges[k]
         expected[k] = 2 * i_dac2 * delays[k] * (1 if bits[k] else -1)
-        tail = measure.sample_at(time, current, [edges[k + 1] - 2e-9, edges[k + 1] - 0.5e-9,
-                                                 edges[k + 1]])
-        if tail[0] * tail[1] > 0 and abs(tail[0]) > abs(tail[1]):
-            tau = 1.5e-9 / np.log(tail[0] / tail[1])
-            residues.append(abs(tail[2] * tau / charges[k]))
+
+    # dump left at the next clk0 edge, where md opens
+    moved = np.nonzero(delays > 0)[0]
+    tau_dump = measure.dump_time_constant(time, current, edges[moved] + delays[moved],
+                                          edges[moved + 1])
+    edge_currents = measure.sample_at(time, current, edges[moved + 1] - 20e-12)
+    residues = measure.residue_fractions(edge_currents, charges[moved], tau_dump)
 
     record = np.arange(periods) >= SETTLE
     errors = measure.charge_categories(bits[:periods][record], charges[record], expected[record])
@@ -163,7 +164,9 @@ def main():
     figure("rise_mean_pct", 100 * float(np.mean(rise)))
     figure("fall_mean_pct", 100 * float(np.mean(fall)))
     figure("stray_pct", 100 * float(np.mean(np.abs(charges[quiet]))) / (2 * i_dac2 * 0.5 * TS))
-    figure("residue_pct", 100 * max(residues) if residues else float("nan"))
+    figure("tau_dump_ns", tau_dump * 1e9)
+    figure("residue_pct", 100 * float(np.max(np.abs(residues))))
+    figure("residue_mean_pct", 100 * float(np.mean(residues)))
     figure("i_dac2_ua", i_dac2 * 1e6)
     figure("tau_d_min_ts", float(np.min(delays[record & (delays > 0)])) / TS)
     figure("tau_d_max_ts", float(np.max(delays[record & (delays > 0)])) / TS)

@@ -216,6 +216,47 @@ def worst_setting(per_setting):
     return worst
 
 
+def dump_time_constant(time, current, starts, stops, high=0.3, low=0.03):
+    """Median decay time constant of the dump current over many periods.
+
+    In each span from start to stop, the samples after the current's peak
+    that lie between low and high times that peak are fitted with a line
+    in log |current|.
+    """
+    t = _array(time, "time", 2)
+    i = _array(current, "current", 2)
+    if t.size != i.size or len(starts) != len(stops):
+        raise MeasureError("time and current, or starts and stops, differ in length")
+    taus = []
+    for start, stop in zip(starts, stops):
+        span = np.nonzero((t >= start) & (t <= stop))[0]
+        if span.size < 4:
+            continue
+        peak = span[np.argmax(np.abs(i[span]))]
+        after = span[span >= peak]
+        size = np.abs(i[after])
+        if size[0] == 0:
+            continue
+        keep = after[(size <= high * size[0]) & (size >= low * size[0])]
+        if keep.size < 3:
+            continue
+        slope = np.polyfit(t[keep], np.log(np.abs(i[keep])), 1)[0]
+        if slope < 0:
+            taus.append(-1 / slope)
+    if not taus:
+        raise MeasureError("no period holds a clean decay")
+    return float(np.median(taus))
+
+
+def residue_fractions(edge_currents, charges, tau):
+    """Charge left at the next clock edge, current there times tau, per delivered charge."""
+    i = _array(edge_currents, "edge currents")
+    q = _array(charges, "charges")
+    if i.size != q.size or np.any(q == 0) or not tau > 0:
+        raise MeasureError("edge currents and charges must pair up, with charge and tau nonzero")
+    return i * tau / q
+
+
 # ---- spectrum of a short record -----------------------------------------
 
 def lowpass_taps(cutoff, rate, length):

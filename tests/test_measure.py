@@ -162,6 +162,39 @@ def test_worst_setting_skips_a_setting_without_transition():
         m.worst_setting({})
 
 
+def test_dump_residue_of_a_known_exponential():
+    ts, tau, q = 15.625e-9, 1.2e-9, 2e-15
+    t = np.arange(0, 3 * ts, 5e-12)
+    current = np.zeros_like(t)
+    starts = [0.5 * ts, 1.3 * ts]
+    signs = [1, -1]
+    for start, sign in zip(starts, signs):
+        edge = np.ceil(start / ts) * ts
+        on = (t >= start) & (t < edge)
+        current[on] = sign * q / tau * np.exp(-(t[on] - start) / tau)
+    stops = [ts, 2 * ts]
+    assert m.dump_time_constant(t, current, starts, stops) == pytest.approx(tau, rel=0.01)
+    edge_currents = [q / tau * np.exp(-0.5 * ts / tau), -q / tau * np.exp(-0.7 * ts / tau)]
+    charges = [q * (1 - np.exp(-0.5 * ts / tau)), -q * (1 - np.exp(-0.7 * ts / tau))]
+    fractions = m.residue_fractions(edge_currents, charges, tau)
+    # left at the edge over delivered: e^-N / (1 - e^-N), N = 6.5 and 9.1
+    assert fractions == pytest.approx([np.exp(-6.51) / (1 - np.exp(-6.51)),
+                                       np.exp(-9.11) / (1 - np.exp(-9.11))], rel=0.01)
+    assert np.all(fractions > 0)
+
+
+def test_dump_residue_rejects_garbled_input():
+    t = np.linspace(0, 1e-8, 100)
+    with pytest.raises(m.MeasureError):
+        m.dump_time_constant(t, np.zeros(100), [0.0], [1e-8])
+    with pytest.raises(m.MeasureError):
+        m.dump_time_constant(t, np.zeros(99), [0.0], [1e-8])
+    with pytest.raises(m.MeasureError):
+        m.residue_fractions([1e-6], [0.0], 1e-9)
+    with pytest.raises(m.MeasureError):
+        m.residue_fractions([1e-6, 2e-6], [1e-15], 1e-9)
+
+
 def test_charge_with_wrong_sign_fails():
     bits = np.array([0, 0, 1])
     with pytest.raises(m.MeasureError):
