@@ -43,9 +43,13 @@ loop: logic
 # line, control logic and the loop pilot.
 BLOCKS := startup comparator comp_block dline ctrl pilot
 
+# One corner a run: with several corners at once, signoff looks for a
+# schematic of eld_ctrl for the ctrl deck instead of its netlist.
 blocks: logic
-	signoff sim signoff/meitrak.toml $(BLOCKS) --corner typ,slow,fast --samples 0 \
-	  --out build/blocks
+	for corner in typ slow fast; do \
+	  signoff sim signoff/meitrak.toml $(BLOCKS) --corner $$corner --samples 0 \
+	    --out build/blocks/$$corner || exit 1; \
+	done
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log

@@ -57,7 +57,7 @@ def main():
 
     figure("transistors", total)
     figure("steps_per_ts", inside.sum() / periods)
-    figure("cpu_s_per_clock", table["cpu_s"] / (CLOCKS + 3))
+    figure("cpu_s_per_clock", table["cpu_s"] / (table["time"][-1] / TS))
     figure("tau_d_ts", float(loop.loop_delays(table, corner).mean()) / TS)
 
 

@@ -8,9 +8,9 @@ Design review
 1. Findings
 -----------
 
-The plan was reviewed before any circuit was drawn. Each finding below was
-shown with a worked case, and revision 2 of the architecture carries every
-fix. The table gives the failing case in short, its severity, the fix, the
+The plan was reviewed before any circuit was drawn, and the first landing
+was reviewed again (DR14 to DR26). Each finding below was shown with a
+worked case, and revisions 2 and 4 of the architecture carry the fixes. The table gives the failing case in short, its severity, the fix, the
 test or run that covers it, and its state in this landing.
 
 .. list-table::
@@ -129,7 +129,7 @@ test or run that covers it, and its state in this landing.
      - The figure is the largest absolute mean error over every setting
        and category.
      - comp bench; unit tests of the worst pick.
-     - not built
+     - see 3
    * - DR15
      - serious
      - The charge is short by a fixed time, because the window stops on
@@ -178,7 +178,7 @@ test or run that covers it, and its state in this landing.
      - residue_pct and the charge in quiet periods disagree.
      - Check the estimate against a known exponential.
      - unit test; comp bench.
-     - not built
+     - see 3
    * - DR22
      - moderate
      - Loop runs cost 9 CPU seconds a clock, over the plan.
@@ -216,10 +216,10 @@ test or run that covers it, and its state in this landing.
      - ctrl bench; startup bench.
      - see 3
 
-2. State of this landing
-------------------------
+2. State of the first landing
+-----------------------------
 
-The findings marked "see 2" have their test or run in this landing. The
+The findings marked "see 2" have their test or run since the first landing. The
 comp bench measures the charge per transition through Rc inside the whole
 loop, per category (rise or fall, after a repeat or after a transition),
 with the settings nearest 0.1 to 0.5 Ts in one run at every corner, and
@@ -249,3 +249,44 @@ an int1 peak of 89.8 % of its linear swing. The peak falls in clocks 31 to
 47, while the loop still recovers from power-up, and the later peaks stay
 between 0.3 and 0.5 V against 0.66 V. The row is in the pending list with
 the start-up item.
+
+3. State of this landing
+------------------------
+
+The findings marked "see 3" have their fix and their run in this landing.
+
+DR16 and DR26. int1 and int2 have a transmission gate across each
+integrating capacitor, held by rst_sync_n, the release of rst_n that
+eld_ctrl takes on a clk edge. Every loop bench ramps vdd, vrefp, vrefn,
+vcm and ibias from zero in 20 ns and releases rst_n 200 ns after the ramp,
+and the settling clocks count from the first clk0 edge after the release.
+The startup bench holds the reset and reports the last time at which any
+bias node, common-mode output or integrator output leaves a 5 mV band, and
+the differential output that the switches hold. The stability bench prints
+the clock from which both integrators stay inside 50 % of their linear
+swing (settled_clock). The ctrl bench runs the synchroniser with the rest
+of the logic. The figures are in the datasheet.
+
+DR17. Every loop transient caps its step at 100 ps and runs once. The stop
+rate was measured on the loop itself at the fast corner over eight time
+grids (doc/failures/loop-transient-stops.rst), and in the sign-off run
+every loop bench finished on its first try.
+
+DR22 and DR23. The loop benches use KLU, which took about 5 % less CPU time
+than SPARSE on the same points. The sine record is 160 clocks after 32
+settling clocks, the nominal comp run has 16 settling clocks and five
+settings of 24, and the comp mismatch samples run only the settings nearest
+0.1 and 0.5 Ts. The CPU time of every loop run is printed by .ci/run and
+summed in the README, and the two-core run is in the simulation cost
+document.
+
+DR14 and DR21 were also mended here, because the comp bench depends on
+them. charge_error_pct is the largest absolute mean error over every
+setting and every category, with unit tests of two settings in both orders
+and of a setting without a transition. The charge left at the next clk0
+edge is the current there times the median decay time constant of the dump,
+per delivered charge, checked against a known exponential. The bench
+prints its mean and its worst. In the first sign-off run with this
+estimate the worst was below 0.5 % at every corner, in line with the charge
+found in periods without a transition, where the three-point estimate of
+the first landing had read up to 12.5 %.

@@ -5,68 +5,60 @@
 Simulation cost of the whole loop
 =================================
 
-1. Pilot
---------
-
-The pilot bench (benches/pilot.py) runs the whole loop on transistors for
-20 clocks after reset at dsel = 16 with zero input, and counts the time
-points of the transient and the CPU time of ngspice. It runs at every corner
-in the sign-off run. The figures below come from one pilot run at the
-typical corner (schematic, `signoff sim` of the pilot bench with Gear
-integration and trtol = 30, the setting that the loop benches use).
-
-================================  =========
-Figure                            typ
-================================  =========
-MOS transistors in the loop       474
-time steps per Ts                 233
-CPU seconds per clock             6.3
-CPU microseconds per transistor   57
-and time step
-================================  =========
-
-The table below counts the transistors of each block in the same run.
-
-============  ===========
-Block         Transistors
-============  ===========
-eld_ctrl      294
-delay_line    58
-eld_comp      40
-int1          19
-int2          19
-comparator    19
-eld_bias      13
-dac           12
-============  ===========
-
-2. Integration method
+1. Transient settings
 ---------------------
 
-Earlier pilot runs at typ compared settings of the transient. The default
-trapezoidal rule with a 20 ps step cap took 833 steps per Ts. With the cap
-lifted it took 263, and with trtol = 15 it took 192 at the same tau_d within
-0.5 %. A reltol of 2e-3 took 90 steps but moved tau_d by 6 %, so it was not
-used. Two 100-clock loop runs with the trapezoidal rule stopped on a too
-small time step, also after local decoupling was added to vdd, vrefp and
-vrefn. Gear integration ran through, at 311 steps per Ts with trtol = 15 and
-233 with trtol = 30, with the same tau_d within 0.1 %. The loop benches use
-Gear with trtol = 30 and repeat a run once at reltol = 1e-4 if it stops.
+Every whole-loop transient uses Gear integration with trtol = 30, a first
+step of 500 ps and a maximum step of 100 ps (the fourth argument of tran),
+and runs once. A stop on a too small time step fails the bench. The loop
+decks use KLU, which followed the same time points as SPARSE with about 5 %
+less CPU time. The noise deck keeps SPARSE, because KLU breaks .noise.
+
+Earlier pilot runs at typ set the tolerance. The trapezoidal rule with a
+20 ps step cap took 833 steps per Ts, with the cap lifted 263, and with
+trtol = 15 192 at the same tau_d within 0.5 %. Gear took 311 steps per Ts
+with trtol = 15 and 233 with trtol = 30, with the same tau_d within 0.1 %.
+A reltol of 2e-3 took 90 steps but moved tau_d by 6 %, so it is not used.
+
+Without a maximum step most loop runs stopped once on a too small time step.
+With a 200 ps maximum, two of eight loop runs at the fast corner still
+stopped, and with 100 ps none of eight did, on time grids of 300 to 500 ps
+(doc/failures/loop-transient-stops.rst).
+
+2. Pilot
+--------
+
+The pilot bench runs the whole loop on transistors for 20 clocks after the
+reset at dsel = 16 with zero input, and counts the time points of the
+transient and the CPU time of ngspice. The sign-off run leaves it out,
+because no row names it. `make blocks` runs it with the other design
+benches at typ, slow and fast.
+
+PILOT_TABLE
 
 3. Budget
 ---------
 
-In the sign-off run of commit caa8a4a, most loop runs stopped once on a too
-small time step (ngspice named vdd, and an OSDI debug line named the rppd
-nulling resistor of int1) and were repeated on a shifted time grid. A
-stability run then cost 62 to 64 CPU minutes and a comp run about 55,
-against 25 minutes in the plan, and the slow comp run stopped on both
-tries. The cause is not found yet and stands in the pending list. The delay
-probe, which ran 90 clocks of the loop in that run, now runs 21 clocks of
-the quantizer path alone in about 2.4 CPU minutes. Without the repeats, a
-stability run is about 288 clocks at 6.3 s, 30 CPU minutes, and the loop
-benches together (stability at three corners, comp at three corners and
-three mismatch samples, sine at typ) about 260 CPU minutes, against a plan
-of 180. The CPU time of every loop run is printed as its cpu_s figure. The
-transistor count is over the plan because the kit flip-flops in eld_ctrl
-take 294 of the 474 transistors.
+A loop run starts with the supply ramp and 200 ns of reset, about 14
+clocks, and the settling clocks count from the first clk0 edge after the
+release. The table below gives the clocks of every loop run in the sign-off
+run.
+
+===============  =====================  ==========================  =======
+Bench            Runs                   Clocks each after reset     Clocks
+===============  =====================  ==========================  =======
+stability        typ, slow, fast        32 settling, 256 recorded   864
+comp             typ, slow, fast        16 settling, 5 settings     408
+                                        of 24
+comp mismatch    three samples at typ   16 settling, 2 settings     192
+                                        of 24
+sine             typ                    32 settling, 160 recorded   192
+===============  =====================  ==========================  =======
+
+Each run also holds about 14 clocks of reset and a delay probe of 21 clocks
+of the quantizer path alone, and the stability bench sweeps both
+integrators at DC for their linear swing.
+
+CPU_TABLE
+
+TWO_CORE
