@@ -42,7 +42,8 @@ vrefp, vrefn  in         DAC reference, 0.85 V and 0.35 V
 vcm           in         0.60 V, common-mode target and Cc reset level
 ibias         in         20 uA bias current into the IP
 clk           in         128 MHz, 50 % duty
-rst_n         in         asynchronous reset, low active
+rst_n         in         reset, low active, asserted asynchronously and
+                         released on a clk edge
 dsel[4:0]     in         loop-delay setting
 dout          out        bitstream, launched by clkd
 clk0          out        64 MHz sampling clock
@@ -83,7 +84,42 @@ RST2      0.75 Ts                                 Ts
 rst3      0.75 Ts, only where md stayed off       Ts
 ========  ======================================  =========================
 
-3.3 Choice of Cc and Rc
+3.3 Reset and start-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+vrefp, vrefn, vcm and ibias come up with vdd, as an on-chip reference would.
+While rst_n is low, the control logic holds clk0 and dout low and clears the
+window flip-flops, md is asserted and rst3 stays open, and a transmission
+gate across each integrating capacitor holds both integrators at zero. The
+C1 gate carries the DAC1 and input current of about 31 uA into each int1
+summing node, so its PMOS is 144 um wide with its well on the summing node,
+which removes the body effect at 0.6 V. The bias, the replica amplifier and
+both common-mode loops settle within 200 ns of the supply ramp, and rst_n
+may be released from then on. eld_ctrl takes the release on the next clk
+edge (rst_sync_n), which also opens the integrator switches, and clk0 rises
+one clk period later, so the first period is never short. Conversion starts
+from the zero state of both integrators.
+
+The table below gives the startup bench of `make blocks` on commit 1214600
+(schematic, one `signoff sim` run a corner). It ramps vdd, the references,
+vcm and ibias from zero in 20 ns with rst_n held low and +0.25 FS at the
+input. settle_ns is the last time after the ramp at which any bias node,
+common-mode output or integrator output is more than 5 mV from its final
+value, and hold_mv is the differential output held by the switches.
+
+======================  ======  ======  ======  ========
+Figure                  typ     slow    fast    Target
+======================  ======  ======  ======  ========
+settle_ns               140.3   159.3   129.1   200 max
+hold_mv, int1           2.6     8.6     0.5     10 max
+hold_mv, int2           2.8     8.3     1.3
+======================  ======  ======  ======  ========
+
+The faults met on the way (the reset switch load on ota1, the slow replica
+and int1 load gates, and the common mode of int2 in reset) have their notes
+in doc/failures.
+
+3.4 Choice of Cc and Rc
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The virtual ground of int2 looks like 1/(2 pi GBW2 C2), about 0.3 kOhm, and
@@ -96,7 +132,7 @@ tau = Cc (Rc + R_on + Z_vg). The paper's settling measure
 N = (Ts - tau_d) / tau must stay at 4 or more. The specification allows
 tau up to 1.95 ns at tau_d = 0.5 Ts.
 
-3.4 Noise budget
+3.5 Noise budget
 ~~~~~~~~~~~~~~~~
 
 The input-referred noise is integrated from 100 Hz to 500 kHz. The four
@@ -109,31 +145,31 @@ is 25 uVrms (the stretch row) against 40 uVrms in the specification.
 ------------------------
 
 The figures in this section come from the block benches of the sign-off
-run of this tree (schematic with estimated wire loads, no extraction). The
-loop gains and margins are taken by Tian's method with the loop opened at
-the split ports of each integrator and every load in place.
+run of commit 5d6c047 (schematic with estimated wire loads, no extraction).
+The loop gains and margins are taken by Tian's method with the loop opened
+at the split ports of each integrator and every load in place.
 
 =========================  ======  ======  ======  ===========
 Figure                     typ     slow    fast    Limit
 =========================  ======  ======  ======  ===========
-ota1 DC gain (dB)          60.3    59.2    59.9    55 min
-int1 loop UGF (MHz)        207     221     173     150 min
-int1 loop PM (deg)         68.3    70.4    65.6    60 min
-int1 CM loop PM (deg)      73.5    74.6    72.7    45 min
-ota2 DC gain (dB)          60.2    59.2    59.9
-int2 loop UGF (MHz)        340     392     264
-int2 loop PM (deg)         65.7    63.4    64.8    60 min
-int2 CM loop PM (deg)      62.7    62.4    61.9    45 min
-replica loop PM (deg)      66.5    65.7    70.2    60 min
-replica current (uA)       6.28    5.73    6.87
-noise, 100 Hz-500 kHz      32.9    31.8    37.8    40 max
+ota1 DC gain (dB)          59.0    58.2    58.5    55 min
+int1 loop UGF (MHz)        215     233     177     150 min
+int1 loop PM (deg)         70.9    73.2    67.5    60 min
+int1 CM loop PM (deg)      64.4    65.9    63.4    45 min
+ota2 DC gain (dB)          59.9    59.0    59.6
+int2 loop UGF (MHz)        320     360     256
+int2 loop PM (deg)         65.4    64.5    63.6    60 min
+int2 CM loop PM (deg)      75.8    79.6    74.1    45 min
+replica loop PM (deg)      65.8    65.7    69.3    60 min
+replica current (uA)       6.27    5.72    6.86
+noise, 100 Hz-500 kHz      32.8    31.6    37.8    40 max
 (uVrms, input-referred)
-int1 power (mW)            0.90    0.78    1.05
-int2 power (mW)            0.59    0.51    0.68
+int1 power (mW)            0.89    0.77    1.04
+int2 power (mW)            0.58    0.49    0.68
 =========================  ======  ======  ======  ===========
 
-Ten mismatch samples of the ota1 bench at typ gave a gain of 60.26 to
-60.32 dB, a UGF of 204 to 210 MHz and a phase margin of 68.2 to 68.7
+Ten mismatch samples of the ota1 bench at typ gave a gain of 59.02 to
+59.11 dB, a UGF of 208 to 219 MHz and a phase margin of 70.6 to 71.4
 degrees. The noise is an estimate from .noise, which cannot show the
 switched kT/C of Cc. The kit's rppd makes 4kTR noise in .noise (checked
 against a single resistor in the noise bench). The noise stays above the
@@ -147,74 +183,74 @@ figures in the block notes (doc/quantizer_blocks.rst).
 
 The figures in this section come from the whole loop on transistors
 (schematic with estimated wire loads, control logic as the synthesised
-sg13g2 netlist) in the sign-off run of commit caa8a4a, started by .ci/run
-on a clean clone. Each loop bench first measures the loop delay of the
-single delay sections and picks the dsel code nearest its target, then runs
-the loop from a supply ramp. The stability bench holds +0.25 FS at the input
-for 32 settling and 256 recorded clocks.
+sg13g2 netlist) in the sign-off run of commit 5d6c047. Each loop bench
+first measures the loop delay of the single delay sections on the quantizer
+path alone and picks the dsel code nearest its target. It then runs the loop
+from the supply ramp, releases rst_n 200 ns after it, and counts the
+settling clocks from the first clk0 edge after the release. The stability
+bench holds +0.25 FS at the input for 32 settling and 256 recorded clocks.
 
 =================================  =======  =======  =======  ===========
 Figure                             typ      slow     fast     Limit
 =================================  =======  =======  =======  ===========
-dsel code                          20       11       24 (1)
-tau_d (Ts)                         0.506    0.496    0.501      0.45 to 0.55
-tau_d spread over the run (ps)     43       103      33
-weighted mean error (FS)           0.0002   0.0016   0.0018      0.02 max
-int1 peak, share of swing (%)      51.5     48.7     89.8      80 max
-int2 peak, share of swing (%)      27.2     21.9     44.7      80 max
-int1 linear swing (V, diff.)       +-0.61   +-0.55   +-0.66
-int2 linear swing (V, diff.)       +-0.65   +-0.57   +-0.69
+dsel code                          20       11       24
+tau_d (Ts)                         0.507    0.497    0.501    0.45 to 0.55
+tau_d spread over the run (ps)     37       91       22
+weighted mean error (FS)           0.0000   0.0010   0.0012   0.02 max
+int1 peak, share of swing (%)      47.1     50.0     64.7     80 max
+int2 peak, share of swing (%)      23.3     23.2     37.3     80 max
+int1 linear swing (V, diff.)       +-0.58   +-0.53   +-0.64
+int2 linear swing (V, diff.)       +-0.63   +-0.52   +-0.67
+first clock inside 50 % of swing   0        0        269
 =================================  =======  =======  =======  ===========
 
-(1) The fast-corner stability run of that sign-off run stopped in its delay
-probe on a 20-minute limit. The fast column comes from a single run of the
-stability bench on commit 05a37b1 (`signoff sim`), whose delay probe runs on
-the quantizer path alone (comparator, delay line, control logic and DAC with
-a driven comparator input). That probe picked the same codes at typ and slow
-within 5 ps of the in-loop probe. The int1 peak at fast (0.60 V) falls in
-clocks 31 to 47, while the loop still recovers from power-up, and misses the
-80 % row. Later peaks stay between 0.3 and 0.5 V.
+The last line is the clock from which both integrators stay inside half
+of their linear swing. At typ and slow they do so from the first clock
+after the release. At fast int1 passes half of its swing in normal operation
+with this input, because R C is 0.82 of nominal, so the line shows the last
+such peak and not a recovery from reset.
 
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
 0.5 Ts in one run with a -6 dBFS sine at the input, and integrates the
-current through Rc in every period. The table below gives mismatch sample 3
-at typ from the same sign-off run, as the error of the charge against
-2 I_DAC2 tau_d per category.
+current through Rc in every period. The table below gives the worst
+category of each setting as the error of the charge against
+2 I_DAC2 tau_d, from the same run.
 
-================================  ========
-Category                          Error
-================================  ========
-rise after a repeat               -6.8 %
-rise after a transition           -9.0 %
-fall after a repeat               -7.7 %
-fall after a transition           -7.2 %
-worst setting (0.110 Ts, fall     -14.8 %
-after a transition)
-charge in periods without a       0.4 %
-transition
-================================  ========
+===============  ===========  ===========  ===========
+Setting          typ          slow         fast
+===============  ===========  ===========  ===========
+nearest 0.1 Ts   -15.95 %     -23.48 %     -10.83 %
+nearest 0.2 Ts   -9.81 %      -13.45 %     -5.77 %
+nearest 0.3 Ts   -7.87 %      -11.57 %     -4.53 %
+nearest 0.4 Ts   -6.95 %      -10.21 %     -3.98 %
+nearest 0.5 Ts   -6.42 %      -9.40 %      -3.16 %
+===============  ===========  ===========  ===========
 
-The charge is 6 to 9 % short in every category, so most of the 10 % is used
-by one systematic term. The row takes the worst category over all settings
-(9.0 %), and the 0.1 Ts setting alone is worse. The slow-corner comp run
-stopped in ngspice on both of its tries, so comp_charge is not shown at every
-corner. Both points are in the pending list.
+The charge is short at every setting and most at the shortest, which
+points to a fixed time missing from the window (the DAC2 output crosses
+after dout, on which the window stops) plus a ratio error of a few per
+cent. The row takes the worst setting and category, and it is missed at
+every corner. Three mismatch samples at typ, run at the settings nearest
+0.1 and 0.5 Ts, gave 15.69, 13.06 and 19.27 %. The charge left at the next
+clk0 edge, taken as the current there times the median decay constant of
+the dump tail, was at most 0.53 % in every run, and the charge in periods
+without a transition 0.15 to 0.53 %.
 
-The sine bench drives a -6 dBFS sine at fs/256 (250 kHz) and records 352
-clocks after 32 settling clocks at typ. The bitstream is filtered to the band
-by a 129-tap windowed-sinc low-pass, decimated by 4 and fitted with a sine of
-the known frequency. The table below gives the result of the same sign-off
-run. The short record holds just over one period of the input, so the SINAD
-of this run shows that the loop converts, and it is not the 500 kHz-band
-SNDR of the specification, which the model must give.
+The sine bench drives a -6 dBFS sine at fs/160 (400 kHz) and records 160
+clocks after 32 settling clocks at typ. The bitstream is filtered to the
+band by an 81-tap windowed-sinc low-pass, decimated by 4 and fitted with a
+sine of the known frequency. The sampled-data second-order loop of the unit
+tests reads 55.4 dB through the same filter and fit. The short record shows that
+the loop converts, and it is not the 500 kHz-band SNDR of the
+specification, which the model must give.
 
 =============================  =========  ========
 Figure                         typ        Limit
 =============================  =========  ========
-SINAD of the short record      59.6 dB    40 min
-fitted amplitude               0.498 FS
-power (vdd, vrefp and vrefn)   1.87 mW    5 max
-tau_d at dsel = 20             0.506 Ts
+SINAD of the short record      54.7 dB    40 min
+fitted amplitude               0.495 FS
+power (vdd, vrefp and vrefn)   1.85 mW    5 max
+tau_d at dsel = 20             0.507 Ts
 =============================  =========  ========
 
 6. Limitations of this revision
@@ -222,7 +258,9 @@ tau_d at dsel = 20             0.506 Ts
 
 The model, the control-logic bench, the flow of the control logic, the
 drawn first integrator and the planted faults are not built. Every row
-that they judge stands in the pending list. Most loop runs stop once in
-ngspice on a too small time step and are repeated, the loop takes 45 to 55
-clocks to recover from power-up, and the compensation charge is 6 to 9 %
-short at typ. These are listed too.
+that they judge stands in the pending list. The compensation charge misses
+its row at every corner, most at the shortest delay setting, and the
+repair of the window stop and the source ratio is not built yet. The
+shorter replica mirrors that the bias start-up needed made the charge about
+1.5 % shorter at typ and 3 % at slow. The noise row holds at fast with
+5.5 % of margin on the schematic. These are listed too.

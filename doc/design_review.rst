@@ -269,8 +269,9 @@ of the logic. The figures are in the datasheet.
 
 DR17. Every loop transient caps its step at 100 ps and runs once. The stop
 rate was measured on the loop itself at the fast corner over eight time
-grids (doc/failures/loop-transient-stops.rst), and in the sign-off run
-every loop bench finished on its first try.
+grids (failure note "Whole loop: transient stops on a too small time step"),
+and in the sign-off run of commit 5d6c047 every loop bench finished on its
+first try.
 
 DR22 and DR23. The loop benches use KLU, which took about 5 % less CPU time
 than SPARSE on the same points. The sine record is 160 clocks after 32
@@ -286,7 +287,9 @@ setting and every category, with unit tests of two settings in both orders
 and of a setting without a transition. The charge left at the next clk0
 edge is the current there times the median decay time constant of the dump,
 per delivered charge, checked against a known exponential. The bench
-prints its mean and its worst. In the first sign-off run with this
-estimate the worst was below 0.5 % at every corner, in line with the charge
-found in periods without a transition, where the three-point estimate of
-the first landing had read up to 12.5 %.
+prints its mean and its worst. In the sign-off run of commit 5d6c047 the
+worst was at most 0.53 % in every run, in line with the charge found in
+periods without a transition (0.15 to 0.53 %), where the three-point
+estimate of the first landing had read up to 12.5 %. The tail is not a
+single exponential, and its median decay constant read 0.35 to 4 ns over
+the runs, so the figure is an upper estimate.

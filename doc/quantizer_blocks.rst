@@ -186,14 +186,16 @@ DAC as neighbours, a 128 MHz clock through 50 Ohm and the bit pattern
 the synchroniser takes it. An ideal line delays clk0 to clkd by 0.1 Ts in
 one run and 0.5 Ts in the other. Each window error is the up or dn high
 time minus the time from the clk0 edge to the dout or doutb edge, all at
-50% of the supply. A negative error is a short window.
+50% of the supply. A negative error is a short window. The table below
+gives the ctrl bench of `make blocks` on commit 1214600 (schematic, one
+`signoff sim` run a corner).
 
 =========================  ======  ======  ======
 Figure                     typ     slow    fast
 =========================  ======  ======  ======
-t2_minus_t1_ps, worst      9.8     21.0    9.0
-t2_minus_t1_short_ps       9.5     20.5    9.0
-t2_minus_t1_long_ps        9.8     21.0    8.9
+t2_minus_t1_ps, worst      10.0    21.7    9.3
+t2_minus_t1_short_ps       9.3     20.2    9.1
+t2_minus_t1_long_ps        10.0    21.7    9.3
 recovery_margin_ns         0.606   0.864   0.503
 md_pulses (expected 20)    20      20      20
 rst3_pulses (expected 20)  20      20      20

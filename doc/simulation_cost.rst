@@ -23,7 +23,7 @@ A reltol of 2e-3 took 90 steps but moved tau_d by 6 %, so it is not used.
 Without a maximum step most loop runs stopped once on a too small time step.
 With a 200 ps maximum, two of eight loop runs at the fast corner still
 stopped, and with 100 ps none of eight did, on time grids of 300 to 500 ps
-(doc/failures/loop-transient-stops.rst).
+(failure note "Whole loop: transient stops on a too small time step").
 
 2. Pilot
 --------
@@ -34,7 +34,34 @@ transient and the CPU time of ngspice. The sign-off run leaves it out,
 because no row names it. `make blocks` runs it with the other design
 benches at typ, slow and fast.
 
-PILOT_TABLE
+The table below gives the pilot runs of commit 1214600 (schematic,
+`signoff sim` of the pilot bench, one corner a run, other runs sharing the
+machine). The CPU time is divided by the whole simulated time in periods,
+the 200 ns of reset included, and the steps are counted from the third clk0
+edge on.
+
+================================  ======  ======  ======
+Figure                            typ     slow    fast
+================================  ======  ======  ======
+MOS transistors in the loop       523     523     523
+time steps per Ts                 294     265     317
+CPU seconds per simulated period  3.04    2.78    3.25
+================================  ======  ======  ======
+
+The table below counts the transistors of each block in the same run.
+
+============  ===========
+Block         Transistors
+============  ===========
+eld_ctrl      326
+delay_line    58
+eld_comp      40
+int2          26
+int1          25
+comparator    19
+eld_bias      17
+dac           12
+============  ===========
 
 3. Budget
 ---------
@@ -59,6 +86,30 @@ Each run also holds about 14 clocks of reset and a delay probe of 21 clocks
 of the quantizer path alone, and the stability bench sweeps both
 integrators at DC for their linear swing.
 
-CPU_TABLE
+The table below gives the CPU time of every loop run in the sign-off run of
+commit 5d6c047 (`.ci/run` on a clean clone under `taskset -c 0,1`, two runs
+at a time). It includes the delay probe and, for stability, the swing
+sweeps.
 
-TWO_CORE
+=======================  ==========  ==========  ==========
+Bench                    typ (s)     slow (s)    fast (s)
+=======================  ==========  ==========  ==========
+stability                1271        1134        1243
+comp                     641         577         674
+comp mismatch samples    356, 353,
+                         350
+sine                     893
+=======================  ==========  ==========  ==========
+
+The loop runs took 7492 CPU seconds (125 minutes) in all, and the longest
+run 21 minutes, against a budget of 200 minutes in all and 60 for one run.
+
+4. Two-core run
+---------------
+
+The same `.ci/run` on a clean clone with an empty HOME, restricted to two
+cores by `taskset -c 0,1`, finished in 3812 s (64 minutes) with exit
+status 0. Other simulations shared the machine on the remaining cores. It
+ended in SIGNOFF OPEN with every failure on the pending list. The lock
+check had no shared folder beside that clone and was not applicable
+there.

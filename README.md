@@ -7,7 +7,9 @@ manager that sits beside loud logic. The loop filter is two fully
 differential active-RC integrators with 1-bit NRZ resistor DACs. Its excess
 loop delay, set near half a clock period by a pin-selected delay line, is
 measured in every period by control logic, and the missing DAC2 charge is
-stored on Cc and returned through Rc into the second integrator.
+stored on Cc and returned through Rc into the second integrator. While
+rst_n is low, switches across the integrating capacitors hold the loop
+filter at zero, and the release of rst_n is taken on a clock edge.
 
 ```
             R_in            R2             +-----------+
@@ -29,49 +31,56 @@ cells and simulated as their transistors inside the loop. The datasheet is
 
 ## Results
 
-The table below holds the figures of the last sign-off run of this tree
-(`signoff run signoff/meitrak.toml`, run by `.ci/run`). Every figure comes
-from the schematic with estimated wire loads. Nothing is extracted yet.
+The table below holds the figures of the sign-off run of commit 5d6c047
+(`.ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`).
+Every figure comes from the schematic with estimated wire loads. Nothing is
+extracted yet. Rows that are not met, and every part not built yet (the
+model, the logic bench, the flow, the int1 layout and the planted faults),
+are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| ota1_gain (dB) | 55 min | 60.3 | 59.2 | 59.9 |
-| ota1_ugf (MHz) | 150 min | 207 | 221 | 173 |
-| ota1_pm (deg) | 60 min | 68.3 | 70.4 | 65.6 |
-| ota2_pm (deg) | 60 min | 65.7 | 63.4 | 64.8 |
-| cmfb1_pm / cmfb2_pm (deg) | 45 min | 73.5 / 62.7 | 74.6 / 62.4 | 72.7 / 61.9 |
-| replica_pm (deg) | 60 min | 66.5 | 65.7 | 70.2 |
-| noise (uVrms, 100 Hz to 500 kHz, .noise estimate) | 40 max | 32.9 | 31.8 | 37.8 |
-| dc_tracking (FS) | 0.02 max | 0.0002 | 0.0016 | 0.0018 (1) |
-| int1_swing / int2_swing (%) | 80 max | 51.5 / 27.2 | 48.7 / 21.9 | 89.8 / 44.7 (1) |
-| loop_delay (Ts) | 0.45 to 0.55 | 0.506 | 0.496 | 0.501 (1) |
-| comp_charge (%) | 10 max | not run | stopped | not run |
-| comp_charge_mismatch (%, typ samples 2 and 3) | 10 max | 9.3 / 9.0 | | |
-| function_typ, SINAD of 352 clocks, -6 dBFS (dB) | 40 min | 59.6 | | |
-| power (mW) | 5 max | 1.87 | | |
+| ota1_gain (dB) | 55 min | 59.0 | 58.2 | 58.5 |
+| ota1_ugf (MHz) | 150 min | 215 | 233 | 177 |
+| ota1_pm (deg) | 60 min | 70.9 | 73.2 | 67.5 |
+| ota2_pm (deg) | 60 min | 65.4 | 64.5 | 63.6 |
+| cmfb1_pm / cmfb2_pm (deg) | 45 min | 64.4 / 75.8 | 65.9 / 79.6 | 63.4 / 74.1 |
+| replica_pm (deg) | 60 min | 65.8 | 65.7 | 69.3 |
+| noise (uVrms, 100 Hz to 500 kHz, .noise estimate) | 40 max | 32.8 | 31.6 | 37.8 |
+| dc_tracking (FS) | 0.02 max | 0.0000 | 0.0010 | 0.0012 |
+| int1_swing / int2_swing (%) | 80 max | 47.1 / 23.3 | 50.0 / 23.2 | 64.7 / 37.3 |
+| loop_delay (Ts) | 0.45 to 0.55 | 0.507 | 0.497 | 0.501 |
+| comp_charge (%, worst setting and category) | 10 max | 15.95 (not met) | 23.48 (not met) | 10.83 (not met) |
+| comp_charge_mismatch (%, typ samples 1 to 3) | 10 max | 15.69 / 13.06 / 19.27 (not met) | | |
+| function_typ, SINAD of 160 clocks, -6 dBFS (dB) | 40 min | 54.7 | | |
+| power (mW) | 5 max | 1.85 | | |
 
-The figures come from the sign-off run of commit caa8a4a (`.ci/run` on a
-clean clone), except those marked (1), which come from a single run of the
-stability bench at the fast corner on commit 05a37b1 (`signoff sim`). The
-int1 peak at fast falls in the recovery from power-up and misses its row. Ten mismatch samples of ota1 met every ota1 row. The fast
-stability run of that run stopped in its delay probe on a time limit that
-has since been raised, the typical comp run and mismatch sample 1 stopped
-there too, and the slow comp run stopped in ngspice. Rows that
-are not met or not run, and every part not built yet (the model, the logic
-bench, the flow, the int1 layout and the planted faults), are listed in
-`signoff/pending` with their reasons.
+Ten mismatch samples of ota1 at typ met every ota1 row (gain 59.0 dB, UGF
+208 MHz and phase margin 70.6 deg at the worst). The compensation charge
+is short at the settings nearest 0.1 Ts, by a fixed time of the window and
+a ratio error of the sources. Its repair is the next piece of work.
+
+Every loop run finished on its first try. The CPU seconds of the loop runs
+in that run were: stability 1271 (typ), 1134 (slow) and 1243 (fast), comp
+641, 577 and 674, the three comp mismatch samples 356, 353 and 350, and sine
+893 at typ, 7492 s in all (125 minutes). The whole `.ci/run` took 64
+minutes on two cores.
 
 ## Use
 
 The main job runs the whole loop on transistors at the typical corner with a
 -6 dBFS sine, and prints its SINAD, power and loop delay. It takes about
-45 CPU minutes:
+15 CPU minutes:
 
     make loop
 
 The unit tests of the measurement code run with:
 
     make test
+
+`make blocks` runs the design benches that no row names (start-up,
+comparator, compensation block, delay line, control logic and the loop
+pilot) at typ, slow and fast.
 
 ## Tools
 
