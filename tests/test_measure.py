@@ -218,16 +218,21 @@ def test_sine_fit_known_snr():
     assert sinad == pytest.approx(10 * np.log10(0.125 / 1e-4), abs=0.3)
 
 
-def test_bitstream_sinad_of_a_second_order_loop():
-    rate, freq, n = 64e6, 64e6 / 256, 4096
-    x = 0.5 * np.sin(2 * np.pi * freq * np.arange(n) / rate)
+def second_order_bits(x, feedback2):
+    """Bits of a sampled-data second-order loop driven by the samples x."""
     s1 = s2 = 0.0
-    bits = np.zeros(n, dtype=int)
-    for k in range(n):
+    bits = np.zeros(x.size, dtype=int)
+    for k in range(x.size):
         y = 1.0 if s2 >= 0 else -1.0
         bits[k] = y > 0
         s1 += x[k] - y
-        s2 += s1 - 2 * y
+        s2 += s1 - feedback2 * y
+    return bits
+
+
+def test_bitstream_sinad_of_a_second_order_loop():
+    rate, freq, n = 64e6, 64e6 / 256, 4096
+    bits = second_order_bits(0.5 * np.sin(2 * np.pi * freq * np.arange(n) / rate), 2)
     sinad, amplitude = m.bitstream_sinad(bits, freq, rate, 500e3)
     assert amplitude == pytest.approx(0.5, rel=0.03)
     assert sinad > 55
@@ -237,15 +242,8 @@ def test_bitstream_sinad_of_the_short_sine_record():
     # the sine bench: one cycle in 160 clocks after 32 settling clocks, 81 taps
     rate, record, settle = 64e6, 160, 32
     freq = rate / record
-    n = settle + record
-    x = 0.5 * np.sin(2 * np.pi * freq * np.arange(n) / rate + 0.3)
-    s1 = s2 = 0.0
-    bits = np.zeros(n, dtype=int)
-    for k in range(n):
-        y = 1.0 if s2 >= 0 else -1.0
-        bits[k] = y > 0
-        s1 += x[k] - y
-        s2 += s1 - 1.5 * y
+    x = 0.5 * np.sin(2 * np.pi * freq * np.arange(settle + record) / rate + 0.3)
+    bits = second_order_bits(x, 1.5)
     sinad, amplitude = m.bitstream_sinad(bits[settle:], freq, rate, 500e3, 4, 81)
     assert amplitude == pytest.approx(0.5, rel=0.05)
     assert 45 < sinad < 70
