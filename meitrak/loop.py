@@ -23,7 +23,7 @@ def first_clock(release=RESET_RELEASE):
     return CLOCK_START + (taken + 1) * TCLK
 
 
-# Gear with trtol=30 took 233 steps a period in the 20-clock pilot against
+# In an early pilot run, Gear with trtol=30 took 233 steps a period against
 # 311 at trtol=15, with the same tau_d within 0.1 %. The step is capped at
 # 100 ps. With a 200 ps cap, two of eight runs still stopped about 0.4 ns
 # before a DAC edge, after a string of 200 ps steps, with the step
