@@ -260,7 +260,8 @@ The model, the control-logic bench, the flow of the control logic, the
 drawn first integrator and the planted faults are not built. Every row
 that they judge stands in the pending list. The compensation charge misses
 its row at every corner, most at the shortest delay setting, and the
-repair of the window stop and the source ratio is not built yet. The
-shorter replica mirrors that the bias start-up needed made the charge about
-1.5 % shorter at typ and 3 % at slow. The noise row holds at fast with
+repair of the window stop and the source ratio is not built yet. At the
+setting nearest 0.5 Ts the charge is 1.5 % (typ) and 3 % (slow) shorter
+than the first landing's decks gave, and the shorter replica mirrors that
+the bias start-up needed are the likely cause. The noise row holds at fast with
 5.5 % of margin on the schematic. These are listed too.
