@@ -39,8 +39,9 @@ R_on at ss    134 ohm                   124 ohm
 ============  ========================  ========================
 
 Note that the output junction is forward biased when an output rises more
-than about 0.3 V above its summing node. That takes a single-ended swing
-beyond the 60 % of linear swing that the loop uses.
+than about 0.3 V above its summing node. The stability run at fast took
+int1 to 64.7 % of its +-0.64 V differential swing, about 0.21 V on each
+output (sign-off run of commit 5d6c047).
 
 4 Results
 ---------
