@@ -34,7 +34,7 @@ module eld_ctrl (
 
   always_ff @(posedge clk or negedge rst_sync_n)
     if (!rst_sync_n) divide <= 1'b0;
-    else        divide <= ~divide;
+    else             divide <= ~divide;
 
   // The delay cells hold clk0 back so that RST2 is released at least
   // 0.3 ns before the window flip-flop is clocked, also at the fast corner.
@@ -61,7 +61,7 @@ module eld_ctrl (
 
   always_ff @(posedge rst2_n or negedge rst_sync_n)
     if (!rst_sync_n) y_old <= 1'b0;
-    else        y_old <= dout;
+    else             y_old <= dout;
 
   // ---- window and transition flip-flops ----------------------------------
   logic window_unused, window_n;
