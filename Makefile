@@ -8,7 +8,7 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic test loop blocks clean
+.PHONY: all logic test loop blocks crossings clean
 
 all: logic
 
@@ -50,6 +50,11 @@ blocks: logic
 	  signoff sim signoff/meitrak.toml $(BLOCKS) --corner $$corner --samples 0 \
 	    --out build/blocks/$$corner || exit 1; \
 	done
+
+# Each block's short bench at the corners that the ranges allow beyond
+# typ, slow and fast, outside the sign-off; writes doc/crossings.rst.
+crossings: logic
+	$(PYTHON) scripts/crossings.py --jobs 2
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log

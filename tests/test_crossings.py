@@ -1,0 +1,61 @@
+# ==========================================================================
+# test_crossings.py  Reading signoff sim output at a crossing corner
+# ==========================================================================
+import importlib.util
+import pathlib
+
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "crossings.py"
+spec = importlib.util.spec_from_file_location("crossings", SCRIPT)
+crossings = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(crossings)
+
+OUTPUT = """\
+ota1 ss_hot: power_mw=0.79619, gain_db=55.403, ugf_mhz=152.96, pm_deg=72.982
+dline ss_hot: the measure delay found nothing, and other figures rest on it; see x/run.log
+row ota1_gain, met on the schematic: 55.40292 dB (at least 55) at ss_hot
+row ota1_ugf, missed on the schematic: 149.1 MHz (at least 150) at ss_hot
+Not a sign-off. Schematic of int1, int2, comparator; runs in /tmp/x/spec
+"""
+
+
+def test_bench_and_row_lines():
+    benches, rows = crossings.parse_output(OUTPUT, "ss_hot")
+    assert benches["ota1"].startswith("power_mw=0.79619")
+    assert "found nothing" in benches["dline"]
+    assert rows == [("ota1_gain", "met on the schematic: 55.40292 dB (at least 55)"),
+                    ("ota1_ugf", "missed on the schematic: 149.1 MHz (at least 150)")]
+
+
+def test_other_corner_is_not_taken():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_output(OUTPUT, "ff_cold")
+
+
+def test_empty_output_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_output("Traceback (most recent call last):\n", "ss_hot")
+
+
+def test_log_figures_take_the_last_value():
+    text = "vn_uvrms = 3.1e+01\nnoise\nvn_uvrms = 2.95e+01\nrppd_noise_ratio = 1.0011\n"
+    assert crossings.log_figures(text) == {"vn_uvrms": 29.5, "rppd_noise_ratio": 1.0011}
+
+
+def test_missing_figure_is_a_failure(tmp_path):
+    (tmp_path / "run.log").write_text("vn_uvrms = 39.548\n")
+    summary = crossings.bench_summary("noise", tmp_path, "vn_uvrms=39.548")
+    assert summary.startswith("failed (rppd_noise_ratio not printed)")
+    (tmp_path / "run.log").write_text("vn_uvrms = 39.548\nrppd_noise_ratio = 1.0011\n")
+    line = "noise ss_hot: vn_uvrms=39.548"[len("noise ss_hot: "):]
+    assert crossings.bench_summary("noise", tmp_path, line) == "vn_uvrms 39.55, rppd_noise_ratio 1.001"
+
+
+def test_failure_line_wins_over_stale_figures(tmp_path):
+    (tmp_path / "run.log").write_text("delay_min_ns = 0
+delay_max_ns = 11.2
+step_max_ns = 11.2
+")
+    summary = crossings.bench_summary("dline", tmp_path, "the measure delay found nothing")
+    assert summary == "failed: the measure delay found nothing"
