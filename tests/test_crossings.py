@@ -48,14 +48,10 @@ def test_missing_figure_is_a_failure(tmp_path):
     summary = crossings.bench_summary("noise", tmp_path, "vn_uvrms=39.548")
     assert summary.startswith("failed (rppd_noise_ratio not printed)")
     (tmp_path / "run.log").write_text("vn_uvrms = 39.548\nrppd_noise_ratio = 1.0011\n")
-    line = "noise ss_hot: vn_uvrms=39.548"[len("noise ss_hot: "):]
-    assert crossings.bench_summary("noise", tmp_path, line) == "vn_uvrms 39.55, rppd_noise_ratio 1.001"
+    assert crossings.bench_summary("noise", tmp_path, "vn_uvrms=39.548") == "vn_uvrms 39.55, rppd_noise_ratio 1.001"
 
 
 def test_failure_line_wins_over_stale_figures(tmp_path):
-    (tmp_path / "run.log").write_text("delay_min_ns = 0
-delay_max_ns = 11.2
-step_max_ns = 11.2
-")
+    (tmp_path / "run.log").write_text("delay_min_ns = 0\ndelay_max_ns = 11.2\nstep_max_ns = 11.2\n")
     summary = crossings.bench_summary("dline", tmp_path, "the measure delay found nothing")
     assert summary == "failed: the measure delay found nothing"
