@@ -19,10 +19,10 @@ rrefp   vrefpx vrefp  10
 vrefn   vrefnx 0      {vrefn}
 rrefn   vrefnx vrefn  10
 
-ibias1  vdd1   ib1    {ibias}
-rib1    vdd1   ib1    1meg
-ibias2  vdd2   ib2    {ibias}
-rib2    vdd2   ib2    1meg
+vsup4   vdd4x  0      {vdd}
+rsup4   vdd4x  vdd4   0.5
+iref    vdd4   ibias  {ibias}
+rref    vdd4   ibias  1meg
 
 * --------------------------------------------------------------------------
 * DC servos
@@ -69,11 +69,18 @@ vclk    clkx   0     0
 rclk    clkx   clk   50
 xcmp    out2p out2n clk q qb vdd3 0 comparator
 
-* compensation network on the int2 summing nodes (Rc 4 k, Cc 0.2 pF)
-xrcp    s2p  rcp  0  rppd      w=1u     l=15.3u
-xccp    rcp  0       cap_cmim  w=11.4u  l=11.4u
-xrcn    s2n  rcn  0  rppd      w=1u     l=15.3u
-xccn    rcn  0       cap_cmim  w=11.4u  l=11.4u
+* bias distribution and replica, which also bias both integrators
+xbias   ibias vrefp vcm ib1 ib2 pb nb vdd4 0 eld_bias
+
+* compensation network on the int2 summing nodes, dumping through Rc with md
+* asserted, the sources steered to vcm and RST3 open
+vhigh   highx  0     {vdd}
+vlow    lowx   0     0
+rmd     highx  md    1k
+rup     lowx   up    1k
+rdn     lowx   dn    1k
+rrst3   lowx   rst3  1k
+xcomp   up dn md rst3 s2p s2n pb nb vcm vdd4 0 eld_comp
 
 * --------------------------------------------------------------------------
 * Resistor noise check
@@ -93,9 +100,13 @@ set num_threads=1
 op
 let r_rppd = v(nchkr)/10u
 
-noise v(out1p,out1n) vsig dec 20 100 500k
+noise v(out1p,out1n) vsig dec 20 100 500k 1
 let vn_uvrms = noise2.inoise_total*1e6
 print vn_uvrms
+
+* every device's integrated noise, ranked by the post script
+set filetype=ascii
+write noise_integrated.raw noise2.all
 
 noise v(nchkr) ichkr lin 2 100k 200k
 noise v(nchki) ichki lin 2 100k 200k

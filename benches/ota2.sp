@@ -19,10 +19,10 @@ rrefp   vrefpx vrefp  10
 vrefn   vrefnx 0      {vrefn}
 rrefn   vrefnx vrefn  10
 
-ibias1  vdd1   ib1    {ibias}
-rib1    vdd1   ib1    1meg
-ibias2  vdd2   ib2    {ibias}
-rib2    vdd2   ib2    1meg
+vsup4   vdd4x  0      {vdd}
+rsup4   vdd4x  vdd4   0.5
+iref    vdd4   ibias  {ibias}
+rref    vdd4   ibias  1meg
 
 * --------------------------------------------------------------------------
 * DC servos
@@ -68,11 +68,18 @@ vclk    clkx   0     0
 rclk    clkx   clk   50
 xcmp    out2p out2n clk q qb vdd3 0 comparator
 
-* compensation network on the int2 summing nodes (Rc 4 k, Cc 0.2 pF)
-xrcp    s2p  rcp  0  rppd      w=1u     l=15.3u
-xccp    rcp  0       cap_cmim  w=11.4u  l=11.4u
-xrcn    s2n  rcn  0  rppd      w=1u     l=15.3u
-xccn    rcn  0       cap_cmim  w=11.4u  l=11.4u
+* bias distribution and replica, which also bias both integrators
+xbias   ibias vrefp vcm ib1 ib2 pb nb vdd4 0 eld_bias
+
+* compensation network on the int2 summing nodes, dumping through Rc with md
+* asserted, the sources steered to vcm and RST3 open
+vhigh   highx  0     {vdd}
+vlow    lowx   0     0
+rmd     highx  md    1k
+rup     lowx   up    1k
+rdn     lowx   dn    1k
+rrst3   lowx   rst3  1k
+xcomp   up dn md rst3 s2p s2n pb nb vcm vdd4 0 eld_comp
 
 * --------------------------------------------------------------------------
 * Loop break at the OTA input
