@@ -33,12 +33,14 @@ xmt     tail nbr  vss  vss  sg13_lv_nmos  w=80u  l=1u    ng=20           $ 10x r
 * --------------------------------------------------------------------------
 * ota1 first stage
 * --------------------------------------------------------------------------
-xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=64u  l=0.7u  ng=16           $ 100 uA at gm/Id 18, keeps 0.2 V on the tail at slow
-xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=64u  l=0.7u  ng=16           $ as xm1p
-xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=80u  l=1u    ng=20           $ long wide load for low flicker, sets x1 near 0.71 V
-xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=80u  l=1u    ng=20           $ as xm3p
-xm4p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ CMFB trim, 30 uA of the 100 uA load current
-xm4n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ as xm4p
+xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=128u l=0.7u  ng=32           $ twice the gate area of 64u/0.7u halves the flicker, 0.23 V on the tail at slow
+xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=128u l=0.7u  ng=32           $ as xm1p
+xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=120u l=1.5u  ng=30           $ W/L of 80 keeps x1 near 0.71 V, 2.25x the area of 80u/1u for flicker
+xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=120u l=1.5u  ng=30           $ as xm3p
+xm4p    x1p  cmg  s4p  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ CMFB trim, 30 uA of the 100 uA load current
+xm4n    x1n  cmg  s4n  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ as xm4p
+xr4p    vdd  s4p  vss  rppd          w=1u   l=11.6u                      $ 3 k degeneration cuts the trim's flicker 3.5x in power, 0.3 V left at fast
+xr4n    vdd  s4n  vss  rppd          w=1u   l=11.6u                      $ as xr4p
 
 * The load gates sit at the common mode of x1p and x1n, so the first stage
 * holds its own common mode at 1/gm of the loads. Without it the output
@@ -60,9 +62,9 @@ xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ as xm
 xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ as xm6cp
 
 xrzp    x1p  zp   vss  rppd      w=1u  l=3u                              $ nulling resistor, puts the zero near 2x UGF
-xccp    zp   outp      cap_cmim  w=27u  l=27u                            $ 1.1 pF Miller capacitor, sets about 250 MHz
+xccp    zp   outp      cap_cmim  w=31u  l=31u                            $ 1.44 pF Miller capacitor, holds the wider pair near 230 MHz
 xrzn    x1n  zn   vss  rppd      w=1u  l=3u                              $ as xrzp
-xccn    zn   outn      cap_cmim  w=27u  l=27u                            $ as xccp
+xccn    zn   outn      cap_cmim  w=31u  l=31u                            $ as xccp
 
 * --------------------------------------------------------------------------
 * Common-mode feedback
@@ -75,8 +77,10 @@ xcsn    outn cms       cap_cmim  w=8u  l=8u                              $ as xc
 xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=16u  l=1u    ng=4            $ 2x reference, 40 uA CMFB tail
 xm7     ycm  vcm  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the vcm side
 xm8     cmo  cms  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the sense side
-xm11    ycm  ycm  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ matches xm10
-xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ diode that xm4 mirrors at 1.5:1, small gate load on cmo
+xm11    ycm  ycm  s11  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ matches xm10
+xm10    cmo  cmo  s10  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ diode that xm4 mirrors at 1.5:1, small gate load on cmo
+xr11    vdd  s11  vss  rppd          w=1u   l=17.3u                      $ 4.5 k, 1.5x xr4p so that the mirror keeps its ratio
+xr10    vdd  s10  vss  rppd          w=1u   l=17.3u                      $ as xr11
 
 * --------------------------------------------------------------------------
 * Reset switches across C1
@@ -107,6 +111,10 @@ xwtail  tail vss  cparasitic  c=2f
 xwcms   cms  vss  cparasitic  c=2f
 xwcmo   cmo  vss  cparasitic  c=3f
 xwcmg   cmg  vss  cparasitic  c=3f
+xws4p   s4p  vss  cparasitic  c=1f
+xws4n   s4n  vss  cparasitic  c=1f
+xws10   s10  vss  cparasitic  c=1f
+xws11   s11  vss  cparasitic  c=1f
 xwib    ib   vss  cparasitic  c=3f
 xwrstn  rst_n vss cparasitic  c=3f
 xwrst   rst  vss  cparasitic  c=5f
