@@ -136,10 +136,41 @@ tau up to 1.95 ns at tau_d = 0.5 Ts.
 ~~~~~~~~~~~~~~~~
 
 The input-referred noise is integrated from 100 Hz to 500 kHz. The four
-10 kOhm resistors of int1 contribute 20 uVrms at 100 C, and ota1 is doubled
-by the noise gain 1 + R_in/R_dac1. The second integrator, the comparator
-and the kT/C of Cc are divided by the gain of int1 in the band. The target
-is 25 uVrms (the stretch row) against 40 uVrms in the specification.
+10 kOhm resistors of int1 contribute 18 to 20 uVrms over the corners, and
+ota1 is doubled by the noise gain 1 + R_in/R_dac1. The second integrator,
+the comparator and the kT/C of Cc are divided by the gain of int1 in the
+band. The target is 25 uVrms (the stretch row) against 40 uVrms in the
+specification, and the extracted int1 must stay at 34 uVrms or less, which
+keeps 15 % of margin.
+
+The noise bench writes the integrated noise of every device and ranks the
+devices by their share of the input-referred noise power. The share is taken
+at the input because the output of int1 weights every source by 1/f^2, so
+an output share would overstate the flicker sources. The table below groups
+the devices as the bench reported them (schematic with estimated wire loads,
+commit 45e5881, int2 loaded by eld_comp).
+
+===================================  ======  ======  ======
+Contributor (uVrms, input-referred)  typ     slow    fast
+===================================  ======  ======  ======
+R_in and R_dac1, four rppd           18.5    18.4    19.6
+input pair xm1p, xm1n                12.7    12.7    13.8
+first-stage loads xm3p, xm3n         7.9     7.9     8.9
+CMFB trim xm4p, xm4n                 5.8     5.0     7.8
+second stage xm5p, xm5n              1.4     1.4     1.7
+all other devices                    1.8     1.7     2.2
+total                                24.5    24.4    26.9
+===================================  ======  ======  ======
+
+Flicker noise makes most of the ota1 share, so the input pair (128u/0.7u)
+and the loads (120u/1.5u) are sized by gate area, and the CMFB trim devices
+have 3 kOhm of source resistance. Before this sizing the same bench read
+32.8, 31.7 and 37.7 uVrms, with the trim devices alone at 20.2 uVrms at
+fast. The five largest single contributors at every corner are now the four
+resistors and one input device, each with 13.2 to 14.3 % of the power. The
+devices of int2, the comparator and eld_comp add less than 0.1 uVrms at the
+int1 output, where the bench takes its figure. The switched kT/C of Cc does
+not appear in .noise and must be added by the model.
 
 4. Block characteristics
 ------------------------
