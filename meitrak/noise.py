@@ -85,7 +85,9 @@ def contributors(entries):
 
     ngspice lists every device's total and then its parts under the same
     name with a suffix (_flicker, _thermal, ' body thermal noise'). Only the
-    totals are kept, and their powers must add up to the plot's total."""
+    totals are kept, and their powers must add up to the plot's total. The
+    parts are not used because ngspice-45 gets some of them wrong for OSDI
+    devices (the input-referred _idid part of a MOS holds its output total)."""
     values = dict(entries)
     if TOTAL not in values:
         raise NoiseError(f"no {TOTAL} in the plot")
