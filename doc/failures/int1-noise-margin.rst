@@ -60,12 +60,13 @@ Ten mismatch samples of the ota1 bench at typ gave 59.63 to 59.77 dB, 218 to
 239 MHz and 68.2 to 69.9 degrees. The sine bench at typ gave 1.858 mW and a
 SINAD of 55.8 dB.
 
-The stability bench put int1 at 47.15 % of its linear swing at typ and at
-76.96 % at fast, against 64.71 % at fast with the previous sizes on the same
-tree. The row (80 %) still holds, but with little margin at fast. The linear
-swing itself is unchanged (+-0.641 V at fast), and the int1 peaks come from
-a few clocks after runs of four zeros in the bitstream (0.49 V at clock
-209). Whether the larger peaks follow from the new ota1 or only from a
-different bit pattern has not been settled. The stretch row (25 uVrms) is met at typ
+The stability bench put int1 at 47.15, 49.77 and 76.96 % of its linear
+swing at typ, slow and fast, against 64.71 % at fast with the previous sizes
+on the same tree. The row (80 %) still holds, but with little margin at
+fast. The linear swing itself is unchanged (+-0.641 V at fast), and the int1
+peaks come from a few clocks after runs of four zeros in the bitstream
+(0.49 V at clock 209). A run at fast with the input moved from 0.25 to
+0.251 FS (a scratch copy of the bench) gave 76.34 %, so the larger peaks are
+not one unlucky bit pattern. Their cause in the new ota1 has not been found. The stretch row (25 uVrms) is met at typ
 and slow and missed at fast by 1.9 uVrms, where the four resistors alone
 give 19.6 uVrms. The extracted int1 has not been simulated.
