@@ -91,26 +91,4 @@ xswpn   outn rst   sp   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ adds
 xswnp   outp rst_n sn   sn   sg13_lv_pmos  w=144u  l=0.13u ng=24          $ as xswpp
 xswnn   outp rst   sn   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ as xswpn
 
-* --------------------------------------------------------------------------
-* Estimated wire loads
-* --------------------------------------------------------------------------
-xwsp    sp   vss  cparasitic  c=10f
-xwsn    sn   vss  cparasitic  c=10f
-xwgp    gp   vss  cparasitic  c=3f
-xwgn    gn   vss  cparasitic  c=3f
-xwx1p   x1p  vss  cparasitic  c=3f
-xwx1n   x1n  vss  cparasitic  c=3f
-xwlg    lg   vss  cparasitic  c=3f
-xwop    outp vss  cparasitic  c=10f
-xwon    outn vss  cparasitic  c=10f
-xwtail  tail vss  cparasitic  c=2f
-xwcms   cms  vss  cparasitic  c=2f
-xwcmo   cmo  vss  cparasitic  c=3f
-xwcmg   cmg  vss  cparasitic  c=3f
-xwib    ib   vss  cparasitic  c=3f
-xwrstn  rst_n vss cparasitic  c=3f
-xwrst   rst  vss  cparasitic  c=5f
-xwswp   sp   vss  cparasitic  c=40f                                 $ well of xswpp, about 160 um2 and 54 um of edge
-xwswn   sn   vss  cparasitic  c=40f                                 $ well of xswnp
-
 .ends int1

@@ -1,0 +1,700 @@
+# ==========================================================================
+# int1_layout.py  First integrator layout from kit PCells
+# ==========================================================================
+
+import math
+import os
+import re
+import sys
+
+import pya
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.environ.get("INT1_NETLIST", os.path.join(ROOT, "spice", "int1.sp"))
+GDS = os.environ.get("INT1_GDS", os.path.join(ROOT, "build", "int1.gds"))
+
+# --------------------------------------------------------------------------
+# Rules and pitches (um)
+# --------------------------------------------------------------------------
+GRID       = 0.005
+PAD        = 0.29     # via pad, 0.05 around a 0.19 via
+VIA        = 0.19
+WIRE       = 0.20
+TRACK      = 0.60     # channel and spine pitch
+GAP        = 1.20     # between neighbours in a row
+CHANNEL    = 1.00     # device edge to first track
+MAX_WIDTH  = 36.0     # widest MOS part, keeps latch-up taps within 20 um
+MAX_RES    = 40.5     # longest rppd segment
+RES_GAP    = 1.40
+TAP_W      = 1.00
+CAP_GAP    = 3.00     # between C1 units
+CAP_TAB    = 1.64     # top-plate tab, TopMetal1 minimum width
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0),
+    "Metal1": (8, 0), "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+    "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
+        ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
+PORTS = "inp inn dp dn sp sn gp gn outp outn cmo cmg ib vcm rst_n vdd vss".split()
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def si(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text)
+
+
+# --------------------------------------------------------------------------
+# Netlist
+# --------------------------------------------------------------------------
+def read_devices(path):
+    devices = {}
+    inside = False
+    for raw in open(path):
+        line = raw.split("$")[0].strip()
+        if line.lower().startswith(".subckt int1"):
+            inside = True
+            continue
+        if line.lower().startswith(".ends"):
+            inside = False
+        if not inside or not line or line[0] in "*+.":
+            continue
+        words = line.split()
+        params = dict(w.split("=") for w in words if "=" in w)
+        nodes = [w for w in words[1:] if "=" not in w]
+        model = nodes.pop()
+        if model == "cparasitic":
+            continue
+        size = {k: si(v) * (1e6 if k in ("w", "l") else 1) for k, v in params.items()}
+        devices[words[0].lower()] = {"nodes": nodes, "model": model, **size}
+    return devices
+
+
+# --------------------------------------------------------------------------
+# Layout database
+# --------------------------------------------------------------------------
+class Drawing:
+    def __init__(self):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("int1")
+        self.index = {name: self.layout.layer(*ld) for name, ld in LAYERS.items()}
+        self.cells = {}
+        self.probes = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.top.shapes(self.index[layer]).insert(box)
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pcell(self, name, params, x, y):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                sys.exit(f"PCell {name} not found (KLAYOUT_PATH?)")
+            self.cells[key] = cell
+        cell = self.cells[key]
+        trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
+        self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+        return cell.dbbox()
+
+    def via(self, lower, upper, x, y):
+        low, high = METALS.index(lower), METALS.index(upper)
+        for level in range(low, high):
+            self.square(METALS[level], x, y, PAD)
+            self.square(VIAS[(METALS[level], METALS[level + 1])], x, y, VIA)
+            self.square(METALS[level + 1], x, y, PAD)
+
+    def contacts(self, x1, y1, x2, y2, pitch=0.36):
+        """Cont array inside a box, centred."""
+        columns = max(1, int((x2 - x1 - 0.16) / pitch) + 1)
+        rows = max(1, int((y2 - y1 - 0.16) / pitch) + 1)
+        x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+        y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+        for i in range(columns):
+            for j in range(rows):
+                self.square("Cont", x0 + i * pitch, y0 + j * pitch, 0.16)
+
+    def label(self, net, x, y):
+        text = pya.DText(net, pya.DTrans(snap(x), snap(y)))
+        self.top.shapes(self.index["Metal4.text"]).insert(text)
+        self.square("Metal4.pin", x, y, 0.3)
+
+
+# --------------------------------------------------------------------------
+# Row items: each draws itself at (x, 0) in row coordinates and returns
+# its width and pins. A pin is (net, x, y, stub layer, side).
+# --------------------------------------------------------------------------
+class Item:
+    width = 0.0
+    bottom = 0.0
+    top = 0.0
+    nwell = None
+
+    def draw(self, drawing, x, y):
+        raise NotImplementedError
+
+
+class Mos(Item):
+    def __init__(self, model, w, l, ng, drain, gate, source, well=None):
+        self.model, self.l, self.ng = model, l, ng
+        self.finger = snap(w / ng)
+        self.w = self.finger * ng
+        self.nets = (drain, gate, source)
+        self.width = None
+        self.nwell = well if model.endswith("pmos") else None
+        self.bottom = -0.70
+        self.top = self.finger + 0.61
+
+    def draw(self, drawing, x, y):
+        kind = "pmos" if self.model.endswith("pmos") else "nmos"
+        params = {"model": self.model, "w": f"{self.w:.3f}u", "l": f"{self.l:.3f}u", "ng": str(self.ng)}
+        bbox = drawing.pcell(kind, params, x, y)
+        strips = self.strips(drawing, kind, params)
+        height = self.finger
+        drain, gate, source = self.nets
+        pins = []
+
+        # gate bar
+        gates = [s for s in strips["gates"]]
+        gx1, gx2 = gates[0][0], gates[-1][1]
+        for gl, gr in gates:
+            drawing.box("GatPoly", x + gl, y + height, x + gr, y + height + 0.25)
+        drawing.box("GatPoly", x + gx1, y + height + 0.25, x + gx2, y + height + 0.61)
+        drawing.contacts(x + gx1 + 0.05, y + height + 0.35, x + gx2 - 0.05, y + height + 0.51, pitch=0.40)
+        drawing.box("Metal1", x + gx1, y + height + 0.30, x + gx2, y + height + 0.56)
+        gmid = x + (gx1 + gx2) / 2
+        drawing.via("Metal1", "Metal2", gmid, y + height + 0.43)
+        pins.append((gate, gmid, y + height + 0.43, "Metal2", "up"))
+
+        # source bar, even strips
+        sd = strips["sd"]
+        sources = sd[0::2]
+        drains = sd[1::2]
+        for cx in sources:
+            drawing.box("Metal1", x + cx - 0.08, y - 0.40, x + cx + 0.08, y)
+        drawing.box("Metal1", x + sources[0] - 0.08, y - 0.70, x + sources[-1] + 0.08, y - 0.40)
+        scx = x + sources[len(sources) // 2]
+        drawing.via("Metal1", "Metal2", scx, y - 0.555)
+        pins.append((source, scx, y - 0.555, "Metal2", "down"))
+
+        # drain bar, odd strips
+        dy = y + height - 0.25
+        for cx in drains:
+            drawing.via("Metal1", "Metal2", x + cx, dy)
+        drawing.box("Metal2", x + drains[0] - PAD / 2, dy - PAD / 2, x + drains[-1] + PAD / 2, dy + PAD / 2)
+        dcx = x + drains[len(drains) // 2]
+        pins.append((drain, dcx, dy, "Metal2", "down"))
+        return pins
+
+    def strips(self, drawing, kind, params):
+        cell = drawing.cells[(kind, tuple(sorted(params.items())))]
+        layout = drawing.layout
+        poly = pya.Region(cell.begin_shapes_rec(drawing.index["GatPoly"])).merged()
+        cont = pya.Region(cell.begin_shapes_rec(drawing.index["Cont"])).merged()
+        gates = sorted((b.left * layout.dbu, b.right * layout.dbu) for b in (p.bbox() for p in poly.each()))
+        sd = sorted({round((b.left + b.right) / 2 * layout.dbu, 3) for b in (p.bbox() for p in cont.each())})
+        return {"gates": gates, "sd": sd}
+
+    def measure(self, drawing):
+        kind = "pmos" if self.model.endswith("pmos") else "nmos"
+        params = {"model": self.model, "w": f"{self.w:.3f}u", "l": f"{self.l:.3f}u", "ng": str(self.ng)}
+        key = (kind, tuple(sorted(params.items())))
+        if key not in drawing.cells:
+            drawing.cells[key] = drawing.layout.create_cell(kind, "SG13_dev", params)
+        activ = pya.Region(drawing.cells[key].begin_shapes_rec(drawing.index["Activ"])).bbox()
+        self.width = activ.width() * drawing.layout.dbu
+
+
+class Tap(Item):
+    """Substrate (p) or well (n) tie strip."""
+
+    def __init__(self, net, height, kind):
+        self.net, self.height, self.kind = net, height, kind
+        self.width = TAP_W
+        self.bottom = 0.0
+        self.top = height
+
+    def draw(self, drawing, x, y):
+        drawing.box("Activ", x, y, x + TAP_W, y + self.height)
+        if self.kind == "p":
+            drawing.box("pSD", x - 0.03, y - 0.03, x + TAP_W + 0.03, y + self.height + 0.03)
+        drawing.contacts(x + 0.07, y + 0.07, x + TAP_W - 0.07, y + self.height - 0.07)
+        drawing.box("Metal1", x + 0.05, y + 0.05, x + TAP_W - 0.05, y + self.height - 0.05)
+        drawing.via("Metal1", "Metal2", x + TAP_W / 2, y + 0.25)
+        return [(self.net, x + TAP_W / 2, y + 0.25, "Metal2", "down")]
+
+
+class Resistor(Item):
+    """Series rppd segments, joined end to end next to each other."""
+
+    def __init__(self, w, l, top, bottom, nets=None):
+        self.w = w
+        count = max(1, math.ceil(l / MAX_RES))
+        self.segment = snap(l / count)
+        self.count = count
+        self.ends = (top, bottom)
+        self.pitch = w + RES_GAP
+        self.width = count * self.pitch - RES_GAP
+        self.bottom = -0.45
+        self.top = self.segment + 0.45
+
+    def draw(self, drawing, x, y):
+        params = {"w": f"{self.w:.3f}u", "l": f"{self.segment:.3f}u", "b": "0"}
+        top, bottom = self.ends
+        for index in range(self.count):
+            drawing.pcell("rppd", params, x + index * self.pitch, y)
+        for index in range(self.count - 1):
+            left = x + index * self.pitch
+            if index % 2 == 1:
+                ylow, yhigh = y + self.segment + 0.13, y + self.segment + 0.43
+            else:
+                ylow, yhigh = y - 0.43, y - 0.13
+            drawing.box("Metal1", left + 0.02, ylow, left + self.pitch + self.w - 0.02, yhigh)
+        pins = []
+        xa = x + self.w / 2
+        drawing.via("Metal1", "Metal2", xa, y + self.segment + 0.28)
+        pins.append((top, xa, y + self.segment + 0.28, "Metal2", "up"))
+        xb = x + (self.count - 1) * self.pitch + self.w / 2
+        if self.count % 2 == 1:
+            drawing.via("Metal1", "Metal2", xb, y - 0.28)
+            pins.append((bottom, xb, y - 0.28, "Metal2", "down"))
+        else:
+            drawing.via("Metal1", "Metal2", xb, y + self.segment + 0.28)
+            pins.append((bottom, xb, y + self.segment + 0.28, "Metal2", "up"))
+        return pins
+
+
+class Capacitor(Item):
+    """One cap_cmim with a Metal5 tab down and a TopMetal1 tab up."""
+
+    def __init__(self, w, l, top, bottom):
+        self.w, self.l = w, l
+        self.nets = (top, bottom)
+        self.width = max(w + 1.2, 2 * CAP_TAB + 2.0)
+        self.bottom = -0.6 - 2.0
+        self.top = l + 0.6 + 3.2
+
+    def draw(self, drawing, x, y):
+        top, bottom = self.nets
+        cx = x + 0.6
+        drawing.pcell("cmim", {"w": f"{self.w:.3f}u", "l": f"{self.l:.3f}u"}, cx, y)
+        pins = []
+
+        # bottom plate tab
+        bx = cx + self.w / 2
+        drawing.box("Metal5", bx - 0.5, y - 2.4, bx + 0.5, y - 0.6)
+        drawing.via("Metal4", "Metal5", bx, y - 2.0)
+        pins.append((bottom, bx, y - 2.0, "Metal4", "down"))
+
+        # top plate tab over a Metal5 island
+        tx = bx
+        drawing.box("TopMetal1", tx - CAP_TAB / 2, y + self.l - 0.22 - CAP_TAB, tx + CAP_TAB / 2, y + self.l + 3.0)
+        iy = y + self.l + 0.6 + 0.21 + 1.0
+        drawing.square("Metal5", tx, iy, 0.8)
+        drawing.square("TopVia1", tx, iy, 0.42)
+        drawing.via("Metal4", "Metal5", tx, iy)
+        pins.append((top, tx, iy, "Metal4", "up"))
+        return pins
+
+
+class Spacer(Item):
+    def __init__(self, width):
+        self.width = width
+
+    def draw(self, drawing, x, y):
+        return []
+
+
+def sides(item):
+    """Channel side of each pin, known before drawing."""
+    if isinstance(item, Mos):
+        drain, gate, source = item.nets
+        return [(gate, "up"), (source, "down"), (drain, "down")]
+    if isinstance(item, Tap):
+        return [(item.net, "down")]
+    if isinstance(item, Resistor):
+        top, bottom = item.ends
+        return [(top, "up"), (bottom, "down" if item.count % 2 else "up")]
+    if isinstance(item, Capacitor):
+        top, bottom = item.nets
+        return [(bottom, "down"), (top, "up")]
+    return []
+
+
+# --------------------------------------------------------------------------
+# Rows, channels and spines
+# --------------------------------------------------------------------------
+class Router:
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.tracks = []          # (net, y, [x])
+        self.direct = []          # (net, x, y)
+
+    def row(self, items, x, y, extra=()):
+        """Place a row with its lower and upper channel from y up; returns the next free y."""
+        drawing = self.drawing
+        for item in items:
+            if isinstance(item, Mos) and item.width is None:
+                item.measure(drawing)
+        lower, upper = [], []
+        for item in items:
+            for net, side in sides(item):
+                channel = lower if side == "down" else upper
+                if net not in channel:
+                    channel.append(net)
+        for net, side, _ in extra:
+            channel = lower if side == "down" else upper
+            if net not in channel:
+                channel.append(net)
+        bottom = min(item.bottom for item in items if not isinstance(item, Spacer))
+        top = max(item.top for item in items if not isinstance(item, Spacer))
+        low_track = {net: y + TRACK / 2 + i * TRACK for i, net in enumerate(lower)}
+        origin = y + len(lower) * TRACK + CHANNEL - bottom
+        up_start = origin + top + CHANNEL
+        up_track = {net: up_start + TRACK / 2 + i * TRACK for i, net in enumerate(upper)}
+
+        pins = []
+        cursor = x
+        wells = []
+        for item in items:
+            pins += item.draw(drawing, cursor, origin)
+            if item.nwell:
+                if wells and wells[-1][0] == item.nwell and wells[-1][2] >= cursor - GAP - 0.01:
+                    wells[-1][2] = cursor + item.width
+                else:
+                    wells.append([item.nwell, cursor, cursor + item.width])
+            cursor += item.width + GAP
+        for net, x1, x2 in wells:
+            drawing.box("NWell", x1 - 0.5, origin - 1.0, x2 + 0.5, origin + top + 0.3)
+
+        for net, side, px in extra:
+            pins.append((net, px, None, "Metal2", side))
+        for net, px, py, layer, side in pins:
+            ty = (low_track if side == "down" else up_track)[net]
+            drawing.probes.append((net, "Metal3", px, ty))
+            if py is not None:
+                drawing.probes.append((net, layer, px, py))
+            if py is not None:
+                drawing.box(layer, px - WIRE / 2, py, px + WIRE / 2, ty)
+            if layer == "Metal2":
+                drawing.via("Metal2", "Metal3", px, ty)
+            else:
+                drawing.via("Metal3", "Metal4", px, ty)
+        for channel in (low_track, up_track):
+            for net, ty in channel.items():
+                xs = [px for n, px, py, layer, side in pins if n == net and (low_track if side == "down" else up_track) is channel]
+                self.tracks.append((net, ty, xs))
+        return {"next": up_start + len(upper) * TRACK + CHANNEL, "origin": origin,
+                "low": y, "high": up_start + len(upper) * TRACK, "right": cursor - GAP}
+
+    def spines(self, x0, ports):
+        drawing = self.drawing
+        count = {}
+        for net, ty, xs in self.tracks:
+            count[net] = count.get(net, 0) + 1
+        for net, x, y in self.direct:
+            count[net] = count.get(net, 0) + 2
+        nets = [net for net in ports] + sorted(n for n in count if count[n] > 1 and n not in ports)
+        spine_x = {net: x0 + i * TRACK for i, net in enumerate(nets)}
+        reach = {net: [] for net in nets}
+        for net, ty, xs in self.tracks:
+            xs = list(xs)
+            if net in spine_x:
+                xs.append(spine_x[net])
+                drawing.via("Metal3", "Metal4", spine_x[net], ty)
+                reach[net].append(ty)
+            if len(xs) > 1:
+                drawing.box("Metal3", min(xs), ty - WIRE / 2, max(xs), ty + WIRE / 2)
+        for net, x, y in self.direct:
+            drawing.box("Metal3", spine_x[net], y - WIRE / 2, x, y + WIRE / 2)
+            drawing.via("Metal3", "Metal4", spine_x[net], y)
+            reach[net].append(y)
+        for net in nets:
+            xs = spine_x[net]
+            if not reach[net]:
+                sys.exit(f"net {net} reaches no spine")
+            y1, y2 = min(reach[net]), max(reach[net])
+            if y2 - y1 < 2.0:
+                y2 = y1 + 2.0
+            drawing.box("Metal4", xs - 0.15, y1, xs + 0.15, y2)
+            if net in ports:
+                drawing.label(net, xs, y2 - 0.5)
+        return x0 + len(nets) * TRACK
+
+
+# --------------------------------------------------------------------------
+# Guard ring
+# --------------------------------------------------------------------------
+def ring(drawing, x1, y1, x2, y2, width=0.8):
+    outer = pya.Region(pya.Box(*(round(v / 0.001) for v in (x1 - width, y1 - width, x2 + width, y2 + width))))
+    inner = pya.Region(pya.Box(*(round(v / 0.001) for v in (x1, y1, x2, y2))))
+    band = outer - inner
+    for layer, grow in (("Activ", 0), ("pSD", 30), ("Metal1", -50)):
+        shapes = drawing.top.shapes(drawing.index[layer])
+        shapes.insert(band.sized(grow) if grow else band)
+    step = 0.36
+    for cx0, cy0, cx1, cy1 in ((x1 - width, y1 - width, x2 + width, y1),
+                                (x1 - width, y2, x2 + width, y2 + width)):
+        count = int((cx1 - cx0 - 0.30) / step)
+        for i in range(count + 1):
+            drawing.square("Cont", cx0 + 0.15 + 0.08 + i * step, (cy0 + cy1) / 2, 0.16)
+    for cx0, cy0, cx1, cy1 in ((x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)):
+        count = int((cy1 - cy0 - 0.60) / step)
+        for i in range(count + 1):
+            drawing.square("Cont", (cx0 + cx1) / 2, cy0 + 0.30 + 0.08 + i * step, 0.16)
+    drawing.via("Metal1", "Metal3", x1 - width / 2, y1 - width / 2)
+    return ("vss", x1 - width / 2, y1 - width / 2)
+
+
+# --------------------------------------------------------------------------
+# Device groups
+# --------------------------------------------------------------------------
+def mos_parts(device, drain, gate, source, count=None):
+    pitch = device["l"] + 0.38
+    ng = int(device.get("ng", 1))
+    if count is None:
+        count = max(1, math.ceil(ng * pitch / MAX_WIDTH))
+    finger = device["w"] / ng
+    shares = [ng // count + (1 if i < ng % count else 0) for i in range(count)]
+    return [Mos(device["model"], finger * share, device["l"], share, drain, gate, source)
+            for share in shares if share]
+
+
+def dummy(device, rail):
+    finger = device["w"] / int(device.get("ng", 1))
+    return Mos(device["model"], finger * 2, device["l"], 2, rail, rail, rail)
+
+
+def mos_row(devices, names, rail, well=None):
+    """Devices side by side, taps between them, dummies at both ends."""
+    kind = "n" if well is None else "n"
+    tap = (lambda: Tap(rail, 1.0, "p")) if well is None else (lambda: Tap(well, 1.0, "n"))
+    first, last = devices[names[0]], devices[names[-1]]
+    items = [tap(), dummy(first, rail)]
+    for name in names:
+        device = devices[name]
+        drain, gate, source, _ = device["nodes"]
+        for part in mos_parts(device, drain, gate, source):
+            items += [part, tap()]
+    items += [dummy(last, rail), tap()]
+    height = max(i.finger for i in items if isinstance(i, Mos))
+    for item in items:
+        if isinstance(item, Tap):
+            item.height = item.top = height
+        if well and isinstance(item, (Mos, Tap)):
+            item.nwell = well
+    return items
+
+
+def well_row(devices, groups):
+    """PMOS groups that each sit in their own n-well."""
+    items = []
+    for index, (names, well) in enumerate(groups):
+        if index:
+            items.append(Spacer(3.0))
+        items += mos_row(devices, names, well if well != "vdd" else "vdd", well)
+    return items
+
+
+def pair_rows(devices, first, second, parts=4):
+    """Common-centroid input pair: ABBA over BAAB with end dummies."""
+    a = devices[first]
+    b = devices[second]
+    a_parts = mos_parts(a, a["nodes"][0], a["nodes"][1], a["nodes"][2], parts)
+    b_parts = mos_parts(b, b["nodes"][0], b["nodes"][1], b["nodes"][2], parts)
+    rows = []
+    for order in ("ABBA", "BAAB"):
+        items = [Tap("vss", 1.0, "p"), dummy(a, "vss")]
+        for letter in order:
+            items.append((a_parts if letter == "A" else b_parts).pop(0))
+        items += [dummy(a, "vss"), Tap("vss", 1.0, "p")]
+        height = max(i.finger for i in items if isinstance(i, Mos))
+        for item in items:
+            if isinstance(item, Tap):
+                item.height = item.top = height
+        rows.append(items)
+    return rows
+
+
+def resistor_pairs(devices, names):
+    """Interleaved halves of matched resistors, dummies at both ends."""
+    halves = []
+    for name in names:
+        device = devices[name]
+        top, bottom, _ = device["nodes"]
+        middle = f"{name}_mid"
+        halves.append((Resistor(device["w"], device["l"] / 2, top, middle),
+                       Resistor(device["w"], device["l"] / 2, middle, bottom)))
+    w, l = devices[names[0]]["w"], devices[names[0]]["l"] / 2
+    items = [Resistor(w, l, "vss", "vss")]
+    items += [first for first, _ in halves]
+    items += [second for _, second in reversed(halves)]
+    items += [Resistor(w, l, "vss", "vss")]
+    return items
+
+
+def resistor_row(devices, names):
+    items = []
+    first = devices[names[0]]
+    items.append(Resistor(first["w"], min(first["l"], MAX_RES), "vss", "vss"))
+    for name in names:
+        device = devices[name]
+        top, bottom, _ = device["nodes"]
+        items.append(Resistor(device["w"], device["l"], top, bottom))
+    last = devices[names[-1]]
+    items.append(Resistor(last["w"], min(last["l"], MAX_RES), "vss", "vss"))
+    return items
+
+
+def capacitor_row(devices, names):
+    items = []
+    for name in names:
+        device = devices[name]
+        top, bottom = device["nodes"][:2]
+        items.append(Capacitor(device["w"], device["l"], top, bottom))
+    return items
+
+
+# --------------------------------------------------------------------------
+# C1 array
+# --------------------------------------------------------------------------
+def c1_array(drawing, router, devices, x, y):
+    """Common-centroid C1 units with a ring of dummy units; returns the top y."""
+    side_p = sorted(n for n in devices if n.startswith("xc1p"))
+    side_n = sorted(n for n in devices if n.startswith("xc1n"))
+    unit = devices[side_p[0]]
+    size_w, size_l = unit["w"], unit["l"]
+    plate_w, plate_l = size_w + 1.2, size_l + 1.2
+    pitch_x, pitch_y = plate_w + CAP_GAP, plate_l + CAP_GAP
+    columns = len(side_p) // 2 * 2 // 2 * 2 // 2 if False else len(side_p)
+    columns = len(side_p)
+    pattern = ["AB" * (columns // 2), "BA" * (columns // 2)]
+    pattern = ["".join("ABBA"[i % 4] for i in range(columns)), "".join("BAAB"[i % 4] for i in range(columns))]
+    nets = {"A": devices[side_p[0]]["nodes"][:2], "B": devices[side_n[0]]["nodes"][:2]}
+    ax = x + 6.0
+    ay = y + 3.0
+    params = {"w": f"{size_w:.3f}u", "l": f"{size_l:.3f}u"}
+    lines = {}
+    for row in range(4):
+        for column in range(columns + 2):
+            ux = ax + column * pitch_x
+            uy = ay + row * pitch_y
+            drawing.pcell("cmim", params, ux + 0.6, uy + 0.6)
+            active = 0 < row < 3 and 0 < column <= columns
+            if not active:
+                # dummy: top plate shorted to its own bottom plate
+                right = column < columns + 1
+                edge = ux + plate_w if right else ux
+                sign = 1 if right else -1
+                drawing.box("Metal5", edge, uy + plate_l / 2 - 1.0, edge + sign * 1.4, uy + plate_l / 2 + 1.0)
+                drawing.box("TopMetal1", edge - sign * 1.5, uy + plate_l / 2 - 0.82, edge + sign * 1.4, uy + plate_l / 2 + 0.82)
+                drawing.square("TopVia1", edge + sign * 0.75, uy + plate_l / 2, 0.42)
+                continue
+            letter = pattern[row - 1][column - 1]
+            top, bottom = nets[letter]
+            offset = {"A": 0, "B": 1}[letter]
+            ty = uy + 6.0 + offset * 6.0
+            by = uy + 20.0 + offset * 6.0
+            cx = ux + plate_w / 2
+            drawing.square("TopVia2", cx, ty, 0.9)
+            drawing.square("Via4", ux + 0.3, by, VIA)
+            drawing.square("Via4", ux + plate_w - 0.3, by, VIA)
+            lines[(row, letter)] = (top, ty, bottom, by)
+
+    right = ax + (columns + 2) * pitch_x - CAP_GAP
+    stack = ax - 4.0
+    for (row, letter), (top, ty, bottom, by) in sorted(lines.items()):
+        drawing.box("TopMetal2", stack - 0.95, ty - 1.5, right, ty + 1.5)
+        drawing.square("TopVia2", stack, ty, 0.9)
+        drawing.square("TopMetal1", stack, ty, 1.9)
+        drawing.square("TopVia1", stack, ty, 0.42)
+        drawing.square("Metal5", stack, ty, 0.8)
+        drawing.via("Metal3", "Metal5", stack, ty)
+        router.direct.append((top, stack, ty))
+        drawing.box("Metal4", stack, by - 0.5, right, by + 0.5)
+        drawing.via("Metal3", "Metal4", stack, by)
+        router.direct.append((bottom, stack, by))
+    top_y = ay + 4 * pitch_y - CAP_GAP
+    router.direct.append(ring(drawing, ax - 1.8, ay - 1.8, right + 1.8, top_y + 1.8))
+    return top_y + 4.0, right + 2.6
+
+
+# --------------------------------------------------------------------------
+# Floorplan
+# --------------------------------------------------------------------------
+def main():
+    devices = read_devices(NETLIST)
+    drawing = Drawing()
+    router = Router(drawing)
+    spine_room = 28.0
+    x = spine_room
+    y = 0.0
+    right = []
+
+    # input and DAC resistors, then the other resistors
+    placed = router.row(resistor_pairs(devices, ["xrinp", "xrdacp", "xrinn", "xrdacn"]), x, y)
+    right.append(placed["right"])
+    placed = router.row(resistor_row(devices, ["xrb", "xrlp", "xrln", "xrzp", "xrzn", "xrsp", "xrsn"]), x, placed["next"])
+    right.append(placed["right"])
+
+    # input pair inside its guard ring
+    ring_low = placed["next"] + 1.0
+    inner = ring_low + 1.0
+    first, second = pair_rows(devices, "xm1p", "xm1n")
+    placed = router.row(first, x + 3.0, inner, extra=[("vss", "down", x + 1.5)])
+    placed = router.row(second, x + 3.0, placed["next"])
+    ring_right = max(placed["right"], 0) + 2.0
+    router.direct.append(ring(drawing, x + 0.8, ring_low + 0.8, ring_right, placed["high"] + 1.0))
+    right.append(ring_right)
+    y = placed["high"] + 3.0
+
+    # nmos rows
+    placed = router.row(mos_row(devices, ["xmb", "xmt", "xm9", "xm7", "xm8"], "vss"), x, y)
+    right.append(placed["right"])
+    placed = router.row(mos_row(devices, ["xm6p", "xm6n", "xm6cp", "xm6cn"], "vss"), x, placed["next"])
+    right.append(placed["right"])
+    placed = router.row(mos_row(devices, ["xrin", "xswpn", "xswnn"], "vss"), x, placed["next"])
+    right.append(placed["right"])
+
+    # pmos rows, switch wells on the summing nodes
+    placed = router.row(mos_row(devices, ["xm3p", "xm3n", "xm4p", "xm4n"], "vdd", "vdd"), x, placed["next"] + 1.0)
+    right.append(placed["right"])
+    placed = router.row(mos_row(devices, ["xm5p", "xm5n", "xm10", "xm11", "xrip"], "vdd", "vdd"), x, placed["next"] + 1.0)
+    right.append(placed["right"])
+    placed = router.row(well_row(devices, [(["xswpp"], "sp"), (["xswnp"], "sn")]), x, placed["next"] + 1.0)
+    right.append(placed["right"])
+
+    # compensation, load and sense capacitors, then C1
+    placed = router.row(capacitor_row(devices, ["xclp", "xcln", "xccp", "xccn", "xcsp", "xcsn"]), x, placed["next"] + 1.0)
+    right.append(placed["right"])
+    top, array_right = c1_array(drawing, router, devices, x, placed["next"] + 2.0)
+    right.append(array_right)
+
+    router.spines(1.0, PORTS)
+    if os.environ.get("INT1_PROBES"):
+        import json
+        json.dump(drawing.probes, open(os.environ["INT1_PROBES"], "w"))
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    drawing.layout.write(GDS)
+    bbox = drawing.top.dbbox()
+    print(f"int1: {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.width() * bbox.height():.0f} um2 -> {GDS}")
+
+
+main()
