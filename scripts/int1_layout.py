@@ -23,7 +23,7 @@ WIRE       = 0.20
 TRACK      = 0.60     # channel and spine pitch
 GAP        = 1.20     # between neighbours in a row
 CHANNEL    = 1.00     # device edge to first track
-MAX_WIDTH  = 36.0     # widest MOS part, keeps latch-up taps within 20 um
+MAX_WIDTH  = 30.0     # widest MOS part, keeps latch-up taps within 20 um
 MAX_RES    = 40.5     # longest rppd segment
 RES_GAP    = 1.40
 TAP_W      = 1.00
@@ -117,7 +117,7 @@ class Drawing:
     def via(self, lower, upper, x, y):
         low, high = METALS.index(lower), METALS.index(upper)
         for level in range(low, high):
-            self.square(METALS[level], x, y, PAD)
+            self.square(METALS[level], x, y, PAD if level == low else 0.40)
             self.square(VIAS[(METALS[level], METALS[level + 1])], x, y, VIA)
             self.square(METALS[level + 1], x, y, PAD)
 
@@ -172,12 +172,14 @@ class Mos(Item):
         pins = []
 
         # gate bar
-        gates = [s for s in strips["gates"]]
+        gates = strips["gates"]
         gx1, gx2 = gates[0][0], gates[-1][1]
+        centre = (gx1 + gx2) / 2
+        gx1, gx2 = min(gx1, centre - 0.25), max(gx2, centre + 0.25)
         for gl, gr in gates:
             drawing.box("GatPoly", x + gl, y + height, x + gr, y + height + 0.25)
         drawing.box("GatPoly", x + gx1, y + height + 0.25, x + gx2, y + height + 0.61)
-        drawing.contacts(x + gx1 + 0.05, y + height + 0.35, x + gx2 - 0.05, y + height + 0.51, pitch=0.40)
+        drawing.contacts(x + gx1 + 0.07, y + height + 0.35, x + gx2 - 0.07, y + height + 0.51, pitch=0.40)
         drawing.box("Metal1", x + gx1, y + height + 0.30, x + gx2, y + height + 0.56)
         gmid = x + (gx1 + gx2) / 2
         drawing.via("Metal1", "Metal2", gmid, y + height + 0.43)
@@ -452,13 +454,13 @@ def ring(drawing, x1, y1, x2, y2, width=0.8):
     step = 0.36
     for cx0, cy0, cx1, cy1 in ((x1 - width, y1 - width, x2 + width, y1),
                                 (x1 - width, y2, x2 + width, y2 + width)):
-        count = int((cx1 - cx0 - 0.30) / step)
+        count = int((cx1 - cx0 - 0.46) / step)
         for i in range(count + 1):
-            drawing.square("Cont", cx0 + 0.15 + 0.08 + i * step, (cy0 + cy1) / 2, 0.16)
+            drawing.square("Cont", cx0 + 0.23 + i * step, (cy0 + cy1) / 2, 0.16)
     for cx0, cy0, cx1, cy1 in ((x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)):
-        count = int((cy1 - cy0 - 0.60) / step)
+        count = int((cy1 - cy0 - 0.76) / step)
         for i in range(count + 1):
-            drawing.square("Cont", (cx0 + cx1) / 2, cy0 + 0.30 + 0.08 + i * step, 0.16)
+            drawing.square("Cont", (cx0 + cx1) / 2, cy0 + 0.38 + i * step, 0.16)
     drawing.via("Metal1", "Metal3", x1 - width / 2, y1 - width / 2)
     return ("vss", x1 - width / 2, y1 - width / 2)
 
@@ -599,13 +601,21 @@ def c1_array(drawing, router, devices, x, y):
             drawing.pcell("cmim", params, ux + 0.6, uy + 0.6)
             active = 0 < row < 3 and 0 < column <= columns
             if not active:
-                # dummy: top plate shorted to its own bottom plate
-                right = column < columns + 1
-                edge = ux + plate_w if right else ux
-                sign = 1 if right else -1
-                drawing.box("Metal5", edge, uy + plate_l / 2 - 1.0, edge + sign * 1.4, uy + plate_l / 2 + 1.0)
-                drawing.box("TopMetal1", edge - sign * 1.5, uy + plate_l / 2 - 0.82, edge + sign * 1.4, uy + plate_l / 2 + 0.82)
-                drawing.square("TopVia1", edge + sign * 0.75, uy + plate_l / 2, 0.42)
+                # dummy: top plate shorted to its own bottom plate, tab outwards
+                if column in (0, columns + 1):
+                    sign = -1 if column == 0 else 1
+                    edge = ux if column == 0 else ux + plate_w
+                    middle = uy + plate_l / 2
+                    drawing.box("Metal5", edge, middle - 1.0, edge + sign * 1.2, middle + 1.0)
+                    drawing.box("TopMetal1", edge - sign * 1.5, middle - 0.82, edge + sign * 1.25, middle + 0.82)
+                    drawing.square("TopVia1", edge + sign * 0.6, middle, 0.42)
+                else:
+                    sign = -1 if row == 0 else 1
+                    edge = uy if row == 0 else uy + plate_l
+                    middle = ux + plate_w / 2
+                    drawing.box("Metal5", middle - 1.0, edge, middle + 1.0, edge + sign * 1.2)
+                    drawing.box("TopMetal1", middle - 0.82, edge - sign * 1.5, middle + 0.82, edge + sign * 1.25)
+                    drawing.square("TopVia1", middle, edge + sign * 0.6, 0.42)
                 continue
             letter = pattern[row - 1][column - 1]
             top, bottom = nets[letter]
@@ -658,7 +668,7 @@ def main():
     ring_low = placed["next"] + 1.0
     inner = ring_low + 1.0
     first, second = pair_rows(devices, "xm1p", "xm1n")
-    placed = router.row(first, x + 3.0, inner, extra=[("vss", "down", x + 1.5)])
+    placed = router.row(first, x + 3.0, inner)
     placed = router.row(second, x + 3.0, placed["next"])
     ring_right = max(placed["right"], 0) + 2.0
     router.direct.append(ring(drawing, x + 0.8, ring_low + 0.8, ring_right, placed["high"] + 1.0))
