@@ -117,7 +117,7 @@ class Drawing:
     def via(self, lower, upper, x, y):
         low, high = METALS.index(lower), METALS.index(upper)
         for level in range(low, high):
-            self.square(METALS[level], x, y, PAD if level == low else 0.40)
+            self.square(METALS[level], x, y, PAD if level == low else 0.38)
             self.square(VIAS[(METALS[level], METALS[level + 1])], x, y, VIA)
             self.square(METALS[level + 1], x, y, PAD)
 
@@ -415,19 +415,29 @@ class Router:
             count[net] = count.get(net, 0) + 2
         nets = [net for net in ports] + sorted(n for n in count if count[n] > 1 and n not in ports)
         spine_x = {net: x0 + i * TRACK for i, net in enumerate(nets)}
+        end = x0 + len(nets) * TRACK + 0.6
         reach = {net: [] for net in nets}
-        for net, ty, xs in self.tracks:
-            xs = list(xs)
-            if net in spine_x:
-                xs.append(spine_x[net])
+
+        # Connections from the right cross the spine column on Metal5, so
+        # that they never meet a left-hand track at the same height.
+        def join(net, ty, xs):
+            if min(xs) > end:
+                drawing.box("Metal3", end, ty - WIRE / 2, max(xs), ty + WIRE / 2)
+                drawing.via("Metal3", "Metal5", end, ty)
+                drawing.box("Metal5", spine_x[net], ty - WIRE / 2, end, ty + WIRE / 2)
+                drawing.via("Metal4", "Metal5", spine_x[net], ty)
+            else:
+                drawing.box("Metal3", min(xs + [spine_x[net]]), ty - WIRE / 2, max(xs + [spine_x[net]]), ty + WIRE / 2)
                 drawing.via("Metal3", "Metal4", spine_x[net], ty)
-                reach[net].append(ty)
-            if len(xs) > 1:
+            reach[net].append(ty)
+
+        for net, ty, xs in self.tracks:
+            if net in spine_x:
+                join(net, ty, list(xs))
+            elif len(xs) > 1:
                 drawing.box("Metal3", min(xs), ty - WIRE / 2, max(xs), ty + WIRE / 2)
         for net, x, y in self.direct:
-            drawing.box("Metal3", spine_x[net], y - WIRE / 2, x, y + WIRE / 2)
-            drawing.via("Metal3", "Metal4", spine_x[net], y)
-            reach[net].append(y)
+            join(net, y, [x])
         for net in nets:
             xs = spine_x[net]
             if not reach[net]:
@@ -649,55 +659,104 @@ def c1_array(drawing, router, devices, x, y):
 # --------------------------------------------------------------------------
 # Floorplan
 # --------------------------------------------------------------------------
+PAIR       = ["xm1p", "xm1n"]
+INTERLEAVE = ["xrinp", "xrdacp", "xrinn", "xrdacn"]
+NMOS_ROWS  = [["xmb", "xmt", "xm9", "xm7", "xm8"],
+              ["xm6p", "xm6n", "xm6cp", "xm6cn"],
+              ["xrin", "xswpn", "xswnn"]]
+PMOS_ROWS  = [["xm3p", "xm3n", "xm4p", "xm4n"],
+              ["xm5p", "xm5n", "xm10", "xm11", "xrip"]]
+ROW_BUDGET = 130.0
+
+
+def groups(devices):
+    """Every device of the netlist in exactly one place; new ones join the last row of their kind."""
+    c1 = [n for n in devices if n.startswith("xc1")]
+    taken = set(PAIR + INTERLEAVE + c1)
+    nmos = [[n for n in row if n in devices] for row in NMOS_ROWS]
+    pmos = [[n for n in row if n in devices] for row in PMOS_ROWS]
+    taken |= {n for row in nmos + pmos for n in row}
+    wells = {}
+    for name, device in devices.items():
+        if name in taken:
+            continue
+        model = device["model"]
+        if model.endswith("nmos"):
+            nmos[-1].append(name)
+        elif model.endswith("pmos") and device["nodes"][3] == "vdd":
+            pmos[-1].append(name)
+        elif model.endswith("pmos"):
+            wells.setdefault(device["nodes"][3], []).append(name)
+    resistors = [n for n, d in devices.items() if d["model"] == "rppd" and n not in taken]
+    capacitors = [n for n, d in devices.items() if d["model"] == "cap_cmim" and n not in taken]
+    return nmos, pmos, wells, resistors, capacitors
+
+
+def width(drawing, items):
+    for item in items:
+        if isinstance(item, Mos) and item.width is None:
+            item.measure(drawing)
+    return sum(item.width for item in items) + GAP * (len(items) - 1)
+
+
+def resistor_rows(devices, names):
+    rows, current, used = [], [], 0.0
+    for name in names:
+        device = devices[name]
+        size = math.ceil(device["l"] / MAX_RES) * (device["w"] + RES_GAP)
+        if current and used + size > ROW_BUDGET:
+            rows.append(current)
+            current, used = [], 0.0
+        current.append(name)
+        used += size
+    return rows + [current] if current else rows
+
+
 def main():
     devices = read_devices(NETLIST)
     drawing = Drawing()
     router = Router(drawing)
-    spine_room = 28.0
-    x = spine_room
-    y = 0.0
-    right = []
+    nmos, pmos, wells, resistors, capacitors = groups(devices)
+    nets = {n for d in devices.values() for n in d["nodes"] if not n.startswith("sg13")}
+    spine_x = 0.0
+    spine_room = (len(nets) + len(INTERLEAVE) + 4) * TRACK
 
-    # input and DAC resistors, then the other resistors
-    placed = router.row(resistor_pairs(devices, ["xrinp", "xrdacp", "xrinn", "xrdacn"]), x, y)
-    right.append(placed["right"])
-    placed = router.row(resistor_row(devices, ["xrb", "xrlp", "xrln", "xrzp", "xrzn", "xrsp", "xrsn"]), x, placed["next"])
-    right.append(placed["right"])
+    # left column, right-aligned to the spines
+    def left(items, y, margin=3.0):
+        x = spine_x - margin - width(drawing, items)
+        return router.row(items, x, y)
+
+    y = 0.0
+    placed = left(resistor_pairs(devices, INTERLEAVE), y)
+    for names in resistor_rows(devices, resistors):
+        placed = left(resistor_row(devices, names), placed["next"])
 
     # input pair inside its guard ring
     ring_low = placed["next"] + 1.0
-    inner = ring_low + 1.0
-    first, second = pair_rows(devices, "xm1p", "xm1n")
-    placed = router.row(first, x + 3.0, inner)
-    placed = router.row(second, x + 3.0, placed["next"])
-    ring_right = max(placed["right"], 0) + 2.0
-    router.direct.append(ring(drawing, x + 0.8, ring_low + 0.8, ring_right, placed["high"] + 1.0))
-    right.append(ring_right)
+    first, second = pair_rows(devices, *PAIR)
+    pair_x = spine_x - 6.0 - max(width(drawing, first), width(drawing, second))
+    low = router.row(first, pair_x, ring_low + 1.0)
+    placed = router.row(second, pair_x, low["next"])
+    ring_right = max(low["right"], placed["right"]) + 2.0
+    router.direct.append(ring(drawing, pair_x - 2.2, ring_low + 0.8, ring_right, placed["high"] + 1.0))
     y = placed["high"] + 3.0
 
-    # nmos rows
-    placed = router.row(mos_row(devices, ["xmb", "xmt", "xm9", "xm7", "xm8"], "vss"), x, y)
-    right.append(placed["right"])
-    placed = router.row(mos_row(devices, ["xm6p", "xm6n", "xm6cp", "xm6cn"], "vss"), x, placed["next"])
-    right.append(placed["right"])
-    placed = router.row(mos_row(devices, ["xrin", "xswpn", "xswnn"], "vss"), x, placed["next"])
-    right.append(placed["right"])
+    # nmos rows, then pmos rows with the switch wells on the summing nodes
+    for names in nmos:
+        placed = left(mos_row(devices, names, "vss"), y)
+        y = placed["next"]
+    for names in pmos:
+        placed = left(mos_row(devices, names, "vdd", "vdd"), y + 1.0)
+        y = placed["next"]
+    if wells:
+        placed = left(well_row(devices, [(names, net) for net, names in wells.items()]), y + 1.0)
 
-    # pmos rows, switch wells on the summing nodes
-    placed = router.row(mos_row(devices, ["xm3p", "xm3n", "xm4p", "xm4n"], "vdd", "vdd"), x, placed["next"] + 1.0)
-    right.append(placed["right"])
-    placed = router.row(mos_row(devices, ["xm5p", "xm5n", "xm10", "xm11", "xrip"], "vdd", "vdd"), x, placed["next"] + 1.0)
-    right.append(placed["right"])
-    placed = router.row(well_row(devices, [(["xswpp"], "sp"), (["xswnp"], "sn")]), x, placed["next"] + 1.0)
-    right.append(placed["right"])
+    # right column: compensation, load and sense capacitors, then C1
+    x = spine_x + spine_room
+    placed = router.row(capacitor_row(devices, capacitors), x, 0.0)
+    c1_array(drawing, router, devices, x - 4.0, placed["next"] + 2.0)
 
-    # compensation, load and sense capacitors, then C1
-    placed = router.row(capacitor_row(devices, ["xclp", "xcln", "xccp", "xccn", "xcsp", "xcsn"]), x, placed["next"] + 1.0)
-    right.append(placed["right"])
-    top, array_right = c1_array(drawing, router, devices, x, placed["next"] + 2.0)
-    right.append(array_right)
-
-    router.spines(1.0, PORTS)
+    router.spines(spine_x, PORTS)
     if os.environ.get("INT1_PROBES"):
         import json
         json.dump(drawing.probes, open(os.environ["INT1_PROBES"], "w"))
