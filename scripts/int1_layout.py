@@ -611,7 +611,7 @@ def c1_array(drawing, router, devices, x, y):
             drawing.pcell("cmim", params, ux + 0.6, uy + 0.6)
             active = 0 < row < 3 and 0 < column <= columns
             if not active:
-                # dummy: top plate shorted to its own bottom plate, tab outwards
+                # dummy: both plates on the ring, tab outwards
                 if column in (0, columns + 1):
                     sign = -1 if column == 0 else 1
                     edge = ux if column == 0 else ux + plate_w
@@ -619,6 +619,8 @@ def c1_array(drawing, router, devices, x, y):
                     drawing.box("Metal5", edge, middle - 1.0, edge + sign * 1.2, middle + 1.0)
                     drawing.box("TopMetal1", edge - sign * 1.5, middle - 0.82, edge + sign * 1.25, middle + 0.82)
                     drawing.square("TopVia1", edge + sign * 0.6, middle, 0.42)
+                    drawing.via("Metal1", "Metal5", edge + sign * 0.6, middle + 0.6)
+                    drawing.box("Metal1", edge + sign * 0.6, middle + 0.455, edge + sign * 2.2, middle + 0.745)
                 else:
                     sign = -1 if row == 0 else 1
                     edge = uy if row == 0 else uy + plate_l
@@ -626,6 +628,8 @@ def c1_array(drawing, router, devices, x, y):
                     drawing.box("Metal5", middle - 1.0, edge, middle + 1.0, edge + sign * 1.2)
                     drawing.box("TopMetal1", middle - 0.82, edge - sign * 1.5, middle + 0.82, edge + sign * 1.25)
                     drawing.square("TopVia1", middle, edge + sign * 0.6, 0.42)
+                    drawing.via("Metal1", "Metal5", middle + 0.6, edge + sign * 0.6)
+                    drawing.box("Metal1", middle + 0.455, edge + sign * 0.6, middle + 0.745, edge + sign * 2.2)
                 continue
             letter = pattern[row - 1][column - 1]
             top, bottom = nets[letter]
