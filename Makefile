@@ -1,5 +1,5 @@
 # ==========================================================================
-# Makefile  Control logic synthesis and netlist
+# Makefile  Control logic netlist and first integrator layout
 # ==========================================================================
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -8,9 +8,9 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic test loop blocks clean
+.PHONY: all logic layout test loop blocks clean
 
-all: logic
+all: logic layout
 
 logic: build/eld_ctrl.sp
 
@@ -30,6 +30,21 @@ build/eld_ctrl.json: rtl/eld_ctrl.sv
 
 build/eld_ctrl.sp: build/eld_ctrl.json scripts/logic_netlist.py
 	$(PYTHON) scripts/logic_netlist.py $< $(KITSPICE) $@
+
+# ---- first integrator layout ---------------------------------------------
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/int1.gds
+
+build/int1.gds: scripts/int1_layout.py spice/int1.sp
+	mkdir -p build
+	$(KLAYOUT_ENV) INT1_GDS=$@ $(KLAYOUT) -zz -r scripts/int1_layout.py
+
+# The picture is committed, so it is made on request only.
+doc/int1_layout.png: build/int1.gds scripts/layout_png.py
+	$(KLAYOUT_ENV) LAYOUT_GDS=$< LAYOUT_PNG=$@ LAYOUT_WIDTH=600 \
+	  $(KLAYOUT) -zz -r scripts/layout_png.py
 
 # ---- checks --------------------------------------------------------------
 test:
@@ -52,4 +67,4 @@ blocks: logic
 	done
 
 clean:
-	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log
+	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log build/int1.gds
