@@ -343,6 +343,17 @@ def sides(item):
 # --------------------------------------------------------------------------
 # Rows, channels and spines
 # --------------------------------------------------------------------------
+def side_order(net, nets):
+    """Positive sides first and negative sides last, so that partners never run side by side."""
+    partner = {"p": net[:-1] + "n", "n": net[:-1] + "p"}.get(net[-1:])
+    if partner in nets:
+        return (0 if net.endswith("p") else 2, net)
+    return (1, net)
+
+
+# --------------------------------------------------------------------------
+# Router
+# --------------------------------------------------------------------------
 class Router:
     def __init__(self, drawing):
         self.drawing = drawing
@@ -367,6 +378,8 @@ class Router:
                 channel.append(net)
         bottom = min(item.bottom for item in items if not isinstance(item, Spacer))
         top = max(item.top for item in items if not isinstance(item, Spacer))
+        lower.sort(key=lambda n: side_order(n, lower))
+        upper.sort(key=lambda n: side_order(n, upper))
         low_track = {net: y + TRACK / 2 + i * TRACK for i, net in enumerate(lower)}
         origin = y + len(lower) * TRACK + CHANNEL - bottom
         up_start = origin + top + CHANNEL
@@ -413,7 +426,8 @@ class Router:
             count[net] = count.get(net, 0) + 1
         for net, x, y in self.direct:
             count[net] = count.get(net, 0) + 2
-        nets = [net for net in ports] + sorted(n for n in count if count[n] > 1 and n not in ports)
+        nets = sorted(ports, key=lambda n: side_order(n, ports)) + sorted(
+            (n for n in count if count[n] > 1 and n not in ports), key=lambda n: side_order(n, count))
         spine_x = {net: x0 + i * TRACK for i, net in enumerate(nets)}
         end = x0 + len(nets) * TRACK + 0.6
         reach = {net: [] for net in nets}
@@ -633,28 +647,34 @@ def c1_array(drawing, router, devices, x, y):
                 continue
             letter = pattern[row - 1][column - 1]
             top, bottom = nets[letter]
-            offset = {"A": 0, "B": 1}[letter]
-            ty = uy + 6.0 + offset * 6.0
-            by = uy + 20.0 + offset * 6.0
-            cx = ux + plate_w / 2
-            drawing.square("TopVia2", cx, ty, 0.9)
-            drawing.square("Via4", ux + 0.3, by, VIA)
-            drawing.square("Via4", ux + plate_w - 0.3, by, VIA)
-            lines[(row, letter)] = (top, ty, bottom, by)
+            ty = uy + 8.0 + {"A": 0, "B": 1}[letter] * 8.0
+            drawing.square("TopVia2", ux + plate_w / 2, ty, 0.9)
+            lines[(top, ty)] = max(lines.get((top, ty), 0), ux + plate_w / 2)
 
-    right = ax + (columns + 2) * pitch_x - CAP_GAP
+            # Bottom plates reach their Metal4 line in the gap next to the
+            # row, so that no line runs under a plate of the other side.
+            down = (row == 1) == (letter == "A")
+            edge = uy if down else uy + plate_l
+            gap = edge - CAP_GAP / 2 if down else edge + CAP_GAP / 2
+            cx = ux + plate_w / 2
+            drawing.box("Metal5", cx - 0.5, edge, cx + 0.5, gap - 0.3 if down else gap + 0.3)
+            drawing.via("Metal4", "Metal5", cx, gap)
+            lines[(bottom, gap)] = max(lines.get((bottom, gap), 0), cx)
+
     stack = ax - 4.0
-    for (row, letter), (top, ty, bottom, by) in sorted(lines.items()):
-        drawing.box("TopMetal2", stack - 0.95, ty - 1.5, right, ty + 1.5)
-        drawing.square("TopVia2", stack, ty, 0.9)
-        drawing.square("TopMetal1", stack, ty, 1.9)
-        drawing.square("TopVia1", stack, ty, 0.42)
-        drawing.square("Metal5", stack, ty, 0.8)
-        drawing.via("Metal3", "Metal5", stack, ty)
-        router.direct.append((top, stack, ty))
-        drawing.box("Metal4", stack, by - 0.5, right, by + 0.5)
-        drawing.via("Metal3", "Metal4", stack, by)
-        router.direct.append((bottom, stack, by))
+    for (net, line_y), reach in sorted(lines.items(), key=lambda item: item[0][1]):
+        if net in (nets["A"][0], nets["B"][0]):
+            drawing.box("TopMetal2", stack - 0.95, line_y - 1.0, reach + 0.95, line_y + 1.0)
+            drawing.square("TopVia2", stack, line_y, 0.9)
+            drawing.square("TopMetal1", stack, line_y, 1.9)
+            drawing.square("TopVia1", stack, line_y, 0.42)
+            drawing.square("Metal5", stack, line_y, 0.8)
+            drawing.via("Metal3", "Metal5", stack, line_y)
+        else:
+            drawing.box("Metal4", stack, line_y - 0.25, reach, line_y + 0.25)
+            drawing.via("Metal3", "Metal4", stack, line_y)
+        router.direct.append((net, stack, line_y))
+    right = ax + (columns + 2) * pitch_x - CAP_GAP
     top_y = ay + 4 * pitch_y - CAP_GAP
     router.direct.append(ring(drawing, ax - 1.8, ay - 1.8, right + 1.8, top_y + 1.8))
     return top_y + 4.0, right + 2.6
