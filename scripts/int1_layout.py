@@ -685,11 +685,11 @@ def c1_array(drawing, router, devices, x, y):
 # --------------------------------------------------------------------------
 PAIR       = ["xm1p", "xm1n"]
 INTERLEAVE = ["xrinp", "xrdacp", "xrinn", "xrdacn"]
-NMOS_ROWS  = [["xmb", "xmt", "xm9", "xm7", "xm8"],
+NMOS_ROWS  = [["xm7", "xm8", "xm9", "xmb", "xmt"],
               ["xm6p", "xm6n", "xm6cp", "xm6cn"],
               ["xrin", "xswpn", "xswnn"]]
-PMOS_ROWS  = [["xm3p", "xm3n", "xm4p", "xm4n"],
-              ["xm5p", "xm5n", "xm10", "xm11", "xrip"]]
+PMOS_ROWS  = [["xm4p", "xm4n", "xm3p", "xm3n"],
+              ["xrip", "xm11", "xm10", "xm5p", "xm5n"]]
 ROW_BUDGET = 130.0
 
 
