@@ -52,7 +52,7 @@ vs2     s2     vcm  0
 set num_threads=1
 op
 noise v(out1p,out1n) vsig dec 20 100 500k
-let vn_uvrms = noise1.inoise_total*1e6
+let vn_uvrms = noise2.inoise_total*1e6
 print vn_uvrms
 .endc
 
