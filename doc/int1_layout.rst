@@ -1,0 +1,173 @@
+.. ==========================================================================
+.. int1_layout.rst  First integrator layout datasheet
+.. ==========================================================================
+
+int1 first integrator layout
+============================
+
+1. Description
+--------------
+
+The first integrator (int1, spice/int1.sp) is drawn by scripts/int1_layout.py
+in KLayout from the IHP SG13G2 PCells (sg13_lv_nmos, sg13_lv_pmos, rppd and
+cap_cmim). The script reads the device lines of spice/int1.sp and takes every
+w, l and ng from them, so a resized device only needs a rerun. Devices the
+floorplan does not name join the last row of their kind. `make layout` (part
+of `make all`) writes build/int1.gds, and `make doc/int1_layout.png` redraws
+the picture below.
+
+.. image:: int1_layout.png
+   :width: 600
+
+The cell measures 410.7 um x 254.0 um (104,300 um2 of bounding box) at commit
+c5ed52d. A large part of that box is empty, because both columns are
+aligned to the spine column between them.
+
+2. Floorplan
+------------
+
+The devices sit in rows. Each row has a routing channel below it, which takes
+the sources, drains and lower resistor ends, and one above it, which takes
+the gates and upper ends. Every net that leaves a row runs in its channel as
+a Metal3 track to its own Metal4 spine. The spines stand side by side at a
+1.2 um pitch in one column. The rows on the left of the spines are listed
+below from bottom to top.
+
+=====  =========================================================  ===========
+Row    Devices                                                    Well / tie
+=====  =========================================================  ===========
+R1     xrinp, xrdacp, xrinn, xrdacn, interleaved                  substrate
+R2     the other rppd (xrb, xrlp/n, xrzp/n, xrsp/n)               substrate
+P1-2   xm1p, xm1n, common centroid inside a ptap ring             vss ring
+N1     xm7, xm8, xm9, xmb, xmt                                    ptap
+N2     xm6p, xm6n, xm6cp, xm6cn                                   ptap
+N3     xrin, xswpn, xswnn                                         ptap
+M1     xm4p, xm4n, xm3p, xm3n                                     NWell vdd
+M2     xrip, xm11, xm10, xm5p, xm5n                               NWell vdd
+M3     xswpp, xswnp                                               NWell sp, sn
+=====  =========================================================  ===========
+
+The right-hand column holds the capacitor row (xclp/n, xccp/n, xcsp/n) and
+the C1 array above it. Its connections cross the spine column in Metal5,
+so they never meet a left-hand track. The reset-switch PMOS devices keep
+their own n-wells, tied to sp and to sn, 4.4 um apart.
+
+Every MOS row has a tie strip between its devices and a dummy at each end.
+A MOS of more than 30 um of fingers is split into parallel parts with a tie
+between them, which keeps every P+ Activ within the 20 um latch-up distance.
+rppd segments are at most 40.5 um long and are joined head to head, and each
+segment carries EXTBlock from the PCell.
+
+3. Matching structures
+----------------------
+
+The matched groups are listed below.
+
+===============  ======================================================  ==============
+Group            Structure                                               Dummies
+===============  ======================================================  ==============
+xm1p, xm1n       4 parts each, ABBA over BAAB, one ptap ring around      2 per row, vss
+xm3, xm4, xm5    p and n devices side by side in one row                 row ends, vdd
+xm6, xm6c        p and n devices side by side in one row                 row ends, vss
+R_in, R_dac1     halves in the order A B C D D C B A                     2, on vss
+C1               8 units, ABBA over BAAB, inside a ring of 16 units      16, on vss
+===============  ======================================================  ==============
+
+For R_in and R_dac1, A to D stand for xrinp, xrdacp, xrinn and xrdacn. In
+the C1 array, A is the sp side (top plate sp, bottom plate outn) and B the
+sn side. The top plates are joined by TopMetal2 lines over the rows, and the
+bottom plates by Metal4 lines in the gaps between the rows, so that no line
+runs under a bottom plate of the other side. The dummy units have both plates
+tied to the array's ptap ring. A pair dummy has its gate, source and drain on
+its rail, and LVS drops it as a shorted device.
+
+4. Verification
+---------------
+
+The configuration signoff/int1.toml (kind analog, kit ihp-sg13g2, corners typ,
+slow and fast of the specification) checks the layout. The run below is
+`signoff run signoff/int1.toml -j 2` at commit efb6f60, whose layout equals
+that of c5ed52d. It took 21 s and ended in SIGNOFF PASS.
+
+==============  =========================================================
+Check           Result
+==============  =========================================================
+drc             no violation (kit KLayout deck, density and antenna off)
+lvs             50 devices and 17 ports match (Magic and netgen)
+pex             int1.wiring_fF = 1344 (capacitance only)
+spec            noise 32.84 / 31.66 / 37.76 uVrms at typ / slow / fast
+faults          int1_layout_cross caught by lvs
+==============  =========================================================
+
+The noise row uses benches/int1_noise.sp. It holds the extracted int1 alone,
+loaded by the int2 input resistors (2 x 21 k a side) to a node at vcm, and
+integrates the input-referred noise from 100 Hz to 500 kHz. The planted
+fault tests/faults/int1_layout_cross.patch wires the drain of one xm1p part
+to x1n, and the layout is rebuilt with `make layout` before LVS.
+
+The floorplan was also drawn from the resized int1.sp of the noise study
+(xm1 128u/0.7u, xm3 120u/1.5u, new source resistors). That layout passed DRC
+and LVS with no change to the script.
+
+5. Extracted wiring capacitance
+-------------------------------
+
+The table gives the wiring capacitance of the main nets in the extracted
+netlist of the run above, each net summed over all its neighbours. The
+estimate column is the wire load that spice/int1.sp carried before the layout
+existed.
+
+=========  ============  ============
+Net        Extracted fF  Estimate fF
+=========  ============  ============
+outp       197           10
+outn       211           10
+sp         135           50
+sn         140           50
+x1p        104           3
+x1n        105           3
+lg         87            3
+nbr        121           -
+tail       44            2
+gp, gn     20, 21        3
+zp, zn     18, 20        -
+cms        41            2
+cmo, cmg   32, 11        3
+=========  ============  ============
+
+About 30 fF of each output is the edge of the C1 plates to the other side's
+summing node, in parallel with C1. The bottom plates of C1 and of the Miller
+capacitors are on the outputs, as the order of their nodes in int1.sp sets.
+
+6. Extracted performance
+------------------------
+
+The rows that int1 sets were run with `signoff sim signoff/meitrak.toml BENCH
+--samples 0` at commit c5ed52d, where int1 is the extracted layout
+(parasitics "c") and int2 and the comparator are schematics. The schematic
+column is the datasheet's (estimated wire loads).
+
+=======================  ===================  ===================  =======
+Figure (typ/slow/fast)   Schematic            Extracted int1       Limit
+=======================  ===================  ===================  =======
+ota1 gain (dB)           59.0 / 58.2 / 58.5   59.1 / 58.2 / 58.5   55 min
+int1 loop UGF (MHz)      215 / 233 / 177      188 / 200 / 159      150 min
+int1 loop PM (deg)       70.9 / 73.2 / 67.5   64.0 / 66.9 / 60.9   60 min
+int1 CM loop PM (deg)    64.4 / 65.9 / 63.4   56.4 / - / 55.2      45 min
+noise (uVrms, typ)       32.8                 32.9                 40 max
+=======================  ===================  ===================  =======
+
+The ota1 swing was 0.635 V at typ. The CM loop was not run at slow. The
+wiring cost about 7 degrees of phase margin. In hand reruns of the typ ota1
+deck on the layout of commit 8b4e501, the phase margin rose by 4.5 degrees
+when the extracted capacitance of outp and outn was left out, and by 2.5
+degrees for x1p and x1n. The fast corner
+keeps 0.9 degrees of margin, so a larger load on the outputs must be checked
+against this row first.
+
+The rppd bodies come out of the extraction as nodes with capacitors alone.
+Without a DC path every operating point needs gmin stepping, and in the
+first extracted run the DC sweep of the ota1 swing had not finished after 14
+minutes. The models configuration therefore sets rshunt = 1e12 ohm. A hand
+rerun with it gave the same ota1 figures to four digits, and the whole ota1
+bench at typ then took 17 s.
