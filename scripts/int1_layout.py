@@ -4,7 +4,6 @@
 
 import math
 import os
-import re
 import sys
 
 import pya
@@ -60,10 +59,16 @@ def si(text):
 # Netlist
 # --------------------------------------------------------------------------
 def read_devices(path):
-    devices = {}
-    inside = False
+    lines = []
     for raw in open(path):
         line = raw.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = {}
+    inside = False
+    for line in lines:
         if line.lower().startswith(".subckt int1"):
             inside = True
             continue
@@ -152,20 +157,19 @@ class Item:
 
 
 class Mos(Item):
-    def __init__(self, model, w, l, ng, drain, gate, source, well=None):
+    def __init__(self, model, w, l, ng, drain, gate, source):
         self.model, self.l, self.ng = model, l, ng
         self.finger = snap(w / ng)
         self.w = self.finger * ng
         self.nets = (drain, gate, source)
         self.width = None
-        self.nwell = well if model.endswith("pmos") else None
         self.bottom = -0.70
         self.top = self.finger + 0.61
 
     def draw(self, drawing, x, y):
         kind = "pmos" if self.model.endswith("pmos") else "nmos"
         params = {"model": self.model, "w": f"{self.w:.3f}u", "l": f"{self.l:.3f}u", "ng": str(self.ng)}
-        bbox = drawing.pcell(kind, params, x, y)
+        drawing.pcell(kind, params, x, y)
         strips = self.strips(drawing, kind, params)
         height = self.finger
         drain, gate, source = self.nets
@@ -246,7 +250,7 @@ class Tap(Item):
 class Resistor(Item):
     """Series rppd segments, joined end to end next to each other."""
 
-    def __init__(self, w, l, top, bottom, nets=None):
+    def __init__(self, w, l, top, bottom):
         self.w = w
         count = max(1, math.ceil(l / MAX_RES))
         self.segment = snap(l / count)
@@ -360,7 +364,7 @@ class Router:
         self.tracks = []          # (net, y, [x])
         self.direct = []          # (net, x, y)
 
-    def row(self, items, x, y, extra=()):
+    def row(self, items, x, y):
         """Place a row with its lower and upper channel from y up; returns the next free y."""
         drawing = self.drawing
         for item in items:
@@ -372,10 +376,6 @@ class Router:
                 channel = lower if side == "down" else upper
                 if net not in channel:
                     channel.append(net)
-        for net, side, _ in extra:
-            channel = lower if side == "down" else upper
-            if net not in channel:
-                channel.append(net)
         bottom = min(item.bottom for item in items if not isinstance(item, Spacer))
         top = max(item.top for item in items if not isinstance(item, Spacer))
         lower.sort(key=lambda n: side_order(n, lower))
@@ -399,15 +399,11 @@ class Router:
         for net, x1, x2 in wells:
             drawing.box("NWell", x1 - 0.5, origin - 1.0, x2 + 0.5, origin + top + 0.3)
 
-        for net, side, px in extra:
-            pins.append((net, px, None, "Metal2", side))
         for net, px, py, layer, side in pins:
             ty = (low_track if side == "down" else up_track)[net]
             drawing.probes.append((net, "Metal3", px, ty))
-            if py is not None:
-                drawing.probes.append((net, layer, px, py))
-            if py is not None:
-                drawing.box(layer, px - WIRE / 2, py, px + WIRE / 2, ty)
+            drawing.probes.append((net, layer, px, py))
+            drawing.box(layer, px - WIRE / 2, py, px + WIRE / 2, ty)
             if layer == "Metal2":
                 drawing.via("Metal2", "Metal3", px, ty)
             else:
@@ -510,7 +506,6 @@ def dummy(device, rail):
 
 def mos_row(devices, names, rail, well=None):
     """Devices side by side, taps between them, dummies at both ends."""
-    kind = "n" if well is None else "n"
     tap = (lambda: Tap(rail, 1.0, "p")) if well is None else (lambda: Tap(well, 1.0, "n"))
     first, last = devices[names[0]], devices[names[-1]]
     items = [tap(), dummy(first, rail)]
@@ -535,7 +530,7 @@ def well_row(devices, groups):
     for index, (names, well) in enumerate(groups):
         if index:
             items.append(Spacer(3.0))
-        items += mos_row(devices, names, well if well != "vdd" else "vdd", well)
+        items += mos_row(devices, names, well, well)
     return items
 
 
@@ -602,16 +597,14 @@ def capacitor_row(devices, names):
 # C1 array
 # --------------------------------------------------------------------------
 def c1_array(drawing, router, devices, x, y):
-    """Common-centroid C1 units with a ring of dummy units; returns the top y."""
+    """Common-centroid C1 units inside a ring of dummy units."""
     side_p = sorted(n for n in devices if n.startswith("xc1p"))
     side_n = sorted(n for n in devices if n.startswith("xc1n"))
     unit = devices[side_p[0]]
     size_w, size_l = unit["w"], unit["l"]
     plate_w, plate_l = size_w + 1.2, size_l + 1.2
     pitch_x, pitch_y = plate_w + CAP_GAP, plate_l + CAP_GAP
-    columns = len(side_p) // 2 * 2 // 2 * 2 // 2 if False else len(side_p)
     columns = len(side_p)
-    pattern = ["AB" * (columns // 2), "BA" * (columns // 2)]
     pattern = ["".join("ABBA"[i % 4] for i in range(columns)), "".join("BAAB"[i % 4] for i in range(columns))]
     nets = {"A": devices[side_p[0]]["nodes"][:2], "B": devices[side_n[0]]["nodes"][:2]}
     ax = x + 6.0
