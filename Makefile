@@ -35,11 +35,17 @@ build/eld_ctrl.sp: build/eld_ctrl.json scripts/logic_netlist.py
 KLAYOUT ?= klayout
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: build/int1.gds
+layout: build/int1.gds build/int1_pex.spice
 
 build/int1.gds: scripts/int1_layout.py spice/int1.sp
 	mkdir -p build
 	$(KLAYOUT_ENV) INT1_GDS=$@ $(KLAYOUT) -zz -r scripts/int1_layout.py
+
+# Magic extracts every finger as a device of its own, which made the loop
+# runs 1.75 times slower. The fingers are joined back into one device each.
+build/int1_pex.spice: build/int1.gds scripts/merge_fingers.py signoff/int1.toml
+	signoff extract signoff/int1.toml int1 -D pex=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice $@
 
 # The picture is committed, so it is made on request only.
 doc/int1_layout.png: build/int1.gds scripts/layout_png.py
@@ -67,4 +73,4 @@ blocks: logic
 	done
 
 clean:
-	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log build/int1.gds
+	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log build/int1.gds build/int1_pex.spice
