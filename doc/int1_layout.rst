@@ -86,15 +86,15 @@ its rail, and LVS drops it as a shorted device.
 
 The configuration signoff/int1.toml (kind analog, kit ihp-sg13g2, corners typ,
 slow and fast of the specification) checks the layout. The run below is
-`signoff run signoff/int1.toml -j 2` at commit efb6f60, whose layout equals
-that of c5ed52d. It took 21 s and ended in SIGNOFF PASS.
+`signoff run signoff/int1.toml -j 2` at commit 79f87e4. It took about 30 s
+and ended in SIGNOFF PASS.
 
 ==============  =========================================================
 Check           Result
 ==============  =========================================================
 drc             no violation (kit KLayout deck, density and antenna off)
 lvs             50 devices and 17 ports match (Magic and netgen)
-pex             int1.wiring_fF = 1344 (capacitance only)
+pex             1344 fF of wiring in build/int1_pex.spice
 spec            noise 32.84 / 31.66 / 37.76 uVrms at typ / slow / fast
 faults          int1_layout_cross caught by lvs
 ==============  =========================================================
@@ -103,19 +103,29 @@ The noise row uses benches/int1_noise.sp. It holds the extracted int1 alone,
 loaded by the int2 input resistors (2 x 21 k a side) to a node at vcm, and
 integrates the input-referred noise from 100 Hz to 500 kHz. The planted
 fault tests/faults/int1_layout_cross.patch wires the drain of one xm1p part
-to x1n, and the layout is rebuilt with `make layout` before LVS.
+to x1n, and only the GDS is rebuilt before LVS.
 
 The floorplan was also drawn from the resized int1.sp of the noise study
 (xm1 128u/0.7u, xm3 120u/1.5u, new source resistors). That layout passed DRC
 and LVS with no change to the script.
 
-5. Extracted wiring capacitance
--------------------------------
+5. Extracted netlist
+--------------------
 
-The table gives the wiring capacitance of the main nets in the extracted
-netlist of the run above, each net summed over all its neighbours. The
-estimate column is the wire load that spice/int1.sp carried before the layout
-existed.
+Magic extracts every gate finger as a device of its own, 382 in all. The
+whole-loop pilot bench at typ took 6.29 CPU seconds a clock with that
+netlist, against 3.58 with the schematic of int1. `make layout` therefore
+extracts int1 with `signoff extract` and joins the fingers that share their
+nets, width and length into one device with ng fingers
+(scripts/merge_fingers.py). Drain and source areas and perimeters are summed
+per net, every capacitor is kept, and devices with all four terminals on one
+net (the dummies) are left out. The result, build/int1_pex.spice, has 25
+MOS devices like the schematic, and both configurations simulate it
+(`extracted`). The pilot then took 4.30 CPU seconds a clock.
+
+The table gives the wiring capacitance of the main nets in that netlist,
+each net summed over all its neighbours. The estimate column is the wire load
+that spice/int1.sp carried before the layout existed.
 
 =========  ============  ============
 Net        Extracted fF  Estimate fF
@@ -139,35 +149,44 @@ About 30 fF of each output is the edge of the C1 plates to the other side's
 summing node, in parallel with C1. The bottom plates of C1 and of the Miller
 capacitors are on the outputs, as the order of their nodes in int1.sp sets.
 
+The rppd bodies come out of the extraction as nodes with capacitors alone,
+held only by 1e15 ohm. Every operating point then needs gmin stepping, and in
+the first extracted run the DC sweep of the ota1 swing had not finished after
+14 minutes. The models configuration therefore sets rshunt = 1e12 ohm. A
+hand rerun with it gave the same ota1 figures to four digits, and the whole
+ota1 bench at typ then took 17 s.
+
 6. Extracted performance
 ------------------------
 
 The rows that int1 sets were run with `signoff sim signoff/meitrak.toml BENCH
---samples 0` at commit c5ed52d, where int1 is the extracted layout
-(parasitics "c") and int2 and the comparator are schematics. The schematic
-column is the datasheet's (estimated wire loads).
+--samples 0` at commit 79f87e4, where int1 is the merged extracted netlist
+and int2 and the comparator are schematics. The schematic column is the
+datasheet's (estimated wire loads).
 
 =======================  ===================  ===================  =======
 Figure (typ/slow/fast)   Schematic            Extracted int1       Limit
 =======================  ===================  ===================  =======
 ota1 gain (dB)           59.0 / 58.2 / 58.5   59.1 / 58.2 / 58.5   55 min
-int1 loop UGF (MHz)      215 / 233 / 177      188 / 200 / 159      150 min
-int1 loop PM (deg)       70.9 / 73.2 / 67.5   64.0 / 66.9 / 60.9   60 min
-int1 CM loop PM (deg)    64.4 / 65.9 / 63.4   56.4 / - / 55.2      45 min
+int1 loop UGF (MHz)      215 / 233 / 177      200 / 214 / 167      150 min
+int1 loop PM (deg)       70.9 / 73.2 / 67.5   66.6 / 69.2 / 63.4   60 min
+int1 CM loop PM (deg)    64.4 / 65.9 / 63.4   60.0 / - / 58.8      45 min
+ota1 swing (V)           -                    0.635 / 0.566 / 0.748
 noise (uVrms, typ)       32.8                 32.9                 40 max
 =======================  ===================  ===================  =======
 
-The ota1 swing was 0.635 V at typ. The CM loop was not run at slow. The
-wiring cost about 7 degrees of phase margin. In hand reruns of the typ ota1
-deck on the layout of commit 8b4e501, the phase margin rose by 4.5 degrees
-when the extracted capacitance of outp and outn was left out, and by 2.5
-degrees for x1p and x1n. The fast corner
-keeps 0.9 degrees of margin, so a larger load on the outputs must be checked
-against this row first.
+Ten mismatch samples of the ota1 bench at typ gave a gain of 59.02 to 59.10
+dB, a UGF of 193 to 204 MHz and a phase margin of 66.3 to 66.8 degrees. The
+CM loop was not run at slow.
 
-The rppd bodies come out of the extraction as nodes with capacitors alone.
-Without a DC path every operating point needs gmin stepping, and in the
-first extracted run the DC sweep of the ota1 swing had not finished after 14
-minutes. The models configuration therefore sets rshunt = 1e12 ohm. A hand
-rerun with it gave the same ota1 figures to four digits, and the whole ota1
-bench at typ then took 17 s.
+Before the fingers were joined, the same decks on Magic's netlist gave
+188 / 200 / 159 MHz and 64.0 / 66.9 / 60.9 degrees, and a CM phase margin of
+56.4 and 55.2 degrees at typ and fast. Separate single-finger devices are not
+the kit's multi-finger model, so the merged netlist is the one to trust. On
+Magic's netlist at typ, the phase margin rose by 4.5 degrees in a hand rerun
+without the extracted capacitance of outp and outn, by 2.5 degrees without
+that of x1p and x1n, and by 3.2 degrees without that of sp, sn, gp and gn
+(layout of commit 8b4e501).
+
+With the resized int1.sp of the noise study, the merged extraction gave
+200 / 161 MHz and 66.9 / 65.0 degrees at typ / fast.
