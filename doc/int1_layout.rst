@@ -13,8 +13,9 @@ in KLayout from the IHP SG13G2 PCells (sg13_lv_nmos, sg13_lv_pmos, rppd and
 cap_cmim). The script reads the device lines of spice/int1.sp and takes every
 w, l and ng from them, so a resized device only needs a rerun. Devices the
 floorplan does not name join the last row of their kind. `make layout` (part
-of `make all`) writes build/int1.gds, and `make doc/int1_layout.png` redraws
-the picture below.
+of `make all`) writes build/int1.gds and the extracted netlist
+build/int1_pex.spice, and `make doc/int1_layout.png` redraws the picture
+below.
 
 .. image:: int1_layout.png
    :width: 600
@@ -181,8 +182,9 @@ CM loop was not run at slow.
 
 Before the fingers were joined, the same decks on Magic's netlist gave
 188 / 200 / 159 MHz and 64.0 / 66.9 / 60.9 degrees, and a CM phase margin of
-56.4 and 55.2 degrees at typ and fast. Separate single-finger devices are not
-the kit's multi-finger model, so the merged netlist is the one to trust. On
+56.4 and 55.2 degrees at typ and fast. The wiring capacitance is the same in
+both netlists, so the difference comes from the devices alone, and the merged
+netlist describes each device as the schematic does, with ng fingers. On
 Magic's netlist at typ, the phase margin rose by 4.5 degrees in a hand rerun
 without the extracted capacitance of outp and outn, by 2.5 degrees without
 that of x1p and x1n, and by 3.2 degrees without that of sp, sn, gp and gn
