@@ -41,10 +41,11 @@ Figure                        Magic's netlist  Merged netlist
 ============================  ===============  ===============
 MOS devices of int1           382              25
 pilot, CPU s a clock          6.29             4.30
-ota1 bench, whole run         17 s (rshunt)    17 s (rshunt)
+ota1 bench, whole run         17 s             6 s
 ota1 UGF (MHz)                188              200
 ota1 phase margin (deg)       64.0             66.6
 ============================  ===============  ===============
 
-The wiring capacitance is the same in both, so the change of UGF and phase
-margin comes from describing the fingers one by one.
+Both ota1 runs had rshunt. The wiring capacitance is the same in both
+netlists, so the change of UGF and phase margin comes from describing the
+fingers one by one.
