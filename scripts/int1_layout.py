@@ -98,7 +98,6 @@ class Drawing:
         self.top = self.layout.create_cell("int1")
         self.index = {name: self.layout.layer(*ld) for name, ld in LAYERS.items()}
         self.cells = {}
-        self.probes = []
 
     def box(self, layer, x1, y1, x2, y2):
         box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
@@ -143,9 +142,10 @@ class Drawing:
 
 
 # --------------------------------------------------------------------------
-# Row items: each draws itself at (x, 0) in row coordinates and returns
-# its width and pins. A pin is (net, x, y, stub layer, side).
+# Row items
 # --------------------------------------------------------------------------
+# Each item draws itself with its lower left at (x, y) and returns its pins
+# as (net, x, y, stub layer, channel side).
 class Item:
     width = 0.0
     bottom = 0.0
@@ -401,8 +401,6 @@ class Router:
 
         for net, px, py, layer, side in pins:
             ty = (low_track if side == "down" else up_track)[net]
-            drawing.probes.append((net, "Metal3", px, ty))
-            drawing.probes.append((net, layer, px, py))
             drawing.box(layer, px - WIRE / 2, py, px + WIRE / 2, ty)
             if layer == "Metal2":
                 drawing.via("Metal2", "Metal3", px, ty)
@@ -774,9 +772,6 @@ def main():
     c1_array(drawing, router, devices, x - 4.0, placed["next"] + 2.0)
 
     router.spines(spine_x, PORTS)
-    if os.environ.get("INT1_PROBES"):
-        import json
-        json.dump(drawing.probes, open(os.environ["INT1_PROBES"], "w"))
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
     bbox = drawing.top.dbbox()
