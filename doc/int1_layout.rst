@@ -87,8 +87,8 @@ its rail, and LVS drops it as a shorted device.
 
 The configuration signoff/int1.toml (kind analog, kit ihp-sg13g2, corners typ,
 slow and fast of the specification) checks the layout. The run below is
-`signoff run signoff/int1.toml -j 2` at commit 79f87e4. It took about 30 s
-and ended in SIGNOFF PASS.
+`signoff run signoff/int1.toml -j 1` at commit 8fc9a4a. It took 26 s and
+ended in SIGNOFF PASS.
 
 ==============  =========================================================
 Check           Result
