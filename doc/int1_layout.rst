@@ -37,15 +37,15 @@ below from bottom to top.
 =====  =========================================================  ===========
 Row    Devices                                                    Well / tie
 =====  =========================================================  ===========
-R1     xrinp, xrdacp, xrinn, xrdacn, interleaved                  substrate
-R2     the other rppd (xrb, xrlp/n, xrzp/n, xrsp/n)               substrate
-P1-2   xm1p, xm1n, common centroid inside a ptap ring             vss ring
-N1     xm7, xm8, xm9, xmb, xmt                                    ptap
-N2     xm6p, xm6n, xm6cp, xm6cn                                   ptap
-N3     xrin, xswpn, xswnn                                         ptap
-M1     xm4p, xm4n, xm3p, xm3n                                     NWell vdd
-M2     xrip, xm11, xm10, xm5p, xm5n                               NWell vdd
-M3     xswpp, xswnp                                               NWell sp, sn
+1      xrinp, xrdacp, xrinn, xrdacn, interleaved                  substrate
+2      the other rppd (xrb, xrlp/n, xrzp/n, xrsp/n)               substrate
+3, 4   xm1p, xm1n, common centroid inside a ptap ring             vss ring
+5      xm7, xm8, xm9, xmb, xmt                                    ptap
+6      xm6p, xm6n, xm6cp, xm6cn                                   ptap
+7      xrin, xswpn, xswnn                                         ptap
+8      xm4p, xm4n, xm3p, xm3n                                     NWell vdd
+9      xrip, xm11, xm10, xm5p, xm5n                               NWell vdd
+10     xswpp, xswnp                                               NWell sp, sn
 =====  =========================================================  ===========
 
 The right-hand column holds the capacitor row (xclp/n, xccp/n, xcsp/n) and
