@@ -180,6 +180,13 @@ Ten mismatch samples of the ota1 bench at typ gave a gain of 59.02 to 59.10
 dB, a UGF of 193 to 204 MHz and a phase margin of 66.3 to 66.8 degrees. The
 CM loop was not run at slow.
 
+The stability bench at typ (commit 79f87e4, whole loop on transistors with
+the merged int1) gave a DC error of 0 FS, an int1 swing share of 46.3 %
+(47.1 % on the schematic), a loop delay of 0.507 Ts and 1611 CPU seconds,
+against 1271 s for the schematic in the sign-off run of commit 5d6c047.
+Another loop run shared the machine. The other loop benches and corners
+were not run on the extracted int1.
+
 Before the fingers were joined, the same decks on Magic's netlist gave
 188 / 200 / 159 MHz and 64.0 / 66.9 / 60.9 degrees, and a CM phase margin of
 56.4 and 55.2 degrees at typ and fast. The wiring capacitance is the same in
