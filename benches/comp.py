@@ -142,6 +142,8 @@ def main():
         print(f"{name}: " + ("none" if value is None else f"{100 * value:+.2f} %"), flush=True)
 
     per_setting = {}
+    setting_delays = []
+    setting_charges = []
     for index, code in enumerate(codes):
         mine = record & (setting == index)
         tau = delays[mine & (delays > 0)]
@@ -150,11 +152,18 @@ def main():
             print(f"code {code}: no transition inside the setting", flush=True)
             continue
         per_setting[code] = part
+        moved_here = mine & (delays > 0)
+        setting_delays.append(float(np.mean(delays[moved_here])))
+        setting_charges.append(float(np.mean(charges[moved_here] * np.sign(expected[moved_here]))))
         name, value = measure.worst_category(part)
         print(f"code {code}: tau_d {np.mean(tau) / TS:.3f} Ts, worst {name} {100 * value:+.2f} %",
               flush=True)
     worst_code, worst_name, worst = measure.worst_setting(per_setting)
     print(f"worst: code {worst_code}, {worst_name}", flush=True)
+
+    # Slope and intercept are strongly correlated over the sweep, so the fit
+    # is printed for the designer and no row reads it.
+    t_off, gain = measure.offset_and_gain(setting_delays, setting_charges, i_dac2)
 
     quiet = record & (expected == 0)
     quiet[:1] = False
@@ -164,6 +173,8 @@ def main():
     figure("rise_mean_pct", 100 * float(np.mean(rise)))
     figure("fall_mean_pct", 100 * float(np.mean(fall)))
     figure("stray_pct", 100 * float(np.mean(np.abs(charges[quiet]))) / (2 * i_dac2 * 0.5 * TS))
+    figure("t_off_ps", t_off * 1e12)
+    figure("g_pct", 100 * gain)
     figure("tau_dump_ns", tau_dump * 1e9)
     figure("residue_pct", 100 * float(np.max(np.abs(residues))))
     figure("residue_mean_pct", 100 * float(np.mean(residues)))

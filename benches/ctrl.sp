@@ -60,8 +60,8 @@ tline  line  0     clkd  0  z0=50 td={tdelay}
 
 * ---- device and its neighbours -------------------------------------------
 xcmp   inp inn clk0 q qb vdd 0 comparator
-xdut   clk rst_n q clkd clk0 dout doutb up dn md rst3 rst_sync_n vdd 0 eld_ctrl
-xdac   dout doutb d1p d1n d2p d2n vrefp vrefn vdd 0 dac
+xdut   clk rst_n q clkd stopr stopf clk0 dout doutb up dn md rst3 rst_sync_n vdd 0 eld_ctrl
+xdac   dout doutb d1p d1n d2p d2n stopr stopf vrefp vrefn vdd 0 dac
 
 * ---- loads ---------------------------------------------------------------
 rd1p   d1p   vcmb  10k
@@ -72,12 +72,18 @@ rd2n   d2n   vcmb  80k
 xw_clk0  clk0    0 cparasitic c=20f
 xw_dout  dout    0 cparasitic c=6f
 xw_doutb doutb   0 cparasitic c=4f
+xw_stopr stopr   0 cparasitic c=3f
+xw_stopf stopf   0 cparasitic c=3f
 xw_q     q       0 cparasitic c=3f
 * The compensation switches are gate loads, estimated from their widths.
 xw_up    up      0 cparasitic c=12f
 xw_dn    dn      0 cparasitic c=12f
 xw_md    md      0 cparasitic c=14f
 xw_rst3  rst3    0 cparasitic c=18f
+
+* The trapezoidal run stopped at 289 ns at typ with the step collapsed at
+* vdd, so Gear is used as in the loop benches.
+.options method=gear
 
 .control
 set num_threads=1
@@ -93,6 +99,7 @@ let rst3_pulses = 0
 let md_expected = 0
 let rst3_expected = 0
 let recovery_min = 1
+let switch_max = 0
 let t2_minus_t1_short_ps = 0
 let t2_minus_t1_long_ps = 0
 let run = 0
@@ -101,7 +108,7 @@ let run = 0
 foreach delay 1.5625n 7.8125n
   alterparam tdelay = $delay
   reset
-  tran 50p 345n
+  tran 50p 345n 0 50p
   meas tran vsupply find v(vdd) at=20n
   let half = vsupply/2
   let worst_run = 0
@@ -144,11 +151,16 @@ foreach delay 1.5625n 7.8125n
       if bit > 0.5
         meas tran open when v(up)=$&half rise=1 td=$&start
         meas tran close when v(up)=$&half fall=1 td=$&start
-        meas tran edge_bit when v(dout)=$&half rise=1 td=$&start
+        meas tran edge_bit when v(d2p)=v(d2n) cross=1 td=$&start
       else
         meas tran open when v(dn)=$&half rise=1 td=$&start
         meas tran close when v(dn)=$&half fall=1 td=$&start
-        meas tran edge_bit when v(doutb)=$&half rise=1 td=$&start
+        meas tran edge_bit when v(d2p)=v(d2n) cross=1 td=$&start
+      end
+      meas tran edge_dout when v(dout)=$&half cross=1 td=$&start
+      let switch = edge_bit - edge_dout
+      if switch > const.switch_max
+        let const.switch_max = switch
       end
       let error = (close - open) - (edge_bit - edge_clk0)
       if abs(error) > abs(worst_run)
@@ -184,9 +196,10 @@ end
 setplot const
 let t2_minus_t1_ps = 1e12*worst
 let recovery_margin_ns = 1e9*recovery_min
+let dac2_switch_ps = 1e12*switch_max
 print t2_minus_t1_ps t2_minus_t1_short_ps t2_minus_t1_long_ps
 print md_pulses md_expected rst3_pulses rst3_expected sequence_errors bit_errors
-print recovery_margin_ns
+print recovery_margin_ns dac2_switch_ps
 .endc
 
 .end

@@ -41,7 +41,7 @@ rrst3   low    rst3   1k
 xbias  ibias vrefp vcm ib1 ib2 pb nb vdd 0 eld_bias
 xint1  inp inn d1p d1n s1p s1n s1p s1n o1p o1n cm1 cm1 ib1 vcm rst_n vdd 0 int1
 xint2  o1p o1n d2p d2n s2p s2n s2p s2n o2p o2n cm2 cm2 ib2 vcm rst_n vdd 0 int2
-xdac   dout doutb d1p d1n d2p d2n vrefp vrefn vdd 0 dac
+xdac   dout doutb d1p d1n d2p d2n stopr stopf vrefp vrefn vdd 0 dac
 xcomp  up dn md rst3 s2p s2n pb nb vcm vdd 0 eld_comp
 
 * local decoupling and wire loads of sdm

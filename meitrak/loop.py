@@ -112,8 +112,10 @@ def run_path(corner, name, dsel, clocks, minutes=20):
         "rcmpp cmpp qinp 1k", "rcmpn cmpn qinn 1k",
         "xcmp qinp qinn clk0 q qb vdd 0 comparator",
         "xdly clk0 clkd dsel0 dsel1 dsel2 dsel3 dsel4 vdd 0 delay_line",
-        "xctrl clk rst_n q clkd clk0 dout doutb up dn md rst3 rst_sync_n vdd 0 eld_ctrl",
-        "xdac dout doutb d1p d1n d2p d2n vrefp vrefn vdd 0 dac",
+        "xctrl clk rst_n q clkd stopr stopf clk0 dout doutb up dn md rst3 rst_sync_n vdd 0"
+        " eld_ctrl",
+        "xdac dout doutb d1p d1n d2p d2n stopr stopf vrefp vrefn vdd 0 dac",
+        "cstopr stopr 0 3f", "cstopf stopf 0 3f",
         "rl1p d1p vcm 10k", "rl1n d1n vcm 10k", "rl2p d2p vcm 80k", "rl2n d2n vcm 80k",
         "cl1p d1p 0 6f", "cl1n d1n 0 6f", "cl2p d2p 0 4f", "cl2n d2n 0 4f",
         "cclk0 clk0 0 10f", "cclkd clkd 0 4f", "cq q 0 3f",

@@ -216,6 +216,27 @@ def worst_setting(per_setting):
     return worst
 
 
+def offset_and_gain(delays, charges, current):
+    """Fit of charges = 2 current (delays - t_off)(1 + g), one point per setting.
+
+    delays and charges are the mean loop delay and the mean charge of each
+    setting, the charge taken with the sign of the new bit. Returns t_off in
+    seconds and g as a fraction.
+    """
+    tau = _array(delays, "delays", 2)
+    q = _array(charges, "charges", 2)
+    if tau.size != q.size:
+        raise MeasureError("delays and charges differ in length")
+    if not (np.isfinite(current) and current > 0):
+        raise MeasureError("current must be positive")
+    if np.unique(tau).size < 2:
+        raise MeasureError("the fit needs at least two different delays")
+    slope, intercept = np.polyfit(tau, q / (2 * current), 1)
+    if slope <= 0:
+        raise MeasureError("charge does not grow with the delay")
+    return float(-intercept / slope), float(slope - 1)
+
+
 def dump_time_constant(time, current, starts, stops, high=0.3, low=0.03):
     """Median decay time constant of the dump current over many periods.
 

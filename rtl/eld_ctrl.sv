@@ -7,6 +7,8 @@ module eld_ctrl (
   input  logic rst_n,
   input  logic cmp,
   input  logic clkd,
+  input  logic stop_rise,
+  input  logic stop_fall,
   output logic clk0,
   output logic dout,
   output logic doutb,
@@ -63,6 +65,18 @@ module eld_ctrl (
     if (!rst_sync_n) y_old <= 1'b0;
     else             y_old <= dout;
 
+  // ---- window stop delay -------------------------------------------------
+  // stop_rise and stop_fall come from the copy of the DAC2 gate buffer, so
+  // they cross mid-rail when the DAC2 gates do. The DAC2 output crosses
+  // later, when the NMOS switch above vrefn takes over, and the window also
+  // loses time in the open path and at the compensation switches. One delay
+  // cell on each stop input makes that up and tracks the logic corners.
+  logic stop_rise_late;
+  logic stop_fall_late;
+
+  (* keep *) sg13g2_dlygate4sd1_1 stop_rise_delay (.X(stop_rise_late), .A(stop_rise));
+  (* keep *) sg13g2_dlygate4sd1_1 stop_fall_delay (.X(stop_fall_late), .A(stop_fall));
+
   // ---- window and transition flip-flops ----------------------------------
   logic window_unused, window_n;
   logic rise_seen, rise_unused;
@@ -72,10 +86,10 @@ module eld_ctrl (
     .Q(window_unused), .Q_N(window_n), .CLK(clk0), .D(1'b1), .RESET_B(clear_n)
   );
   (* keep *) sg13g2_dfrbp_1 rise_ff (
-    .Q(rise_seen), .Q_N(rise_unused), .CLK(dout), .D(1'b1), .RESET_B(clear_n)
+    .Q(rise_seen), .Q_N(rise_unused), .CLK(stop_rise_late), .D(1'b1), .RESET_B(clear_n)
   );
   (* keep *) sg13g2_dfrbp_1 fall_ff (
-    .Q(fall_seen), .Q_N(fall_unused), .CLK(doutb), .D(1'b1), .RESET_B(clear_n)
+    .Q(fall_seen), .Q_N(fall_unused), .CLK(stop_fall_late), .D(1'b1), .RESET_B(clear_n)
   );
 
   // ---- window gates ------------------------------------------------------

@@ -25,10 +25,10 @@ xmmp   mdd   mdb   vdd vdd sg13_lv_pmos w=2u    l=0.13u
 * --------------------------------------------------------------------------
 * Current sources, mirrors of the replica
 * --------------------------------------------------------------------------
-xsrcp  srcp  pb    vdd vdd sg13_lv_pmos w=8u    l=2u    ng=2  $ same as xsrc in eld_bias, two fingers for the model's width range
-xsrcn  srcn  pb    vdd vdd sg13_lv_pmos w=8u    l=2u    ng=2
-xsnkp  snkp  nb    vss vss sg13_lv_nmos w=1u    l=4u          $ same as xsink, DIBL is the largest ratio error
-xsnkn  snkn  nb    vss vss sg13_lv_nmos w=1u    l=4u
+xsrcp  srcp  pb    vdd vdd sg13_lv_pmos w=8.28u l=2u    ng=2  $ xsrc in eld_bias plus 3.5 %, trimmed on the comp bench
+xsrcn  srcn  pb    vdd vdd sg13_lv_pmos w=8.28u l=2u    ng=2
+xsnkp  snkp  nb    vss vss sg13_lv_nmos w=1.035u l=4u         $ xsink plus 3.5 %, DIBL is the largest ratio error
+xsnkn  snkn  nb    vss vss sg13_lv_nmos w=1.035u l=4u
 
 * --------------------------------------------------------------------------
 * Steering, outp side

@@ -18,10 +18,10 @@ xint2  o1p o1n d2p d2n s2p s2n s2p s2n o2p o2n cm2 cm2 ib2 vcm rst_sync_n vdd vs
 * ---- quantizer, delay and retiming ---------------------------------------
 xcmp   o2p o2n clk0 q qb vdd vss comparator
 xdly   clk0 clkd dsel0 dsel1 dsel2 dsel3 dsel4 vdd vss delay_line
-xctrl  clk rst_n q clkd clk0 dout doutb up dn md rst3 rst_sync_n vdd vss eld_ctrl
+xctrl  clk rst_n q clkd stopr stopf clk0 dout doutb up dn md rst3 rst_sync_n vdd vss eld_ctrl
 
 * ---- feedback ------------------------------------------------------------
-xdac   dout doutb d1p d1n d2p d2n vrefp vrefn vdd vss dac
+xdac   dout doutb d1p d1n d2p d2n stopr stopf vrefp vrefn vdd vss dac
 xcomp  up dn md rst3 s2p s2n pb nb vcm vdd vss eld_comp
 
 * ---- local decoupling ---------------------------------------------------
@@ -45,5 +45,7 @@ xw_clk0 clk0 vss cparasitic c=10f
 xw_clkd clkd vss cparasitic c=4f
 xw_dout dout vss cparasitic c=6f
 xw_doutb doutb vss cparasitic c=4f
+xw_stopr stopr vss cparasitic c=3f
+xw_stopf stopf vss cparasitic c=3f
 xw_q q vss cparasitic c=3f
 .ends sdm

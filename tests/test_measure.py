@@ -162,6 +162,43 @@ def test_worst_setting_skips_a_setting_without_transition():
         m.worst_setting({})
 
 
+def test_offset_and_gain_known_answer():
+    current = 6.25e-6
+    delays = np.array([0.11, 0.2, 0.31, 0.4, 0.5]) * 15.625e-9
+    for t_off, gain in ((250e-12, -0.015), (-40e-12, 0.02)):
+        charges = 2 * current * (delays - t_off) * (1 + gain)
+        fitted_off, fitted_gain = m.offset_and_gain(delays, charges, current)
+        assert fitted_off == pytest.approx(t_off, abs=1e-14)
+        assert fitted_gain == pytest.approx(gain, abs=1e-6)
+
+
+def test_offset_and_gain_least_squares_over_noisy_settings():
+    current = 6.25e-6
+    delays = np.array([0.1, 0.2, 0.3, 0.4, 0.5]) * 15.625e-9
+    charges = 2 * current * (delays - 100e-12) * 1.01
+    charges[[1, 3]] *= 1.002
+    charges[[0, 2, 4]] *= 0.998
+    t_off, gain = m.offset_and_gain(delays[::-1], charges[::-1], current)
+    assert t_off == pytest.approx(100e-12, abs=10e-12)
+    assert gain == pytest.approx(0.01, abs=0.003)
+
+
+def test_offset_and_gain_rejects_garbled_input():
+    current = 6.25e-6
+    with pytest.raises(m.MeasureError):
+        m.offset_and_gain([1e-9], [1e-14], current)
+    with pytest.raises(m.MeasureError):
+        m.offset_and_gain([1e-9, 1e-9, 1e-9], [1e-14, 1.1e-14, 0.9e-14], current)
+    with pytest.raises(m.MeasureError):
+        m.offset_and_gain([1e-9, np.nan], [1e-14, 2e-14], current)
+    with pytest.raises(m.MeasureError):
+        m.offset_and_gain([1e-9, 2e-9], [1e-14, 2e-14], np.nan)
+    with pytest.raises(m.MeasureError):
+        m.offset_and_gain([1e-9, 2e-9, 3e-9], [1e-14, 2e-14], current)
+    with pytest.raises(m.MeasureError):
+        m.offset_and_gain([1e-9, 2e-9], [2e-14, 1e-14], current)
+
+
 def test_dump_residue_of_a_known_exponential():
     ts, tau, q = 15.625e-9, 1.2e-9, 2e-15
     t = np.arange(0, 3 * ts, 5e-12)
