@@ -117,3 +117,48 @@ def test_main_writes_banner_and_count(tmp_path):
     text = out.read_text()
     assert "4 transistors" in text
     assert text.splitlines()[0].startswith("* ====")
+
+
+# ---- the control logic as built ------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build" / "eld_ctrl.sp"
+PORTS = ["clk", "rst_n", "cmp", "clkd", "stop_rise", "stop_fall", "clk0", "dout", "doutb",
+         "up", "dn", "md", "rst3", "rst_sync_n", "vdd", "vss"]
+
+
+def built_instances():
+    # make all writes the netlist before make test, so a missing file fails
+    text = BUILT.read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt eld_ctrl "))
+    instances = {}
+    for line in text.split(".subckt", 2)[1].splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and not words[0].startswith("xw_"):
+            instances[words[0]] = (words[1:-1], words[-1])
+    return header.split()[2:], instances
+
+
+def test_built_ports_match_the_top_level_order():
+    ports, _ = built_instances()
+    assert ports == PORTS
+    sdm = (ROOT / "spice" / "sdm.sp").read_text().splitlines()
+    line = next(words for words in (raw.split() for raw in sdm) if words and words[0] == "xctrl")
+    assert line[-1] == "eld_ctrl" and len(line) - 2 == len(PORTS)
+    assert line[5:7] == ["stopr", "stopf"]
+
+
+def test_window_stops_on_the_delayed_stop_inputs():
+    _, instances = built_instances()
+    for edge in ("rise", "fall"):
+        pins, cell = instances[f"x{edge}_ff"]
+        assert cell == "sg13g2_dfrbp_1"
+        clock = pins[2]
+        assert clock == f"stop_{edge}_late"
+        delay_pins, delay_cell = instances[f"xstop_{edge}_delay"]
+        assert delay_cell == "sg13g2_dlygate4sd1_1"
+        assert delay_pins[:2] == [clock, f"stop_{edge}"]
+    pins, cell = instances["xwindow_ff"]
+    assert cell == "sg13g2_dfrbp_1" and pins[2] == "clk0"
+    for gate in ("xup_gate", "xdn_gate"):
+        assert instances[gate][1] == "sg13g2_nor3_2"
