@@ -22,7 +22,7 @@ A pin-selected delay line delays clk0 to clkd, and a retiming flip-flop
 clocked by clkd launches dout into both DACs, so tau_d is held near 0.5 Ts
 and does not move with the input. The control logic measures tau_d in every
 period. A current of 2 I_DAC2 is steered into Cc from the clk0 edge until
-the DAC2 input changes, and the charge is then dumped through Rc into the
+the DAC2 switches turn, and the charge is then dumped through Rc into the
 virtual ground of the second integrator. Every transition of the bit thus
 receives the DAC2 charge that the delay withheld (2 I_DAC2 tau_d, with the
 sign of the new bit). The technique follows the paper on ELD tracking
@@ -78,8 +78,8 @@ The table below lists the signals of one period, with t from the clk0 edge.
 ========  ======================================  =========================
 Signal    Asserted                                Released
 ========  ======================================  =========================
-up / dn   0, when y_old is 0 / 1                  dout / doutb edge, or RST2
-md        dout or doutb edge                      next clk0 edge
+up / dn   0, when y_old is 0 / 1                  DAC2 edge, or RST2
+md        DAC2 edge                               next clk0 edge
 RST2      0.75 Ts                                 Ts
 rst3      0.75 Ts, only where md stayed off       Ts
 ========  ======================================  =========================
@@ -131,6 +131,15 @@ its drain charge into Cc. Rc = 1.56 kOhm in series with the MD switch sets
 tau = Cc (Rc + R_on + Z_vg). The paper's settling measure
 N = (Ts - tau_d) / tau must stay at 4 or more. The specification allows
 tau up to 1.95 ns at tau_d = 0.5 Ts.
+
+tau_d ends where the DAC2 output crosses, so the window must end there too.
+The DAC2 switch gates are driven by their own buffer, and the window stop
+flip-flops are clocked by a copy of that buffer with the same load, through
+one delay cell each. The copy follows the DAC2 gate edge over the corners,
+and the delay cell makes up the time by which the DAC2 output crosses
+after its gates and the open path is slower than the close path. The
+sources and sinks of eld_comp are 3.5 % wider than their replicas in
+eld_bias, which trims the remaining ratio error of the charge.
 
 3.5 Noise budget
 ~~~~~~~~~~~~~~~~

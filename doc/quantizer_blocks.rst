@@ -12,8 +12,8 @@ The comparator decides on the rising edge of clk0. The delay line delays
 clk0 to clkd, and the retiming flip-flop in eld_ctrl launches the bit on
 clkd, so the loop delay is set by the clock path and not by regeneration.
 dout and doutb drive the DAC switches. The control logic opens a window on
-the clk0 edge and closes it on the dout or doutb edge, and the compensation
-network steers its current into Cc while up or dn is asserted.
+the clk0 edge and closes it when the DAC2 switches turn, and the
+compensation network steers its current into Cc while up or dn is asserted.
 
 Every figure in this note comes from schematic simulation with estimated
 wire loads, at the three locked corners (typ, slow and fast).
@@ -90,10 +90,18 @@ The delay line has 58 transistors.
 4. DAC switches
 ---------------
 
-Each output is an inverter whose rails are vrefp and vrefn. The DAC2
-switches are driven by d and db directly. The wide DAC1 switches are driven
-through one predriver inverter each, crossed so that d and db carry the same
-load, which places the DAC1 edge 0.1 to 0.3 ns after the DAC2 edge.
+Each output is an inverter whose rails are vrefp and vrefn. The wide DAC1
+switches are driven through one predriver inverter each. The DAC2 switch
+gates are driven by a buffer of two inverters from d and db (1 um and 4 um
+NMOS, PMOS twice as wide), so that their edge is short (50 ps from 20 to
+80 % at slow) and does not depend on the load of d and db.
+
+The cell also holds a copy of the DAC2 gate buffer, loaded by dummy DAC2
+switches whose outputs swing between the references like the real ones.
+Its outputs stopr and stopf clock the window stop of the control logic, so
+the window ends when the DAC2 current turns and follows the DAC2 edge over
+the corners. d and db each drive one predriver, one DAC2 buffer and one
+stop buffer, so they carry the same load.
 
 ============  =========  ===================================================
 Port          Direction  Function
@@ -101,6 +109,7 @@ Port          Direction  Function
 d, db         in         bit and its complement from eld_ctrl
 d1p, d1n      out        to R_dac1, d1p = vrefp when d = 1
 d2p, d2n      out        to R_dac2, d2p = vrefp when d = 1
+stopr, stopf  out        copies of the d2n and d2p switch gates, to eld_ctrl
 vrefp, vrefn  in         0.85 V and 0.35 V
 vdd, vss      supply
 ============  =========  ===================================================
@@ -115,7 +124,7 @@ DAC1                68      83      55      100
 DAC2                335     477     270
 ==================  ======  ======  ======  =====
 
-The DAC has 12 transistors.
+The DAC has 32 transistors, 12 of them in the window stop copy.
 
 5. Control logic
 ----------------
@@ -123,9 +132,12 @@ The DAC has 12 transistors.
 eld_ctrl is written in SystemVerilog and synthesised to the kit's standard
 cells. The cells on the window paths are instantiated by hand and kept: the
 window flip-flop, both transition flip-flops, the retiming flip-flop and the
-two NOR3 gates (sg13g2_nor3_2) that drive up and dn. The open edge and the
-close edge each pass a dfrbp_1 clocked on a rising edge and then one NOR3
-input.
+two NOR3 gates (sg13g2_nor3_2) that drive up and dn, and the two delay
+cells (sg13g2_dlygate4sd1_1) on stop_rise and stop_fall. The open edge and
+the close edge each pass a dfrbp_1 clocked on a rising edge and then one
+NOR3 input. The close edge also passes its delay cell, which makes up the
+time by which the DAC2 output crosses after its gates and the open path is
+slower than the close path.
 
 ============  =========  ===================================================
 Port          Direction  Function
@@ -134,6 +146,8 @@ clk           in         128 MHz clock
 rst_n         in         asynchronous reset, low active
 cmp           in         comparator q
 clkd          in         delayed clk0 from the delay line
+stop_rise     in         stopr of the DAC, ends the window of a 0 to 1 step
+stop_fall     in         stopf of the DAC, ends the window of a 1 to 0 step
 clk0          out        clk divided by two, to comparator and delay line
 dout, doutb   out        retimed bit and complement, to the DAC
 up, dn        out        charge window, up for a 0 to 1 transition
@@ -154,8 +168,8 @@ divide      clk         rst_sync_n   toggles, gives clk0 through three cells
 retime      clkd        rst_sync_n   dout = cmp, doutb from Q_N
 y_old       RST2 fall   rst_sync_n   dout of the period before
 window      clk0        RST2, reset  1 from the clk0 edge
-rise_seen   dout        RST2, reset  1 after dout rises
-fall_seen   doutb       RST2, reset  1 after doutb rises
+rise_seen   stop_rise   RST2, reset  1 after the DAC2 gates turn to 1
+fall_seen   stop_fall   RST2, reset  1 after the DAC2 gates turn to 0
 md_n        clk0        transition   loads 1 at clk0, cleared by a transition
 ==========  ==========  ===========  =======================================
 

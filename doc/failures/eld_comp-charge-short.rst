@@ -1,0 +1,77 @@
+eld_comp: compensation charge short by a fixed time
+===================================================
+
+Seen
+----
+
+The sign-off run of commit 5d6c047 (schematic) gave the worst category of
+each setting below, from the setting nearest 0.1 Ts to the one nearest
+0.5 Ts. The row (10 %) was missed at every corner, and the three mismatch
+samples at typ read 15.69, 13.06 and 19.27 %.
+
+=========  ========  ========  ========  ========  ========
+Corner     0.1 Ts    0.2 Ts    0.3 Ts    0.4 Ts    0.5 Ts
+=========  ========  ========  ========  ========  ========
+typ        -15.95 %  -9.81 %   -7.87 %   -6.95 %   -6.42 %
+slow       -23.48 %  -13.45 %  -11.57 %  -10.21 %  -9.40 %
+fast       -10.83 %  -5.77 %   -4.53 %   -3.98 %   -3.16 %
+=========  ========  ========  ========  ========  ========
+
+A straight line through the first and last setting of each corner gives a
+fixed shortfall of about 210 ps at typ, 330 ps at slow and 145 ps at fast,
+and a ratio error of about -3.7, -5.2 and -1.3 %.
+
+Cause
+-----
+
+rise_ff and fall_ff were clocked by dout and doutb, while the DAC2 switch
+gates hung on the same nets. The DAC2 output crossed 166 ps after dout at
+typ (stability run of the first landing), and more at slow, where the
+dfrbp_1 output had a 20 to 80 % rise of over 200 ps under the switch gates.
+The DAC2 output also crosses late within the gate edge, because the NMOS
+switch, whose source sits at vrefn, only conducts near the top of its gate
+swing at ss and 0 C. In a run of the DAC alone at slow (not a project
+bench) d2n began to fall 74 ps after its gate had passed 80 % of vdd.
+
+Fix
+---
+
+The DAC2 switch gates are driven by their own two-inverter buffer from d
+and db, and the dac cell holds a copy of that buffer with dummy DAC2
+switches as its load (stopr, stopf). eld_ctrl takes these as stop_rise and
+stop_fall, and each passes one sg13g2_dlygate4sd1_1 before it clocks
+rise_ff or fall_ff. The copy makes the stop follow the DAC2 gate edge over
+the corners. The delay cell makes up the rest, which was 95 ps at typ and
+183 ps at slow in the ctrl testbench before the cell was added (window
+against the DAC2 output crossing, schematic): the late NMOS switch of the
+DAC2 output and an open path that is about 100 ps slower than the close
+path once the stop clock has a sharp edge. The source and sink widths of
+eld_comp were raised by 3.5 % over the replica copies in eld_bias, the mean
+of the ratio errors above.
+
+Results
+-------
+
+The comp bench on commit 154c04d (typ and slow) and 00558fb (fast, same
+circuits) gave, on the schematic, the worst category of
+each setting below, with t_off and g from the fit of
+Q = 2 I_DAC2 (tau_d - t_off)(1 + g) over the five settings.
+
+=========  ========  ========  ========  ========  ========  ======  =======
+Corner     0.1 Ts    0.2 Ts    0.3 Ts    0.4 Ts    0.5 Ts    t_off   g
+=========  ========  ========  ========  ========  ========  ======  =======
+typ        +2.79 %   +2.01 %   +1.12 %   -0.77 %   -0.75 %   -20 ps  -0.62 %
+slow       -1.90 %   +0.79 %   -0.76 %   -2.24 %   -2.50 %   -33 ps  -1.43 %
+fast       +5.82 %   +4.01 %   +2.90 %   +2.47 %   +1.65 %   -31 ps  +1.25 %
+=========  ========  ========  ========  ========  ========  ======  =======
+
+The settings were 0.110, 0.198, 0.305, 0.393 and 0.506 Ts at typ,
+0.118, 0.210, 0.286, 0.398 and 0.495 Ts at slow and 0.097, 0.210, 0.301,
+0.406 and 0.501 Ts at fast. The worst figure was 2.79 % at typ, 2.50 % at
+slow and 5.82 % at fast, so the row is met at every corner. The charge
+left at the next clk0 edge was at most 0.04 % (typ), 0.68 % (slow) and
+0.07 % (fast). The fit puts the window 20 to 33 ps long at every corner,
+slightly beyond the 30 ps aimed at for slow and fast, and the ratio error
+within 1.5 %. At fast the charge after a repeat is the largest and grows
+towards the short settings, which points to a fixed charge per transition
+of the ota2 offset kind rather than a window error.
