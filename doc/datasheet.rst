@@ -223,27 +223,28 @@ The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
 0.5 Ts in one run with a -6 dBFS sine at the input, and integrates the
 current through Rc in every period. The table below gives the worst
 category of each setting as the error of the charge against
-2 I_DAC2 tau_d, from the same run.
+2 I_DAC2 tau_d, with the window stop copy and the trimmed sources (comp
+bench, commit 154c04d at typ and slow and 00558fb at fast, same circuits,
+schematic). The fit of Q = 2 I_DAC2 (tau_d - t_off)(1 + g) over the five
+settings is printed beside it for the designer and gates nothing.
 
 ===============  ===========  ===========  ===========
 Setting          typ          slow         fast
 ===============  ===========  ===========  ===========
-nearest 0.1 Ts   -15.95 %     -23.48 %     -10.83 %
-nearest 0.2 Ts   -9.81 %      -13.45 %     -5.77 %
-nearest 0.3 Ts   -7.87 %      -11.57 %     -4.53 %
-nearest 0.4 Ts   -6.95 %      -10.21 %     -3.98 %
-nearest 0.5 Ts   -6.42 %      -9.40 %      -3.16 %
+nearest 0.1 Ts   +2.79 %      -1.90 %      +5.82 %
+nearest 0.2 Ts   +2.01 %      +0.79 %      +4.01 %
+nearest 0.3 Ts   +1.12 %      -0.76 %      +2.90 %
+nearest 0.4 Ts   -0.77 %      -2.24 %      +2.47 %
+nearest 0.5 Ts   -0.75 %      -2.50 %      +1.65 %
+t_off            -20 ps       -33 ps       -31 ps
+g                -0.62 %      -1.43 %      +1.25 %
 ===============  ===========  ===========  ===========
 
-The charge is short at every setting and most at the shortest, which
-points to a fixed time missing from the window (the DAC2 output crosses
-after dout, on which the window stops) plus a ratio error of a few per
-cent. The row takes the worst setting and category, and it is missed at
-every corner. Three mismatch samples at typ, run at the settings nearest
-0.1 and 0.5 Ts, gave 15.69, 13.06 and 19.27 %. The charge left at the next
-clk0 edge, taken as the current there times the median decay constant of
-the dump tail, was at most 0.53 % in every run, and the charge in periods
-without a transition 0.15 to 0.53 %.
+The row takes the worst setting and category and is met at every corner.
+The charge left at the next clk0 edge, taken as the current there times the
+median decay constant of the dump tail, was at most 0.68 % (slow), and the
+charge in periods without a transition 0.17 to 0.55 %. The history of the
+figure is in doc/failures.
 
 The sine bench drives a -6 dBFS sine at fs/160 (400 kHz) and records 160
 clocks after 32 settling clocks at typ. The bitstream is filtered to the
@@ -267,10 +268,7 @@ tau_d at dsel = 20             0.507 Ts
 
 The model, the control-logic bench, the flow of the control logic, the
 drawn first integrator and the planted faults are not built. Every row
-that they judge stands in the pending list. The compensation charge misses
-its row at every corner, most at the shortest delay setting, and the
-repair of the window stop and the source ratio is not built yet. At the
-setting nearest 0.5 Ts the charge is 1.5 % (typ) and 3 % (slow) shorter
-than the first landing's decks gave, and the shorter replica mirrors that
-the bias start-up needed are the likely cause. The noise row holds at fast with
+that they judge stands in the pending list. The ota2 input pair is not yet
+sized for the offset that the compensation budget assumes (0.5 mV), and
+the shortest delay setting at slow is 0.114 Ts. The noise row holds at fast with
 5.5 % of margin on the schematic. These are listed too.
