@@ -75,3 +75,31 @@ slightly beyond the 30 ps aimed at for slow and fast, and the ratio error
 within 1.5 %. At fast the charge after a repeat is the largest and grows
 towards the short settings, which points to a fixed charge per transition
 of the ota2 offset kind rather than a window error.
+
+Offset of ota2
+--------------
+
+After a repeat RST3 leaves Cc at vcm, and the dump ends at the int2
+summing node, so the offset of ota2 adds V_os/(2 Delta V_Cc) to every such
+transition. Delta V_Cc is 49 mV at 0.1 Ts, so each millivolt is about 1 %.
+The kit's mismatch parameters (sigma of the threshold 3.9 mV um for
+sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, divided by the root of the
+gate area) give the estimate below for the present ota2. The load and trim
+contributions are referred to the input by an assumed g_m ratio of 0.6 and
+0.2.
+
+===========================  ==============  ==================
+Pair                         Size            sigma at the input
+===========================  ==============  ==================
+input, xm1p and xm1n         32u / 0.5u      1.38 mV
+loads, xm3p and xm3n         35u / 0.5u      0.45 mV
+CMFB trim, xm4p and xm4n     8u / 0.5u       0.31 mV
+total                                        1.48 mV
+===========================  ==============  ==================
+
+Reaching 0.5 mV would need about 16 times the input pair area (near
+250 um^2 a device), which adds about 1 pF of gate capacitance to each
+summing node against C2 = 2 pF. ota2 holds its 250 MHz and 60 degrees as
+loaded with little margin (264 MHz at fast, 63.4 degrees at slow), so the
+pair was not resized in this revision, and the mismatch samples below carry
+the 1.5 mV offset.
