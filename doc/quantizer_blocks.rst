@@ -199,27 +199,33 @@ DAC as neighbours, a 128 MHz clock through 50 Ohm and the bit pattern
 0000 1100 1101 0101 1100. rst_n is released in the clk low phase before
 the synchroniser takes it. An ideal line delays clk0 to clkd by 0.1 Ts in
 one run and 0.5 Ts in the other. Each window error is the up or dn high
-time minus the time from the clk0 edge to the dout or doutb edge, all at
-50% of the supply. A negative error is a short window. The table below
-gives the ctrl bench of `make blocks` on commit 1214600 (schematic, one
-`signoff sim` run a corner).
+time minus the time from the clk0 edge to the crossing of the DAC2
+outputs, with the logic levels at 50% of the supply. A negative error is a
+short window. dac2_switch_ps is the longest time from the dout edge to
+that crossing. The table below gives the ctrl bench on commit bf53d31
+(schematic) at typ. Slow and fast were not rerun with the stop delay
+cells, and the comp bench judges the window at every corner.
 
-=========================  ======  ======  ======
-Figure                     typ     slow    fast
-=========================  ======  ======  ======
-t2_minus_t1_ps, worst      10.0    21.7    9.3
-t2_minus_t1_short_ps       9.3     20.2    9.1
-t2_minus_t1_long_ps        10.0    21.7    9.3
-recovery_margin_ns         0.606   0.864   0.503
-md_pulses (expected 20)    20      20      20
-rst3_pulses (expected 20)  20      20      20
-sequence_errors            0       0       0
-bit_errors                 0       0       0
-=========================  ======  ======  ======
+=========================  ======
+Figure                     typ
+=========================  ======
+t2_minus_t1_ps, worst      38.3
+t2_minus_t1_short_ps       35.8
+t2_minus_t1_long_ps        38.3
+dac2_switch_ps             195.5
+recovery_margin_ns         0.608
+md_pulses (expected 20)    20
+rst3_pulses (expected 20)  20
+sequence_errors            0
+bit_errors                 0
+=========================  ======
 
 The up and dn loads in the testbench are 12 fF, estimated from the gate
 widths of the compensation switches. The window error depends on that load,
 because up and dn rise through three PMOS in series and fall through one
 NMOS, so the final gates are the double-strength NOR3. The switch
 thresholds of the compensation network are not part of this figure. The
-control logic has 326 transistors, 32 of them in the reset synchroniser.
+testbench ran with Gear integration, because the trapezoidal run stopped
+at 289 ns at typ with the step collapsed at vdd. The control logic has 342
+transistors, 32 of them in the reset synchroniser and 16 in the stop delay
+cells.
