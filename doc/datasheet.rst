@@ -241,6 +241,10 @@ g                -0.62 %      -1.43 %      +1.25 %
 ===============  ===========  ===========  ===========
 
 The row takes the worst setting and category and is met at every corner.
+Three mismatch samples at typ, run at the settings nearest 0.1 and 0.5 Ts,
+gave 5.41, 2.69 and 5.22 % (commit 00558fb, schematic). The third is a
+ratio error of 5 % at both settings, most likely from the sinks, whose
+threshold mismatch is the largest of the mirrors.
 The charge left at the next clk0 edge, taken as the current there times the
 median decay constant of the dump tail, was at most 0.68 % (slow), and the
 charge in periods without a transition 0.17 to 0.55 %. The history of the

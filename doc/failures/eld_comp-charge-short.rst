@@ -103,3 +103,26 @@ summing node against C2 = 2 pF. ota2 holds its 250 MHz and 60 degrees as
 loaded with little margin (264 MHz at fast, 63.4 degrees at slow), so the
 pair was not resized in this revision, and the mismatch samples below carry
 the 1.5 mV offset.
+
+Mismatch samples
+----------------
+
+The comp bench with three mismatch samples at typ (settings nearest 0.1
+and 0.5 Ts, commit 00558fb, schematic) gave the figures below. The row is
+met in every sample.
+
+========  ============  ======  =======  ==========================
+Sample    Worst         t_off   g        Categories without a case
+========  ============  ======  =======  ==========================
+1         +5.41 %       -28 ps  +0.55 %  none
+2         +2.69 %       +15 ps  +1.50 %  rise after a repeat
+3         -5.22 %       -4 ps   -5.06 %  rise after a repeat, fall
+                                         after a transition
+========  ============  ======  =======  ==========================
+
+Sample 3 is short by the same fraction at both settings, so its error is a
+ratio error of the sources and sinks. The sinks are the weak point: at
+1.035u by 4u the threshold mismatch of a pair is about 2.7 mV, which gives
+about 2.7 % of current at one sigma for a g_m/I near 10 per volt. Sample 1 is long after a repeat, most
+at 0.1 Ts, as the ota2 offset predicts. The samples run only 24 periods a
+setting, so a category can go without a transition, as in samples 2 and 3.
