@@ -272,7 +272,10 @@ tau_d at dsel = 20             0.507 Ts
 
 The model, the control-logic bench, the flow of the control logic, the
 drawn first integrator and the planted faults are not built. Every row
-that they judge stands in the pending list. The ota2 input pair is not yet
-sized for the offset that the compensation budget assumes (0.5 mV), and
-the shortest delay setting at slow is 0.114 Ts. The noise row holds at fast with
+that they judge stands in the pending list. The noise row holds at fast with
 5.5 % of margin on the schematic. These are listed too.
+
+The ota2 offset is estimated at 1.5 mV (one sigma), against the 0.5 mV
+that the compensation budget assumes, and the shortest delay setting at
+slow is 0.114 Ts instead of 0.1 Ts. Neither gates a row, and both are
+described in doc/failures.
