@@ -79,8 +79,9 @@ of the ota2 offset kind rather than a window error.
 With bench windows of exactly 0.1, 0.3 and 0.5 Ts, comp_block on commit
 bf53d31 at typ (schematic) gave a worst error of 2.46 % against the I_DAC2
 of the corner, +1.6 to +2.5 % at 0.1 Ts and -1.5 to +1.1 % at 0.5 Ts, with
-tau = 0.66 ns and a residue of 0.014 %. The trim therefore leaves the
-block about 1 % long at typ, which the loop does not show (g = -0.62 %).
+tau = 0.66 ns and a residue of 0.014 %. The block alone thus shows no
+ratio error of note after the trim, and its small excess at 0.1 Ts comes
+from the switch thresholds of the bench windows.
 
 Offset of ota2
 --------------
