@@ -80,8 +80,8 @@ With bench windows of exactly 0.1, 0.3 and 0.5 Ts, comp_block on commit
 bf53d31 at typ (schematic) gave a worst error of 2.46 % against the I_DAC2
 of the corner, +1.6 to +2.5 % at 0.1 Ts and -1.5 to +1.1 % at 0.5 Ts, with
 tau = 0.66 ns and a residue of 0.014 %. The block alone thus shows no
-ratio error of note after the trim, and its small excess at 0.1 Ts comes
-from the switch thresholds of the bench windows.
+ratio error of note after the trim. The cause of its excess of about 2 %
+at 0.1 Ts was not looked into.
 
 Offset of ota2
 --------------
