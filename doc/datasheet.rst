@@ -219,6 +219,13 @@ after the release. At fast int1 passes half of its swing in normal operation
 with this input, because R C is 0.82 of nominal, so the line shows the last
 such peak and not a recovery from reset.
 
+With the DAC2 gate buffer and the window stop copy, the stability bench on
+commit ca257d3 at typ (schematic) gave tau_d = 0.506 Ts at dsel = 20, a
+weighted mean error of 0.0004 FS and peaks of 52.1 % (int1) and 27.8 %
+(int2) of the linear swing. int1 now passes half of its swing in normal
+operation at typ too, so the last line read 280 there. Slow and fast were
+not rerun with this change.
+
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
 0.5 Ts in one run with a -6 dBFS sine at the input, and integrates the
 current through Rc in every period. The table below gives the worst

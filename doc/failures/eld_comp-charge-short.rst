@@ -77,7 +77,7 @@ towards the short settings, which points to a fixed charge per transition
 of the ota2 offset kind rather than a window error.
 
 With bench windows of exactly 0.1, 0.3 and 0.5 Ts, comp_block on commit
-bf53d31 at typ (schematic) gave a worst error of 2.46 % against the I_DAC2
+0cabcfc at typ (schematic) gave a worst error of 2.46 % against the I_DAC2
 of the corner, +1.6 to +2.5 % at 0.1 Ts and -1.5 to +1.1 % at 0.5 Ts, with
 tau = 0.66 ns and a residue of 0.014 %. The block alone thus shows no
 ratio error of note after the trim. The cause of its excess of about 2 %
