@@ -203,22 +203,22 @@ time minus the time from the clk0 edge to the crossing of the DAC2
 outputs, with the logic levels at 50% of the supply. A negative error is a
 short window. dac2_switch_ps is the longest time from the dout edge to
 that crossing. The table below gives the ctrl bench (schematic) on commit
-bf53d31 at typ and 095595f at slow, with the same circuits. The comp
+bf53d31 at typ and 095595f at slow and fast, with the same circuits. The comp
 bench judges the window in the loop at every corner.
 
-=========================  ======  ======
-Figure                     typ     slow
-=========================  ======  ======
-t2_minus_t1_ps, worst      38.3    26.2
-t2_minus_t1_short_ps       35.8    22.8
-t2_minus_t1_long_ps        38.3    26.2
-dac2_switch_ps             195.5   350.3
-recovery_margin_ns         0.608   0.864
-md_pulses (expected 20)    20      20
-rst3_pulses (expected 20)  20      20
-sequence_errors            0       0
-bit_errors                 0       0
-=========================  ======  ======
+=========================  ======  ======  ======
+Figure                     typ     slow    fast
+=========================  ======  ======  ======
+t2_minus_t1_ps, worst      38.3    26.2    39.7
+t2_minus_t1_short_ps       35.8    22.8    38.6
+t2_minus_t1_long_ps        38.3    26.2    39.7
+dac2_switch_ps             195.5   350.3   126.8
+recovery_margin_ns         0.608   0.864   0.504
+md_pulses (expected 20)    20      20      20
+rst3_pulses (expected 20)  20      20      20
+sequence_errors            0       0       0
+bit_errors                 0       0       0
+=========================  ======  ======  ======
 
 The up and dn loads in the testbench are 12 fF, estimated from the gate
 widths of the compensation switches. The window error depends on that load,

@@ -46,8 +46,8 @@ the corners. The delay cell makes up the rest, which was 95 ps at typ and
 against the DAC2 output crossing, schematic): the late NMOS switch of the
 DAC2 output and an open path that is about 100 ps slower than the close
 path once the stop clock has a sharp edge. With the cell the ctrl
-testbench gave +38.3 ps at typ and +26.2 ps at slow, a window slightly
-long, as before the change (schematic). The source and sink widths of
+testbench gave +38.3 ps at typ, +26.2 ps at slow and +39.7 ps at fast, a
+window slightly long, as before the change (schematic). The source and sink widths of
 eld_comp were raised by 3.5 % over the replica copies in eld_bias, the mean
 of the ratio errors above.
 
