@@ -41,15 +41,18 @@ and db, and the dac cell holds a copy of that buffer with dummy DAC2
 switches as its load (stopr, stopf). eld_ctrl takes these as stop_rise and
 stop_fall, and each passes one sg13g2_dlygate4sd1_1 before it clocks
 rise_ff or fall_ff. The copy makes the stop follow the DAC2 gate edge over
-the corners. The delay cell makes up the rest, which was 95 ps at typ and
-183 ps at slow in the ctrl testbench before the cell was added (window
-against the DAC2 output crossing, schematic): the late NMOS switch of the
-DAC2 output and an open path that is about 100 ps slower than the close
-path once the stop clock has a sharp edge. With the cell the ctrl
-testbench gave +38.3 ps at typ, +26.2 ps at slow and +39.7 ps at fast, a
-window slightly long, as before the change (schematic). The source and sink widths of
-eld_comp were raised by 3.5 % over the replica copies in eld_bias, the mean
-of the ratio errors above.
+the corners.
+
+The delay cell makes up the rest. Before it was added, the ctrl testbench
+put the window 95 ps (typ) and 183 ps (slow) short of the DAC2 output
+crossing (schematic). About 83 ps of that at slow is the late NMOS switch
+of the DAC2 output, and about 100 ps is the open path, which is slower than
+the close path once the stop clock has a sharp edge. With the cell the
+ctrl testbench gave +38.3 ps at typ, +26.2 ps at slow and +39.7 ps at
+fast, a window slightly long, as before the change (schematic).
+
+The source and sink widths of eld_comp were raised by 3.5 % over the
+replica copies in eld_bias, the mean of the ratio errors above.
 
 Results
 -------
