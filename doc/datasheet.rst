@@ -274,6 +274,10 @@ power (vdd, vrefp and vrefn)   1.85 mW    5 max
 tau_d at dsel = 20             0.507 Ts
 =============================  =========  ========
 
+With the DAC2 gate buffer and the window stop copy (commit 095595f, typ,
+schematic) the sine bench gave 51.8 dB, 1.87 mW and tau_d = 0.506 Ts. The
+cause of the 2.9 dB drop of the short record was not looked into.
+
 6. Limitations of this revision
 -------------------------------
 
