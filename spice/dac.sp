@@ -21,7 +21,7 @@ xs1n_p d1n    d1n_g  vrefp  vdd   sg13_lv_pmos w=60u l=0.13u ng=20  $ as xs1p_p
 * change here must be made there too.
 xg2a_n d2_a   d      vss    vss   sg13_lv_nmos w=1u  l=0.13u        $ light load on dout
 xg2a_p d2_a   d      vdd    vdd   sg13_lv_pmos w=2u  l=0.13u        $ twice the NMOS
-xg2b_n d2_g   d2_a   vss    vss   sg13_lv_nmos w=4u  l=0.13u ng=2   $ 30 fF of switch gate in about 40 ps at ss
+xg2b_n d2_g   d2_a   vss    vss   sg13_lv_nmos w=4u  l=0.13u ng=2   $ 20 to 80 % edge of 50 ps on the switch gates at ss
 xg2b_p d2_g   d2_a   vdd    vdd   sg13_lv_pmos w=8u  l=0.13u ng=4   $ twice the NMOS
 xg2c_n d2_ab  db     vss    vss   sg13_lv_nmos w=1u  l=0.13u        $ as xg2a_n
 xg2c_p d2_ab  db     vdd    vdd   sg13_lv_pmos w=2u  l=0.13u        $ as xg2a_p
