@@ -22,7 +22,7 @@ A pin-selected delay line delays clk0 to clkd, and a retiming flip-flop
 clocked by clkd launches dout into both DACs, so tau_d is held near 0.5 Ts
 and does not move with the input. The control logic measures tau_d in every
 period. A current of 2 I_DAC2 is steered into Cc from the clk0 edge until
-the DAC2 input changes, and the charge is then dumped through Rc into the
+the DAC2 switches turn, and the charge is then dumped through Rc into the
 virtual ground of the second integrator. Every transition of the bit thus
 receives the DAC2 charge that the delay withheld (2 I_DAC2 tau_d, with the
 sign of the new bit). The technique follows the paper on ELD tracking
@@ -78,8 +78,8 @@ The table below lists the signals of one period, with t from the clk0 edge.
 ========  ======================================  =========================
 Signal    Asserted                                Released
 ========  ======================================  =========================
-up / dn   0, when y_old is 0 / 1                  dout / doutb edge, or RST2
-md        dout or doutb edge                      next clk0 edge
+up / dn   0, when y_old is 0 / 1                  DAC2 edge, or RST2
+md        DAC2 edge                               next clk0 edge
 RST2      0.75 Ts                                 Ts
 rst3      0.75 Ts, only where md stayed off       Ts
 ========  ======================================  =========================
@@ -131,6 +131,15 @@ its drain charge into Cc. Rc = 1.56 kOhm in series with the MD switch sets
 tau = Cc (Rc + R_on + Z_vg). The paper's settling measure
 N = (Ts - tau_d) / tau must stay at 4 or more. The specification allows
 tau up to 1.95 ns at tau_d = 0.5 Ts.
+
+tau_d ends where the DAC2 output crosses, so the window must end there too.
+The DAC2 switch gates are driven by their own buffer, and the window stop
+flip-flops are clocked by a copy of that buffer with the same load, through
+one delay cell each. The copy follows the DAC2 gate edge over the corners,
+and the delay cell makes up the time by which the DAC2 output crosses
+after its gates and the open path is slower than the close path. The
+sources and sinks of eld_comp are 3.5 % wider than their replicas in
+eld_bias, which trims the remaining ratio error of the charge.
 
 3.5 Noise budget
 ~~~~~~~~~~~~~~~~
@@ -241,31 +250,43 @@ after the release. At fast int1 passes half of its swing in normal operation
 with this input, because R C is 0.82 of nominal, so the line shows the last
 such peak and not a recovery from reset.
 
+With the DAC2 gate buffer and the window stop copy, the stability bench on
+commit ca257d3 at typ (schematic) gave tau_d = 0.506 Ts at dsel = 20, a
+weighted mean error of 0.0004 FS and peaks of 52.1 % (int1) and 27.8 %
+(int2) of the linear swing. int1 now passes half of its swing in normal
+operation at typ too, so the last line read 280 there. Slow and fast were
+not rerun with this change.
+
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
 0.5 Ts in one run with a -6 dBFS sine at the input, and integrates the
 current through Rc in every period. The table below gives the worst
 category of each setting as the error of the charge against
-2 I_DAC2 tau_d, from the same run.
+2 I_DAC2 tau_d, with the window stop copy and the trimmed sources (comp
+bench, commit 154c04d at typ and slow and 00558fb at fast, same circuits,
+schematic). The fit of Q = 2 I_DAC2 (tau_d - t_off)(1 + g) over the five
+settings is printed beside it for the designer and gates nothing.
 
 ===============  ===========  ===========  ===========
 Setting          typ          slow         fast
 ===============  ===========  ===========  ===========
-nearest 0.1 Ts   -15.95 %     -23.48 %     -10.83 %
-nearest 0.2 Ts   -9.81 %      -13.45 %     -5.77 %
-nearest 0.3 Ts   -7.87 %      -11.57 %     -4.53 %
-nearest 0.4 Ts   -6.95 %      -10.21 %     -3.98 %
-nearest 0.5 Ts   -6.42 %      -9.40 %      -3.16 %
+nearest 0.1 Ts   +2.79 %      -1.90 %      +5.82 %
+nearest 0.2 Ts   +2.01 %      +0.79 %      +4.01 %
+nearest 0.3 Ts   +1.12 %      -0.76 %      +2.90 %
+nearest 0.4 Ts   -0.77 %      -2.24 %      +2.47 %
+nearest 0.5 Ts   -0.75 %      -2.50 %      +1.65 %
+t_off            -20 ps       -33 ps       -31 ps
+g                -0.62 %      -1.43 %      +1.25 %
 ===============  ===========  ===========  ===========
 
-The charge is short at every setting and most at the shortest, which
-points to a fixed time missing from the window (the DAC2 output crosses
-after dout, on which the window stops) plus a ratio error of a few per
-cent. The row takes the worst setting and category, and it is missed at
-every corner. Three mismatch samples at typ, run at the settings nearest
-0.1 and 0.5 Ts, gave 15.69, 13.06 and 19.27 %. The charge left at the next
-clk0 edge, taken as the current there times the median decay constant of
-the dump tail, was at most 0.53 % in every run, and the charge in periods
-without a transition 0.15 to 0.53 %.
+The row takes the worst setting and category and is met at every corner.
+Three mismatch samples at typ, run at the settings nearest 0.1 and 0.5 Ts,
+gave 5.41, 2.69 and 5.22 % (commit 00558fb, schematic). The third is a
+ratio error of 5 % at both settings, most likely from the sinks, whose
+threshold mismatch is the largest of the mirrors.
+The charge left at the next clk0 edge, taken as the current there times the
+median decay constant of the dump tail, was at most 0.68 % (slow), and the
+charge in periods without a transition 0.17 to 0.55 %. The history of the
+figure is in doc/failures.
 
 The sine bench drives a -6 dBFS sine at fs/160 (400 kHz) and records 160
 clocks after 32 settling clocks at typ. The bitstream is filtered to the
@@ -284,15 +305,19 @@ power (vdd, vrefp and vrefn)   1.85 mW    5 max
 tau_d at dsel = 20             0.507 Ts
 =============================  =========  ========
 
+With the DAC2 gate buffer and the window stop copy (commit 095595f, typ,
+schematic) the sine bench gave 51.8 dB, 1.87 mW and tau_d = 0.506 Ts. The
+cause of the 2.9 dB drop of the short record was not looked into.
+
 6. Limitations of this revision
 -------------------------------
 
 The model, the control-logic bench, the flow of the control logic, the
 drawn first integrator and the planted faults are not built. Every row
-that they judge stands in the pending list. The compensation charge misses
-its row at every corner, most at the shortest delay setting, and the
-repair of the window stop and the source ratio is not built yet. At the
-setting nearest 0.5 Ts the charge is 1.5 % (typ) and 3 % (slow) shorter
-than the first landing's decks gave, and the shorter replica mirrors that
-the bias start-up needed are the likely cause. The noise row holds at fast with
+that they judge stands in the pending list. The noise row holds at fast with
 5.5 % of margin on the schematic. These are listed too.
+
+The ota2 offset is estimated at 1.5 mV (one sigma), against the 0.5 mV
+that the compensation budget assumes, and the shortest delay setting at
+slow is 0.114 Ts instead of 0.1 Ts. Neither gates a row, and both are
+described in doc/failures.
