@@ -97,6 +97,10 @@ op
 let power_mw = -i(vsup2)*v(vdd2x)*1e3
 print power_mw
 
+* input-referred offset, read across the summing nodes that the servo holds
+let vos_mv = (v(s2p)-v(s2n))*1e3
+print vos_mv
+
 * voltage injection, OTA gain at 1 kHz
 alter vprbp acmag=0.5
 alter vprbn acmag=0.5
