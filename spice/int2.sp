@@ -38,12 +38,12 @@ xct     nbt  vss       cap_cmim  w=14u   l=14u                           $ 0.3 p
 * --------------------------------------------------------------------------
 * ota2 first stage
 * --------------------------------------------------------------------------
-xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=32u  l=0.5u  ng=8            $ 70 uA, short channel for a small load on the summing node
-xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=32u  l=0.5u  ng=8            $ as xm1p
-xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=35u  l=0.5u  ng=7            $ 54 uA of the 70 uA, short so that lg stays fast
-xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=35u  l=0.5u  ng=7            $ as xm3p
-xm4p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ CMFB trim, 10 to 20 uA over the corners
-xm4n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ as xm4p
+xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=256u l=1u    ng=32           $ 70 uA, short channel for a small load on the summing node
+xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=256u l=1u    ng=32           $ as xm1p
+xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=70u  l=1u    ng=14           $ 54 uA of the 70 uA, short so that lg stays fast
+xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=70u  l=1u    ng=14           $ as xm3p
+xm4p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=16u  l=1u    ng=4            $ CMFB trim, 10 to 20 uA over the corners
+xm4n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=16u  l=1u    ng=4            $ as xm4p
 
 * The loads take their gates from the common mode of x1p and x1n, so the
 * first stage holds its own common mode at 1/gm of the loads. With the loads
@@ -79,10 +79,10 @@ xrsw    ns   rst   nsk  vss  sg13_lv_nmos  w=4u   l=0.13u                $ 1.7 k
 xrsk    nsk  nbr  vss  rppd      w=0.5u  l=10u                           $ 5.3 k, ns settles with xcff in reset
 
 
-xrzp    x1p  zp   vss  rppd      w=1u  l=6u                              $ nulling resistor, LHP zero below 2x UGF holds the margin at fast
-xccp    zp   outp      cap_cmim  w=18u  l=18u                            $ 0.49 pF Miller capacitor, UGF 250 MHz as loaded
-xrzn    x1n  zn   vss  rppd      w=1u  l=6u                              $ as xrzp
-xccn    zn   outn      cap_cmim  w=18u  l=18u                            $ as xccp
+xrzp    x1p  zp   vss  rppd      w=1u  l=5u                              $ nulling resistor, LHP zero below 2x UGF holds the margin at fast
+xccp    zp   outp      cap_cmim  w=30u  l=30u                            $ 0.49 pF Miller capacitor, UGF 250 MHz as loaded
+xrzn    x1n  zn   vss  rppd      w=1u  l=5u                              $ as xrzp
+xccn    zn   outn      cap_cmim  w=30u  l=30u                            $ as xccp
 
 * --------------------------------------------------------------------------
 * Common-mode feedback
