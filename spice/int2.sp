@@ -38,13 +38,17 @@ xct     nbt  vss       cap_cmim  w=14u   l=14u                           $ 0.3 p
 * --------------------------------------------------------------------------
 * ota2 first stage
 * --------------------------------------------------------------------------
-xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=256u l=1u    ng=32           $ 70 uA, short channel for a small load on the summing node
+xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=256u l=1u    ng=32           $ 70 uA, 256 um2 for sigma(Vos) under 0.5 mV, 1u halves the dl term
 xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=256u l=1u    ng=32           $ as xm1p
-xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=70u  l=1u    ng=14           $ 54 uA of the 70 uA, short so that lg stays fast
-xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=70u  l=1u    ng=14           $ as xm3p
-xm4p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=16u  l=1u    ng=4            $ CMFB trim, 10 to 20 uA over the corners
+xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=60u  l=1u    ng=12           $ 56 uA of the 73 uA, 60 um2 at 0.36 gm1 for offset, W sets the trim
+xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=60u  l=1u    ng=12           $ as xm3p
+xm4p    x1p  cmg  vdd  vdd  sg13_lv_pmos  w=16u  l=1u    ng=4            $ CMFB trim, 12 to 25 uA over the corners, 16 um2 for offset
 xm4n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=16u  l=1u    ng=4            $ as xm4p
 
+* The pair is sized for offset, not for speed. Its 0.72 pF of gate
+* capacitance per side loads each output through C2, which lowers the second
+* pole, so Cc is larger and the loop UGF falls to about 145 MHz at typ.
+*
 * The loads take their gates from the common mode of x1p and x1n, so the
 * first stage holds its own common mode at 1/gm of the loads. With the loads
 * on cmg the tail conductance was integrated on Cc and the common-mode loop
@@ -79,10 +83,10 @@ xrsw    ns   rst   nsk  vss  sg13_lv_nmos  w=4u   l=0.13u                $ 1.7 k
 xrsk    nsk  nbr  vss  rppd      w=0.5u  l=10u                           $ 5.3 k, ns settles with xcff in reset
 
 
-xrzp    x1p  zp   vss  rppd      w=1u  l=5u                              $ nulling resistor, LHP zero below 2x UGF holds the margin at fast
-xccp    zp   outp      cap_cmim  w=30u  l=30u                            $ 0.49 pF Miller capacitor, UGF 250 MHz as loaded
+xrzp    x1p  zp   vss  rppd      w=1u  l=5u                              $ 1.3 k nulling resistor, longer lost ff_cold, shorter lost fast
+xccp    zp   outp      cap_cmim  w=28u  l=28u                            $ 1.18 pF Miller capacitor, UGF below the pole of the pair load
 xrzn    x1n  zn   vss  rppd      w=1u  l=5u                              $ as xrzp
-xccn    zn   outn      cap_cmim  w=30u  l=30u                            $ as xccp
+xccn    zn   outn      cap_cmim  w=28u  l=28u                            $ as xccp
 
 * --------------------------------------------------------------------------
 * Common-mode feedback
