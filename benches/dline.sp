@@ -7,7 +7,9 @@
 * ---- supply and clock ----------------------------------------------------
 vsup   vsup  0     {vdd}
 rsup   vsup  vdd   0.5
-vclk   clks  0     pulse(0 {vdd} 0.5n 50p 50p 7.7625n 15.625n)
+* One and a half periods of clk0, then high. A lost pulse leaves out with
+* one rising edge, so it cannot pass as a delay one period longer.
+vclk   clks  0     pwl(0 0 0.5n 0 0.55n {vdd} 8.3125n {vdd} 8.3625n 0 16.125n 0 16.175n {vdd})
 rclk   clks  in    50
 
 * ---- static settings -----------------------------------------------------
@@ -30,12 +32,13 @@ xw_out out 0 cparasitic c=4f
 .control
 set num_threads=1
 setplot const
-let delays = vector(32)*0
+let delays = vector(32)*0 - 1
+let failed = 0
 
 * ---- one run per setting -------------------------------------------------
 * The second clock edge is timed, so that the line starts from the state
-* that the previous falling edge left. The run ends 0.75 ns per step after
-* that edge, longer than the step at the slow corner.
+* that the previous falling edge left. The run ends 1 ns per step after
+* that edge, twice the step at ss, 1.08 V, 100 C.
 let k = 0
 while k < 32
   let rest = k
@@ -53,18 +56,32 @@ while k < 32
   alterparam b3 = $&bit3
   alterparam b4 = $&bit4
   reset
-  let tstop = 18n + 0.75n*k
-  tran 10p $&tstop
+  let tstop = 20n + 1n*k
+  tran 10p $&tstop 0 20p
   meas tran vsupply find v(vdd) at=0.4n
   let half = vsupply/2
+
+  * A failed meas keeps the value set here, and the code is counted.
+  let delay = -1
   meas tran delay trig v(in) val=$&half rise=2 targ v(out) val=$&half rise=2
-  let const.delays[k] = delay
+  if delay gt 0
+    let const.delays[k] = delay
+  else
+    echo delay of code $&k not found
+    let const.failed = const.failed + 1
+  end
   destroy all
   let k = k + 1
 end
 
 * ---- figures -------------------------------------------------------------
+* The figures are printed only when every code was measured, and the run
+* exits with an error otherwise.
 setplot const
+print failed
+if failed gt 0
+  quit 1
+end
 let steps = delays[1,31] - delays[0,30]
 let delay_min_ns = 1e9*vecmin(delays)
 let delay_max_ns = 1e9*vecmax(delays)
