@@ -68,26 +68,26 @@ xy3_p  n4    s3   n3   vdd sg13_lv_pmos w=8u   l=0.13u          $ as xy0_p
 * Four pairs of four units. With two pairs the cap nodes stayed short of
 * the rails within half a period at ss, 1.08 V, 100 C, and clk0 pulses
 * were lost.
-xa4a_n m4a  n4    vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa4a_p m4a  n4    vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xa4a_n m4a  n4   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
+xa4a_p m4a  n4   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
 xc4a   m4a  vss  cap_cmim w=7.98u l=7.98u           $ fitted for the step, typ
-xb4a_n e4a   m4a  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
-xb4a_p e4a   m4a  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
-xa4b_n m4b  e4a   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa4b_p m4b  e4a   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xb4a_n e4a  m4a  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
+xb4a_p e4a  m4a  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
+xa4b_n m4b  e4a  vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
+xa4b_p m4b  e4a  vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
 xc4b   m4b  vss  cap_cmim w=7.98u l=7.98u           $ as xc4a
-xb4b_n e4b   m4b  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
-xb4b_p e4b   m4b  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
-xa4c_n m4c  e4b   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa4c_p m4c  e4b   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xb4b_n e4b  m4b  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
+xb4b_p e4b  m4b  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
+xa4c_n m4c  e4b  vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
+xa4c_p m4c  e4b  vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
 xc4c   m4c  vss  cap_cmim w=7.98u l=7.98u           $ as xc4a
-xb4c_n e4c   m4c  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
-xb4c_p e4c   m4c  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
-xa4d_n m4d  e4c   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa4d_p m4d  e4c   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xb4c_n e4c  m4c  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
+xb4c_p e4c  m4c  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
+xa4d_n m4d  e4c  vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
+xa4d_p m4d  e4c  vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
 xc4d   m4d  vss  cap_cmim w=7.98u l=7.98u           $ as xc4a
-xb4d_n d4    m4d  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
-xb4d_p d4    m4d  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
+xb4d_n d4   m4d  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
+xb4d_p d4   m4d  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
 xi4_n  sb4  s4   vss vss sg13_lv_nmos w=0.3u l=0.13u          $ as xi0_n
 xi4_p  sb4  s4   vdd vdd sg13_lv_pmos w=0.6u l=0.13u          $ as xi0_p
 xs4_n  out   s4   d4  vss sg13_lv_nmos w=2u   l=0.13u          $ as xs0_n

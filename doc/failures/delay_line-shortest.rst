@@ -21,8 +21,8 @@ dout edge to the DAC2 output crossing. The ladder passes five transmission
 gates of 1u and 2u in series, each loaded by a select gate and the input of
 its section.
 
-Attempt
--------
+First attempt
+-------------
 
 Bypass gates of 2u and 4u (select gates unchanged) brought the ladder to
 0.462 ns at slow (dline bench on a copy of commit 00558fb, schematic),
@@ -32,3 +32,84 @@ than code 15, because the wider gates load the section outputs and the
 caps were fitted for the narrow gates. The caps must be refitted at typ and
 the line checked at every corner before the wider gates can be used, so
 the line is unchanged in this revision.
+
+Fix
+---
+
+The bypass gates of every section were widened to 4 um NMOS and 8 um PMOS.
+With the select gates left at 1 um and 2 um, the step where section 0
+enters stayed near 0.55 ns at typ even with its cap at 0.71 um, because the
+section output then drives the whole wide ladder behind it. The select
+gates were therefore widened to 2 um and 4 um, and the first inverter of
+section 0 to 1 um and 4 um (still 0.5 um long). Wider bypass gates of 6 um
+and 12 um would have taken a further 0.04 ns off at slow, but section 0
+could not then be brought below 0.43 ns, so they were not used.
+
+Section 4 was split into four pairs of four units. At ss, 1.08 V, 100 C the
+two pairs of the old section left their cap nodes between 0.25 V and
+0.98 V within half a period, and the line lost the first clk0 pulse for
+codes 17 and up. The long sizing run (not a project bench) timed code 17
+one period late, at 26.0 ns.
+
+The caps were refitted at typ in a sizing loop (not a project bench) that
+timed codes 0, 1, 2, 3, 4, 7, 8, 15 and 16 and set each cap so that the
+step where its section enters is 0.37 ns. The fitted sides are 1.94, 4.21,
+7.44, 7.85 and 7.98 um for sections 0 to 4. The step that section 0 adds
+still depends on the sections behind it, from 0.23 ns to 0.44 ns at typ,
+so the steps are less even than before and the full range is 9.8 ns at
+typ instead of 11.0 ns.
+
+Bench
+-----
+
+The dline bench used to stop 18 ns plus 0.75 ns per code after the start
+and to take a missing measure as 0. At the crossing corner ss_hot the
+line and bench of commit 3eed2bf found no delay for codes 18 to 31 and
+printed a minimum delay of 0 ns and a largest step of 11.19 ns. A longer
+stop time alone would not have helped, because the line had lost a pulse
+and the delay of the next one would have been read.
+
+The clock is now one and a half periods followed by a steady high, so a
+lost pulse leaves one rising edge at the output and the measure fails.
+Each run stops 20 ns plus 1 ns per code after the start. A code whose
+measure fails is reported by name and counted in failed, and the run then
+exits with an error before any figure is printed. With the old line at
+ss_hot the new bench reported code 17 and exited with an error.
+
+Figures
+-------
+
+The table gives the dline bench (schematic) on commit 5055937 at every
+corner. ss_hot is the crossing corner (ss, 1.08 V, 100 C).
+
+================  ======  ======  ======  ======  ========================
+Figure            typ     slow    fast    ss_hot  Need
+================  ======  ======  ======  ======  ========================
+failed            0       0       0       0       0
+unit_ns           0.309   0.495   0.257   0.532
+step_max_ns       0.440   0.692   0.375   0.731   0.78 at most
+step_min_ns       0.228   0.336   0.190   0.379   above 0
+delay_min_ns      0.188   0.357   0.122   0.317
+delay_max_ns      9.78    15.71   8.10    16.80
+================  ======  ======  ======  ======  ========================
+
+At slow the shortest setting of the line fell from 0.718 ns to 0.357 ns.
+In the sizing loop, with the line driven by an sg13g2_buf_4 as clk0 is in
+eld_ctrl, the fall was 0.29 ns (0.823 ns to 0.532 ns).
+
+The delay probe of the comp bench (schematic, commit 5055937, slow) gave
+the section delays in the table below.
+
+========  ========
+dsel      tau_d
+========  ========
+0         0.095 Ts
+1         0.125 Ts
+2         0.162 Ts
+4         0.230 Ts
+8         0.356 Ts
+16        0.605 Ts
+========  ========
+
+The shortest setting is now below 0.1 Ts at slow, and the comp sweep used
+codes 0, 3, 6, 9 and 12 (predicted 0.095, 0.192, 0.297, 0.386 and 0.491 Ts).
