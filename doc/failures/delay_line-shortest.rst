@@ -111,5 +111,21 @@ dsel      tau_d
 16        0.605 Ts
 ========  ========
 
-The shortest setting is now below 0.1 Ts at slow, and the comp sweep used
-codes 0, 3, 6, 9 and 12 (predicted 0.095, 0.192, 0.297, 0.386 and 0.491 Ts).
+The shortest setting is now below 0.1 Ts at slow. The same run stepped
+the comp sweep through codes 0, 3, 6, 9 and 12 and gave the figures below,
+with the worst category of each setting.
+
+=====  ========  ===============
+dsel   tau_d     Charge error
+=====  ========  ===============
+0      0.097 Ts  -3.07 %
+3      0.184 Ts  -2.52 %
+6      0.294 Ts  -2.93 %
+9      0.387 Ts  -2.98 %
+12     0.486 Ts  -4.36 %
+=====  ========  ===============
+
+comp_charge was 4.36 % (at most 10 %), tau_d_min_ts 0.094 and tau_d_max_ts
+0.489. The fit gave t_off = -75 ps and g = -3.99 %, against -33 ps and
+-1.43 % on commit 154c04d with the old line, so every setting lost about
+1 to 2 % of charge at slow. The cause of that shift was not looked into.
