@@ -37,8 +37,8 @@ let failed = 0
 
 * ---- one run per setting -------------------------------------------------
 * The second clock edge is timed, so that the line starts from the state
-* that the previous falling edge left. The run ends 1 ns per step after
-* that edge, twice the step at ss, 1.08 V, 100 C.
+* that the previous falling edge left. The run ends 3.85 ns plus 1 ns per
+* code after that edge, about twice the unit at ss, 1.08 V, 100 C.
 let k = 0
 while k < 32
   let rest = k
