@@ -73,8 +73,9 @@ The clock is now one and a half periods followed by a steady high, so a
 lost pulse leaves one rising edge at the output and the measure fails.
 Each run stops 20 ns plus 1 ns per code after the start. A code whose
 measure fails is reported by name and counted in failed, and the run then
-exits with an error before any figure is printed. With the old line at
-ss_hot the new bench reported code 17 and exited with an error.
+exits with an error before any figure is printed. A hand run of the new
+deck on codes 15 to 17 with the old line at ss_hot reported code 17 and
+exited with an error.
 
 Figures
 -------
