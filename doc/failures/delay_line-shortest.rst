@@ -33,8 +33,8 @@ caps were fitted for the narrow gates. The caps must be refitted at typ and
 the line checked at every corner before the wider gates can be used, so
 the line is unchanged in this revision.
 
-Fix
----
+Second attempt
+--------------
 
 The bypass gates of every section were widened to 4 um NMOS and 8 um PMOS.
 With the select gates left at 1 um and 2 um, the step where section 0
@@ -53,32 +53,15 @@ one period late, at 26.0 ns.
 
 The caps were refitted at typ in a sizing loop (not a project bench) that
 timed codes 0, 1, 2, 3, 4, 7, 8, 15 and 16 and set each cap so that the
-step where its section enters is 0.37 ns. The fitted sides are 1.94, 4.21,
+step where its section enters is 0.37 ns (0.34 ns for the narrow ladder
+below). The fitted sides are 1.94, 4.21,
 7.44, 7.85 and 7.98 um for sections 0 to 4. The step that section 0 adds
 still depends on the sections behind it, from 0.23 ns to 0.44 ns at typ,
 so the steps are less even than before and the full range is 9.8 ns at
 typ instead of 11.0 ns.
 
-Bench
------
-
-The dline bench used to stop 18 ns plus 0.75 ns per code after the start
-and to take a missing measure as 0. At the crossing corner ss_hot the
-line and bench of commit 3eed2bf found no delay for codes 18 to 31 and
-printed a minimum delay of 0 ns and a largest step of 11.19 ns. A longer
-stop time alone would not have helped, because the line had lost a pulse
-and the delay of the next one would have been read.
-
-The clock is now one and a half periods followed by a steady high, so a
-lost pulse leaves one rising edge at the output and the measure fails.
-Each run stops 20 ns plus 1 ns per code after the start. A code whose
-measure fails is reported by name and counted in failed, and the run then
-exits with an error before any figure is printed. A hand run of the new
-deck on codes 15 to 17 with the old line at ss_hot reported code 17 and
-exited with an error.
-
-Figures
--------
+Figures of the second attempt
+-----------------------------
 
 The table gives the dline bench (schematic) on commit 5055937 at every
 corner. ss_hot is the crossing corner (ss, 1.08 V, 100 C).
@@ -112,7 +95,7 @@ dsel      tau_d
 16        0.605 Ts
 ========  ========
 
-The shortest setting is now below 0.1 Ts at slow. The same run stepped
+With this line the shortest setting was below 0.1 Ts at slow. The same run stepped
 the comp sweep through codes 0, 3, 6, 9 and 12 and gave the figures below,
 with the worst category of each setting.
 
@@ -130,3 +113,50 @@ comp_charge was 4.36 % (at most 10 %), tau_d_min_ts 0.094 and tau_d_max_ts
 0.489. The fit gave t_off = -75 ps and g = -3.99 %, against -33 ps and
 -1.43 % on commit 154c04d with the old line, so every setting lost about
 1 to 2 % of charge at slow. The cause of that shift was not looked into.
+
+The comp bench on the same commit failed at typ and at fast, because the
+delay probe found no DAC edge at dsel = 0. At both corners the DAC2 output
+of every other period still held the previous decision, so clkd reached
+the retiming flip-flop before q of the comparator had fallen. A falling q
+passes both NAND gates of the set-reset latch (0.33 ns at typ for 10 mV,
+see the comparator section of the block notes). The line of commit
+3eed2bf gave 0.411 ns at typ for dsel = 0 and passed. The new line gave
+0.188 ns. At slow the comparator kept ahead of the line, because the RC
+ladder slows more over the corners (a factor of 1.9 from typ to slow)
+than the comparator (1.66).
+
+The shortest line delay is therefore bounded by the comparator decision
+plus the setup time of the flip-flop at typ and fast. That bound lies
+between 0.188 ns and 0.411 ns at typ. If it is near 0.30 ns, a line that
+clears it is about 0.57 ns long at slow, which from the probe above puts
+dsel = 0 near 0.105 Ts. The 0.1 Ts at slow can't be reached in
+the line alone. The path after clkd (flip-flop and DAC2 buffer and switch)
+must become shorter, or the retiming must wait for the comparator
+decision rather than for a fixed delay. Neither was tried here.
+
+Present state
+-------------
+
+The wide ladder was withdrawn, and the bypass gates, select gates and
+first inverter of section 0 are back at their earlier sizes, so dsel = 0
+gives the same delay as on commit 3eed2bf. Section 4 keeps its four pairs,
+and the caps were refitted for a 0.34 ns step (sides 1.37, 5.22, 8.35,
+8.37 and 8.35 um). The shortest setting at slow stays near 0.114 Ts.
+
+Bench
+-----
+
+The dline bench used to stop 18 ns plus 0.75 ns per code after the start
+and to take a missing measure as 0. At the crossing corner ss_hot the
+line and bench of commit 3eed2bf found no delay for codes 18 to 31 and
+printed a minimum delay of 0 ns and a largest step of 11.19 ns. A longer
+stop time alone would not have helped, because the line had lost a pulse
+and the delay of the next one would have been read.
+
+The clock is now one and a half periods followed by a steady high, so a
+lost pulse leaves one rising edge at the output and the measure fails.
+Each run stops 20 ns plus 1 ns per code after the start. A code whose
+measure fails is reported by name and counted in failed, and the run then
+exits with an error before any figure is printed. A hand run of the new
+deck on codes 15 to 17 with the old line at ss_hot reported code 17 and
+exited with an error.
