@@ -143,6 +143,20 @@ gives the same delay as on commit 3eed2bf. Section 4 keeps its four pairs,
 and the caps were refitted for a 0.34 ns step (sides 1.37, 5.22, 8.35,
 8.37 and 8.35 um). The shortest setting at slow stays near 0.114 Ts.
 
+The dline bench (schematic) on commit e9c6e83 gave the figures below.
+ss_hot is the crossing corner.
+
+================  ======  ======  ======  ======  ========================
+Figure            typ     slow    fast    ss_hot  Need
+================  ======  ======  ======  ======  ========================
+failed            0       0       0       0       0
+unit_ns           0.327   0.522   0.276   0.561
+step_max_ns       0.367   0.629   0.318   0.647   0.78 at most
+step_min_ns       0.292   0.430   0.255   0.489   above 0
+delay_min_ns      0.411   0.724   0.260   0.672
+delay_max_ns      10.54   16.89   8.82    18.06
+================  ======  ======  ======  ======  ========================
+
 Bench
 -----
 
