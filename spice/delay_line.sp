@@ -19,8 +19,8 @@ xy0_n  n1    sb0  in   vss sg13_lv_nmos w=1u   l=0.13u          $ bypass gate, a
 xy0_p  n1    s0   in   vdd sg13_lv_pmos w=2u   l=0.13u          $ as xs0_p
 
 * ---- section 1, 2 units --------------------------------------------------
-xa1_n m1   n1   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa1_p m1   n1   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xa1_n m1   n1   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ as xa0_n
+xa1_p m1   n1   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ as xa0_p
 xc1   m1   vss  cap_cmim w=5.22u l=5.22u           $ fitted for the step, typ
 xb1_n d1   m1   vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
 xb1_p d1   m1   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
@@ -32,8 +32,8 @@ xy1_n  n2    sb1  n1   vss sg13_lv_nmos w=1u   l=0.13u          $ as xy0_n
 xy1_p  n2    s1   n1   vdd sg13_lv_pmos w=2u   l=0.13u          $ as xy0_p
 
 * ---- section 2, 4 units --------------------------------------------------
-xa2_n m2   n2   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa2_p m2   n2   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xa2_n m2   n2   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ as xa0_n
+xa2_p m2   n2   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ as xa0_p
 xc2   m2   vss  cap_cmim w=8.35u l=8.35u           $ fitted for the step, typ
 xb2_n d2   m2   vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
 xb2_p d2   m2   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
@@ -47,13 +47,13 @@ xy2_p  n3    s2   n2   vdd sg13_lv_pmos w=2u   l=0.13u          $ as xy0_p
 * ---- section 3, 8 units --------------------------------------------------
 * Two pairs share the larger weights, to keep the edge on the cap node
 * shorter than a few nanoseconds.
-xa3a_n m3a  n3   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa3a_p m3a  n3   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xa3a_n m3a  n3   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ as xa0_n
+xa3a_p m3a  n3   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ as xa0_p
 xc3a   m3a  vss  cap_cmim w=8.37u l=8.37u           $ fitted for the step, typ
 xb3a_n e3   m3a  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
 xb3a_p e3   m3a  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
-xa3b_n m3b  e3   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa3b_p m3b  e3   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xa3b_n m3b  e3   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ as xa0_n
+xa3b_p m3b  e3   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ as xa0_p
 xc3b   m3b  vss  cap_cmim w=8.37u l=8.37u           $ as xc3a
 xb3b_n d3   m3b  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
 xb3b_p d3   m3b  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
@@ -68,23 +68,23 @@ xy3_p  n4    s3   n3   vdd sg13_lv_pmos w=2u   l=0.13u          $ as xy0_p
 * Four pairs of four units. With two pairs the cap nodes stayed short of
 * the rails within half a period at ss, 1.08 V, 100 C, and clk0 pulses
 * were lost.
-xa4a_n m4a  n4   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa4a_p m4a  n4   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xa4a_n m4a  n4   vss vss sg13_lv_nmos w=0.3u l=0.5u          $ as xa0_n
+xa4a_p m4a  n4   vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ as xa0_p
 xc4a   m4a  vss  cap_cmim w=8.35u l=8.35u           $ fitted for the step, typ
 xb4a_n e4a  m4a  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
 xb4a_p e4a  m4a  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
-xa4b_n m4b  e4a  vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa4b_p m4b  e4a  vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xa4b_n m4b  e4a  vss vss sg13_lv_nmos w=0.3u l=0.5u          $ as xa0_n
+xa4b_p m4b  e4a  vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ as xa0_p
 xc4b   m4b  vss  cap_cmim w=8.35u l=8.35u           $ as xc4a
 xb4b_n e4b  m4b  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
 xb4b_p e4b  m4b  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
-xa4c_n m4c  e4b  vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa4c_p m4c  e4b  vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xa4c_n m4c  e4b  vss vss sg13_lv_nmos w=0.3u l=0.5u          $ as xa0_n
+xa4c_p m4c  e4b  vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ as xa0_p
 xc4c   m4c  vss  cap_cmim w=8.35u l=8.35u           $ as xc4a
 xb4c_n e4c  m4c  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
 xb4c_p e4c  m4c  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
-xa4d_n m4d  e4c  vss vss sg13_lv_nmos w=0.3u l=0.5u          $ long channel, smaller corner spread
-xa4d_p m4d  e4c  vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ four times the NMOS
+xa4d_n m4d  e4c  vss vss sg13_lv_nmos w=0.3u l=0.5u          $ as xa0_n
+xa4d_p m4d  e4c  vdd vdd sg13_lv_pmos w=1.2u l=0.5u          $ as xa0_p
 xc4d   m4d  vss  cap_cmim w=8.35u l=8.35u           $ as xc4a
 xb4d_n d4   m4d  vss vss sg13_lv_nmos w=2u   l=0.13u ng=2     $ as xb0_n
 xb4d_p d4   m4d  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2     $ as xb0_p
