@@ -157,6 +157,12 @@ delay_min_ns      0.411   0.724   0.260   0.672
 delay_max_ns      10.54   16.89   8.82    18.06
 ================  ======  ======  ======  ======  ========================
 
+The delay probe of the comp bench (schematic, commit e9c6e83) found the
+DAC edge at every probed setting at typ and fast. It gave 0.067, 0.085,
+0.107, 0.147, 0.232 and 0.401 Ts at typ and 0.044, 0.060, 0.079, 0.112,
+0.182 and 0.326 Ts at fast for dsel = 0, 1, 2, 4, 8 and 16. The comp
+bench was not run at slow with this line.
+
 Bench
 -----
 
