@@ -161,7 +161,10 @@ The delay probe of the comp bench (schematic, commit e9c6e83) found the
 DAC edge at every probed setting at typ and fast. It gave 0.067, 0.085,
 0.107, 0.147, 0.232 and 0.401 Ts at typ and 0.044, 0.060, 0.079, 0.112,
 0.182 and 0.326 Ts at fast for dsel = 0, 1, 2, 4, 8 and 16. The comp
-bench was not run at slow with this line.
+bench was not run at slow with this line. At typ it stepped through
+dsel = 2, 7, 11, 16 and 21 (tau_d 0.109, 0.210, 0.293, 0.403 and
+0.503 Ts) and gave comp_charge = 2.56 % (at most 10 %), t_off = -21 ps and
+g = -0.96 %.
 
 Bench
 -----
