@@ -164,7 +164,9 @@ DAC edge at every probed setting at typ and fast. It gave 0.067, 0.085,
 bench was not run at slow with this line. At typ it stepped through
 dsel = 2, 7, 11, 16 and 21 (tau_d 0.109, 0.210, 0.293, 0.403 and
 0.503 Ts) and gave comp_charge = 2.56 % (at most 10 %), t_off = -21 ps and
-g = -0.96 %.
+g = -0.96 %. At fast it stepped through dsel = 3, 9, 15, 20 and 26 (tau_d
+0.095, 0.200, 0.304, 0.395 and 0.502 Ts) and gave comp_charge = 3.09 %,
+t_off = 9 ps and g = 1.96 %.
 
 Bench
 -----
