@@ -33,8 +33,8 @@ xmt     tail nbr  vss  vss  sg13_lv_nmos  w=80u  l=1u    ng=20           $ 10x r
 * --------------------------------------------------------------------------
 * ota1 first stage
 * --------------------------------------------------------------------------
-xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=64u  l=0.7u  ng=16           $ 100 uA at gm/Id 18, small gate load on the summing node keeps the DAC edge glitch low
-xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=64u  l=0.7u  ng=16           $ as xm1p
+xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=128u l=0.7u  ng=32           $ twice the gate area of 64u/0.7u halves the flicker, 0.23 V on the tail at slow
+xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=128u l=0.7u  ng=32           $ as xm1p
 xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=120u l=1.5u  ng=30           $ W/L of 80 keeps x1 near 0.71 V, 2.25x the area of 80u/1u for flicker
 xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=120u l=1.5u  ng=30           $ as xm3p
 xm4p    x1p  cmg  s4p  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ CMFB trim, 30 uA of the 100 uA load current
@@ -62,9 +62,9 @@ xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ as xm
 xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ as xm6cp
 
 xrzp    x1p  zp   vss  rppd      w=1u  l=3u                              $ nulling resistor, puts the zero near 2x UGF
-xccp    zp   outp      cap_cmim  w=27u  l=27u                            $ 1.1 pF Miller capacitor, sets about 250 MHz
+xccp    zp   outp      cap_cmim  w=31u  l=31u                            $ 1.44 pF Miller capacitor, holds the wider pair near 230 MHz
 xrzn    x1n  zn   vss  rppd      w=1u  l=3u                              $ as xrzp
-xccn    zn   outn      cap_cmim  w=27u  l=27u                            $ as xccp
+xccn    zn   outn      cap_cmim  w=31u  l=31u                            $ as xccp
 
 * --------------------------------------------------------------------------
 * Common-mode feedback
