@@ -1,0 +1,58 @@
+int1: swing share at fast depends on the bit pattern
+====================================================
+
+1 Seen
+------
+
+After the noise sizing of ota1 (input pair 128u/0.7u, 1.44 pF Miller
+capacitors) and the drawn int1, the stability bench at fast read an int1
+peak of 80.3 % of the linear swing, against the row's 80 % (signoff sim,
+--samples 0, commit 3eed2bf with the merged extracted int1). The same bench
+had read 64.7 % in the sign-off run of commit 5d6c047.
+
+2 What was run
+--------------
+
+Each run below is the stability bench at fast, one `signoff sim` run each,
+with int1 extracted and merged as in the sign-off configuration, on commit
+3eed2bf (first line), variants of commit 65461ef (second and third) and
+that commit with the resized ota2 (last). The per
+period column gives the largest differential int1 output of the 99th
+percentile period and of the mean period, read from the saved waveform of
+each run over the 256 recorded clocks.
+
+=================================  ==========  ======  ===========  ========
+Variant                            int1 peak   Share   99th / mean  Linear
+                                   (V, diff.)          (V, diff.)   swing
+=================================  ==========  ======  ===========  ========
+pair 128u, 1.44 pF, old ota2       0.490       80.3 %  0.412/0.176  +-0.611
+pair 96u, 1.27 pF, old ota2        0.493       77.8 %  0.410/0.175  +-0.633
+pair 64u, 1.1 pF, old ota2         0.410       65.9 %  0.349/0.172  +-0.622
+pair 128u, 1.44 pF, new ota2       0.420       68.7 %  (not read)   +-0.611
+=================================  ==========  ======  ===========  ========
+
+The overshoot of the int1 output after each DAC edge was 42 to 46 mV
+(differential) in the first three runs, so it does not explain the spread.
+The mean period peak is the same in all of them. What differs is one rare
+excursion, which appears or not with small changes anywhere in the loop:
+the last run changed only ota2 and read 68.7 %.
+
+3 Cause
+-------
+
+With +0.25 FS of DC input the second-order loop runs an idle pattern whose
+longest run of equal bits, and so the largest int1 excursion, depends on the
+exact loop state. At fast R C is 0.82 of nominal, which makes every
+excursion 22 % larger than at typ. The sign-off bench is deterministic, so
+it reports one draw of that excursion, between about 66 and 80 % here.
+
+4 Fix
+-----
+
+The 128u pair and 1.44 pF Miller capacitors were kept, because the 64u pair
+gave 47.2 degrees of int1 common-mode phase margin at fast and 31.95 uVrms
+of noise, against about 58 degrees and 26.9 uVrms. The row is met in the
+run of the final tree only as long as the rare excursion stays under 80 %.
+A lasting fix needs more linear output range of ota1 at fast, or a smaller
+int1 swing at the same coefficient (a larger C1 with smaller resistors),
+and is not made yet.
