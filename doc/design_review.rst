@@ -137,7 +137,7 @@ test or run that covers it, and its state in this landing.
      - Stop the window on an edge that follows the DAC2 switching, trim
        the source ratio.
      - comp bench at every corner; fit of t_off and g as a diagnostic.
-     - not built
+     - see 4
    * - DR16
      - serious
      - The loop started from an operating point at vdd = 0 with the
@@ -159,20 +159,20 @@ test or run that covers it, and its state in this landing.
      - The noise row had 5.5 % margin at fast before extraction.
      - Size ota1's input stage and load for noise.
      - noise bench.
-     - not built
+     - see 4
    * - DR19
      - moderate
      - The block benches loaded the int2 summing nodes with a stand-in
        for eld_comp.
      - Load them with eld_comp itself.
      - ota1, ota2, cmfb and noise benches.
-     - not built
+     - see 4
    * - DR20
      - moderate
      - The shortest delay setting at slow is 0.115 Ts.
      - Shorten the fixed part of the delay path.
      - delay probe at slow.
-     - not built
+     - open, two attempts (see 4), listed in the pending list
    * - DR21
      - moderate
      - residue_pct and the charge in quiet periods disagree.
@@ -199,14 +199,14 @@ test or run that covers it, and its state in this landing.
        to vrefp and does not track.
      - Full-swing DAC2 gate buffer and a matched buffer on the stop path.
      - comp bench; ctrl bench T2 - T1.
-     - not built
+     - see 4
    * - DR25
      - serious
      - The fit of t_off and g is ill-posed, and ota2's offset adds a
        charge of one sign after a repeat.
      - t_off and g as diagnostics only; ota2's pair sized for 0.5 mV.
      - comp bench per category and setting; mismatch samples.
-     - not built
+     - see 4
    * - DR26
      - moderate
      - rst_n, asynchronous to clk, could give a short first clk0 period,
@@ -250,10 +250,11 @@ an int1 peak of 89.8 % of its linear swing. The peak falls in clocks 31 to
 between 0.3 and 0.5 V against 0.66 V. The row is in the pending list with
 the start-up item.
 
-3. State of this landing
-------------------------
+3. State after the reset and transient work
+-------------------------------------------
 
-The findings marked "see 3" have their fix and their run in this landing.
+The findings marked "see 3" have their fix and their run since the sign-off
+run of commit 5d6c047.
 
 DR16 and DR26. int1 and int2 have a transmission gate across each
 integrating capacitor, held by rst_sync_n, the release of rst_n that
@@ -293,3 +294,55 @@ periods without a transition (0.15 to 0.53 %), where the three-point
 estimate of the first landing had read up to 12.5 %. The tail is not a
 single exponential, and its median decay constant read 0.35 to 4 ns over
 the runs, so the figure is an upper estimate.
+
+4. State of this landing
+------------------------
+
+The findings marked "see 4" have their fix and their run in this landing.
+The figures of the sign-off run are in the datasheet.
+
+DR15 and DR24. The DAC2 switch gates are driven by their own two-inverter
+buffer (1u/2u, then 4u/8u) from dout and doutb. The dac cell holds an
+identical copy of that buffer, loaded by dummy DAC2 switches that swing
+between the references as the real ones do, and the copy's outputs
+(stopr, stopf) clock the window stop flip-flops of eld_ctrl through one
+sg13g2_dlygate4sd1_1 each. The delay cell makes up the time by which the
+DAC2 output crosses after its gate edge, and the slower open path of the
+window. The sources and sinks of eld_comp are 3.5 % wider than their
+replicas. The ctrl bench measures the window against the DAC2 output
+crossing and read T2 - T1 = +38.3, +26.2 and +39.7 ps at typ, slow and fast
+(commits bf53d31 and 095595f, schematic). The comp bench prints t_off and g
+from the fit of the five settings as diagnostics.
+
+DR25. ota2's pair is 256u/1u and its loads 60u/1u. The length error of the
+kit's mismatch model does not shrink with area, so the devices were
+lengthened as well as widened. Ten mismatch samples of the ota2 bench gave
+sigma(V_os) of 0.39, 0.37 and 0.43 mV at typ, slow and fast (commit 1c787e9,
+schematic), against 0.41 to 0.43 mV from the kit's Pelgrom coefficients and
+1.41 mV before. The pair's gate capacitance lowered the int2 loop UGF to
+145, 158 and 121 MHz, with the Miller capacitor raised to 1.18 pF to hold
+the phase margin. The failure note on the ota2 offset gives the attempts.
+
+DR18 and DR19. The ota1, ota2, cmfb and noise benches load the int2
+summing nodes with eld_comp, biased by eld_bias with md asserted, and take
+the integrator bias from eld_bias as the loop does. The noise bench ranks
+every device by its share of the input-referred noise power and prints the
+five largest. ota1's input pair is 128u/0.7u, its loads 120u/1.5u, and the
+CMFB trim devices have 3 kOhm of source resistance. The noise row is judged
+on the drawn and extracted int1.
+
+DR20. Two attempts are recorded in the failure note on the shortest delay
+setting. A wider bypass ladder brought the shortest setting to 0.095 Ts at
+slow, but at typ and fast clkd then reached the retiming flip-flop before
+the comparator decision at dsel = 0. The line keeps its narrow ladder, and
+the shortest setting at slow stays near 0.114 Ts. The item is in the
+pending list.
+
+The first integrator is drawn by scripts/int1_layout.py and judged by the
+configuration signoff/int1.toml (kind analog: DRC, LVS, extraction and the
+noise row on int1 alone). Every bench of the models configuration
+simulates the extracted int1. The planted faults of this landing are the
+halved ota1 Miller capacitor (caught by ota1_pm) and a crossed drain in the
+common-centroid input pair of the layout script (caught by LVS). The block
+benches were also run at the crossing corners, and doc/crossings.rst gives
+the results.
