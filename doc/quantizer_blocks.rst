@@ -54,12 +54,16 @@ The comparator has 19 transistors.
 -------------
 
 Five sections of weight 1, 2, 4, 8 and 16 units are placed in series. Each
-section is one inverter pair (two pairs for weights 8 and 16) with a
+section is one inverter pair (two pairs for weight 8, four for weight 16)
+with a
 cap_cmim on the node between the inverters, and a transmission-gate
 multiplexer that either passes the pair or bypasses it. Setting s_i = 1
 puts section i in the path. The first inverter of each pair has a 0.5 um
 channel, which halves the corner spread of the step against a minimum
-channel. The caps were fitted for a 0.35 ns unit at typ.
+channel. The caps were fitted for a 0.34 ns unit at typ. With two pairs for
+weight 16 the cap nodes did not reach the rails within half a period at ss,
+1.08 V and 100 C, and the line lost the first clk0 pulse for settings 17 and
+up.
 
 ============  =========  ===================================================
 Port          Direction  Function
@@ -72,20 +76,30 @@ vdd, vss      supply
 
 The dline testbench drives the line through 50 Ohm with 50 ps edges, loads
 it with a flip-flop clock pin and 4 fF, and times the second rising edge of
-every setting in its own run. The table gives the results. The step is the
-largest change between adjacent settings.
+every setting in its own run. The clock gives one and a half periods and
+then stays high, so a lost pulse makes the measure fail, and a failed
+setting fails the run before any figure is printed. The table gives the
+results (commit e9c6e83, schematic). The step is the largest change
+between adjacent settings.
 
 ================  ======  ======  ======  ===============================
 Figure            typ     slow    fast    Need
 ================  ======  ======  ======  ===============================
-unit_ns           0.342   0.544   0.296
-step_max_ns       0.384   0.686   0.480   below 0.78 at every corner
-step_min_ns       0.295   0.229   0.260
-delay_min_ns      0.411   0.718   0.260   with flip-flop and DAC, below 1.56
-delay_max_ns      11.00   17.57   9.42    with flip-flop and DAC, above 8.6 at fast
+unit_ns           0.327   0.521   0.276
+step_max_ns       0.367   0.629   0.318   below 0.78 at every corner
+step_min_ns       0.292   0.430   0.255
+delay_min_ns      0.411   0.724   0.260   with flip-flop and DAC, below 1.56
+delay_max_ns      10.54   16.89   8.82    with flip-flop and DAC, above 8.6 at fast
 ================  ======  ======  ======  ===============================
 
-The delay line has 58 transistors.
+With the flip-flop, the DAC2 buffer and the switch, the shortest setting
+gives a loop delay of 0.067 Ts at typ, 0.044 Ts at fast and about 0.114 Ts
+at slow, above the 0.1 Ts where the compensation sweep should start. A wider
+bypass ladder reached 0.095 Ts at slow, but at typ and fast clkd then came
+before the comparator decision at the shortest setting, so it was
+withdrawn (failure note on the shortest setting).
+
+The delay line has 66 transistors.
 
 4. DAC switches
 ---------------
