@@ -179,41 +179,47 @@ fast. The five largest single contributors at every corner are now the four
 resistors and one input device, each with 13.2 to 14.3 % of the power. The
 devices of int2, the comparator and eld_comp add less than 0.1 uVrms at the
 int1 output, where the bench takes its figure. The switched kT/C of Cc does
-not appear in .noise and must be added by the model.
+not appear in .noise and must be added by the model. In the sign-off run of
+commit 49e3a73, on the drawn and extracted int1, the noise row read 24.6,
+24.4 and 27.0 uVrms at typ, slow and fast.
 
 4. Block characteristics
 ------------------------
 
 The figures in this section come from the block benches of the sign-off
-run of commit 5d6c047 (schematic with estimated wire loads, no extraction).
-The loop gains and margins are taken by Tian's method with the loop opened
-at the split ports of each integrator and every load in place.
+run of commit 49e3a73, with int1 drawn and extracted (capacitance only) and
+the other blocks as schematics with estimated wire loads. The loop gains
+and margins are taken by Tian's method with the loop opened at the split
+ports of each integrator and every load in place, the int2 summing nodes
+loaded by eld_comp with md asserted.
 
 =========================  ======  ======  ======  ===========
 Figure                     typ     slow    fast    Limit
 =========================  ======  ======  ======  ===========
-ota1 DC gain (dB)          59.0    58.2    58.5    55 min
-int1 loop UGF (MHz)        215     233     177     150 min
-int1 loop PM (deg)         70.9    73.2    67.5    60 min
-int1 CM loop PM (deg)      64.4    65.9    63.4    45 min
-ota2 DC gain (dB)          59.9    59.0    59.6
-int2 loop UGF (MHz)        320     360     256
-int2 loop PM (deg)         65.4    64.5    63.6    60 min
-int2 CM loop PM (deg)      75.8    79.6    74.1    45 min
-replica loop PM (deg)      65.8    65.7    69.3    60 min
-replica current (uA)       6.27    5.72    6.86
-noise, 100 Hz-500 kHz      32.8    31.6    37.8    40 max
+ota1 DC gain (dB)          59.6    58.6    59.1    55 min
+int1 loop UGF (MHz)        209     214     174     150 min
+int1 loop PM (deg)         66.3    67.8    65.0    60 min
+int1 CM loop PM (deg)      54.9    57.2    53.0    45 min
+ota2 DC gain (dB)          62.2    61.0    61.9
+int2 loop UGF (MHz)        145     158     121
+int2 loop PM (deg)         71.7    73.8    67.9    60 min
+int2 CM loop PM (deg)      53.9    56.4    54.2    45 min
+replica loop PM (deg)      65.8    65.6    69.2    60 min
+noise, 100 Hz-500 kHz      24.6    24.4    27.0    40 max
 (uVrms, input-referred)
-int1 power (mW)            0.89    0.77    1.04
-int2 power (mW)            0.58    0.49    0.68
 =========================  ======  ======  ======  ===========
 
-Ten mismatch samples of the ota1 bench at typ gave a gain of 59.02 to
-59.11 dB, a UGF of 208 to 219 MHz and a phase margin of 70.6 to 71.4
-degrees. The noise is an estimate from .noise, which cannot show the
-switched kT/C of Cc. The kit's rppd makes 4kTR noise in .noise (checked
-against a single resistor in the noise bench). The noise stays above the
-25 uVrms target because ota1 adds more than its 6.5 uVrms share.
+Ten mismatch samples of the ota1 bench at typ gave a gain of 59.50 to
+59.58 dB, a UGF of 198 to 217 MHz and a phase margin of 65.5 to 67.0
+degrees. ota2's input offset is 0.39 mV (one sigma, ten samples of the ota2
+bench at typ, commit 1c787e9, schematic). Its pair was widened and
+lengthened for that offset, which lowered the int2 loop UGF from about
+280 MHz to the figures above. The noise is an estimate from .noise, which
+cannot show the switched kT/C of Cc. The kit's rppd makes 4kTR noise in
+.noise (checked against a single resistor in the noise bench).
+
+The block benches were also run at the crossing corners of supply,
+temperature and passives (doc/crossings.rst, `make crossings`).
 
 The quantizer, delay line and control logic are described with their own
 figures in the block notes (doc/quantizer_blocks.rst).
@@ -221,103 +227,107 @@ figures in the block notes (doc/quantizer_blocks.rst).
 5. Whole-loop characteristics
 -----------------------------
 
-The figures in this section come from the whole loop on transistors
-(schematic with estimated wire loads, control logic as the synthesised
-sg13g2 netlist) in the sign-off run of commit 5d6c047. Each loop bench
-first measures the loop delay of the single delay sections on the quantizer
-path alone and picks the dsel code nearest its target. It then runs the loop
-from the supply ramp, releases rst_n 200 ns after it, and counts the
-settling clocks from the first clk0 edge after the release. The stability
-bench holds +0.25 FS at the input for 32 settling and 256 recorded clocks.
+The figures in this section come from the whole loop on transistors in the
+sign-off run of commit 49e3a73 (int1 drawn and extracted, the other blocks
+schematics with estimated wire loads, control logic as the synthesised
+sg13g2 netlist). Each loop bench first measures the loop delay of the
+single delay sections on the quantizer path alone and picks the dsel code
+nearest its target. It then runs the loop from the supply ramp, releases
+rst_n 200 ns after it, and counts the settling clocks from the first clk0
+edge after the release. The stability bench holds +0.25 FS at the input
+for 32 settling and 256 recorded clocks.
 
 =================================  =======  =======  =======  ===========
 Figure                             typ      slow     fast     Limit
 =================================  =======  =======  =======  ===========
-dsel code                          20       11       24
-tau_d (Ts)                         0.507    0.497    0.501    0.45 to 0.55
-tau_d spread over the run (ps)     37       91       22
-weighted mean error (FS)           0.0000   0.0010   0.0012   0.02 max
-int1 peak, share of swing (%)      47.1     50.0     64.7     80 max
-int2 peak, share of swing (%)      23.3     23.2     37.3     80 max
-int1 linear swing (V, diff.)       +-0.58   +-0.53   +-0.64
-int2 linear swing (V, diff.)       +-0.63   +-0.52   +-0.67
-first clock inside 50 % of swing   0        0        269
+dsel code                          21       12       26
+tau_d (Ts)                         0.504    0.516    0.502    0.45 to 0.55
+tau_d spread over the run (ps)     42       76       22
+weighted mean error (FS)           0.0005   0.0010   0.0011   0.02 max
+int1 peak, share of swing (%)      52.8     50.7     78.5     80 max
+int2 peak, share of swing (%)      24.6     21.1     30.3     80 max
+int1 linear swing (V, diff.)       +-0.57   +-0.52   +-0.61
+int2 linear swing (V, diff.)       +-0.61   +-0.55   +-0.70
+first clock inside 50 % of swing   285      104      277
 =================================  =======  =======  =======  ===========
 
 The last line is the clock from which both integrators stay inside half
-of their linear swing. At typ and slow they do so from the first clock
-after the release. At fast int1 passes half of its swing in normal operation
-with this input, because R C is 0.82 of nominal, so the line shows the last
-such peak and not a recovery from reset.
-
-With the DAC2 gate buffer and the window stop copy, the stability bench on
-commit ca257d3 at typ (schematic) gave tau_d = 0.506 Ts at dsel = 20, a
-weighted mean error of 0.0004 FS and peaks of 52.1 % (int1) and 27.8 %
-(int2) of the linear swing. int1 now passes half of its swing in normal
-operation at typ too, so the last line read 280 there. Slow and fast were
-not rerun with this change.
+of their linear swing. int1 passes half of its swing in normal operation
+with this input at every corner, so the line shows the last such peak and
+not a recovery from reset. The int1 peak at fast is one rare excursion of
+the bit pattern. Over small changes of the loop it read between 66 and
+80 % (failure note on the int1 swing at fast), so this row has little
+margin at fast.
 
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
 0.5 Ts in one run with a -6 dBFS sine at the input, and integrates the
-current through Rc in every period. The table below gives the worst
-category of each setting as the error of the charge against
-2 I_DAC2 tau_d, with the window stop copy and the trimmed sources (comp
-bench, commit 154c04d at typ and slow and 00558fb at fast, same circuits,
-schematic). The fit of Q = 2 I_DAC2 (tau_d - t_off)(1 + g) over the five
-settings is printed beside it for the designer and gates nothing.
+current through Rc in every period. charge_error_pct is the error of the
+charge against 2 I_DAC2 tau_d of the worst setting and category. The fit
+of Q = 2 I_DAC2 (tau_d - t_off)(1 + g) over the five settings is printed
+beside it for the designer and gates nothing. The table gives the sign-off
+run.
 
-===============  ===========  ===========  ===========
-Setting          typ          slow         fast
-===============  ===========  ===========  ===========
-nearest 0.1 Ts   +2.79 %      -1.90 %      +5.82 %
-nearest 0.2 Ts   +2.01 %      +0.79 %      +4.01 %
-nearest 0.3 Ts   +1.12 %      -0.76 %      +2.90 %
-nearest 0.4 Ts   -0.77 %      -2.24 %      +2.47 %
-nearest 0.5 Ts   -0.75 %      -2.50 %      +1.65 %
-t_off            -20 ps       -33 ps       -31 ps
-g                -0.62 %      -1.43 %      +1.25 %
-===============  ===========  ===========  ===========
+=============================  ========  ========  ========  ========
+Figure                         typ       slow      fast      Limit
+=============================  ========  ========  ========  ========
+charge error, worst (%)        4.17      5.14      2.99      10 max
+rise / fall mean error (%)     -0.70 /   -2.27 /   +1.17 /
+                               -1.61     -2.69     -0.03
+t_off (ps)                     +9        -42       +39
+g (%)                          -0.61     -3.13     +2.22
+shortest setting (Ts)          0.108     0.116     0.094
+longest setting (Ts)           0.505     0.518     0.503
+dump time constant (ns)        0.81      1.38      0.90
+residue at next clk0 (%)       0.11      1.45      0.17
+I_DAC2 (uA)                    3.14      2.90      3.36
+=============================  ========  ========  ========  ========
 
-The row takes the worst setting and category and is met at every corner.
 Three mismatch samples at typ, run at the settings nearest 0.1 and 0.5 Ts,
-gave 5.41, 2.69 and 5.22 % (commit 00558fb, schematic). The third is a
-ratio error of 5 % at both settings, most likely from the sinks, whose
-threshold mismatch is the largest of the mirrors.
-The charge left at the next clk0 edge, taken as the current there times the
-median decay constant of the dump tail, was at most 0.68 % (slow), and the
-charge in periods without a transition 0.17 to 0.55 %. The history of the
-figure is in doc/failures.
+gave 1.38, 3.04 and 8.03 %. The third has g = -4.7 %, a ratio error of the
+sources and sinks, whose threshold mismatch is the largest of the mirrors.
+The sweep cannot start at 0.1 Ts at slow, where the shortest setting is
+0.116 Ts. The history of the figure is in doc/failures.
 
 The sine bench drives a -6 dBFS sine at fs/160 (400 kHz) and records 160
 clocks after 32 settling clocks at typ. The bitstream is filtered to the
 band by an 81-tap windowed-sinc low-pass, decimated by 4 and fitted with a
 sine of the known frequency. The sampled-data second-order loop of the unit
-tests reads 55.4 dB through the same filter and fit. The short record shows that
-the loop converts, and it is not the 500 kHz-band SNDR of the
+tests reads 55.4 dB through the same filter and fit. The short record shows
+that the loop converts, and it is not the 500 kHz-band SNDR of the
 specification, which the model must give.
 
 =============================  =========  ========
 Figure                         typ        Limit
 =============================  =========  ========
-SINAD of the short record      54.7 dB    40 min
-fitted amplitude               0.495 FS
-power (vdd, vrefp and vrefn)   1.85 mW    5 max
-tau_d at dsel = 20             0.507 Ts
+SINAD of the short record      52.5 dB    40 min
+power (vdd, vrefp and vrefn)   1.87 mW    5 max
+tau_d at dsel = 21             0.504 Ts
 =============================  =========  ========
 
-With the DAC2 gate buffer and the window stop copy (commit 095595f, typ,
-schematic) the sine bench gave 51.8 dB, 1.87 mW and tau_d = 0.506 Ts. The
-cause of the 2.9 dB drop of the short record was not looked into.
+6. Layout
+---------
 
-6. Limitations of this revision
+The first integrator is drawn by scripts/int1_layout.py from the kit's
+PCells, with the input pair as a common-centroid array (four parts of each
+device, ABBA over BAAB, with dummies), R_in and R_dac1 interleaved, and C1
+as a common-centroid array of eight units inside a ring of 16 dummy units.
+The drawing, its checks and the extracted wiring are described in the
+int1 layout datasheet (doc/int1_layout.rst). Every bench simulates the
+extracted int1, with its fingers joined into one device each.
+
+.. image:: int1_layout.png
+   :width: 600
+
+7. Limitations of this revision
 -------------------------------
 
-The model, the control-logic bench, the flow of the control logic, the
-drawn first integrator and the planted faults are not built. Every row
-that they judge stands in the pending list. The noise row holds at fast with
-5.5 % of margin on the schematic. These are listed too.
+The model, the control-logic bench, the flow of the control logic and
+their planted faults are not built. Every row that they judge stands in the
+pending list.
 
-The ota2 offset is estimated at 1.5 mV (one sigma), against the 0.5 mV
-that the compensation budget assumes, and the shortest delay setting at
-slow is 0.114 Ts instead of 0.1 Ts. Neither gates a row, and both are
-described in doc/failures.
+At the crossing corners ota1's loop UGF falls to 137 MHz at ss, 1.08 V,
+100 C, and its phase margin to 58.3 degrees at ff, 1.32 V, 0 C
+(doc/crossings.rst). ota1 runs from a bias current that is fixed over
+temperature, and no mend was tried in this revision. The shortest delay setting at slow is 0.116 Ts instead of
+0.1 Ts. int1_swing at fast has little margin. These are listed in the
+pending list.

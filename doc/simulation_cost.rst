@@ -53,14 +53,14 @@ The table below counts the transistors of each block in the same run.
 ============  ===========
 Block         Transistors
 ============  ===========
-eld_ctrl      326
-delay_line    58
+eld_ctrl      342
+delay_line    66
 eld_comp      40
 int2          26
 int1          25
 comparator    19
 eld_bias      17
-dac           12
+dac           32
 ============  ===========
 
 3. Budget
@@ -87,29 +87,42 @@ of the quantizer path alone, and the stability bench sweeps both
 integrators at DC for their linear swing.
 
 The table below gives the CPU time of every loop run in the sign-off run of
-commit 5d6c047 (`.ci/run` on a clean clone under `taskset -c 0,1`, two runs
-at a time). It includes the delay probe and, for stability, the swing
-sweeps.
+commit 49e3a73 (`.ci/run` on a clean clone on eight cores, int1 extracted,
+with two other simulations sharing the machine), and of commit 5d6c047
+before it (two cores, schematic int1). It includes the delay probe and, for
+stability, the swing sweeps.
 
-=======================  ==========  ==========  ==========
-Bench                    typ (s)     slow (s)    fast (s)
-=======================  ==========  ==========  ==========
-stability                1271        1134        1243
-comp                     641         577         674
-comp mismatch samples    356, 353,
-                         350
-sine                     893
-=======================  ==========  ==========  ==========
+=======================  ==================  ==================  ==================
+Bench                    typ (s)             slow (s)            fast (s)
+=======================  ==================  ==================  ==================
+stability                1664 (was 1271)     1520 (was 1134)     1794 (was 1243)
+comp                     888 (was 641)       805 (was 577)       949 (was 674)
+comp mismatch samples    476, 510, 494
+                         (were 356, 353,
+                         350)
+sine                     1137 (was 893)
+=======================  ==================  ==================  ==================
 
-The loop runs took 7492 CPU seconds (125 minutes) in all, and the longest
-run 21 minutes, against a budget of 200 minutes in all and 60 for one run.
+The loop runs took 10235 CPU seconds (171 minutes) in all, against 7492
+before, and the longest run 30 minutes, within the budget of 200 minutes in
+all and 60 for one run. Each run took 27 to 43 % more CPU time than
+before, with the extracted int1 and the larger devices of ota1 and ota2.
+The two runs shared their machines differently, so the ratio is not a clean
+measure of the circuit alone. Joining the fingers of the extracted int1
+kept the increase down (int1 layout datasheet, Section 5).
 
 4. Two-core run
 ---------------
 
-The same `.ci/run` on a clean clone with an empty HOME, restricted to two
-cores by `taskset -c 0,1`, finished in 3812 s (64 minutes) with exit
-status 0. Other simulations shared the machine on the remaining cores. It
-ended in SIGNOFF OPEN with every failure on the pending list. The lock
-check had no shared folder beside that clone and was not applicable
-there.
+The `.ci/run` of commit 5d6c047 on a clean clone with an empty HOME,
+restricted to two cores by `taskset -c 0,1`, finished in 3812 s (64
+minutes) with exit status 0. Other simulations shared the machine on the
+remaining cores. It ended in SIGNOFF OPEN with every failure on the pending
+list. The lock check had no shared folder beside that clone and was not
+applicable there.
+
+The run of commit 49e3a73 was made on eight cores only and took 1991 s. It
+was not repeated on two cores. Scaled by its loop CPU time, the two-core run
+would take about 64 x 10235 / 7492 = 87 minutes, plus the int1
+configuration (under a minute) and the Miller fault (three short ota1
+runs), which is under the 110 minutes aimed at but has not been measured.

@@ -31,40 +31,55 @@ cells and simulated as their transistors inside the loop. The datasheet is
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit 5d6c047
-(`.ci/run` on a clean clone with an empty HOME, under `taskset -c 0,1`).
-Every figure comes from the schematic with estimated wire loads. Nothing is
-extracted yet. Rows that are not met, and every part not built yet (the
-model, the logic bench, the flow, the int1 layout and the planted faults),
-are listed in `signoff/pending` with their reasons.
+The table below holds the figures of the sign-off run of commit 49e3a73
+(`.ci/run` on a clean clone with an empty HOME, on this 8-core machine).
+int1 is the drawn layout, extracted (capacitance only) with its fingers
+joined, in every bench. The other blocks are schematics with estimated wire
+loads, and the control logic is its synthesised netlist. Rows that are not
+met, and every part not built yet (the model, the logic bench, the flow and
+their planted faults), are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| ota1_gain (dB) | 55 min | 59.0 | 58.2 | 58.5 |
-| ota1_ugf (MHz) | 150 min | 215 | 233 | 177 |
-| ota1_pm (deg) | 60 min | 70.9 | 73.2 | 67.5 |
-| ota2_pm (deg) | 60 min | 65.4 | 64.5 | 63.6 |
-| cmfb1_pm / cmfb2_pm (deg) | 45 min | 64.4 / 75.8 | 65.9 / 79.6 | 63.4 / 74.1 |
-| replica_pm (deg) | 60 min | 65.8 | 65.7 | 69.3 |
-| noise (uVrms, 100 Hz to 500 kHz, .noise estimate) | 40 max | 32.8 | 31.6 | 37.8 |
-| dc_tracking (FS) | 0.02 max | 0.0000 | 0.0010 | 0.0012 |
-| int1_swing / int2_swing (%) | 80 max | 47.1 / 23.3 | 50.0 / 23.2 | 64.7 / 37.3 |
-| loop_delay (Ts) | 0.45 to 0.55 | 0.507 | 0.497 | 0.501 |
-| comp_charge (%, worst setting and category) | 10 max | 15.95 (not met) | 23.48 (not met) | 10.83 (not met) |
-| comp_charge_mismatch (%, typ samples 1 to 3) | 10 max | 15.69 / 13.06 / 19.27 (not met) | | |
-| function_typ, SINAD of 160 clocks, -6 dBFS (dB) | 40 min | 54.7 | | |
-| power (mW) | 5 max | 1.85 | | |
+| ota1_gain (dB) | 55 min | 59.6 | 58.6 | 59.1 |
+| ota1_ugf (MHz) | 150 min | 209 | 214 | 174 |
+| ota1_pm (deg) | 60 min | 66.3 | 67.8 | 65.0 |
+| ota2_pm (deg) | 60 min | 71.7 | 73.8 | 67.9 |
+| cmfb1_pm / cmfb2_pm (deg) | 45 min | 54.9 / 53.9 | 57.2 / 56.4 | 53.0 / 54.2 |
+| replica_pm (deg) | 60 min | 65.8 | 65.6 | 69.2 |
+| noise (uVrms, 100 Hz to 500 kHz, .noise estimate) | 40 max | 24.6 | 24.4 | 27.0 |
+| dc_tracking (FS) | 0.02 max | 0.0005 | 0.0010 | 0.0011 |
+| int1_swing / int2_swing (%) | 80 max | 52.8 / 24.6 | 50.7 / 21.1 | 78.5 / 30.3 |
+| loop_delay (Ts) | 0.45 to 0.55 | 0.504 | 0.516 | 0.502 |
+| comp_charge (%, worst setting and category) | 10 max | 4.17 | 5.14 | 2.99 |
+| comp_charge_mismatch (%, typ samples 1 to 3) | 10 max | 1.38 / 3.04 / 8.03 | | |
+| function_typ, SINAD of 160 clocks, -6 dBFS (dB) | 40 min | 52.5 | | |
+| power (mW) | 5 max | 1.87 | | |
 
-Ten mismatch samples of ota1 at typ met every ota1 row (gain 59.0 dB, UGF
-208 MHz and phase margin 70.6 deg at the worst). The compensation charge
-is short at the settings nearest 0.1 Ts, by a fixed time of the window and
-a ratio error of the sources. Its repair is the next piece of work.
+Every transistor row of the specification is met at every corner. Ten
+mismatch samples of ota1 at typ met every ota1 row (gain 59.50 dB, UGF
+198 MHz and phase margin 65.5 deg at the worst). The noise stretch row
+(25 uVrms) is missed at fast. `signoff run signoff/int1.toml` ends in
+SIGNOFF PASS: the drawn int1 has no DRC error, matches its schematic, and
+holds the noise row alone (kind analog). Both planted faults of this
+revision are caught: the halved ota1 Miller capacitor by ota1_pm, and a
+crossed drain of the common-centroid input pair by LVS.
+
+int1_swing at fast is met with little margin. Its peak comes from one rare
+excursion of the bit pattern, which read between 66 and 80 % over small
+changes of the loop (failure note on the int1 swing at fast). The block
+benches at the crossing corners (doc/crossings.rst) found ota1's loop UGF
+under 150 MHz at ss, 1.08 V, 100 C and its phase margin under 60 deg at
+ff, 1.32 V, 0 C. Both are listed in `signoff/pending`, with the shortest
+delay setting at slow (0.116 Ts against 0.10 Ts).
 
 Every loop run finished on its first try. The CPU seconds of the loop runs
-in that run were: stability 1271 (typ), 1134 (slow) and 1243 (fast), comp
-641, 577 and 674, the three comp mismatch samples 356, 353 and 350, and sine
-893 at typ, 7492 s in all (125 minutes). The whole `.ci/run` took 64
-minutes on two cores.
+in that run were: stability 1664 (typ), 1520 (slow) and 1794 (fast), comp
+888, 805 and 949, the three comp mismatch samples 476, 510 and 494, and
+sine 1137 at typ, 10235 s in all (171 minutes). The whole `.ci/run` took
+33 minutes on eight cores, with another run of two simulations sharing the
+machine. It was not repeated on two cores in this revision (see the
+simulation cost document).
 
 ## Use
 
@@ -80,13 +95,17 @@ The unit tests of the measurement code run with:
 
 `make blocks` runs the design benches that no row names (start-up,
 comparator, compensation block, delay line, control logic and the loop
-pilot) at typ, slow and fast.
+pilot) at typ, slow and fast. `make crossings` runs every block bench at the
+crossing corners and writes doc/crossings.rst. `make layout` draws int1 into
+build/ and extracts it, and is part of `make all`.
 
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`,
-Yosys with read_slang, Python 3 with NumPy and pytest, and the sign-off
-command `signoff`. `signoff run signoff/meitrak.toml` judges every row of
-the specification over the corners. Only a last line of SIGNOFF PASS is
+Yosys with read_slang, KLayout (which draws int1 and runs the kit's DRC),
+Magic and Netgen (extraction and LVS), Python 3 with NumPy and pytest, and
+the sign-off command `signoff`. `signoff run signoff/meitrak.toml` judges
+every row of the specification over the corners, and `signoff run
+signoff/int1.toml` judges the drawn int1. Only a last line of SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is listed in
 `signoff/pending`, which `.ci/run` prints.
