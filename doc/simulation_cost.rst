@@ -105,7 +105,7 @@ sine                     1137 (was 893)
 
 The loop runs took 10235 CPU seconds (171 minutes) in all, against 7492
 before, and the longest run 30 minutes, within the budget of 200 minutes in
-all and 60 for one run. Each run took 27 to 43 % more CPU time than
+all and 60 for one run. Each run took 27 to 44 % more CPU time than
 before, with the extracted int1 and the larger devices of ota1 and ota2.
 The two runs shared their machines differently, so the ratio is not a clean
 measure of the circuit alone. Joining the fingers of the extracted int1
