@@ -20,9 +20,10 @@ below.
 .. image:: int1_layout.png
    :width: 600
 
-The cell measures 410.7 um x 254.0 um (104,300 um2 of bounding box) at commit
-c5ed52d. A large part of that box is empty, because both columns are
-aligned to the spine column between them.
+The cell measures 422.0 um x 264.8 um (111,740 um2 of bounding box) at commit
+49e3a73, with ota1 sized for noise (input pair 128u/0.7u, loads 120u/1.5u).
+A large part of that box is empty, because both columns are aligned to the
+spine column between them.
 
 2. Floorplan
 ------------
@@ -99,6 +100,11 @@ pex             1344 fF of wiring in build/int1_pex.spice
 spec            noise 32.84 / 31.66 / 37.76 uVrms at typ / slow / fast
 faults          int1_layout_cross caught by lvs
 ==============  =========================================================
+
+In the sign-off run of commit 49e3a73 (`.ci/run` on a clean clone) the
+same configuration ended in SIGNOFF PASS again, with the resized ota1. Its
+noise row read 24.59, 24.38 and 26.98 uVrms at typ, slow and fast on the
+extracted int1, and the planted layout fault was caught by LVS.
 
 The noise row uses benches/int1_noise.sp. It holds the extracted int1 alone,
 loaded by the int2 input resistors (2 x 21 k a side) to a node at vcm, and
