@@ -94,14 +94,15 @@ gate across each integrating capacitor holds both integrators at zero. The
 C1 gate carries the DAC1 and input current of about 31 uA into each int1
 summing node, so its PMOS is 144 um wide with its well on the summing node,
 which removes the body effect at 0.6 V. The bias, the replica amplifier and
-both common-mode loops settle within 200 ns of the supply ramp, and rst_n
-may be released from then on. eld_ctrl takes the release on the next clk
+both common-mode loops must settle before rst_n is released, which the
+benches do 200 ns after the supply ramp. eld_ctrl takes the release on the next clk
 edge (rst_sync_n), which also opens the integrator switches, and clk0 rises
 one clk period later, so the first period is never short. Conversion starts
 from the zero state of both integrators.
 
-The table below gives the startup bench of `make blocks` on commit 1214600
-(schematic, one `signoff sim` run a corner). It ramps vdd, the references,
+The table below gives the startup bench on commit 1214600 and on the
+signed-off tree (commit 49e3a73, int1 extracted), one `signoff sim` run a
+corner each. It ramps vdd, the references,
 vcm and ibias from zero in 20 ns with rst_n held low and +0.25 FS at the
 input. settle_ns is the last time after the ramp at which any bias node,
 common-mode output or integrator output is more than 5 mV from its final
@@ -110,10 +111,19 @@ value, and hold_mv is the differential output held by the switches.
 ======================  ======  ======  ======  ========
 Figure                  typ     slow    fast    Target
 ======================  ======  ======  ======  ========
-settle_ns               140.3   159.3   129.1   200 max
-hold_mv, int1           2.6     8.6     0.5     10 max
-hold_mv, int2           2.8     8.3     1.3
+settle_ns, 1214600      140.3   159.3   129.1   200 max
+settle_ns, 49e3a73      403.1   423.7   400.5   200 max
+hold_mv, int1           2.8     9.8     0.6     10 max
+hold_mv, int2           2.8     7.1     1.3
 ======================  ======  ======  ======  ========
+
+The hold figures are those of commit 49e3a73. Settling is now slower than
+the 200 ns aimed at. At slow the int2 common mode and outputs are the last
+to enter the band, about 420 ns after the ramp. The same bench at typ read 219.9 ns with only the noise
+sizing of ota1 and 403.1 ns once the offset sizing of ota2 was added, so
+both resized amplifiers settle more slowly in reset. The loop rows were met
+with the release at 200 ns, but the release must move later, or the two
+common-mode loops must be made faster, and this is in the pending list.
 
 The faults met on the way (the reset switch load on ota1, the slow replica
 and int1 load gates, and the common mode of int2 in reset) have their notes
@@ -329,5 +339,6 @@ At the crossing corners ota1's loop UGF falls to 137 MHz at ss, 1.08 V,
 100 C, and its phase margin to 58.3 degrees at ff, 1.32 V, 0 C
 (doc/crossings.rst). ota1 runs from a bias current that is fixed over
 temperature, and no mend was tried in this revision. The shortest delay setting at slow is 0.116 Ts instead of
-0.1 Ts. int1_swing at fast has little margin. These are listed in the
-pending list.
+0.1 Ts. int1_swing at fast has little margin. The bias and common-mode
+loops settle in about 400 ns after the supply ramp instead of 200 ns
+(Section 3.3). These are listed in the pending list.

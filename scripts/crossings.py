@@ -118,11 +118,12 @@ def write_table(path, commit, results):
         "Crossing corners",
         "================",
         "",
-        f"Block benches on the schematic at commit {commit}, run on "
-        f"{datetime.date.today().isoformat()} with `make crossings`, one "
-        "`signoff sim` run a corner. Rows are the specification's, as "
-        "`signoff sim` judged them. A bench line that is not a list of "
-        "figures is a failed run.",
+        f"Block benches at commit {commit}, run on "
+        f"{datetime.date.today().isoformat()} with `make crossings`, one",
+        "`signoff sim` run a corner, with int1 drawn and extracted and the",
+        "other blocks as schematics. Rows are the specification's, as",
+        "`signoff sim` judged them. A bench that failed shows its failure",
+        "in place of its figures.",
         "",
     ]
     for corner, (code, benches, rows) in results.items():

@@ -71,7 +71,9 @@ changes of the loop (failure note on the int1 swing at fast). The block
 benches at the crossing corners (doc/crossings.rst) found ota1's loop UGF
 under 150 MHz at ss, 1.08 V, 100 C and its phase margin under 60 deg at
 ff, 1.32 V, 0 C. Both are listed in `signoff/pending`, with the shortest
-delay setting at slow (0.116 Ts against 0.10 Ts).
+delay setting at slow (0.116 Ts against 0.10 Ts) and the start-up, which
+now settles in about 400 ns after the supply ramp instead of 200 ns since
+ota1 and ota2 were resized.
 
 Every loop run finished on its first try. The CPU seconds of the loop runs
 in that run were: stability 1664 (typ), 1520 (slow) and 1794 (fast), comp
