@@ -118,8 +118,9 @@ hold_mv, int2           2.8     7.1     1.3
 ======================  ======  ======  ======  ========
 
 The hold figures are those of commit 49e3a73. Settling is now slower than
-the 200 ns aimed at. At slow the int2 common mode and outputs are the last
-to enter the band, about 420 ns after the ramp. The same bench at typ read 219.9 ns with only the noise
+the 200 ns aimed at. At every corner the int2 outputs are the last to enter
+the band, about 400 ns after the ramp at typ, with the int2 common-mode
+output near 320 ns and the int1 common-mode output near 235 ns. The same bench at typ read 219.9 ns with only the noise
 sizing of ota1 and 403.1 ns once the offset sizing of ota2 was added, so
 both resized amplifiers settle more slowly in reset. The loop rows were met
 with the release at 200 ns, but the release must move later, or the two
