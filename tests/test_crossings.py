@@ -55,3 +55,22 @@ def test_failure_line_wins_over_stale_figures(tmp_path):
     (tmp_path / "run.log").write_text("delay_min_ns = 0\ndelay_max_ns = 11.2\nstep_max_ns = 11.2\n")
     summary = crossings.bench_summary("dline", tmp_path, "the measure delay found nothing")
     assert summary == "failed: the measure delay found nothing"
+
+
+def test_corners_come_from_the_configuration(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[corner]]\nname = "ss_hot"\nprocess = "ss"\nvdd = 1.08\ntemp = 100\n'
+                      '[[corner]]\nname = "ff_wcs"\nprocess = "ff"\nvdd = 1.32\ntemp = 100\n'
+                      'res = "wcs"\ncap = "wcs"\n')
+    assert crossings.read_corners(config) == {
+        "ss_hot": "ss MOS, 1.08 V, 100 C",
+        "ff_wcs": "ff MOS, 1.32 V, 100 C, res and cap wcs"}
+    config.write_text('include = "x.toml"\n')
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_corners(config)
+
+
+def test_project_crossing_corners():
+    corners = crossings.read_corners(SCRIPT.parent.parent / crossings.CONFIG)
+    assert list(corners) == ["ss_hot", "ff_cold", "ff_hot_low", "ff_wcs", "ss_bcs"]
+    assert corners["ff_hot_low"] == "ff MOS, 1.08 V, 100 C"
