@@ -100,35 +100,38 @@ edge (rst_sync_n), which also opens the integrator switches, and clk0 rises
 one clk period later, so the first period is never short. Conversion starts
 from the zero state of both integrators.
 
-The table below gives the startup bench on commit 1214600 and on the
-signed-off tree (commit 49e3a73, int1 extracted), one `signoff sim` run a
-corner each. It ramps vdd, the references,
-vcm and ibias from zero in 20 ns with rst_n held low and +0.25 FS at the
-input. settle_ns is the last time after the ramp at which any bias node,
+While rst_n is low, a PMOS switch in each OTA also ties the load gates (lg)
+to both sides of the first stage, because the supply ramp leaves lg high and
+its own resistors would bring it down only in about 400 ns. In ota1 the
+switch has 3 k in series, which keeps enough first-stage gain for the hold
+across C1.
+
+The table below gives the startup bench on commit 49e3a73 and with the load
+gate switches (int1 drawn and extracted, one `signoff sim` run a corner
+each, before the commit that added them). It ramps vdd, the references, vcm
+and ibias from zero in 20 ns with rst_n held low and +0.25 FS at the input.
+settle_ns is the last time after the ramp at which any bias node,
 common-mode output or integrator output is more than 5 mV from its final
 value, and hold_mv is the differential output held by the switches.
+startup_settle and reset_hold_int1 are project rows of the sign-off.
 
 ======================  ======  ======  ======  ========
 Figure                  typ     slow    fast    Target
 ======================  ======  ======  ======  ========
-settle_ns, 1214600      140.3   159.3   129.1   200 max
 settle_ns, 49e3a73      403.1   423.7   400.5   200 max
-hold_mv, int1           2.8     9.8     0.6     10 max
-hold_mv, int2           2.8     7.1     1.3
+settle_ns               164.3   123.7   151.7   200 max
+hold_mv, int1           0.46    8.95    -3.11   10 max
+hold_mv, int2           2.29    7.03    -0.22
 ======================  ======  ======  ======  ========
 
-The hold figures are those of commit 49e3a73. Settling is now slower than
-the 200 ns aimed at. At every corner the int2 outputs are the last to enter
-the band, about 400 ns after the ramp at typ, with the int2 common-mode
-output near 320 ns and the int1 common-mode output near 235 ns. The same bench at typ read 219.9 ns with only the noise
-sizing of ota1 and 403.1 ns once the offset sizing of ota2 was added, so
-both resized amplifiers settle more slowly in reset. The loop rows were met
-with the release at 200 ns, but the release must move later, or the two
-common-mode loops must be made faster, and this is in the pending list.
+At typ and fast the int2 outputs are the last to enter the band, because
+the int2 bias charges its large tail and sink gates from the 20 uA
+reference. At the five crossing corners the same bench read 117.5 to
+188.8 ns.
 
 The faults met on the way (the reset switch load on ota1, the slow replica
-and int1 load gates, and the common mode of int2 in reset) have their notes
-in doc/failures.
+and int1 load gates, the common mode of int2 in reset and the load gates of
+the resized OTAs) have their notes in doc/failures.
 
 3.4 Choice of Cc and Rc
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -340,6 +343,5 @@ At the crossing corners ota1's loop UGF falls to 137 MHz at ss, 1.08 V,
 100 C, and its phase margin to 58.3 degrees at ff, 1.32 V, 0 C
 (doc/crossings.rst). ota1 runs from a bias current that is fixed over
 temperature, and no mend was tried in this revision. The shortest delay setting at slow is 0.116 Ts instead of
-0.1 Ts. int1_swing at fast has little margin. The bias and common-mode
-loops settle in about 400 ns after the supply ramp instead of 200 ns
-(Section 3.3). These are listed in the pending list.
+0.1 Ts. int1_swing at fast has little margin. These are listed in the pending
+list.

@@ -147,8 +147,7 @@ test or run that covers it, and its state in this landing.
        vdd, rst_n released after the bias settles, clocks counted from
        the release.
      - stability bench (settled_clock, int1_swing at fast); startup bench.
-     - see 3; start-up slower again since the resizing of this landing
-       (see 4), listed in the pending list
+     - see 3 and 4; startup_settle and reset_hold_int1 are project rows
    * - DR17
      - serious
      - Whole-loop transients stopped with a time step too small at vdd.
@@ -340,11 +339,13 @@ the shortest setting at slow stays near 0.114 Ts. The item is in the
 pending list.
 
 The resizing of ota1 for noise and of ota2 for offset slowed the
-common-mode settling in reset. The startup bench now settles in 403, 424
-and 401 ns at typ, slow and fast (commit 49e3a73), against 140, 159 and
-129 ns before and the 200 ns of DR23, and the benches still release rst_n
-200 ns after the ramp. Every loop row was met with that release. The item
-is in the pending list.
+common-mode settling in reset to 403, 424 and 401 ns at typ, slow and fast
+(commit 49e3a73), because the supply ramp leaves the OTA load gates high
+and they came down only through their resistors. A reset switch from the
+load gates to each side of the first stage, with 3 k in series in ota1,
+brought the startup bench to 164, 124 and 152 ns (failure note on the OTA
+load gates), and the project rows startup_settle (200 ns) and
+reset_hold_int1 (10 mV) now judge it.
 
 The first integrator is drawn by scripts/int1_layout.py and judged by the
 configuration signoff/int1.toml (kind analog: DRC, LVS, extraction and the

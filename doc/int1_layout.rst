@@ -20,8 +20,10 @@ below.
 .. image:: int1_layout.png
    :width: 600
 
-The cell measures 422.0 um x 264.8 um (111,740 um2 of bounding box) at commit
+The cell measured 422.0 um x 264.8 um (111,740 um2 of bounding box) at commit
 49e3a73, with ota1 sized for noise (input pair 128u/0.7u, loads 120u/1.5u).
+The load gate switches of ota1 and their resistors took it to 424.4 um x
+273.2 um (115,939 um2).
 A large part of that box is empty, because both columns are aligned to the
 spine column between them.
 

@@ -51,6 +51,15 @@ xrln    x1n  lg   vss  rppd      w=0.5u  l=77.5u                         $ as xr
 xclp    x1p  lg        cap_cmim  w=9u   l=9u                             $ 0.12 pF, enough above the 40 k x gate pole, less slow tail in the CM loop
 xcln    x1n  lg        cap_cmim  w=9u   l=9u                             $ as xclp
 
+* In reset, lg would settle through the 40 k loads into 3 pF of load gate,
+* which took 150 ns at slow. A switch with 3 k in series ties lg to each side
+* while rst_n is low. The series resistor keeps enough first-stage gain for
+* the hold at fast, where the bare switch left 28 mV across C1.
+xlsp    x1p  rst_n lrp  vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=2            $ a few hundred ohms, small beside xlrp at every corner
+xlrp    lrp  lg   vss  rppd          w=1u   l=11.6u                      $ 3 k
+xlsn    x1n  rst_n lrn  vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=2            $ as xlsp
+xlrn    lrn  lg   vss  rppd          w=1u   l=11.6u                      $ as xlrp
+
 * --------------------------------------------------------------------------
 * ota1 second stage and Miller compensation
 * --------------------------------------------------------------------------
