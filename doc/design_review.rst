@@ -331,12 +331,16 @@ five largest. ota1's input pair is 128u/0.7u, its loads 120u/1.5u, and the
 CMFB trim devices have 3 kOhm of source resistance. The noise row is judged
 on the drawn and extracted int1.
 
-DR20. Two attempts are recorded in the failure note on the shortest delay
-setting. A wider bypass ladder brought the shortest setting to 0.095 Ts at
-slow, but at typ and fast clkd then reached the retiming flip-flop before
-the comparator decision at dsel = 0. The line keeps its narrow ladder, and
-the shortest setting at slow stays near 0.114 Ts. The item is in the
-pending list.
+DR20. Three attempts are recorded in the failure note on the shortest
+delay setting. A wider bypass ladder brought the shortest setting to
+0.095 Ts at slow, but at typ and fast clkd then reached the retiming
+flip-flop before the comparator decision at dsel = 0. A stronger kit
+flip-flop and a wider DAC2 buffer reached 0.106 Ts on a path probe. The
+line and the comparator slow down alike over the corners, and the kit's
+flip-flops take 0.55 ns or more at slow, so 0.1 Ts needs a change of the
+architecture (a faster retiming stage drawn as transistors, or a retiming
+that waits for the decision). The shortest setting at slow stays near
+0.116 Ts, and the item is in the pending list.
 
 The resizing of ota1 for noise and of ota2 for offset slowed the
 common-mode settling in reset to 403, 424 and 401 ns at typ, slow and fast

@@ -134,6 +134,60 @@ the line alone. The path after clkd (flip-flop and DAC2 buffer and switch)
 must become shorter, or the retiming must wait for the comparator
 decision rather than for a fixed delay. Neither was tried here.
 
+Third attempt
+-------------
+
+The third attempt left the line alone and looked at the path behind it. A
+probe deck (not a project bench) took the ctrl bench deck that signoff sim
+wrote on commit ee4fa16, replaced its ideal line by the delay line at
+dsel = 0, and timed each stage at the half-supply crossing of clk0, clkd,
+q, dout, the DAC2 switch gate (d2_g) and the DAC2 output difference. The
+comparator input was +-10 mV. The table gives the two edges of dout at
+slow, in ps, with the kit flip-flops and buffers as they are and with three
+changes: the retiming flip-flop as sg13g2_dfrbp_2 (A), A with the first
+stage of the DAC2 buffer and of its stop copy doubled to 2u and 4u (B), and
+B with the flip-flop replaced by the latch sg13g2_dlhr_1 (L).
+
+========================  ==========  ==========  ==========  ==========
+Stage at slow (ps)        present     A           B           L
+========================  ==========  ==========  ==========  ==========
+clk0 to clkd              824, 825    824, 825    823, 825    818, 819
+clk0 to q                 414, 519    414, 518    414, 519    417, 522
+clkd to dout              618, 557    614, 548    630, 560    660, 592
+dout to d2_g              262, 223    198, 177    168, 152    234, 202
+d2_g to DAC2 output       88, 100     84, 69      77, 63      80, 166
+total                     1793, 1705  1720, 1619  1698, 1600  1792, 1779
+========================  ==========  ==========  ==========  ==========
+
+B comes to 1.65 ns on the mean of the two edges, 0.106 Ts, against the
+1.5625 ns of 0.1 Ts. The kit's flip-flops and latches take 0.55 to 0.66 ns
+from clock to output at this corner, and the latch is no faster.
+
+The rest must come from the line, which is bounded at fast. The same probe
+with the present line gave the margins below between the comparator
+decision (q) and clkd, for the two edges.
+
+========  ===========  ============  ============
+Corner    clk0 to q    clk0 to clkd  margin
+========  ===========  ============  ============
+typ       234, 302     461, 462      227, 160
+fast      142, 197     287, 287      145, 91
+slow      414, 519     824, 825      410, 306
+========  ===========  ============  ============
+
+From fast to slow the line slows down by a factor of 2.87 and the
+comparator by 2.6 to 2.9, so the line cannot be shortened at slow alone.
+With B, the mean at slow reaches 1.5625 ns only if clkd comes about 87 ps
+earlier at slow, which is 30 ps at fast, leaving 61 ps for the setup of the
+flip-flop behind a 10 mV decision on the late edge. That is too little for
+a decision that slows down further with smaller inputs, so the three
+changes were not made, and the item stays in the pending list with the figure of the
+sign-off run. Reaching 0.1 Ts at slow needs a change of the architecture:
+a retiming stage faster than the kit's flip-flops, drawn as transistors
+next to the DAC, or a retiming that waits for the comparator decision at
+the shortest settings, which gives up part of the independence of tau_d
+from the comparator.
+
 Present state
 -------------
 
