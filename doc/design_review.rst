@@ -172,7 +172,7 @@ test or run that covers it, and its state in this landing.
      - The shortest delay setting at slow is 0.115 Ts.
      - Shorten the fixed part of the delay path.
      - delay probe at slow.
-     - open, two attempts (see 4), listed in the pending list
+     - open, three attempts (see 4), listed in the pending list
    * - DR21
      - moderate
      - residue_pct and the charge in quiet periods disagree.
