@@ -339,9 +339,14 @@ The model, the control-logic bench, the flow of the control logic and
 their planted faults are not built. Every row that they judge stands in the
 pending list.
 
-At the crossing corners ota1's loop UGF falls to 137 MHz at ss, 1.08 V,
-100 C, and its phase margin to 58.3 degrees at ff, 1.32 V, 0 C
+At the crossing corners ota1's loop UGF falls to 136 MHz at ss, 1.08 V,
+100 C, and its phase margin to 58.1 degrees at ff, 1.32 V, 0 C
 (doc/crossings.rst). ota1 runs from a bias current that is fixed over
-temperature, and no mend was tried in this revision. The shortest delay setting at slow is 0.116 Ts instead of
-0.1 Ts. int1_swing at fast has little margin. These are listed in the pending
-list.
+temperature, and no mend was tried in this revision. The shortest delay
+setting at slow is 0.116 Ts instead of 0.1 Ts, and three attempts show that
+it needs a faster retiming stage than the kit's flip-flops. These are listed
+in the pending list.
+
+int1_swing at fast is met, but its peak comes from a rare excursion of the
+bit pattern, which read between 66 and 80 % over small changes of the loop
+(failure note on the int1 swing at fast).
