@@ -59,10 +59,10 @@ test:
 loop: logic
 	signoff sim signoff/meitrak.toml sine --corner typ --samples 0
 
-# Design benches that no row of the specification names, so the sign-off
-# run leaves them out: start-up, comparator, compensation block, delay
-# line, control logic and the loop pilot.
-BLOCKS := startup comparator comp_block dline ctrl pilot
+# Design benches that no row names, so the sign-off run leaves them out:
+# comparator, compensation block, delay line, control logic and the loop
+# pilot.
+BLOCKS := comparator comp_block dline ctrl pilot
 
 # One corner a run: with several corners at once, signoff looks for a
 # schematic of eld_ctrl for the ctrl deck instead of its netlist.

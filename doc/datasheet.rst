@@ -106,9 +106,9 @@ its own resistors would bring it down only in about 400 ns. In ota1 the
 switch has 3 k in series, which keeps enough first-stage gain for the hold
 across C1.
 
-The table below gives the startup bench on commit 49e3a73 and with the load
-gate switches (int1 drawn and extracted, one `signoff sim` run a corner
-each, before the commit that added them). It ramps vdd, the references, vcm
+The table below gives the startup bench in the sign-off run of commit
+49e3a73 and in that of commit 20ac4ea, with the load gate switches (int1
+drawn and extracted). It ramps vdd, the references, vcm
 and ibias from zero in 20 ns with rst_n held low and +0.25 FS at the input.
 settle_ns is the last time after the ramp at which any bias node,
 common-mode output or integrator output is more than 5 mV from its final
@@ -119,7 +119,7 @@ startup_settle and reset_hold_int1 are project rows of the sign-off.
 Figure                  typ     slow    fast    Target
 ======================  ======  ======  ======  ========
 settle_ns, 49e3a73      403.1   423.7   400.5   200 max
-settle_ns               164.3   123.7   151.7   200 max
+settle_ns, 20ac4ea      164.3   123.7   151.7   200 max
 hold_mv, int1           0.46    8.95    -3.11   10 max
 hold_mv, int2           2.29    7.03    -0.22
 ======================  ======  ======  ======  ========
@@ -127,7 +127,7 @@ hold_mv, int2           2.29    7.03    -0.22
 At typ and fast the int2 outputs are the last to enter the band, because
 the int2 bias charges its large tail and sink gates from the 20 uA
 reference. At the five crossing corners the same bench read 117.5 to
-188.8 ns.
+188.8 ns (doc/crossings.rst, commit 1a22c35).
 
 The faults met on the way (the reset switch load on ota1, the slow replica
 and int1 load gates, the common mode of int2 in reset and the load gates of
@@ -194,14 +194,14 @@ resistors and one input device, each with 13.2 to 14.3 % of the power. The
 devices of int2, the comparator and eld_comp add less than 0.1 uVrms at the
 int1 output, where the bench takes its figure. The switched kT/C of Cc does
 not appear in .noise and must be added by the model. In the sign-off run of
-commit 49e3a73, on the drawn and extracted int1, the noise row read 24.6,
+commit 20ac4ea, on the drawn and extracted int1, the noise row read 24.6,
 24.4 and 27.0 uVrms at typ, slow and fast.
 
 4. Block characteristics
 ------------------------
 
 The figures in this section come from the block benches of the sign-off
-run of commit 49e3a73, with int1 drawn and extracted (capacitance only) and
+run of commit 20ac4ea, with int1 drawn and extracted (capacitance only) and
 the other blocks as schematics with estimated wire loads. The loop gains
 and margins are taken by Tian's method with the loop opened at the split
 ports of each integrator and every load in place, the int2 summing nodes
@@ -211,20 +211,20 @@ loaded by eld_comp with md asserted.
 Figure                     typ     slow    fast    Limit
 =========================  ======  ======  ======  ===========
 ota1 DC gain (dB)          59.6    58.6    59.1    55 min
-int1 loop UGF (MHz)        209     214     174     150 min
-int1 loop PM (deg)         66.3    67.8    65.0    60 min
-int1 CM loop PM (deg)      54.9    57.2    53.0    45 min
+int1 loop UGF (MHz)        208     212     173     150 min
+int1 loop PM (deg)         65.9    67.4    64.6    60 min
+int1 CM loop PM (deg)      53.6    55.8    51.8    45 min
 ota2 DC gain (dB)          62.2    61.0    61.9
-int2 loop UGF (MHz)        145     158     121
-int2 loop PM (deg)         71.7    73.8    67.9    60 min
-int2 CM loop PM (deg)      53.9    56.4    54.2    45 min
+int2 loop UGF (MHz)        145     157     121
+int2 loop PM (deg)         71.6    73.8    67.8    60 min
+int2 CM loop PM (deg)      53.8    56.4    54.1    45 min
 replica loop PM (deg)      65.8    65.6    69.2    60 min
 noise, 100 Hz-500 kHz      24.6    24.4    27.0    40 max
 (uVrms, input-referred)
 =========================  ======  ======  ======  ===========
 
 Ten mismatch samples of the ota1 bench at typ gave a gain of 59.50 to
-59.58 dB, a UGF of 198 to 217 MHz and a phase margin of 65.5 to 67.0
+59.65 dB, a UGF of 193 to 218 MHz and a phase margin of 65.1 to 67.1
 degrees. ota2's input offset is 0.39 mV (one sigma, ten samples of the ota2
 bench at typ, commit 1c787e9, schematic). Its pair was widened and
 lengthened for that offset, which lowered the int2 loop UGF from about
@@ -242,7 +242,7 @@ figures in the block notes (doc/quantizer_blocks.rst).
 -----------------------------
 
 The figures in this section come from the whole loop on transistors in the
-sign-off run of commit 49e3a73 (int1 drawn and extracted, the other blocks
+sign-off run of commit 20ac4ea (int1 drawn and extracted, the other blocks
 schematics with estimated wire loads, control logic as the synthesised
 sg13g2 netlist). Each loop bench first measures the loop delay of the
 single delay sections on the quantizer path alone and picks the dsel code
@@ -256,22 +256,26 @@ Figure                             typ      slow     fast     Limit
 =================================  =======  =======  =======  ===========
 dsel code                          21       12       26
 tau_d (Ts)                         0.504    0.516    0.502    0.45 to 0.55
-tau_d spread over the run (ps)     42       76       22
-weighted mean error (FS)           0.0005   0.0010   0.0011   0.02 max
-int1 peak, share of swing (%)      52.8     50.7     78.5     80 max
-int2 peak, share of swing (%)      24.6     21.1     30.3     80 max
+tau_d spread over the run (ps)     43       76       22
+weighted mean error (FS)           0.0005   0.0011   0.0013   0.02 max
+int1 peak, share of swing (%)      53.5     48.7     67.6     80 max
+int2 peak, share of swing (%)      24.9     20.6     28.6     80 max
 int1 linear swing (V, diff.)       +-0.57   +-0.52   +-0.61
 int2 linear swing (V, diff.)       +-0.61   +-0.55   +-0.70
-first clock inside 50 % of swing   285      104      277
+first clock inside 50 % of swing   285      0        277
 =================================  =======  =======  =======  ===========
 
 The last line is the clock from which both integrators stay inside half
 of their linear swing. int1 passes half of its swing in normal operation
 with this input at every corner, so the line shows the last such peak and
-not a recovery from reset. The int1 peak at fast is one rare excursion of
-the bit pattern. Over small changes of the loop it read between 66 and
-80 % (failure note on the int1 swing at fast), so this row has little
-margin at fast.
+not a recovery from reset. At typ the int1 peak of each group of eight
+clocks lies between 36 and 54 % over the whole run, and it is 50.5 % in
+the first eight clocks after the release, so the loop starts in its steady
+state (stability run at typ with the circuit of commit 20ac4ea, read from
+its waveform). The int1 peak at fast comes from rare excursions of the bit
+pattern. Over small changes of the loop it read between 66 and 80 %
+(failure note on the int1 swing at fast), 67.6 % in this run, so this row
+has little margin at fast.
 
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
 0.5 Ts in one run with a -6 dBFS sine at the input, and integrates the
@@ -284,20 +288,20 @@ run.
 =============================  ========  ========  ========  ========
 Figure                         typ       slow      fast      Limit
 =============================  ========  ========  ========  ========
-charge error, worst (%)        4.17      5.14      2.99      10 max
-rise / fall mean error (%)     -0.70 /   -2.27 /   +1.17 /
-                               -1.61     -2.69     -0.03
-t_off (ps)                     +9        -42       +39
-g (%)                          -0.61     -3.13     +2.22
+charge error, worst (%)        4.06      5.16      3.07      10 max
+rise / fall mean error (%)     -0.59 /   -2.27 /   +1.25 /
+                               -1.52     -2.68     +0.08
+t_off (ps)                     +9        -57       +40
+g (%)                          -0.52     -3.50     +2.34
 shortest setting (Ts)          0.108     0.116     0.094
 longest setting (Ts)           0.505     0.518     0.503
-dump time constant (ns)        0.81      1.38      0.90
+dump time constant (ns)        0.81      1.35      0.90
 residue at next clk0 (%)       0.11      1.45      0.17
-I_DAC2 (uA)                    3.14      2.90      3.36
+I_DAC2 (uA)                    3.14      2.90      3.35
 =============================  ========  ========  ========  ========
 
 Three mismatch samples at typ, run at the settings nearest 0.1 and 0.5 Ts,
-gave 1.38, 3.04 and 8.03 %. The third has g = -4.7 %, a ratio error of the
+gave 2.87, 1.36 and 7.39 %. The third has g = -5.0 %, a ratio error of the
 sources and sinks, whose threshold mismatch is the largest of the mirrors.
 The sweep cannot start at 0.1 Ts at slow, where the shortest setting is
 0.116 Ts. The history of the figure is in doc/failures.
@@ -313,7 +317,7 @@ specification, which the model must give.
 =============================  =========  ========
 Figure                         typ        Limit
 =============================  =========  ========
-SINAD of the short record      52.5 dB    40 min
+SINAD of the short record      54.2 dB    40 min
 power (vdd, vrefp and vrefn)   1.87 mW    5 max
 tau_d at dsel = 21             0.504 Ts
 =============================  =========  ========

@@ -359,3 +359,8 @@ halved ota1 Miller capacitor (caught by ota1_pm) and a crossed drain in the
 common-centroid input pair of the layout script (caught by LVS). The block
 benches were also run at the crossing corners, and doc/crossings.rst gives
 the results.
+
+DR23. The sign-off run of commit 20ac4ea (`.ci/run` on a clean clone with
+an empty HOME, restricted to two cores) took 98 minutes, and its loop runs
+took 189 CPU minutes in all and at most 32 for one run (simulation cost
+document).

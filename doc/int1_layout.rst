@@ -107,6 +107,10 @@ In the sign-off run of commit 49e3a73 (`.ci/run` on a clean clone) the
 same configuration ended in SIGNOFF PASS again, with the resized ota1. Its
 noise row read 24.59, 24.38 and 26.98 uVrms at typ, slow and fast on the
 extracted int1, and the planted layout fault was caught by LVS.
+The sign-off run of commit 20ac4ea, with the load gate switches of ota1 and
+their resistors placed by the same script, ended in SIGNOFF PASS as well,
+with the noise row at 24.59, 24.38 and 26.98 uVrms and the layout fault
+caught by LVS.
 
 The noise row uses benches/int1_noise.sp. It holds the extracted int1 alone,
 loaded by the int2 input resistors (2 x 21 k a side) to a node at vcm, and

@@ -87,42 +87,40 @@ of the quantizer path alone, and the stability bench sweeps both
 integrators at DC for their linear swing.
 
 The table below gives the CPU time of every loop run in the sign-off run of
-commit 49e3a73 (`.ci/run` on a clean clone on eight cores, int1 extracted,
-with two other simulations sharing the machine), and of commit 5d6c047
-before it (two cores, schematic int1). It includes the delay probe and, for
-stability, the swing sweeps.
+commit 20ac4ea (`.ci/run` on a clean clone, restricted to two cores, int1
+extracted with the load gate switches), and of commit 49e3a73 before it
+(eight cores, two other simulations sharing the machine). It includes the
+delay probe and, for stability, the swing sweeps.
 
 =======================  ==================  ==================  ==================
 Bench                    typ (s)             slow (s)            fast (s)
 =======================  ==================  ==================  ==================
-stability                1664 (was 1271)     1520 (was 1134)     1794 (was 1243)
-comp                     888 (was 641)       805 (was 577)       949 (was 674)
-comp mismatch samples    476, 510, 494
-                         (were 356, 353,
-                         350)
-sine                     1137 (was 893)
+stability                1616 (was 1664)     1553 (was 1520)     1902 (was 1794)
+comp                     1012 (was 888)      998 (was 805)       1217 (was 949)
+comp mismatch samples    642, 670, 673
+                         (were 476, 510,
+                         494)
+sine                     1058 (was 1137)
 =======================  ==================  ==================  ==================
 
-The loop runs took 10235 CPU seconds (171 minutes) in all, against 7492
-before, and the longest run 30 minutes, within the budget of 200 minutes in
-all and 60 for one run. Each run took 27 to 44 % more CPU time than
-before, with the extracted int1 and the larger devices of ota1 and ota2.
-The two runs shared their machines differently, so the ratio is not a clean
-measure of the circuit alone. Joining the fingers of the extracted int1
-kept the increase down (int1 layout datasheet, Section 5).
+The loop runs took 11340 CPU seconds (189 minutes) in all, against 10235
+before, and the longest run 32 minutes, within the budget of 200 minutes in
+all and 60 for one run. The comp runs took 14 to 35 % more CPU time than in
+the eight-core run, while stability and sine moved by 7 % or less. The
+circuit gained only four switches and two resistors, and the cause of the
+difference in the comp runs was not looked into. Joining the fingers of the
+extracted int1 keeps the cost down (int1 layout datasheet, Section 5).
 
 4. Two-core run
 ---------------
 
-The `.ci/run` of commit 5d6c047 on a clean clone with an empty HOME,
-restricted to two cores by `taskset -c 0,1`, finished in 3812 s (64
-minutes) with exit status 0. Other simulations shared the machine on the
-remaining cores. It ended in SIGNOFF OPEN with every failure on the pending
-list. The lock check had no shared folder beside that clone and was not
-applicable there.
+The `.ci/run` of commit 20ac4ea on a clean clone with an empty HOME,
+restricted to two cores by `taskset -c 0,1`, finished in 5890 s (98
+minutes) with exit status 0, against the 110 minutes aimed at and the 120
+that CI has. No other simulation ran on the machine during the loop runs.
+signoff/int1.toml ended in SIGNOFF PASS and signoff/meitrak.toml in SIGNOFF
+OPEN with 21 of 28 items met, every open item on the pending list. The lock
+check had no shared folder beside that clone and was not applicable there.
 
-The run of commit 49e3a73 was made on eight cores only and took 1991 s. It
-was not repeated on two cores. Scaled by its loop CPU time, the two-core run
-would take about 64 x 10235 / 7492 = 87 minutes, plus the int1
-configuration (under a minute) and the Miller fault (three short ota1
-runs), which is under the 110 minutes aimed at but has not been measured.
+The earlier two-core run, of commit 5d6c047 with a schematic int1, took
+3812 s (64 minutes).

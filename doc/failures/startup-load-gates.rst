@@ -93,3 +93,6 @@ little: ota1 59.56 dB, 207.8 MHz and 65.9 degrees (59.6 dB, 209 MHz and
 bench at typ read a mean error of 0.00048 FS, int1_swing 53.5 % and
 int2_swing 24.9 %. The other corners of these benches were left to the
 sign-off run.
+
+The sign-off run of commit 20ac4ea gave the same startup figures at typ,
+slow and fast, and met every block and loop row at every corner.

@@ -31,57 +31,58 @@ cells and simulated as their transistors inside the loop. The datasheet is
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit 49e3a73
-(`.ci/run` on a clean clone with an empty HOME, on this 8-core machine).
-int1 is the drawn layout, extracted (capacitance only) with its fingers
-joined, in every bench. The other blocks are schematics with estimated wire
-loads, and the control logic is its synthesised netlist. Rows that are not
-met, and every part not built yet (the model, the logic bench, the flow and
-their planted faults), are listed in `signoff/pending` with their reasons.
+The table below holds the figures of the sign-off run of commit 20ac4ea
+(`.ci/run` on a clean clone with an empty HOME, restricted to two cores of
+this machine by `taskset -c 0,1`). int1 is the drawn layout, extracted
+(capacitance only) with its fingers joined, in every bench. The other blocks
+are schematics with estimated wire loads, and the control logic is its
+synthesised netlist. Rows that are not met, and every part not built yet
+(the model, the logic bench, the flow and their planted faults), are listed
+in `signoff/pending` with their reasons.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | ota1_gain (dB) | 55 min | 59.6 | 58.6 | 59.1 |
-| ota1_ugf (MHz) | 150 min | 209 | 214 | 174 |
-| ota1_pm (deg) | 60 min | 66.3 | 67.8 | 65.0 |
-| ota2_pm (deg) | 60 min | 71.7 | 73.8 | 67.9 |
-| cmfb1_pm / cmfb2_pm (deg) | 45 min | 54.9 / 53.9 | 57.2 / 56.4 | 53.0 / 54.2 |
+| ota1_ugf (MHz) | 150 min | 208 | 212 | 173 |
+| ota1_pm (deg) | 60 min | 65.9 | 67.4 | 64.6 |
+| ota2_pm (deg) | 60 min | 71.6 | 73.8 | 67.8 |
+| cmfb1_pm / cmfb2_pm (deg) | 45 min | 53.6 / 53.8 | 55.8 / 56.4 | 51.8 / 54.1 |
 | replica_pm (deg) | 60 min | 65.8 | 65.6 | 69.2 |
 | noise (uVrms, 100 Hz to 500 kHz, .noise estimate) | 40 max | 24.6 | 24.4 | 27.0 |
-| dc_tracking (FS) | 0.02 max | 0.0005 | 0.0010 | 0.0011 |
-| int1_swing / int2_swing (%) | 80 max | 52.8 / 24.6 | 50.7 / 21.1 | 78.5 / 30.3 |
+| dc_tracking (FS) | 0.02 max | 0.0005 | 0.0011 | 0.0013 |
+| int1_swing / int2_swing (%) | 80 max | 53.5 / 24.9 | 48.7 / 20.6 | 67.6 / 28.6 |
 | loop_delay (Ts) | 0.45 to 0.55 | 0.504 | 0.516 | 0.502 |
-| comp_charge (%, worst setting and category) | 10 max | 4.17 | 5.14 | 2.99 |
-| comp_charge_mismatch (%, typ samples 1 to 3) | 10 max | 1.38 / 3.04 / 8.03 | | |
-| function_typ, SINAD of 160 clocks, -6 dBFS (dB) | 40 min | 52.5 | | |
+| comp_charge (%, worst setting and category) | 10 max | 4.06 | 5.16 | 3.07 |
+| comp_charge_mismatch (%, typ samples 1 to 3) | 10 max | 2.87 / 1.36 / 7.39 | | |
+| function_typ, SINAD of 160 clocks, -6 dBFS (dB) | 40 min | 54.2 | | |
 | power (mW) | 5 max | 1.87 | | |
+| startup_settle (ns, project row) | 200 max | 164.3 | 123.7 | 151.7 |
+| reset_hold_int1 (mV, project row) | -10 to 10 | 0.46 | 8.95 | -3.11 |
 
 Every transistor row of the specification is met at every corner. Ten
 mismatch samples of ota1 at typ met every ota1 row (gain 59.50 dB, UGF
-198 MHz and phase margin 65.5 deg at the worst). The noise stretch row
+193 MHz and phase margin 65.1 deg at the worst). The noise stretch row
 (25 uVrms) is missed at fast. `signoff run signoff/int1.toml` ends in
 SIGNOFF PASS: the drawn int1 has no DRC error, matches its schematic, and
 holds the noise row alone (kind analog). Both planted faults of this
 revision are caught: the halved ota1 Miller capacitor by ota1_pm, and a
 crossed drain of the common-centroid input pair by LVS.
 
-int1_swing at fast is met with little margin. Its peak comes from one rare
-excursion of the bit pattern, which read between 66 and 80 % over small
-changes of the loop (failure note on the int1 swing at fast). The block
-benches at the crossing corners (doc/crossings.rst) found ota1's loop UGF
-under 150 MHz at ss, 1.08 V, 100 C and its phase margin under 60 deg at
-ff, 1.32 V, 0 C. Both are listed in `signoff/pending`, with the shortest
-delay setting at slow (0.116 Ts against 0.10 Ts) and the start-up, which
-now settles in about 400 ns after the supply ramp instead of 200 ns since
-ota1 and ota2 were resized.
+The shortest delay setting at slow is 0.116 Ts against 0.10 Ts, and three
+recorded attempts show that it needs a retiming stage faster than the kit's
+flip-flops (failure note on the shortest setting). The block benches at the
+crossing corners (doc/crossings.rst) found ota1's loop UGF under 150 MHz at
+ss, 1.08 V, 100 C and its phase margin under 60 deg at ff, 1.32 V, 0 C, and
+the compensation block bench above 10 % at ff, 1.08 V, 100 C. These are
+listed in `signoff/pending`. int1_swing at fast is met, but its peak comes
+from rare excursions of the bit pattern (failure note on the int1 swing at
+fast).
 
 Every loop run finished on its first try. The CPU seconds of the loop runs
-in that run were: stability 1664 (typ), 1520 (slow) and 1794 (fast), comp
-888, 805 and 949, the three comp mismatch samples 476, 510 and 494, and
-sine 1137 at typ, 10235 s in all (171 minutes). The whole `.ci/run` took
-33 minutes on eight cores, with another run of two simulations sharing the
-machine. It was not repeated on two cores in this revision (see the
-simulation cost document).
+in that run were: stability 1616 (typ), 1553 (slow) and 1902 (fast), comp
+1012, 998 and 1217, the three comp mismatch samples 642, 670 and 673, and
+sine 1058 at typ, 11340 s in all (189 minutes). The whole `.ci/run` took
+5890 s (98 minutes) on the two cores.
 
 ## Use
 
@@ -95,9 +96,9 @@ The unit tests of the measurement code run with:
 
     make test
 
-`make blocks` runs the design benches that no row names (start-up,
-comparator, compensation block, delay line, control logic and the loop
-pilot) at typ, slow and fast. `make crossings` runs every block bench at the
+`make blocks` runs the design benches that no row names (comparator,
+compensation block, delay line, control logic and the loop pilot) at typ,
+slow and fast. `make crossings` runs every block bench at the
 crossing corners and writes doc/crossings.rst. `make layout` draws int1 into
 build/ and extracts it, and is part of `make all`.
 
