@@ -52,8 +52,8 @@ xclp    x1p  lg        cap_cmim  w=9u   l=9u                             $ 0.12 
 xcln    x1n  lg        cap_cmim  w=9u   l=9u                             $ as xclp
 
 * In reset, lg would settle through the 40 k loads into 3 pF of load gate,
-* which kept int1 out of its 5 mV band for 240 ns after the supply ramp at
-* typ and slow. A switch with 3 k in series ties lg to each side
+* which kept int1 out of its 5 mV band for 220 to 240 ns after the supply
+* ramp at typ and slow. A switch with 3 k in series ties lg to each side
 * while rst_n is low. The series resistor keeps enough first-stage gain for
 * the hold at fast, where the bare switch left 28 mV across C1.
 xlsp    x1p  rst_n lrp  vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=2            $ a few hundred ohms, small beside xlrp at every corner

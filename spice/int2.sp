@@ -56,9 +56,9 @@ xm4n    x1n  cmg  vdd  vdd  sg13_lv_pmos  w=16u  l=1u    ng=4            $ as xm
 xrlp    x1p  lg   vss  rppd      w=0.5u  l=200u                          $ 100 k, no bypass capacitor because it cost ota2 margin
 xrln    x1n  lg   vss  rppd      w=0.5u  l=200u                          $ as xrlp
 
-* In reset the 100 k loads and the 1 pF of load gate left lg 0.2 V high for
-* 400 ns after the supply ramp. A switch ties lg to each side while rst_n is
-* low. An 8u switch with 3 k or 6 k in series settled slower at slow.
+* In reset the 100 k loads and the 1 pF of load gate left lg 0.2 V high
+* after the supply ramp, and the outputs settled 400 ns later. A switch ties
+* lg to each side while rst_n is low. An 8u switch with 3 k or 6 k in series settled slower at slow.
 xlsp    x1p  rst_n lg   vdd  sg13_lv_pmos  w=2u   l=0.13u                $ a few k, the hold stays within 3 mV at typ
 xlsn    x1n  rst_n lg   vdd  sg13_lv_pmos  w=2u   l=0.13u                $ as xlsp
 
