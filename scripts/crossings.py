@@ -49,8 +49,11 @@ def read_corners(path=CONFIG):
     corners = {}
     for corner in entries:
         text = f"{corner['process']} MOS, {corner['vdd']:.2f} V, {corner['temp']} C"
-        if "res" in corner:
-            text += f", res and cap {corner['res']}"
+        res, cap = corner.get("res"), corner.get("cap")
+        if res and res == cap:
+            text += f", res and cap {res}"
+        else:
+            text += "".join(f", {name} {value}" for name, value in (("res", res), ("cap", cap)) if value)
         corners[corner["name"]] = text
     return corners
 

@@ -65,6 +65,9 @@ def test_corners_come_from_the_configuration(tmp_path):
     assert crossings.read_corners(config) == {
         "ss_hot": "ss MOS, 1.08 V, 100 C",
         "ff_wcs": "ff MOS, 1.32 V, 100 C, res and cap wcs"}
+    config.write_text('[[corner]]\nname = "mixed"\nprocess = "ff"\nvdd = 1.32\ntemp = 100\n'
+                      'res = "wcs"\ncap = "bcs"\n')
+    assert crossings.read_corners(config) == {"mixed": "ff MOS, 1.32 V, 100 C, res wcs, cap bcs"}
     config.write_text('include = "x.toml"\n')
     with pytest.raises(crossings.CrossingError):
         crossings.read_corners(config)
