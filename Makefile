@@ -56,7 +56,7 @@ doc/int1_layout.png: build/int1.gds scripts/layout_png.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-loop: logic
+loop: logic layout
 	signoff sim signoff/meitrak.toml sine --corner typ --samples 0
 
 # Design benches that no row names, so the sign-off run leaves them out:
@@ -66,7 +66,7 @@ BLOCKS := comparator comp_block dline ctrl pilot
 
 # One corner a run: with several corners at once, signoff looks for a
 # schematic of eld_ctrl for the ctrl deck instead of its netlist.
-blocks: logic
+blocks: logic layout
 	for corner in typ slow fast; do \
 	  signoff sim signoff/meitrak.toml $(BLOCKS) --corner $$corner --samples 0 \
 	    --out build/blocks/$$corner || exit 1; \

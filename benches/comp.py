@@ -13,10 +13,10 @@ from meitrak import loop
 TARGETS = (0.1, 0.2, 0.3, 0.4, 0.5)
 SAMPLE_TARGETS = (0.1, 0.5)
 SETTLE = 16
-PER_SETTING = 24
+PER_SETTING = 16
 AMPLITUDE_FS = 0.5
 FULL_SCALE = 0.5
-FREQUENCY = FS / 256
+FREQUENCY = FS / 32
 RC_NODES = ("xdut.xcomp.ccp", "xdut.xcomp.mxp", "xdut.xcomp.ccn", "xdut.xcomp.mxn")
 
 
@@ -93,9 +93,14 @@ def main():
                       for i in range(1, len(codes))]
     steps = list(zip(starts, codes))
     clocks = SETTLE + len(codes) * PER_SETTING
+    # The sine crosses zero in the middle of every setting, so that each
+    # setting sees runs of both bits and every category of transition.
     half = AMPLITUDE_FS * FULL_SCALE / 2
-    table = loop.run_loop(corner, "comp", f"sin({corner.vcm} {half} {FREQUENCY})",
-                          f"sin({corner.vcm} {-half} {FREQUENCY})", steps, clocks,
+    middle = loop.first_clock() + (SETTLE + PER_SETTING / 2) * TS
+    phase = -360 * ((FREQUENCY * middle) % 1)
+    sine = f"{FREQUENCY} 0 0 {phase:.3f}"
+    table = loop.run_loop(corner, "comp", f"sin({corner.vcm} {half} {sine})",
+                          f"sin({corner.vcm} {-half} {sine})", steps, clocks,
                           extra_nodes=RC_NODES + ("xdut.s2p", "xdut.s2n"), minutes=60)
 
     time = table["time"]
@@ -142,12 +147,14 @@ def main():
         print(f"{name}: " + ("none" if value is None else f"{100 * value:+.2f} %"), flush=True)
 
     per_setting = {}
+    coverage = {}
     setting_delays = []
     setting_charges = []
     for index, code in enumerate(codes):
         mine = record & (setting == index)
         tau = delays[mine & (delays > 0)]
         part = measure.charge_categories(bits[:periods][mine], charges[mine], expected[mine])
+        coverage[code] = measure.category_counts(bits[:periods][mine])
         if tau.size == 0 or all(value is None for value in part.values()):
             print(f"code {code}: no transition inside the setting", flush=True)
             continue
@@ -158,6 +165,9 @@ def main():
         name, value = measure.worst_category(part)
         print(f"code {code}: tau_d {np.mean(tau) / TS:.3f} Ts, worst {name} {100 * value:+.2f} %",
               flush=True)
+    for code, counts in coverage.items():
+        print(f"code {code}: " + ", ".join(f"{n} {c}" for n, c in counts.items()), flush=True)
+    measure.check_coverage(coverage)
     worst_code, worst_name, worst = measure.worst_setting(per_setting)
     print(f"worst: code {worst_code}, {worst_name}", flush=True)
 

@@ -86,13 +86,17 @@ def loop_delays(table, corner, after=None):
 
 # ---- delay trim -----------------------------------------------------------
 
-PROBE_CODES = (0, 1, 2, 4, 8, 16)
-PROBE_PERIODS = 3
-PROBE_SETTLE = 3
+# Each section's chain is always driven. The codes run from the longest
+# section down, so that the section under test saw the same previous edge
+# as with its code held, and the slow cap nodes of section 4 are not
+# shortened by a late previous fall.
+PROBE_CODES = (0, 16, 8, 4, 2, 1)
+PROBE_SETTLE = 1
+PROBE_BASE = 2
 
 # The path has no integrator and no bias to wait for, so its reset ends
-# early, in the clk low phase before the fifth clk edge.
-PATH_RELEASE = CLOCK_START + 30e-9
+# early, in the clk low phase before the third clk edge.
+PATH_RELEASE = CLOCK_START + 12e-9
 
 
 def run_path(corner, name, dsel, clocks, minutes=20):
@@ -128,18 +132,24 @@ def run_path(corner, name, dsel, clocks, minutes=20):
 
 
 def probe_delays(corner):
-    """Loop delay of each single section in one run; other codes add them up."""
-    starts = [0.0] + [first_clock(PATH_RELEASE) + (PROBE_SETTLE + i * PROBE_PERIODS - 0.5) * TS
-                      for i in range(1, len(PROBE_CODES))]
-    table = run_path(corner, "probe", list(zip(starts, PROBE_CODES)),
-                     PROBE_SETTLE + len(PROBE_CODES) * PROBE_PERIODS)
-    edges = clock_edges(table, corner)
-    dacs = dac_edges(table)
-    measured = {}
-    for i, code in enumerate(PROBE_CODES):
-        first = PROBE_SETTLE + i * PROBE_PERIODS + 1
-        ours = edges[first:first + PROBE_PERIODS - 1]
-        measured[code] = float(np.mean(measure.loop_delays(ours, dacs, TS)))
+    """Loop delay of each single section in one run; other codes add them up.
+
+    Code 0 takes two periods, one of each bit direction, and every other code
+    one period. dsel moves a quarter period before its clk0 edge, when clk0 is
+    low and the comparator holds the bit that dout already carries, so an
+    edge that the change makes on clkd cannot move dout.
+    """
+    periods = PROBE_SETTLE + PROBE_BASE + len(PROBE_CODES) - 1
+    first = first_clock(PATH_RELEASE)
+    steps = [(0.0, PROBE_CODES[0])]
+    for i, code in enumerate(PROBE_CODES[1:]):
+        steps.append((first + (PROBE_SETTLE + PROBE_BASE + i - 0.25) * TS, code))
+    table = run_path(corner, "probe", steps, periods)
+    edges = clock_edges(table, corner)[PROBE_SETTLE:periods]
+    delays = measure.loop_delays(edges, dac_edges(table), TS)
+    if delays.size != edges.size:
+        raise BenchError(f"{edges.size - delays.size} probe periods without a DAC edge")
+    measured = measure.probe_code_delays(delays, PROBE_CODES, PROBE_BASE)
     return measure.predict_codes(measured), measured, table["cpu_s"]
 
 

@@ -137,6 +137,29 @@ def loop_delays(clock_edges, dac_edges, period):
     return np.array(delays)
 
 
+def probe_code_delays(delays, codes, base_periods):
+    """Delay of each probed code, from one period a code after the base code.
+
+    delays[k] is the loop delay of period k of the probe. The bit toggles in
+    every period, so periods of equal parity share the edge direction. The
+    first base_periods periods run codes[0], and each later code runs one
+    period, whose step over the base is taken against the base period of the
+    same direction.
+    """
+    d = _array(delays, "delays")
+    if base_periods < 2:
+        raise MeasureError("the base code needs a period of each direction")
+    if d.size != base_periods + len(codes) - 1:
+        raise MeasureError(f"{d.size} delays for {base_periods + len(codes) - 1} probe periods")
+    base = d[:base_periods]
+    measured = {codes[0]: float(np.mean(base))}
+    for i, code in enumerate(codes[1:]):
+        k = base_periods + i
+        same = base[(np.arange(base_periods) % 2) == (k % 2)]
+        measured[code] = float(np.mean(base) + d[k] - np.mean(same))
+    return measured
+
+
 def predict_codes(single):
     """Delay of every dsel code from code 0 and the five single-section codes."""
     needed = [0, 1, 2, 4, 8, 16]
@@ -186,6 +209,40 @@ def charge_categories(bits, charges, expected):
         history = "after_repeat" if b[k - 1] == b[k - 2] else "after_transition"
         errors[f"{kind}_{history}"].append((q[k] - e[k]) / e[k])
     return {name: (float(np.mean(v)) if v else None) for name, v in errors.items()}
+
+
+def category_counts(bits):
+    """Transitions of each category in a record, counted as charge_categories sorts them."""
+    b = _array(bits, "bits", 3)
+    counts = {name: 0 for name in CATEGORIES}
+    for k in range(2, b.size):
+        if b[k] == b[k - 1]:
+            continue
+        kind = "rise" if b[k] else "fall"
+        history = "after_repeat" if b[k - 1] == b[k - 2] else "after_transition"
+        counts[f"{kind}_{history}"] += 1
+    return counts
+
+
+def check_coverage(per_setting, each=1, total=3):
+    """Fail unless every category has `each` transitions at every setting and `total` in all.
+
+    per_setting maps each delay setting to its category counts.
+    """
+    if not per_setting:
+        raise MeasureError("no setting to judge")
+    sums = {name: 0 for name in CATEGORIES}
+    for setting, counts in per_setting.items():
+        if set(counts) != set(CATEGORIES):
+            raise MeasureError(f"setting {setting}: categories {sorted(counts)}")
+        for name in CATEGORIES:
+            if counts[name] < each:
+                raise MeasureError(f"setting {setting}: {counts[name]} transitions of {name}")
+            sums[name] += counts[name]
+    short = [name for name in CATEGORIES if sums[name] < total]
+    if short:
+        raise MeasureError("fewer than {} transitions over the sweep: {}".format(
+            total, ", ".join(f"{name} {sums[name]}" for name in short)))
 
 
 def worst_category(errors):

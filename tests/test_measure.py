@@ -316,3 +316,50 @@ def test_predict_codes_rejects_missing_or_flat_sections():
         m.predict_codes({0: 1.0, 1: 1.4})
     with pytest.raises(m.MeasureError):
         m.predict_codes({0: 1.0, 1: 0.9, 2: 1.8, 4: 2.6, 8: 4.2, 16: 7.4})
+
+
+def test_probe_code_delays_take_the_base_of_the_same_direction():
+    # base periods: 100 ps (rise) and 120 ps (fall); code 1 on a rise adds 40,
+    # code 2 on a fall adds 80
+    delays = np.array([100e-12, 120e-12, 140e-12, 200e-12])
+    measured = m.probe_code_delays(delays, (0, 1, 2), 2)
+    assert measured[0] == pytest.approx(110e-12)
+    assert measured[1] == pytest.approx(150e-12)
+    assert measured[2] == pytest.approx(190e-12)
+
+
+def test_probe_code_delays_reject_a_missing_period():
+    with pytest.raises(m.MeasureError):
+        m.probe_code_delays(np.array([100e-12, 120e-12, 140e-12]), (0, 1, 2), 2)
+    with pytest.raises(m.MeasureError):
+        m.probe_code_delays(np.array([100e-12, 140e-12, 200e-12]), (0, 1, 2), 1)
+
+
+def test_category_counts_known_answer():
+    bits = np.array([0, 0, 1, 0, 0, 1, 1, 0, 1])
+    counts = m.category_counts(bits)
+    assert counts == {"rise_after_repeat": 2, "rise_after_transition": 1,
+                      "fall_after_repeat": 1, "fall_after_transition": 1}
+
+
+def test_coverage_fails_on_a_setting_without_a_category():
+    full = {"rise_after_repeat": 2, "rise_after_transition": 1,
+            "fall_after_repeat": 1, "fall_after_transition": 3}
+    lacking = dict(full, rise_after_repeat=0)
+    m.check_coverage({5: full, 9: full, 17: full})
+    with pytest.raises(m.MeasureError, match="setting 9"):
+        m.check_coverage({5: full, 9: lacking, 17: full})
+    with pytest.raises(m.MeasureError, match="setting 9"):
+        m.check_coverage({9: lacking, 5: full})
+
+
+def test_coverage_fails_below_three_over_the_sweep():
+    once = {"rise_after_repeat": 1, "rise_after_transition": 1,
+            "fall_after_repeat": 1, "fall_after_transition": 1}
+    m.check_coverage({1: once, 2: once, 3: once})
+    with pytest.raises(m.MeasureError, match="over the sweep"):
+        m.check_coverage({1: once, 2: once})
+    with pytest.raises(m.MeasureError):
+        m.check_coverage({})
+    with pytest.raises(m.MeasureError):
+        m.check_coverage({1: {"rise_after_repeat": 4}})
