@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 from meitrak.bench import TS, BenchError, fail, figure
+from meitrak.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "eld_ctrl.sv"
@@ -74,7 +75,10 @@ SUMMARY = re.compile(r"^summary pattern=(\S+) tau_d_ns=(\S+) periods=(\d+) reque
                      r"transitions=(\d+) failures=(\d+) window_error_ps=(\S+)\s*$", re.M)
 FAILURE = re.compile(r"^failure pattern=", re.M)
 RESET_SUMMARY = re.compile(r"^reset summary samples=(\d+) unknowns=(\d+)\s*$", re.M)
-TROUBLE = re.compile(r"^(error|fatal|sorry|warning)\b|^\S+:\d+: (error|sorry)", re.M | re.I)
+# Icarus 12 leaves the delayed clock and data of the kit flip-flops undriven
+# and says so only in a warning, so that warning fails the bench.
+TROUBLE = re.compile(r"^(error|fatal|sorry|warning)\b|^\S+:\d+: (error|sorry)|will not be driven",
+                     re.M | re.I)
 SHOWN = 10
 
 
@@ -122,6 +126,13 @@ def parse_reset(text, name="reset"):
     return unknowns
 
 
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    if not values:
+        raise BenchError("no window was measured")
+    return max(values, key=abs)
+
+
 # ---- compile and run -----------------------------------------------------------
 
 def run(command, folder, name):
@@ -163,11 +174,13 @@ def main():
     cells_v.write_text(text)
     print("kit cells: " + " ".join(cells), flush=True)
 
+    version = run(["iverilog", "-V"], folder, "version").splitlines()[0]
+    print(version, flush=True)
     logic = compile_bench(folder, "logic_compile", [LOGIC_BENCH, RTL, MODEL, cells_v])
     reset = compile_bench(folder, "reset_compile", [RESET_BENCH, RTL, cells_v])
 
     failures = periods = 0
-    worst = 0.0
+    errors = []
     for pattern, fraction, count in RUNS:
         name = f"logic_{pattern}_{fraction:g}"
         output = run(["vvp", "-n", str(logic), f"+pattern={pattern}",
@@ -185,7 +198,7 @@ def main():
                 raise BenchError(f"{name}: no transition, the window was never measured")
         failures += result["failures"]
         periods += result["periods"]
-        worst = max(worst, abs(result["window_error_ps"]))
+        errors.append(result["window_error_ps"])
 
     output = run(["vvp", "-n", str(reset)], folder, "reset")
     unknowns = parse_reset(output)
@@ -193,14 +206,15 @@ def main():
         if line.startswith("unknown"):
             print(line, flush=True)
 
-    figure("periods_checked", periods)
-    figure("window_error_ps", worst)
-    figure("failures", failures)
-    figure("reset_unknowns", unknowns)
+    # Counts are printed whole, which the four digits of figure() are not.
+    print(f"periods_checked = {periods}", flush=True)
+    figure("window_error_ps", worst(errors))
+    print(f"failures = {failures}", flush=True)
+    print(f"reset_unknowns = {unknowns}", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, MeasureError) as error:
         fail(str(error))

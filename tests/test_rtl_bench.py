@@ -174,3 +174,20 @@ def test_primitive_missing_from_the_kit_fails():
 def test_rtl_without_kit_cells_fails():
     with pytest.raises(BenchError, match="no kit cell"):
         rtl.kit_cells("assign a = b;\n", CELLS, PRIMITIVES)
+
+
+# ---- compiler screen and worst window -------------------------------------------
+
+def test_undriven_delayed_flip_flop_inputs_fail():
+    warning = ('build/rtl/kit_cells.v:86: warning: Timing checks are not supported and '
+               'delayed signal "delayed_CLK" will not be driven.\n')
+    with pytest.raises(BenchError, match="delayed_CLK"):
+        rtl.screen(warning, "logic_compile")
+
+
+def test_worst_window_error_keeps_its_sign_in_either_order():
+    assert rtl.worst([1.5, -4.0, 3.0]) == -4.0
+    assert rtl.worst([3.0, -4.0, 1.5]) == -4.0
+    assert rtl.worst([-1.5, 4.0]) == 4.0
+    with pytest.raises(BenchError):
+        rtl.worst([])
