@@ -63,7 +63,42 @@ eld_bias      17
 dac           32
 ============  ===========
 
-3. Budget
+3. Delay probe
+--------------
+
+Every loop bench first runs the quantizer path alone (comparator, delay
+line, control logic and DAC, with a square wave at the comparator) to find
+the dsel code nearest its target delay. The probe runs code 0 for two
+periods, one of each bit direction, and each single-section code for one
+period, so eight periods follow the first clk0 edge, against 21 before.
+Each single-section step is taken against the code 0 period of the same bit
+direction. The reset of the path ends 12 ns after the clock starts, which
+brings the first clk0 edge to 43 ns.
+
+Every section's inverter chain is driven whether it is selected or not, and
+the cap nodes of section 4 are still moving when the next edge enters at
+slow. With the codes probed from code 1 upwards, the period before code 16
+ran code 8, whose later fall shortened the code 16 delay by 0.003 Ts at typ
+and 0.0075 Ts at slow. The codes therefore run from code 16 down, so that
+the section under test sees the same previous edge as with its code held.
+
+The table below compares the two probes at each corner (`signoff sim` of a
+scratch bench that calls the probe alone, schematic blocks with int1
+extracted, three runs sharing the machine with other simulations). Both
+chose the same code at every corner.
+
+==========================  ==============  ==============  ==============
+Figure                      typ             slow            fast
+==========================  ==============  ==============  ==============
+code nearest 0.5 Ts         21              12              26
+predicted delay, 21 clocks  0.5003 Ts       0.5084 Ts       0.4994 Ts
+predicted delay, 8 clocks   0.5006 Ts       0.5086 Ts       0.4994 Ts
+largest section difference  0.0003 Ts       0.0003 Ts       0.0008 Ts
+CPU time, 21 clocks         232 s           219 s           247 s
+CPU time, 8 clocks          80 s            64 s            82 s
+==========================  ==============  ==============  ==============
+
+4. Budget
 ---------
 
 A loop run starts with the supply ramp and 200 ns of reset, about 14
@@ -111,7 +146,7 @@ circuit gained only four switches and two resistors, and the cause of the
 difference in the comp runs was not looked into. Joining the fingers of the
 extracted int1 keeps the cost down (int1 layout datasheet, Section 5).
 
-4. Two-core run
+5. Two-core run
 ---------------
 
 The `.ci/run` of commit 20ac4ea on a clean clone with an empty HOME,
