@@ -14,9 +14,9 @@ TARGETS = (0.1, 0.2, 0.3, 0.4, 0.5)
 SAMPLE_TARGETS = (0.1, 0.5)
 SETTLE = 16
 PER_SETTING = 16
-AMPLITUDE_FS = 0.5
+AMPLITUDE_FS = 0.4
 FULL_SCALE = 0.5
-FREQUENCY = FS / 32
+FREQUENCY = FS / PER_SETTING
 RC_NODES = ("xdut.xcomp.ccp", "xdut.xcomp.mxp", "xdut.xcomp.ccn", "xdut.xcomp.mxn")
 
 
@@ -93,8 +93,9 @@ def main():
                       for i in range(1, len(codes))]
     steps = list(zip(starts, codes))
     clocks = SETTLE + len(codes) * PER_SETTING
-    # The sine crosses zero in the middle of every setting, so that each
-    # setting sees runs of both bits and every category of transition.
+    # One period of the sine in every setting, crossing zero in its middle,
+    # so that each setting sees runs of both bits and every category of
+    # transition (failure note on the comp bench categories).
     half = AMPLITUDE_FS * FULL_SCALE / 2
     middle = loop.first_clock() + (SETTLE + PER_SETTING / 2) * TS
     phase = -360 * ((FREQUENCY * middle) % 1)
@@ -153,8 +154,12 @@ def main():
     for index, code in enumerate(codes):
         mine = record & (setting == index)
         tau = delays[mine & (delays > 0)]
-        part = measure.charge_categories(bits[:periods][mine], charges[mine], expected[mine])
-        coverage[code] = measure.category_counts(bits[:periods][mine])
+        # The two periods before a setting give the history of its first
+        # transitions, whose charge the setting's own window delivers.
+        first = int(np.argmax(mine))
+        span = slice(first - 2, first + int(np.sum(mine)))
+        part = measure.charge_categories(bits[:periods][span], charges[span], expected[span])
+        coverage[code] = measure.category_counts(bits[:periods][span])
         if tau.size == 0 or all(value is None for value in part.values()):
             print(f"code {code}: no transition inside the setting", flush=True)
             continue
