@@ -14,9 +14,9 @@ TARGETS = (0.1, 0.2, 0.3, 0.4, 0.5)
 SAMPLE_TARGETS = (0.1, 0.5)
 SETTLE = 16
 PER_SETTING = 16
-AMPLITUDE_FS = 0.4
+AMPLITUDE_FS = 0.6
 FULL_SCALE = 0.5
-FREQUENCY = FS / PER_SETTING
+FREQUENCY = FS / 12
 RC_NODES = ("xdut.xcomp.ccp", "xdut.xcomp.mxp", "xdut.xcomp.ccn", "xdut.xcomp.mxn")
 
 
@@ -93,9 +93,11 @@ def main():
                       for i in range(1, len(codes))]
     steps = list(zip(starts, codes))
     clocks = SETTLE + len(codes) * PER_SETTING
-    # One period of the sine in every setting, crossing zero in its middle,
-    # so that each setting sees runs of both bits and every category of
-    # transition (failure note on the comp bench categories).
+    # The sine crosses zero two or three times in every setting, at another
+    # phase in each, and is fast and large enough to break the runs of two
+    # that the loop makes near zero input, so that every category of
+    # transition occurs in every setting (failure note on the comp bench
+    # categories).
     half = AMPLITUDE_FS * FULL_SCALE / 2
     middle = loop.first_clock() + (SETTLE + PER_SETTING / 2) * TS
     phase = -360 * ((FREQUENCY * middle) % 1)

@@ -39,8 +39,17 @@ so the constraints keep the bench figures.
 Fix
 ---
 
-None yet. At fast dsel = 0 gives 0.044 Ts, below the 0.1 Ts where the
-compensation sweep starts, and the sweep starts at dsel = 3 there. At slow
-dsel = 0 is the setting nearest 0.1 Ts. A longer shortest setting moves
-the slow start further above 0.1 Ts, which the delay-line failure note
-covers.
+Settings below 0.1 Ts are not used (architecture, Section 6.4), so at fast
+the earliest clkd is that of dsel = 3, the setting nearest 0.1 Ts there
+(0.095 Ts). The constraints now take its line delay, 1.065 ns: the
+dline bench's dsel = 0 plus the 0.805 ns of sections 0 and 1 in the delay
+probe of the comp bench. The flow bench then read +0.301 ns of setup slack
+at fast, where the worst path is no longer the comparator input.
+
+At slow dsel = 0 is the setting nearest 0.1 Ts (0.1145 Ts), and the slack
+stays at -0.005 ns. A shorter line would overtake the decision, and a
+longer one moves the shortest setting at slow further above 0.1 Ts. Both
+come from a comparator and kit flip-flop that are too slow at slow for a
+line that starts near 0.1 Ts, which the three attempts of the failure note
+on the shortest delay setting show, so flow_setup stays in the pending
+list with this figure.

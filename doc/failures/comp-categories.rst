@@ -1,0 +1,59 @@
+Comp bench: a category of transition missing in a 16-clock setting
+==================================================================
+
+Seen
+----
+
+With five settings of 16 clocks and the landed sine of 0.5 FS at fs/256,
+the input stays on one side of zero within a setting, and the rise after a
+repeat is nearly absent. The bench now fails when a category has no
+transition at a setting or fewer than three over the sweep, so the stimulus
+was changed. The first stimuli tried on transistors (comp bench, schematic
+blocks with int1 extracted) all failed that check:
+
+==========================  ======================================================
+Sine                        Result
+==========================  ======================================================
+fs/32, 0.5 FS, zero         typ: no rise after a transition at 0.11 Ts, none after
+crossing mid-setting        a transition of either sign at 0.21 Ts; slow: no rise
+                            after a transition at 0.41 Ts
+fs/16, 0.4 FS               typ: none after a transition at 0.21, 0.29 and
+                            0.40 Ts; slow and fast: one category missing at one
+                            setting; two of three mismatch samples at typ failed
+==========================  ======================================================
+
+Cause
+-----
+
+Near zero input the loop on transistors makes runs of two equal bits
+(0011 at typ between 0.2 and 0.4 Ts, for example 1100001100110011 in the
+0.40 Ts setting of the fs/16 run), so an isolated bit, which a transition
+after a transition needs, appears only where the input is well away from
+zero. A slow sine gives one sign in a setting, and an fs/32 sine at 0.5 FS
+gives runs of up to six bits that int1 carries from the input. The loop
+model with nominal parameters does not show the runs of two and gave far
+fewer misses for the same stimuli, so the choice was made on transistors.
+
+A short bench with the three middle settings (0.2, 0.3 and 0.4 Ts) at typ,
+run on six stimuli, gave the least count of any category in any setting
+below.
+
+==============  ===========
+Sine            Least count
+==============  ===========
+fs/8, 0.6 FS    0
+fs/16, 0.6 FS   0
+fs/16, 0.8 FS   1
+fs/24, 0.5 FS   0
+fs/32, 0.7 FS   0
+fs/12, 0.6 FS   2
+==============  ===========
+
+Fix
+---
+
+The comp bench drives 0.6 FS at fs/12, which crosses zero two or three
+times in every setting at another phase in each. The two periods before a
+setting give the history of its first transitions, whose charge the
+setting's own window delivers, so every setting judges 16 transitions or
+quiet periods instead of 14.

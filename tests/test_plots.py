@@ -1,0 +1,31 @@
+# ==========================================================================
+# test_plots.py  Readers of the datasheet curves
+# ==========================================================================
+import importlib.util
+import pathlib
+
+import pytest
+
+SCRIPT = pathlib.Path(__file__).resolve().parent.parent / "scripts" / "plots.py"
+spec = importlib.util.spec_from_file_location("plots", SCRIPT)
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
+
+COMP_LOG = """\
+codes 2 (0.108 Ts), 21 (0.501 Ts)
+code 21: tau_d 0.504 Ts, worst rise_after_repeat +0.47 %
+code 2: tau_d 0.109 Ts, worst fall_after_transition -2.12 %
+worst: code 2, fall_after_transition
+"""
+
+
+def test_charge_errors_sorted_by_delay_with_their_sign():
+    points = plots.charge_errors(COMP_LOG)
+    assert points.tolist() == [[0.109, -2.12], [0.504, 0.47]]
+
+
+def test_charge_errors_reject_a_log_without_settings():
+    with pytest.raises(plots.PlotError):
+        plots.charge_errors("bench failed: setting 7: 0 transitions\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_log(pathlib.Path("/nonexistent/command.log"))
