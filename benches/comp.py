@@ -1,14 +1,12 @@
 # ==========================================================================
 # comp.py  Compensation charge per transition, whole loop
 # ==========================================================================
-import re
-
 import numpy as np
 
 from meitrak import measure
-from meitrak.bench import (FS, TS, BenchError, Corner, fail, figure, read_table, run_ngspice,
-                           write_deck)
+from meitrak.bench import FS, TS, BenchError, Corner, fail, figure
 from meitrak import loop
+from meitrak.passives import dac2_resistance, instance_params, rppd_ohms
 
 TARGETS = (0.1, 0.2, 0.3, 0.4, 0.5)
 SAMPLE_TARGETS = (0.1, 0.5)
@@ -29,48 +27,6 @@ def choose_codes(predicted, targets):
         if code not in chosen:
             chosen.append(code)
     return chosen
-
-
-# ---- resistor values at this corner ---------------------------------------
-
-def instance_params(netlist, cell, instance):
-    text = netlist.read_text().lower()
-    body = re.search(rf"^\.subckt\s+{cell}\b.*?^\.ends", text, re.M | re.S)
-    if not body:
-        raise BenchError(f"no subcircuit {cell} in the netlist")
-    line = re.search(rf"^{instance}\s+(.*(?:\n\+.*)*)", body.group(0), re.M)
-    if not line:
-        raise BenchError(f"no instance {instance} in {cell}")
-    params = dict(re.findall(r"(\w+)\s*=\s*([^\s]+)", line.group(1).replace("\n+", " ")))
-    return {k: v for k, v in params.items() if k in ("w", "l", "b", "ps", "m")}
-
-
-def rppd_ohms(corner, params):
-    """DC resistance of one rppd at this corner, from a one-line deck."""
-    values = " ".join(f"{k}={v}" for k, v in params.items())
-    lines = ["vtest a 0 0.1", f"xr a 0 0 rppd {values}"]
-    control = ["op", "let ohms = 0.1 / abs(i(vtest))", "print ohms"]
-    deck = write_deck(corner, "rc_value", lines, control)
-    log, _, _ = run_ngspice(deck, 5)
-    found = re.search(r"^ohms\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not found:
-        raise BenchError("resistor deck printed no value")
-    return float(found.group(1))
-
-
-def dac2_resistance(corner):
-    """Effective DAC2 resistance, from int2 held in its loop with the DAC ends at +-0.25 V."""
-    lines = [f"vsup vdd 0 {corner.vdd}", f"vcms vcm 0 {corner.vcm}",
-             "ibias vdd ib 20u", "rbias vdd ib 1meg",
-             f"vdp dp 0 {corner.vcm + 0.25}", f"vdn dn 0 {corner.vcm - 0.25}",
-             "x1 vcm vcm dp dn sp sn sp sn outp outn cm cm ib vcm vdd vdd 0 int2"]
-    control = ["op", "let ohms = (v(dp) - v(sn)) / abs(i(vdp))", "print ohms"]
-    deck = write_deck(corner, "rdac2_value", lines, control)
-    log, _, _ = run_ngspice(deck, 5)
-    found = re.search(r"^ohms\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not found:
-        raise BenchError("DAC2 resistance deck printed no value")
-    return float(found.group(1))
 
 
 # ---- main -----------------------------------------------------------------

@@ -218,9 +218,11 @@ module sdm_analog (
   endtask
 
   // Brings the state up to now with the inputs held since the last call.
-  task automatic advance();
+  // The caller passes $realtime, because Verilator rounds $realtime read
+  // inside a task to whole nanoseconds.
+  task automatic advance(real now_ns);
     real now, h;
-    now = $realtime * 1e-9;
+    now = now_ns * 1e-9;
     while (now - t_last > 1e-18) begin
       h = now - t_last;
       if (h > step) h = step;
@@ -243,14 +245,14 @@ module sdm_analog (
     #0 take_inputs();
     forever begin
       #(step * 1e9);
-      advance();
+      advance($realtime);
       new_noise_sample();
       take_inputs();
     end
   end
 
-  always @(rst_n or up or dn or md or rst3 or dac_bit or vin) begin
-    advance();
+  always @(rst_n or up or dn or md or rst3 or dac_bit) begin
+    advance($realtime);
     take_inputs();
   end
 
@@ -259,13 +261,13 @@ module sdm_analog (
   // thermal charge on Cc.
   always @(negedge up or negedge dn)
     if (noise_kt > 0.0) begin
-      advance();
+      advance($realtime);
       q = q + $sqrt(1.380649e-23 * temp * cc) * gauss();
     end
 
   // ---- comparator ---------------------------------------------------------
   always @(posedge clk0) begin
-    advance();
+    advance($realtime);
     cmp <= #(t_cmp * 1e9) (v2 > cmp_offset);
   end
 

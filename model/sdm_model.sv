@@ -96,24 +96,15 @@ module sdm_model;
 
   // ---- record -------------------------------------------------------------
   integer fd;
-  real peak1, peak2;
+  real v1_max, v1_min, v2_max, v2_min;
 
-  always @(posedge clk0) begin
-    if (period >= settle) begin
-      if (v1 > peak1) peak1 = v1;
-      if (-v1 > peak1) peak1 = -v1;
-      if (v2 > peak2) peak2 = v2;
-      if (-v2 > peak2) peak2 = -v2;
-    end
-  end
-
-  // Peaks are taken at every input step, not only at the clock edges.
+  // The outputs are sampled at every input step after the settling clocks.
   always #(input_step)
-    if (period > settle) begin
-      if (v1 > peak1) peak1 = v1;
-      if (-v1 > peak1) peak1 = -v1;
-      if (v2 > peak2) peak2 = v2;
-      if (-v2 > peak2) peak2 = -v2;
+    if (period >= settle) begin
+      if (v1 > v1_max) v1_max = v1;
+      if (v1 < v1_min) v1_min = v1;
+      if (v2 > v2_max) v2_max = v2;
+      if (v2 < v2_min) v2_min = v2;
     end
 
   initial begin
@@ -124,8 +115,10 @@ module sdm_model;
     void'($value$plusargs("settle=%d", settle));
     void'($value$plusargs("comp=%d", comp_on));
     void'($value$plusargs("out=%s", out_name));
-    peak1 = 0.0;
-    peak2 = 0.0;
+    v1_max = 0.0;
+    v1_min = 0.0;
+    v2_max = 0.0;
+    v2_min = 0.0;
     #0.001;
     t_dac_ns = analog.t_dac * 1e9;
     if (tau_d * ts - t_dac_ns < 0.0) $fatal(1, "sdm_model: tau_d shorter than t_dac");
@@ -146,7 +139,8 @@ module sdm_model;
       #(0.25 * ts);
       if (period >= settle) $fwrite(fd, "%0d\n", dout);
     end
-    $fwrite(fd, "# peak_v1 %.6e\n# peak_v2 %.6e\n", peak1, peak2);
+    $fwrite(fd, "# v1_max %.6e\n# v1_min %.6e\n", v1_max, v1_min);
+    $fwrite(fd, "# v2_max %.6e\n# v2_min %.6e\n", v2_max, v2_min);
     $fclose(fd);
     $finish;
   end
