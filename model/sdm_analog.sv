@@ -46,6 +46,7 @@ module sdm_analog (
   real noise_kt    = 0.0;      // 1 adds sqrt(kT*Cc) per transition
   real temp        = 300.15;
   real step        = 0.125e-9;
+  real noise_step  = 1e-9;
   real seed        = 1.0;
 
   // ---- parameter file -----------------------------------------------------
@@ -84,6 +85,7 @@ module sdm_analog (
     else if (key == "noise_kt"   ) noise_kt    = x;
     else if (key == "temp"       ) temp        = x;
     else if (key == "step"       ) step        = x;
+    else if (key == "noise_step" ) noise_step  = x;
     else if (key == "seed"       ) seed        = x;
     else return 1'b0;
     return 1'b1;
@@ -139,31 +141,50 @@ module sdm_analog (
     dac_bit = 1'b0;
     stop_rise = 1'b0;
     stop_fall = 1'b1;
-    rng = 1;
-    #0 rng = $rtoi(seed);
   end
 
   // ---- seeded noise -------------------------------------------------------
+  real spare;
+  bit  have_spare = 1'b0;
+
   function automatic real gauss();
-    real u1, u2;
+    real u1, u2, radius;
+    if (have_spare) begin
+      have_spare = 1'b0;
+      return spare;
+    end
     u1 = (($random(rng) & 32'h7fffffff) + 1.0) / 2147483649.0;
     u2 = (($random(rng) & 32'h7fffffff) + 1.0) / 2147483649.0;
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    radius = $sqrt(-2.0 * $ln(u1));
+    spare = radius * $sin(6.283185307179586 * u2);
+    have_spare = 1'b1;
+    return radius * $cos(6.283185307179586 * u2);
   endfunction
 
   // Flicker noise as seven first-order processes one decade apart (10 Hz to
-  // 10 MHz). Equal variance per decade, noise_kf * ln(10), gives 1/f.
+  // 10 MHz). Equal variance per decade, noise_kf * ln(10), gives 1/f. A new
+  // sample is drawn every noise_step, far above the band.
+  real pole [0:6];
+  real kick [0:6];
+
+  task automatic noise_setup();
+    rng = $rtoi(seed);
+    for (int k = 0; k < 7; k++) begin
+      pole[k] = $exp(-6.283185307179586 * (10.0 ** (k + 1)) * noise_step);
+      kick[k] = $sqrt((1.0 - pole[k] * pole[k]) * noise_kf * 2.302585093);
+    end
+  endtask
+
   task automatic new_noise_sample();
-    real a, sum;
+    real sum;
     sum = 0.0;
     if (noise_kf > 0.0)
       for (int k = 0; k < 7; k++) begin
-        a = $exp(-6.283185307179586 * (10.0 ** (k + 1)) * step);
-        pink[k] = a * pink[k] + $sqrt((1.0 - a * a) * noise_kf * 2.302585093) * gauss();
+        pink[k] = pole[k] * pink[k] + kick[k] * gauss();
         sum += pink[k];
       end
     noise_in = sum;
-    if (noise_white > 0.0) noise_in += $sqrt(noise_white / (2.0 * step)) * gauss();
+    if (noise_white > 0.0) noise_in += $sqrt(noise_white / (2.0 * noise_step)) * gauss();
   endtask
 
   // ---- integrators and Cc -------------------------------------------------
@@ -243,11 +264,22 @@ module sdm_analog (
 
   initial begin
     #0 take_inputs();
+    noise_setup();
+    new_noise_sample();
     forever begin
       #(step * 1e9);
       advance($realtime);
-      new_noise_sample();
       take_inputs();
+    end
+  end
+
+  // Both loops wait for the parameter file at time 0 before their first delay.
+  initial begin
+    #0;
+    forever begin
+      #(noise_step * 1e9);
+      advance($realtime);
+      new_noise_sample();
     end
   end
 
