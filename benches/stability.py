@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from meitrak import measure
-from meitrak.bench import TS, BenchError, Corner, fail, figure
-from meitrak import loop
+from meitrak.bench import TS, BenchError, Corner, fail, figure, resource_seconds
+from meitrak import loop, model, params
 
 SETTLE = 32
 RECORD = 256
@@ -59,11 +59,27 @@ def main():
     figure("tau_d_ts", float(np.mean(delays)) / TS)
     figure("tau_d_spread_ps", float(np.ptp(delays)) * 1e12)
     figure("dsel_code", code)
-    figure("cpu_s", trim_cpu + table["cpu_s"])
+
+    # ---- model on the same input, setting and record
+    model_started = resource_seconds()
+    values = params.measure_all(corner, tau_d=float(np.mean(delays)), swing=swing)
+    values["dsel_code"] = code
+    path = corner.folder / "model.params"
+    model.write_params(path, values, f"loop model parameters at {corner.name}, from block runs")
+    model_bits, extremes = model.run(path, corner.folder / "model_dc.bits", values["tau_d"],
+                                     INPUT_FS, clocks=RECORD, settle=SETTLE)
+    model_mean = measure.triangular_mean(model_bits)
+    print(f"model weighted mean {model_mean:.4f} FS, tau_d {values['tau_d']:.3f} Ts", flush=True)
+    figure("model_delta_fs", abs(model_mean - mean))
+    figure("model_int1_swing_pct",
+           measure.swing_share_pct(np.array([extremes["v1_min"], extremes["v1_max"]]), *swing["int1"]))
+    figure("model_int2_swing_pct",
+           measure.swing_share_pct(np.array([extremes["v2_min"], extremes["v2_max"]]), *swing["int2"]))
+    figure("cpu_s", trim_cpu + table["cpu_s"] + resource_seconds() - model_started)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, params.ParamsError, model.ModelError) as error:
         fail(str(error))

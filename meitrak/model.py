@@ -103,19 +103,25 @@ def read_record(path, clocks):
 # ---- spectrum ----------------------------------------------------------------
 
 def sndr_db(bits, sine_bin, band_bins, signal_half=3, dc_bins=3):
-    """In-band SNDR of a coherent sine in a 0/1 bitstream, Hann window.
+    """In-band SNDR of a coherent sine in a 0/1 bitstream."""
+    data = np.asarray(bits, dtype=float)
+    if data.ndim != 1 or not np.all((data == 0) | (data == 1)):
+        raise measure.MeasureError("bits must be 0 or 1")
+    return wave_sndr_db(2 * data - 1, sine_bin, band_bins, signal_half, dc_bins)
+
+
+def wave_sndr_db(wave, sine_bin, band_bins, signal_half=3, dc_bins=3):
+    """In-band SNDR of a coherent sine, Hann window.
 
     The signal takes sine_bin +- signal_half, DC the bins below dc_bins, and
     every other bin from dc_bins to band_bins counts as noise and distortion.
     """
-    data = np.asarray(bits, dtype=float)
-    if data.ndim != 1 or data.size < 4 * band_bins:
-        raise measure.MeasureError("record too short for the band")
-    if not np.all((data == 0) | (data == 1)):
-        raise measure.MeasureError("bits must be 0 or 1")
+    data = np.asarray(wave, dtype=float)
+    if data.ndim != 1 or data.size < 4 * band_bins or not np.all(np.isfinite(data)):
+        raise measure.MeasureError("record too short for the band, or not finite")
     if not dc_bins + signal_half <= sine_bin <= band_bins - signal_half:
         raise measure.MeasureError("sine bin outside the band")
-    spectrum = np.abs(np.fft.rfft((2 * data - 1) * np.hanning(data.size))) ** 2
+    spectrum = np.abs(np.fft.rfft(data * np.hanning(data.size))) ** 2
     signal = spectrum[sine_bin - signal_half:sine_bin + signal_half + 1].sum()
     band = spectrum[dc_bins:band_bins + 1].sum()
     noise = band - signal

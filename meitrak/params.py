@@ -205,11 +205,11 @@ def noise(corner):
 def fit_noise(frequency, density):
     """Least-squares fit of density^2 = white + kf/f, each point by its relative error."""
     f = np.asarray(frequency, dtype=float)
-    s = np.asarray(density, dtype=float) ** 2
+    d = np.asarray(density, dtype=float)
     keep = (f >= NOISE_BAND[0]) & (f <= NOISE_BAND[1])
-    if keep.sum() < 5 or not np.all(np.isfinite(s[keep])) or np.any(s[keep] <= 0):
+    if keep.sum() < 5 or not np.all(np.isfinite(d[keep])) or np.any(d[keep] <= 0):
         raise ParamsError("noise spectrum: too few or bad points in the band")
-    f, s = f[keep], s[keep]
+    f, s = f[keep], d[keep] ** 2
     basis = np.column_stack([1 / s, 1 / (f * s)])
     (white, kf), *_ = np.linalg.lstsq(basis, np.ones_like(s), rcond=None)
     if not white > 0 or kf < 0:
@@ -273,19 +273,22 @@ def comp_figures(time, i_p, i_n, i_dac2_wave, window, cases):
             delivered += q
             expected += 2 * i_dac2 * case["tau"]
             ratios.append(q / (2 * i_dac2 * case["tau"]))
-    # The MD switch edge puts a spike of its own into the virtual ground, so
-    # the decay is fitted from 0.4 ns after the window opens.
+    # The MD switch edges put spikes of their own into the virtual ground,
+    # so the decay is fitted from 0.4 ns after the window opens to 1.2 ns
+    # before it closes (md falls about 1 ns before the end of the window).
     starts = [case["from"] + SPIKE for case in cases]
-    stops = [case["to"] for case in cases]
+    stops = [case["to"] - 3 * SPIKE for case in cases]
     taus = [measure.dump_time_constant(time, wave, starts, stops) for wave in (i_p, i_n)]
     return delivered / expected, i_dac2, float(np.mean(taus)), ratios
 
 
+# The charge of the shortest window moved by 5 % when the step cap was
+# raised from 50 ps (the deck's own) to 100 ps, so 50 ps is kept.
 def comp_block(corner):
     text = (BENCHES / "comp_block.sp").read_text()
     window, cases = comp_cases(text)
     stop = max(case["to"] for case in cases) + 2e-9
-    control = ["save i(vlp) i(vln) i(vd2)", f"tran 50p {stop:.6g} 0 100p",
+    control = ["save i(vlp) i(vln) i(vd2)", f"tran 50p {stop:.6g} 0 50p",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
                "wrdata model_comp.dat i(vlp) i(vln) i(vd2)"]
     deck = write_deck(corner, "model_comp", deck_body(text, corner_values(corner)), control)
