@@ -8,7 +8,7 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic layout test loop blocks crossings clean
+.PHONY: all logic layout test loop blocks crossings clean model-run model-sweeps
 
 all: logic layout
 
@@ -79,3 +79,22 @@ crossings: logic layout
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log build/int1.gds build/int1_pex.spice
+
+# ---- loop model ----------------------------------------------------------
+# make model-run INPUT=dc:0.25 PARAMS=build/runs/model_typ/spec/model/typ/model.params
+# DSEL_TAU is the loop delay in Ts; without it the file's tau_d is used.
+INPUT   ?= sine:-6
+PARAMS  ?= model/nominal.params
+COMP    ?= 1
+CLOCKS  ?= 65536
+
+model-run:
+	$(PYTHON) -m meitrak.model --input $(INPUT) --params $(PARAMS) --comp $(COMP) \
+	  --clocks $(CLOCKS) $(if $(DSEL_TAU),--tau $(DSEL_TAU))
+
+# Runs the model bench at each corner for its parameters, unless FROM names
+# a folder that holds them (CORNER.params or model_CORNER runs).
+model-sweeps:
+	PYTHONPATH=. $(PYTHON) scripts/model_sweeps.py $(if $(FROM),--from $(FROM)); \
+	  status=$$?; \
+	  $(PYTHON) scripts/sweep_png.py doc/model_sweeps.json doc/model_sweeps.png && exit $$status
