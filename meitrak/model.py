@@ -148,7 +148,7 @@ def write_params(path, values, title):
     for name, value in values.items():
         if not math.isfinite(value):
             raise ModelError(f"parameter {name} is {value}")
-        lines.append(f"{name:<13}{value:.6g}")
+        lines.append(f"{name:<15} {value:.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

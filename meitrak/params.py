@@ -114,12 +114,13 @@ def ota(corner, index):
 # ---- comparator -------------------------------------------------------------------
 
 # Four periods at +-10 mV for the resolution time, then a staircase of
-# 0.5 mV steps from -4 mV to +4 mV and back for the offset, which is the
-# mean of the two flips so that any memory of the last decision cancels.
-# The input moves in the middle of each period, while the comparator is in
-# reset.
+# 1 mV steps from -15 mV to +15 mV and back. The offset is the mean of the
+# two flips and the hysteresis half their distance, positive where the
+# comparator keeps its last decision. The input moves in the middle of
+# each period, while the comparator is in reset. At fast the flips lay
+# 12 mV apart, so a staircase of +-4 mV did not flip there.
 RESOLVE_MV = (10.0, -10.0, 10.0, -10.0, 10.0)
-RAMP_MV = tuple(round(-4.0 + 0.5 * k, 3) for k in range(17))
+RAMP_MV = tuple(float(k) for k in range(-15, 16))
 STAIRCASE_MV = RAMP_MV + RAMP_MV[::-1]
 CLOCK_DELAY = 2e-9
 
@@ -134,7 +135,7 @@ def comparator_input():
 
 
 def comparator(corner):
-    """Mean resolution time at 10 mV and the input offset, from one transient."""
+    """Mean resolution time at 10 mV, input offset and hysteresis, from one transient."""
     levels, points = comparator_input()
     stop = CLOCK_DELAY + len(levels) * TS
     pwl_p = " ".join(f"{t:.6g} {corner.vcm + v * 5e-4:.6g}" for t, v in points)
@@ -178,11 +179,12 @@ def comparator_figures(time, clk, q, vdd, levels):
     for part, levels_mv, first in ((stairs[:half], RAMP_MV, 0), (stairs[half:], RAMP_MV[::-1], 1)):
         steps = np.nonzero(np.diff(part))[0]
         if steps.size != 1 or part[0] != first or part[-1] == first:
-            raise ParamsError("the staircase does not flip exactly once within +-4 mV")
+            raise ParamsError("the staircase does not flip exactly once within +-15 mV")
         k = steps[0]
         flips.append(0.5 * (levels_mv[k] + levels_mv[k + 1]) * 1e-3)
     offset = float(np.mean(flips))
-    return float(np.mean(delays)), offset
+    hysteresis = float(flips[0] - flips[1]) / 2
+    return float(np.mean(delays)), offset, hysteresis
 
 
 # ---- input-referred noise -----------------------------------------------------------
@@ -344,7 +346,7 @@ def measure_all(corner, tau_d=None, swing=None, log=print):
     values["swing1"] = min(-swing["int1"][0], swing["int1"][1])
     values["swing2"] = min(-swing["int2"][0], swing["int2"][1])
 
-    values["t_cmp"], values["cmp_offset"] = comparator(corner)
+    values["t_cmp"], values["cmp_offset"], values["cmp_hysteresis"] = comparator(corner)
 
     gain, i_dac2, tau_dump, ratios = comp_block(corner)
     values["charge_gain"] = gain

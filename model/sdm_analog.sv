@@ -35,6 +35,7 @@ module sdm_analog (
   real swing1      = 0.8;
   real swing2      = 0.8;
   real cmp_offset  = 0.0;
+  real cmp_hysteresis = 0.0;  // threshold moves against the last decision
   real t_cmp       = 0.3e-9;
   real t_dac       = 0.1e-9;
   real t_stop      = 0.1e-9;
@@ -74,6 +75,7 @@ module sdm_analog (
     else if (key == "swing1"     ) swing1      = x;
     else if (key == "swing2"     ) swing2      = x;
     else if (key == "cmp_offset" ) cmp_offset  = x;
+    else if (key == "cmp_hysteresis") cmp_hysteresis = x;
     else if (key == "t_cmp"      ) t_cmp       = x;
     else if (key == "t_dac"      ) t_dac       = x;
     else if (key == "t_stop"     ) t_stop      = x;
@@ -300,7 +302,7 @@ module sdm_analog (
   // ---- comparator ---------------------------------------------------------
   always @(posedge clk0) begin
     advance($realtime);
-    cmp <= #(t_cmp * 1e9) (v2 > cmp_offset);
+    cmp <= #(t_cmp * 1e9) (v2 > cmp_offset + (cmp ? -cmp_hysteresis : cmp_hysteresis));
   end
 
   // ---- DAC switches and stop path -----------------------------------------

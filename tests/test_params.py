@@ -83,17 +83,20 @@ def comparator_waves(delay, offset_mv, swap=False, hysteresis_mv=0.0):
 
 
 def test_comparator_known_delay_and_offset():
-    for offset in (-0.9, 1.3):
+    for offset in (-6.2, 1.3):
         time, clk, q, levels = comparator_waves(250e-12, offset)
-        delay, found = params.comparator_figures(time, clk, q, VDD, levels)
+        delay, found, hysteresis = params.comparator_figures(time, clk, q, VDD, levels)
         assert delay == pytest.approx(250e-12, abs=10e-12)
-        assert found == pytest.approx(offset * 1e-3, abs=0.25e-3)
+        assert found == pytest.approx(offset * 1e-3, abs=0.5e-3)
+        assert hysteresis == pytest.approx(0, abs=0.5e-3)
 
 
-def test_comparator_hysteresis_cancels():
-    time, clk, q, levels = comparator_waves(300e-12, 0.4, hysteresis_mv=1.0)
-    _, found = params.comparator_figures(time, clk, q, VDD, levels)
-    assert found == pytest.approx(0.4e-3, abs=0.3e-3)
+def test_comparator_known_hysteresis():
+    for width in (2.0, 6.0):
+        time, clk, q, levels = comparator_waves(300e-12, 0.4, hysteresis_mv=width)
+        _, found, hysteresis = params.comparator_figures(time, clk, q, VDD, levels)
+        assert found == pytest.approx(0.4e-3, abs=0.5e-3)
+        assert hysteresis == pytest.approx(width * 1e-3, abs=0.5e-3)
 
 
 def test_comparator_swapped_output_fails():
@@ -103,7 +106,7 @@ def test_comparator_swapped_output_fails():
 
 
 def test_comparator_offset_outside_staircase_fails():
-    time, clk, q, levels = comparator_waves(250e-12, 6.0)
+    time, clk, q, levels = comparator_waves(250e-12, 17.0)
     with pytest.raises(params.ParamsError):
         params.comparator_figures(time, clk, q, VDD, levels)
 
