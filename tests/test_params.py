@@ -171,3 +171,14 @@ def test_noise_uvrms_white():
     values = {"noise_white": 1e-15, "noise_kf": 0.0}
     expected = 1e6 * np.sqrt(1e-15 * (500e3 - 100))
     assert params.noise_uvrms(values) == pytest.approx(expected, rel=1e-9)
+
+
+# ---- printed figures ------------------------------------------------------------------
+
+def test_printed_value_and_missing():
+    log = "gain_db = 5.95e+01\nloop_ugf = 2.079e+08\n"
+    assert params.printed(log, "gain_db") == pytest.approx(59.5)
+    with pytest.raises(params.BenchError):
+        params.printed(log, "pm_deg")
+    with pytest.raises(params.BenchError):
+        params.printed("gain_db = nan\n", "gain_db")

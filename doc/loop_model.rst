@@ -1,0 +1,114 @@
+.. ==========================================================================
+.. loop_model.rst  Real-number loop model and its parameters
+.. ==========================================================================
+
+Meitrak loop model
+==================
+
+1. Model
+--------
+
+The loop model is written in real-number SystemVerilog. model/sdm_analog.sv
+holds the analog part of the loop, and model/sdm_model.sv wraps it with a
+behavioural control logic, an input source and the record. The model starts
+from the zero state at the release of rst_n, as the transistors do, and
+clk0 rises 0.5 Ts after the release.
+
+Each integrator is an OTA of DC gain A and loop UGF f_u driving its
+integrating capacitor. The capacitor voltage vc integrates the currents
+into the summing node, and the OTA output follows it with the closed-loop
+time constant, which is solved exactly over each step of 0.125 ns and at
+every input event:
+
+- dvc1/dt = ((vin + vn)/R_in - vdac/R_dac1 - x1 (1/R_in + 1/R_dac1)) / C1
+- dvc2/dt = (v1/R2 - vdac/R_dac2 - x2 (1/R2 + 1/R_dac2)) / C2 + 2 i_Rc / C2
+- tau dv/dt = A/(A + 1) vc - v, with tau = A / (2 pi f_u (A + 1)) and x = vc - v
+
+Each output v is clipped at the linear swing of its integrator. vdac is
++-(vrefp - vrefn) and follows dout after the DAC switch delay t_dac. The
+comparator decides on the rising edge of clk0 against its offset, and its
+threshold moves by the measured hysteresis against its last decision. The
+decision appears on cmp t_cmp later, and the control logic retimes it so
+that the DAC2 output turns at tau_d.
+
+While up or dn is high, the charge q on Cc grows at 2 I_DAC2 times the
+measured charge gain, with 2 I_DAC2 = 2 (vrefp - vcm)/R_dac2 and the sign
+of the DAC2 current after the transition. While md is high, q decays with
+the measured dump time constant into the int2 summing node, and rst3 sets
+it to zero. Noise enters as a seeded source at the input, white plus a
+flicker part made of seven first-order processes a decade apart, sized
+from the .noise spectrum of the first integrator, and as a charge of
+sqrt(kT Cc) at the end of every window.
+
+The behavioural control logic follows the compensation timing of the
+architecture (Section 5). dout is launched at tau_d - t_dac after clk0, the
+window runs from clk0 to the DAC2 transition, md from the transition to the
+next clk0 edge, and rst3 from 0.75 Ts to Ts in periods where md stayed off.
+
+Verilator runs a record of 2^16 clocks in about 6 s with noise, and Icarus
+13.0 about 220 s (4096 clocks measured and scaled, nominal parameters), so
+the standalone model is built with Verilator. sdm_analog compiles in both.
+
+2. Parameters
+-------------
+
+Parameters are read at time 0 from the file named by +params=FILE, one name
+and value a line in SI units. model/nominal.params holds the architecture's
+nominal values. The model bench measures the table below at the corner in
+short block runs through the corner's header and netlist (int1 extracted),
+each once, and writes them to model.params in its run folder.
+
+===================  ===============================================================
+Parameter            Block run
+===================  ===============================================================
+r_in, r_dac1, r2,    rppd and cap_cmim of the schematic geometry at the corner, one
+r_dac2, c1, c2, cc,  operating point for the resistors and one AC point at 1 MHz for
+rc                   the capacitors
+a1, gbw1, a2, gbw2   OTA gain at 1 kHz and integrator loop UGF, in the ota1 and ota2
+                     benches (both integrators, comparator, bias and compensation
+                     network as loads)
+swing1, swing2       linear swing of each integrator, the smaller of its two ends
+t_cmp                mean resolution time at +-10 mV with the load of the retiming
+                     flip-flop
+cmp_offset,          two flips of a 1 mV staircase from -15 to +15 mV and back
+cmp_hysteresis
+charge_gain,         eld_bias and eld_comp driven through the windows of the
+tau_dump             compensation block bench, charge per transition against
+                     2 I_DAC2 tau_d (sign included) and the decay of the dump current
+noise_white,         .noise of the noise bench from 100 Hz to 500 kHz, fitted as
+noise_kf             white + kf/f by relative error
+tau_d                delay probe of the quantizer path, code nearest 0.5 Ts
+===================  ===============================================================
+
+The charge gain is the ratio of the differential charge to 2 I_DAC2 tau_d,
+summed over the six transitions of the block bench (0.1, 0.3 and 0.5 Ts in
+both directions). It carries the sign of the charge, so Sp and Sn swapped
+in eld_comp give a gain near -1, which the model then applies.
+
+3. SNDR measurement
+-------------------
+
+The model bench drives a -6 dBFS sine on bin 101 of a 2^16-clock record
+(98.6 kHz), which holds a whole number of its periods, after 256 settling
+clocks. The bitstream is mapped to +-1, weighted with a Hann window and
+transformed. The signal takes bins 98 to 104, and bins 3 to 512 (500 kHz,
+OSR 64) outside them count as noise and distortion. sndr_db is judged
+against the specification's 64 dB.
+
+4. Results
+----------
+
+The table below gives the model bench at each corner (`signoff sim
+signoff/meitrak.toml model --corner CORNER --samples 0`).
+
+RESULTS_TABLE
+
+5. Use
+------
+
+`make model-run INPUT=dc:0.25 PARAMS=FILE DSEL_TAU=0.3` runs one record and
+prints the weighted mean, both integrator peaks and, for a sine input
+(INPUT=sine:-6), the SNDR. COMP=0 turns the compensation off, and CLOCKS
+sets the record length. `make model-sweeps` runs the sweeps of
+doc/model_sweeps.rst over the three corners, either after a model bench run
+at each or from FROM=FOLDER.
