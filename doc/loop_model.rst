@@ -85,6 +85,39 @@ summed over the six transitions of the block bench (0.1, 0.3 and 0.5 Ts in
 both directions). It carries the sign of the charge, so Sp and Sn swapped
 in eld_comp give a gain near -1, which the model then applies.
 
+The table below gives the error of the charge per transition in the block
+run against 2 I_DAC2 tau_d at typ and fast, on each side and as the
+differential mean that reaches the second integrator (model bench runs of
+commit a107c0e). An up transition charges the p side through its sink and
+the n side through its source, and a dn transition the other way round.
+
+==============  ===========  ===========  ===========  ===========
+Transition      typ p / n    typ diff.    fast p / n   fast diff.
+==============  ===========  ===========  ===========  ===========
+up, 0.1 Ts      +3.37/+0.53  +1.95        +0.59/+8.11  +4.35
+dn, 0.1 Ts      +0.27/+4.02  +2.15        +8.26/+1.01  +4.64
+up, 0.3 Ts      +2.23/-1.36  +0.44        +1.62/+1.11  +1.37
+dn, 0.3 Ts      -1.36/+2.24  +0.44        +0.84/+1.95  +1.40
+up, 0.5 Ts      +1.39/-1.74  -0.18        +0.29/+0.32  +0.31
+dn, 0.5 Ts      -1.71/+1.41  -0.15        +0.31/+0.31  +0.31
+==============  ===========  ===========  ===========  ===========
+
+The whole-loop comp bench read a worst error of 4.06 % at typ and 3.07 % at
+fast in the sign-off run of commit 20ac4ea. The block run drives ideal
+windows of exactly tau_d into a virtual ground held at vcm through 300 ohm,
+so it holds the source and sink ratios, the switch charge and the dump
+residue, but not the window timing of the control logic (|T2 - T1| and
+t_off), the movement of the int2 summing node, the ota2 offset that a
+repeat leaves on Cc, or the RST3 timing of the loop. The comp bench also
+takes the worst of four categories over five settings, each from a few
+transitions. The compensation block bench judges each side on its own,
+while the loop and the model see the mean of the two sides. At 0.1 Ts the
+side errors of this run are up to 8.3 % at fast while their mean stays at
+4.6 %, so a per-side figure reads about twice the differential one. This is
+the likely reason why the compensation block bench reads 12.15 % at ff,
+1.08 V, 100 C where the whole loop reads 4.33 %. That crossing corner was
+not run here.
+
 3. SNDR measurement
 -------------------
 
@@ -101,7 +134,41 @@ against the specification's 64 dB.
 The table below gives the model bench at each corner (`signoff sim
 signoff/meitrak.toml model --corner CORNER --samples 0`).
 
-RESULTS_TABLE
+The parameter files and figures are those of commit a107c0e (int1 extracted,
+other blocks as schematics).
+
+==================================  ========  ========  ========  =========
+Figure                              typ       slow      fast      Limit
+==================================  ========  ========  ========  =========
+sndr_db, compensated, own tau_d     68.10     69.22     63.72     64 min
+sndr_nocomp_db                      57.06     59.73     46.68
+sndr_tau010_db (tau_d 0.10 Ts)      67.28     69.05     63.85
+sndr_tau055_db (tau_d 0.55 Ts)      68.19     68.82     64.46
+tau_d of the chosen code (Ts)       0.500     0.508     0.499
+dsel code                           21        12        26
+charge gain                         1.0022    0.9999    1.0105
+dump time constant (ns)             0.655     1.138     0.488
+comparator hysteresis (mV)          3.5       1.5       6.0
+comparator resolution time (ps)     291       487       195
+ota1 gain, loop UGF (MHz)           950, 208  848, 212  902, 173
+ota2 gain, loop UGF (MHz)           1286, 145 1117, 157 1239, 121
+int1, int2 linear swing (V)         0.57,     0.52,     0.61,
+                                    0.61      0.55      0.70
+input-referred noise of the fit     24.4      24.2      26.7
+(uVrms, 100 Hz to 500 kHz)
+int1, int2 peak in the record (V)   0.36,     0.29,     0.51,
+                                    0.13      0.10      0.25
+cpu_s of the bench                  251       249       289
+==================================  ========  ========  ========  =========
+
+The fast corner misses the row. Its comparator moves its threshold by
+6.0 mV against the last decision, and the same record without that
+hysteresis reads 68.75 dB (failure note on the model SNDR at fast). About
+190 s of each bench's CPU time is the delay probe.
+
+With Sp and Sn swapped in eld_comp (the planted fault, a patched copy at
+typ), the block run gives a charge gain of -1.002 and the model reads
+52.64 dB, with 58.28 dB without compensation.
 
 5. Use
 ------

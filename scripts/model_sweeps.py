@@ -112,6 +112,7 @@ def main(argv=None):
     parser.add_argument("--from", dest="given", help="folder with CORNER.params files or model runs")
     parser.add_argument("--doc", default=str(ROOT / "doc" / "model_sweeps.rst"))
     parser.add_argument("--data", default=str(ROOT / "doc" / "model_sweeps.json"))
+    parser.add_argument("--jobs", type=int, default=WORKERS, help="model runs at a time")
     args = parser.parse_args(argv)
 
     folder = ROOT / "build" / "model" / "sweeps"
@@ -128,7 +129,7 @@ def main(argv=None):
     jobs += [(c, p, "tau", x, comp, folder) for c, p in sources.items() for x in TAUS
              for comp in (True, False)]
     results = {}
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(args.jobs) as pool:
         for (corner, _, kind, x, comp, _), sndr, error in pool.map(one, jobs):
             if error:
                 failures.append(((corner, kind, x, comp), error))
