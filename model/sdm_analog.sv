@@ -20,35 +20,35 @@ module sdm_analog (
 );
 
   // ---- parameters, SI units, overwritten from +params=FILE ----------------
-  real r_in        = 10e3;
-  real r_dac1      = 10e3;
-  real c1          = 6e-12;
-  real r2          = 42e3;
-  real r_dac2      = 80e3;
-  real c2          = 2e-12;
-  real vref        = 0.5;      // vrefp - vrefn
-  real vref_comp   = 0.25;     // vrefp - vcm, across the replica of R_dac2
-  real a1          = 560.0;
-  real gbw1        = 250e6;
-  real a2          = 1000.0;
-  real gbw2        = 250e6;
-  real swing1      = 0.8;
-  real swing2      = 0.8;
-  real cmp_offset  = 0.0;
-  real cmp_hysteresis = 0.0;  // threshold moves against the last decision
-  real t_cmp       = 0.3e-9;
-  real t_dac       = 0.1e-9;
-  real t_stop      = 0.1e-9;
-  real cc          = 0.2e-12;
-  real charge_gain = 1.0;
-  real tau_dump    = 0.4e-9;
-  real noise_white = 0.0;      // input-referred, V^2/Hz
-  real noise_kf    = 0.0;      // input-referred flicker, S(f) = noise_kf / f
-  real noise_kt    = 0.0;      // 1 adds sqrt(kT*Cc) per transition
-  real temp        = 300.15;
-  real step        = 0.125e-9;
-  real noise_step  = 1e-9;
-  real seed        = 1.0;
+  real r_in           = 10e3;
+  real r_dac1         = 10e3;
+  real c1             = 6e-12;
+  real r2             = 42e3;
+  real r_dac2         = 80e3;
+  real c2             = 2e-12;
+  real vref           = 0.5;            // vrefp - vrefn
+  real vref_comp      = 0.25;           // vrefp - vcm, across the replica of R_dac2
+  real a1             = 560.0;
+  real gbw1           = 250e6;
+  real a2             = 1000.0;
+  real gbw2           = 250e6;
+  real swing1         = 0.8;
+  real swing2         = 0.8;
+  real cmp_offset     = 0.0;
+  real cmp_hysteresis = 0.0;            // threshold moves against the last decision
+  real t_cmp          = 0.3e-9;
+  real t_dac          = 0.1e-9;
+  real t_stop         = 0.1e-9;
+  real cc             = 0.2e-12;
+  real charge_gain    = 1.0;
+  real tau_dump       = 0.4e-9;
+  real noise_white    = 0.0;            // input-referred, V^2/Hz
+  real noise_kf       = 0.0;            // input-referred flicker, S(f) = noise_kf / f
+  real noise_kt       = 0.0;            // 1 adds sqrt(kT*Cc) per transition
+  real temp           = 300.15;
+  real step           = 0.125e-9;
+  real noise_step     = 1e-9;
+  real seed           = 1.0;
 
   // ---- parameter file -----------------------------------------------------
   string file_name;
