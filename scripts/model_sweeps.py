@@ -140,7 +140,7 @@ def main(argv=None):
     shown = {c: str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
              for c, p in sources.items()}
     write_doc(results, failures, shown, Path(args.doc))
-    data = {"taus": list(TAUS), "levels": list(LEVELS_DBFS),
+    data = {"generated_by": "scripts/model_sweeps.py (make model-sweeps)", "taus": list(TAUS), "levels": list(LEVELS_DBFS),
             "tau": {c: {"on": [results.get((c, "tau", t, True)) for t in TAUS],
                         "off": [results.get((c, "tau", t, False)) for t in TAUS]}
                     for c in sources},
