@@ -170,6 +170,28 @@ With Sp and Sn swapped in eld_comp (the planted fault, a patched copy at
 typ), the block run gives a charge gain of -1.002 and the model reads
 52.64 dB, with 58.28 dB without compensation.
 
+The stability bench runs the model on its own input (+0.25 FS), setting
+(dsel code and the loop delay measured in its transistor run) and record
+(32 settling and 256 recorded clocks, triangular-weighted mean), with
+parameters from its own block runs. The table below gives its run at typ
+(commit 06825ee, before the comparator hysteresis entered the model, so the
+model ran with none).
+
+================================  ===========  ===========  =========
+Figure                            Transistors  Model        Limit
+================================  ===========  ===========  =========
+weighted mean (FS)                0.2495       0.2496
+model_delta_fs                                 0.00012      0.01 max
+int1 peak, share of swing (%)     53.5         43.4
+int2 peak, share of swing (%)     24.9         16.6
+================================  ===========  ===========  =========
+
+The same record with the typ parameters of the model bench (hysteresis
+3.5 mV) gives 0.2498 FS and 43.4 and 17.0 %. The int1 peak of the
+transistors comes from rare excursions of the bit pattern (the datasheet's
+whole-loop section gives 36 to 54 % for groups of eight clocks), and the
+model's record does not reach it.
+
 5. Use
 ------
 
