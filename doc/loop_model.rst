@@ -78,6 +78,8 @@ tau_dump             compensation block bench, charge per transition against
 noise_white,         .noise of the noise bench from 100 Hz to 500 kHz, fitted as
 noise_kf             white + kf/f by relative error
 tau_d                delay probe of the quantizer path, code nearest 0.5 Ts
+t_dac, t_stop        not measured, 0.1 ns each. The standalone model launches dout
+                     at tau_d - t_dac, so only tau_d sets the loop
 ===================  ===============================================================
 
 The charge gain is the ratio of the differential charge to 2 I_DAC2 tau_d,
