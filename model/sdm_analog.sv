@@ -20,33 +20,35 @@ module sdm_analog (
 );
 
   // ---- parameters, SI units, overwritten from +params=FILE ----------------
-  real r_in        = 10e3;
-  real r_dac1      = 10e3;
-  real c1          = 6e-12;
-  real r2          = 42e3;
-  real r_dac2      = 80e3;
-  real c2          = 2e-12;
-  real vref        = 0.5;      // vrefp - vrefn
-  real vref_comp   = 0.25;     // vrefp - vcm, across the replica of R_dac2
-  real a1          = 560.0;
-  real gbw1        = 250e6;
-  real a2          = 1000.0;
-  real gbw2        = 250e6;
-  real swing1      = 0.8;
-  real swing2      = 0.8;
-  real cmp_offset  = 0.0;
-  real t_cmp       = 0.3e-9;
-  real t_dac       = 0.1e-9;
-  real t_stop      = 0.1e-9;
-  real cc          = 0.2e-12;
-  real charge_gain = 1.0;
-  real tau_dump    = 0.4e-9;
-  real noise_white = 0.0;      // input-referred, V^2/Hz
-  real noise_kf    = 0.0;      // input-referred flicker, S(f) = noise_kf / f
-  real noise_kt    = 0.0;      // 1 adds sqrt(kT*Cc) per transition
-  real temp        = 300.15;
-  real step        = 0.125e-9;
-  real seed        = 1.0;
+  real r_in           = 10e3;
+  real r_dac1         = 10e3;
+  real c1             = 6e-12;
+  real r2             = 42e3;
+  real r_dac2         = 80e3;
+  real c2             = 2e-12;
+  real vref           = 0.5;            // vrefp - vrefn
+  real vref_comp      = 0.25;           // vrefp - vcm, across the replica of R_dac2
+  real a1             = 560.0;
+  real gbw1           = 250e6;
+  real a2             = 1000.0;
+  real gbw2           = 250e6;
+  real swing1         = 0.8;
+  real swing2         = 0.8;
+  real cmp_offset     = 0.0;
+  real cmp_hysteresis = 0.0;            // threshold moves against the last decision
+  real t_cmp          = 0.3e-9;
+  real t_dac          = 0.1e-9;
+  real t_stop         = 0.1e-9;
+  real cc             = 0.2e-12;
+  real charge_gain    = 1.0;
+  real tau_dump       = 0.4e-9;
+  real noise_white    = 0.0;            // input-referred, V^2/Hz
+  real noise_kf       = 0.0;            // input-referred flicker, S(f) = noise_kf / f
+  real noise_kt       = 0.0;            // 1 adds sqrt(kT*Cc) per transition
+  real temp           = 300.15;
+  real step           = 0.125e-9;
+  real noise_step     = 1e-9;
+  real seed           = 1.0;
 
   // ---- parameter file -----------------------------------------------------
   string file_name;
@@ -73,6 +75,7 @@ module sdm_analog (
     else if (key == "swing1"     ) swing1      = x;
     else if (key == "swing2"     ) swing2      = x;
     else if (key == "cmp_offset" ) cmp_offset  = x;
+    else if (key == "cmp_hysteresis") cmp_hysteresis = x;
     else if (key == "t_cmp"      ) t_cmp       = x;
     else if (key == "t_dac"      ) t_dac       = x;
     else if (key == "t_stop"     ) t_stop      = x;
@@ -84,6 +87,7 @@ module sdm_analog (
     else if (key == "noise_kt"   ) noise_kt    = x;
     else if (key == "temp"       ) temp        = x;
     else if (key == "step"       ) step        = x;
+    else if (key == "noise_step" ) noise_step  = x;
     else if (key == "seed"       ) seed        = x;
     else return 1'b0;
     return 1'b1;
@@ -139,31 +143,50 @@ module sdm_analog (
     dac_bit = 1'b0;
     stop_rise = 1'b0;
     stop_fall = 1'b1;
-    rng = 1;
-    #0 rng = $rtoi(seed);
   end
 
   // ---- seeded noise -------------------------------------------------------
+  real spare;
+  bit  have_spare = 1'b0;
+
   function automatic real gauss();
-    real u1, u2;
+    real u1, u2, radius;
+    if (have_spare) begin
+      have_spare = 1'b0;
+      return spare;
+    end
     u1 = (($random(rng) & 32'h7fffffff) + 1.0) / 2147483649.0;
     u2 = (($random(rng) & 32'h7fffffff) + 1.0) / 2147483649.0;
-    return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
+    radius = $sqrt(-2.0 * $ln(u1));
+    spare = radius * $sin(6.283185307179586 * u2);
+    have_spare = 1'b1;
+    return radius * $cos(6.283185307179586 * u2);
   endfunction
 
   // Flicker noise as seven first-order processes one decade apart (10 Hz to
-  // 10 MHz). Equal variance per decade, noise_kf * ln(10), gives 1/f.
+  // 10 MHz). Equal variance per decade, noise_kf * ln(10), gives 1/f. A new
+  // sample is drawn every noise_step, far above the band.
+  real pole [0:6];
+  real kick [0:6];
+
+  task automatic noise_setup();
+    rng = $rtoi(seed);
+    for (int k = 0; k < 7; k++) begin
+      pole[k] = $exp(-6.283185307179586 * (10.0 ** (k + 1)) * noise_step);
+      kick[k] = $sqrt((1.0 - pole[k] * pole[k]) * noise_kf * 2.302585093);
+    end
+  endtask
+
   task automatic new_noise_sample();
-    real a, sum;
+    real sum;
     sum = 0.0;
     if (noise_kf > 0.0)
       for (int k = 0; k < 7; k++) begin
-        a = $exp(-6.283185307179586 * (10.0 ** (k + 1)) * step);
-        pink[k] = a * pink[k] + $sqrt((1.0 - a * a) * noise_kf * 2.302585093) * gauss();
+        pink[k] = pole[k] * pink[k] + kick[k] * gauss();
         sum += pink[k];
       end
     noise_in = sum;
-    if (noise_white > 0.0) noise_in += $sqrt(noise_white / (2.0 * step)) * gauss();
+    if (noise_white > 0.0) noise_in += $sqrt(noise_white / (2.0 * noise_step)) * gauss();
   endtask
 
   // ---- integrators and Cc -------------------------------------------------
@@ -218,9 +241,11 @@ module sdm_analog (
   endtask
 
   // Brings the state up to now with the inputs held since the last call.
-  task automatic advance();
+  // The caller passes $realtime, because Verilator rounds $realtime read
+  // inside a task to whole nanoseconds.
+  task automatic advance(real now_ns);
     real now, h;
-    now = $realtime * 1e-9;
+    now = now_ns * 1e-9;
     while (now - t_last > 1e-18) begin
       h = now - t_last;
       if (h > step) h = step;
@@ -241,16 +266,27 @@ module sdm_analog (
 
   initial begin
     #0 take_inputs();
+    noise_setup();
+    new_noise_sample();
     forever begin
       #(step * 1e9);
-      advance();
-      new_noise_sample();
+      advance($realtime);
       take_inputs();
     end
   end
 
-  always @(rst_n or up or dn or md or rst3 or dac_bit or vin) begin
-    advance();
+  // Both loops wait for the parameter file at time 0 before their first delay.
+  initial begin
+    #0;
+    forever begin
+      #(noise_step * 1e9);
+      advance($realtime);
+      new_noise_sample();
+    end
+  end
+
+  always @(rst_n or up or dn or md or rst3 or dac_bit) begin
+    advance($realtime);
     take_inputs();
   end
 
@@ -259,14 +295,14 @@ module sdm_analog (
   // thermal charge on Cc.
   always @(negedge up or negedge dn)
     if (noise_kt > 0.0) begin
-      advance();
+      advance($realtime);
       q = q + $sqrt(1.380649e-23 * temp * cc) * gauss();
     end
 
   // ---- comparator ---------------------------------------------------------
   always @(posedge clk0) begin
-    advance();
-    cmp <= #(t_cmp * 1e9) (v2 > cmp_offset);
+    advance($realtime);
+    cmp <= #(t_cmp * 1e9) (v2 > cmp_offset + (cmp ? -cmp_hysteresis : cmp_hysteresis));
   end
 
   // ---- DAC switches and stop path -----------------------------------------
