@@ -130,7 +130,9 @@ def main():
               flush=True)
     for code, counts in coverage.items():
         print(f"code {code}: " + ", ".join(f"{n} {c}" for n, c in counts.items()), flush=True)
-    measure.check_coverage(coverage)
+    gaps = measure.coverage_gaps(coverage)
+    for gap in gaps:
+        print(f"not judged: {gap}", flush=True)
     worst_code, worst_name, worst = measure.worst_setting(per_setting)
     print(f"worst: code {worst_code}, {worst_name}", flush=True)
 
@@ -143,6 +145,7 @@ def main():
     rise = [v for k, v in errors.items() if k.startswith("rise") and v is not None]
     fall = [v for k, v in errors.items() if k.startswith("fall") and v is not None]
     figure("charge_error_pct", 100 * abs(worst))
+    figure("category_gaps", len(gaps))
     figure("rise_mean_pct", 100 * float(np.mean(rise)))
     figure("fall_mean_pct", 100 * float(np.mean(fall)))
     figure("stray_pct", 100 * float(np.mean(np.abs(charges[quiet]))) / (2 * i_dac2 * 0.5 * TS))

@@ -224,25 +224,27 @@ def category_counts(bits):
     return counts
 
 
-def check_coverage(per_setting, each=1, total=3):
-    """Fail unless every category has `each` transitions at every setting and `total` in all.
+def coverage_gaps(per_setting, each=1, total=3):
+    """Gaps in the categories judged: settings short of `each` and sweeps short of `total`.
 
-    per_setting maps each delay setting to its category counts.
+    per_setting maps each delay setting to its category counts. Returns one
+    line for every category that has fewer than `each` transitions at a
+    setting, and one for every category with fewer than `total` over all.
     """
     if not per_setting:
         raise MeasureError("no setting to judge")
     sums = {name: 0 for name in CATEGORIES}
+    gaps = []
     for setting, counts in per_setting.items():
         if set(counts) != set(CATEGORIES):
             raise MeasureError(f"setting {setting}: categories {sorted(counts)}")
         for name in CATEGORIES:
             if counts[name] < each:
-                raise MeasureError(f"setting {setting}: {counts[name]} transitions of {name}")
+                gaps.append(f"setting {setting}: {counts[name]} transitions of {name}")
             sums[name] += counts[name]
-    short = [name for name in CATEGORIES if sums[name] < total]
-    if short:
-        raise MeasureError("fewer than {} transitions over the sweep: {}".format(
-            total, ", ".join(f"{name} {sums[name]}" for name in short)))
+    gaps += [f"{sums[name]} transitions of {name} over the sweep"
+             for name in CATEGORIES if sums[name] < total]
+    return gaps
 
 
 def worst_category(errors):

@@ -342,24 +342,23 @@ def test_category_counts_known_answer():
                       "fall_after_repeat": 1, "fall_after_transition": 1}
 
 
-def test_coverage_fails_on_a_setting_without_a_category():
+def test_coverage_gaps_name_a_setting_without_a_category():
     full = {"rise_after_repeat": 2, "rise_after_transition": 1,
             "fall_after_repeat": 1, "fall_after_transition": 3}
     lacking = dict(full, rise_after_repeat=0)
-    m.check_coverage({5: full, 9: full, 17: full})
-    with pytest.raises(m.MeasureError, match="setting 9"):
-        m.check_coverage({5: full, 9: lacking, 17: full})
-    with pytest.raises(m.MeasureError, match="setting 9"):
-        m.check_coverage({9: lacking, 5: full})
+    assert m.coverage_gaps({5: full, 9: full, 17: full}) == []
+    assert m.coverage_gaps({5: full, 9: lacking, 17: full}) == [
+        "setting 9: 0 transitions of rise_after_repeat"]
+    assert m.coverage_gaps({9: lacking, 17: full, 5: full}) == [
+        "setting 9: 0 transitions of rise_after_repeat"]
 
 
-def test_coverage_fails_below_three_over_the_sweep():
+def test_coverage_gaps_below_three_over_the_sweep():
     once = {"rise_after_repeat": 1, "rise_after_transition": 1,
             "fall_after_repeat": 1, "fall_after_transition": 1}
-    m.check_coverage({1: once, 2: once, 3: once})
-    with pytest.raises(m.MeasureError, match="over the sweep"):
-        m.check_coverage({1: once, 2: once})
+    assert m.coverage_gaps({1: once, 2: once, 3: once}) == []
+    assert len(m.coverage_gaps({1: once, 2: once})) == 4
     with pytest.raises(m.MeasureError):
-        m.check_coverage({})
+        m.coverage_gaps({})
     with pytest.raises(m.MeasureError):
-        m.check_coverage({1: {"rise_after_repeat": 4}})
+        m.coverage_gaps({1: {"rise_after_repeat": 4}})
