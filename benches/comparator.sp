@@ -10,10 +10,26 @@ rsup   vsup  vdd   0.5
 vclk   clks  0     pulse(0 {vdd} 2n 50p 50p 7.7625n 15.625n)
 rclk   clks  clk   50
 
-* ---- input, 10 mV differential, sign alternating each period -------------
-* The source resistance stands for the output of the second integrator.
-vinp   inps  0     pulse({vcm-5m} {vcm+5m} 0 100p 100p 15.525n 31.25n)
-vinn   inns  0     pulse({vcm+5m} {vcm-5m} 0 100p 100p 15.525n 31.25n)
+* ---- input ---------------------------------------------------------------
+* Six periods at 10 mV of alternating sign, then 2 mV after 15 mV of either
+* sign. The source resistance stands for the output of the second integrator.
+vcm    cm    0     {vcm}
+vinp   inps  cm    pwl(
++    0.000n  +5.0m    15.625n  +5.0m    15.725n  -5.0m    31.250n  -5.0m
++   31.350n  +5.0m    46.875n  +5.0m    46.975n  -5.0m    62.500n  -5.0m
++   62.600n  +5.0m    78.125n  +5.0m    78.225n  -5.0m    93.750n  -5.0m
++   93.850n  -7.5m   109.375n  -7.5m   109.475n  +1.0m   125.000n  +1.0m
++  125.100n  +7.5m   140.625n  +7.5m   140.725n  +1.0m   156.250n  +1.0m
++  156.350n  +7.5m   171.875n  +7.5m   171.975n  -1.0m   187.500n  -1.0m
++  187.600n  -7.5m   203.125n  -7.5m   203.225n  -1.0m )
+vinn   inns  cm    pwl(
++    0.000n  -5.0m    15.625n  -5.0m    15.725n  +5.0m    31.250n  +5.0m
++   31.350n  -5.0m    46.875n  -5.0m    46.975n  +5.0m    62.500n  +5.0m
++   62.600n  -5.0m    78.125n  -5.0m    78.225n  +5.0m    93.750n  +5.0m
++   93.850n  +7.5m   109.375n  +7.5m   109.475n  -1.0m   125.000n  -1.0m
++  125.100n  -7.5m   140.625n  -7.5m   140.725n  -1.0m   156.250n  -1.0m
++  156.350n  -7.5m   171.875n  -7.5m   171.975n  +1.0m   187.500n  +1.0m
++  187.600n  +7.5m   203.125n  +7.5m   203.225n  +1.0m )
 rinp   inps  inp   1k
 rinn   inns  inn   1k
 
@@ -25,7 +41,7 @@ xw_qb  qb  0 cparasitic c=2f
 
 .control
 set num_threads=1
-tran 5p 98n
+tran 5p 214n 0 5p
 
 * ---- thresholds ----------------------------------------------------------
 meas tran vsupply find v(vdd) at=1n
@@ -56,7 +72,21 @@ meas tran kick_max max vin from=17n to=31n
 meas tran kick_min min vin from=17n to=31n
 let kickback_mv = 1e3*(kick_max - kick_min)
 
+* ---- memory of the last decision, 2 mV after 15 mV -----------------------
+* Without memory each pair decides alike, whatever the offset. Decisions are
+* read 7 ns after the clock edges 7, 9, 11 and 13.
+meas tran q_p2_low  find v(q) at=118.375n
+meas tran q_p2_high find v(q) at=149.625n
+meas tran q_n2_high find v(q) at=180.875n
+meas tran q_n2_low  find v(q) at=212.125n
+let p2_after_low  = q_p2_low gt half
+let p2_after_high = q_p2_high gt half
+let n2_after_high = q_n2_high gt half
+let n2_after_low  = q_n2_low gt half
+let memory_cases = abs(p2_after_low - p2_after_high) + abs(n2_after_high - n2_after_low)
+
 print t_resolve_ns t_resolve_rise_ns t_resolve_fall_ns kickback_mv
+print p2_after_low p2_after_high n2_after_high n2_after_low memory_cases
 .endc
 
 .end

@@ -1,5 +1,5 @@
 * ==========================================================================
-* comparator.sp  StrongARM comparator with NAND set-reset latch
+* comparator.sp  StrongARM comparator with NOR set-reset latch
 * ==========================================================================
 
 .subckt comparator inp inn clk q qb vdd vss
@@ -9,7 +9,7 @@ xtail  tail  clk   vss   vss  sg13_lv_nmos w=16u  l=0.13u ng=8  $ wider tail gav
 
 * ---- input pair ----------------------------------------------------------
 * Drawn as separate instances so that each carries its own mismatch.
-xin_p  xp    inp   tail  vss  sg13_lv_nmos w=16u  l=0.13u ng=8  $ 10 mV resolves in 0.53 ns at ss, 1.08 V, 0 C (limit 0.6)
+xin_p  xp    inp   tail  vss  sg13_lv_nmos w=16u  l=0.13u ng=8  $ 10 mV resolves in 0.50 ns at ss, 1.08 V, 0 C (limit 0.6)
 xin_n  xn    inn   tail  vss  sg13_lv_nmos w=16u  l=0.13u ng=8  $ as xin_p
 
 * ---- regenerative latch --------------------------------------------------
@@ -24,16 +24,24 @@ xrst_on outn  clk   vdd   vdd  sg13_lv_pmos w=1u   l=0.13u       $ as xrst_op
 xrst_xp xp    clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u       $ precharges the pair drains, removes memory of the last decision
 xrst_xn xn    clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u       $ as xrst_xp
 
+* ---- output buffers ------------------------------------------------------
+* Equal inverters load outp and outn alike whatever the latch holds. The
+* NAND latch that took them directly left a memory of the last decision.
+xbuf_pp setp  outn  vdd   vdd  sg13_lv_pmos w=2u   l=0.13u       $ rising edge carries the decision
+xbuf_pn setp  outn  vss   vss  sg13_lv_nmos w=0.5u l=0.13u       $ falls in reset only
+xbuf_np setn  outp  vdd   vdd  sg13_lv_pmos w=2u   l=0.13u       $ as xbuf_pp
+xbuf_nn setn  outp  vss   vss  sg13_lv_nmos w=0.5u l=0.13u       $ as xbuf_pn
+
 * ---- set-reset latch -----------------------------------------------------
-* outn falls when inp > inn, so it sets q.
-xsr_p1 q     outn  vdd   vdd  sg13_lv_pmos w=2u   l=0.13u       $ NAND q = !(outn & qb), strong pull-up on the decision
-xsr_p2 q     qb    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u       $ holding device only, weak to speed the reset path
-xsr_n1 q     outn  sr_q  vss  sg13_lv_nmos w=1u   l=0.13u       $ series pair, drives one flip-flop D pin
-xsr_n2 sr_q  qb    vss   vss  sg13_lv_nmos w=1u   l=0.13u       $ as xsr_n1
-xsr_p3 qb    outp  vdd   vdd  sg13_lv_pmos w=2u   l=0.13u       $ NAND qb = !(outp & q), as xsr_p1
-xsr_p4 qb    q     vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u       $ as xsr_p2
-xsr_n3 qb    outp  sr_qb vss  sg13_lv_nmos w=1u   l=0.13u       $ series pair of the NAND
-xsr_n4 sr_qb q     vss   vss  sg13_lv_nmos w=1u   l=0.13u       $ as xsr_n3
+* setp rises when inp > inn, so it pulls qb low and q rises.
+xsr_p1 sr_q  setn  vdd   vdd  sg13_lv_pmos w=4u   l=0.13u       $ NOR q = !(setn | qb), series pair sized for the rise of q
+xsr_p2 q     qb    sr_q  vdd  sg13_lv_pmos w=4u   l=0.13u       $ as xsr_p1, next to q so it starts at full drive
+xsr_n1 q     setn  vss   vss  sg13_lv_nmos w=1u   l=0.13u       $ pulls q low on the decision
+xsr_n2 q     qb    vss   vss  sg13_lv_nmos w=0.5u l=0.13u       $ holding device only
+xsr_p3 sr_qb setp  vdd   vdd  sg13_lv_pmos w=1u   l=0.13u       $ NOR qb = !(setp | q), small because only q is timed
+xsr_p4 qb    q     sr_qb vdd  sg13_lv_pmos w=1u   l=0.13u       $ as xsr_p3, light load on q
+xsr_n3 qb    setp  vss   vss  sg13_lv_nmos w=3u   l=0.13u       $ first step of the rise of q, 0.50 ns at ss for 10 mV
+xsr_n4 qb    q     vss   vss  sg13_lv_nmos w=0.5u l=0.13u       $ as xsr_n2
 
 * ---- estimated wire loads ------------------------------------------------
 xw_tail tail  vss cparasitic c=2f
@@ -43,6 +51,8 @@ xw_outp outp  vss cparasitic c=2f
 xw_outn outn  vss cparasitic c=2f
 xw_q    q     vss cparasitic c=2f
 xw_qb   qb    vss cparasitic c=2f
+xw_setp setp  vss cparasitic c=1f
+xw_setn setn  vss cparasitic c=1f
 xw_clk  clk   vss cparasitic c=2f
 xw_inp  inp   vss cparasitic c=2f
 xw_inn  inn   vss cparasitic c=2f
