@@ -21,10 +21,12 @@ wire loads, at the three locked corners (typ, slow and fast).
 2. Comparator
 -------------
 
-The comparator is a StrongARM stage with an NMOS input pair, followed by a
-set-reset latch of two NAND gates. Both StrongARM outputs are precharged
-high while clk is low, and the latch holds q and qb through that half
-period. The table below lists its ports.
+The comparator is a StrongARM stage with an NMOS input pair, followed by
+two equal inverters and a set-reset latch of two NOR gates. Both StrongARM
+outputs are precharged high while clk is low, and the latch holds q and qb
+through that half period. The inverters give the StrongARM outputs a load
+that does not depend on the state of the latch, which would otherwise
+leave a memory of the last decision. The table below lists its ports.
 
 ============  =========  ===================================================
 Port          Direction  Function
@@ -39,16 +41,19 @@ The comparator testbench drives 10 mV of alternating sign through 1 kOhm on
 each input and loads q with a retiming flip-flop. The resolution time runs
 from the 50% crossing of clk at the comparator to the 50% crossing of q,
 worst over both signs. Kickback is the peak-to-peak differential disturbance
-at the inputs over one period with a static input.
+at the inputs over one period with a static input. The bench then decides
+2 mV after 15 mV of either sign, and memory_cases counts the pairs of equal
+small inputs that were decided differently.
 
 ====================  ======  ======  ======  =====
 Figure                typ     slow    fast    Limit
 ====================  ======  ======  ======  =====
-t_resolve_ns          0.329   0.545   0.227   0.6
-kickback_mv           22.5    14.4    30.7
+t_resolve_ns          0.294   0.502   0.188   0.6
+kickback_mv           22.6    14.9    30.5
+memory_cases          0       0       0
 ====================  ======  ======  ======  =====
 
-The comparator has 19 transistors.
+The comparator has 23 transistors.
 
 3. Delay line
 -------------

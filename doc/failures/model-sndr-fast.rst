@@ -30,8 +30,10 @@ with the hysteresis.
 Fix
 ---
 
-None yet. The comparator has to shed the memory of its last decision,
-for example by a full reset of its internal nodes in the low clock phase,
-and its bench should add a run with a small input after a large one of
-the other sign. The sndr row stays in the pending list until the fast
-corner meets 64 dB.
+The comparator now buffers outp and outn with equal inverters and sets a
+NOR latch from them, as the failure note on the comparator memory
+describes. The block run then gave no hysteresis at any corner (below the
+1 mV step of its staircase), and the model bench read sndr_db = 69.46 dB
+at fast, 70.12 dB at typ and 69.05 dB at slow (model bench, parameters
+from block runs, schematic comparator). The sndr row left the pending
+list.
