@@ -60,9 +60,8 @@ loop: logic layout
 	signoff sim signoff/meitrak.toml sine --corner typ --samples 0
 
 # Design benches that no row names, so the sign-off run leaves them out:
-# comparator, compensation block, delay line, control logic and the loop
-# pilot.
-BLOCKS := comparator comp_block dline ctrl pilot
+# compensation block, delay line, control logic and the loop pilot.
+BLOCKS := comp_block dline ctrl pilot
 
 # One corner a run: with several corners at once, signoff looks for a
 # schematic of eld_ctrl for the ctrl deck instead of its netlist.

@@ -17,7 +17,7 @@ set period 15.625
 # line delay of the setting nearest 0.1 Ts: dsel 0 at slow (dline bench)
 # and dsel 3 at fast (dline bench's dsel 0 plus the 0.805 ns of sections
 # 0 and 1 in the delay probe of the comp bench, schematic).
-array set resolve_ns  {slow 0.545  fast 0.227}
+array set resolve_ns  {slow 0.502  fast 0.188}
 array set line_min_ns {slow 0.724  fast 1.065}
 
 # The longest loop delay of the settings in use is 0.55 Ts. clkd and the

@@ -9,6 +9,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from meitrak import model  # noqa: E402
+
 CORNERS = ("typ", "slow", "fast")
 SETTING = re.compile(r"^code (\d+): tau_d ([0-9.]+) Ts, worst (\w+) ([-+][0-9.]+) %$", re.M)
 
@@ -26,6 +29,17 @@ def charge_errors(log_text):
         raise PlotError("no setting line in the comp log")
     points = sorted((float(tau), float(error)) for _, tau, _, error in found)
     return np.array(points)
+
+
+def spectrum_db(bits):
+    """Hann-windowed power spectrum of a 0/1 bitstream, dB against a full-scale sine."""
+    data = np.asarray(bits, dtype=float)
+    if data.ndim != 1 or data.size < 64 or not np.all((data == 0) | (data == 1)):
+        raise PlotError("bits must be a record of 0 and 1")
+    window = np.hanning(data.size)
+    spectrum = np.abs(np.fft.rfft((2 * data - 1) * window)) ** 2
+    full_scale = (window.sum() / 2) ** 2
+    return 10 * np.log10(np.maximum(spectrum / full_scale, 1e-30))
 
 
 def read_log(path):
@@ -58,6 +72,30 @@ def plot_charge_errors(run, out):
     plt.close(figure)
 
 
+def plot_spectrum(run, out, corner="typ"):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    path = run / "spec" / "model" / corner / "model_sine.bits"
+    if not path.is_file():
+        raise PlotError(f"missing {path}")
+    bits, _ = model.read_record(path, model.RECORD)
+    power = spectrum_db(bits)
+    frequency = np.arange(power.size) * model.FS / bits.size
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.semilogx(frequency[1:] / 1e6, power[1:], linewidth=0.5)
+    axes.axvline(model.BAND / 1e6, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power (dBFS, Hann window)")
+    axes.set_title(f"Output spectrum at {corner}, -6 dBFS, 2^16 clocks (model)")
+    axes.set_ylim(-160, 5)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from a sign-off run.")
     parser.add_argument("--run", default="build/signoff/meitrak",
@@ -67,6 +105,7 @@ def main():
     run, out = pathlib.Path(args.run), pathlib.Path(args.out)
     try:
         plot_charge_errors(run, out / "charge_error.png")
+        plot_spectrum(run, out / "spectrum_typ.png")
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

@@ -29,3 +29,17 @@ def test_charge_errors_reject_a_log_without_settings():
         plots.charge_errors("bench failed: setting 7: 0 transitions\n")
     with pytest.raises(plots.PlotError):
         plots.read_log(pathlib.Path("/nonexistent/command.log"))
+
+
+def test_spectrum_of_a_full_scale_square_reads_near_zero_dbfs():
+    import numpy as np
+    clocks = 4096
+    bits = (np.sin(2 * np.pi * 64 * np.arange(clocks) / clocks) > 0).astype(int)
+    power = plots.spectrum_db(bits)
+    assert power.argmax() == 64
+    assert power[64] == pytest.approx(20 * np.log10(4 / np.pi), abs=0.2)
+
+
+def test_spectrum_rejects_levels_that_are_not_bits():
+    with pytest.raises(plots.PlotError):
+        plots.spectrum_db([0, 1, 2] * 100)

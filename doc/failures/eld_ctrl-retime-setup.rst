@@ -47,9 +47,9 @@ probe of the comp bench. The flow bench then read +0.301 ns of setup slack
 at fast, where the worst path is no longer the comparator input.
 
 At slow dsel = 0 is the setting nearest 0.1 Ts (0.1145 Ts), and the slack
-stays at -0.005 ns. A shorter line would overtake the decision, and a
-longer one moves the shortest setting at slow further above 0.1 Ts. Both
-come from a comparator and kit flip-flop that are too slow at slow for a
-line that starts near 0.1 Ts, which the three attempts of the failure note
-on the shortest delay setting show, so flow_setup stays in the pending
-list with this figure.
+stayed at -0.005 ns. The comparator was then given equal inverters ahead
+of a NOR latch to remove its memory of the last decision (failure note on
+the comparator memory), which also shortened its 10 mV decision to 0.502 ns
+at slow and 0.188 ns at fast. With those figures in the constraints the
+flow bench read +0.038 ns of setup slack at slow and +0.301 ns at fast, and
+flow_setup is met.
