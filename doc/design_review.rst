@@ -9,7 +9,8 @@ Design review
 -----------
 
 The plan was reviewed before any circuit was drawn, and the first landing
-was reviewed again (DR14 to DR26). Each finding below was shown with a
+was reviewed again (DR14 to DR26), and the corners landing once more (DR27
+to DR35). Each finding below was shown with a
 worked case, and revisions 2 and 4 of the architecture carry the fixes. The table gives the failing case in short, its severity, the fix, the
 test or run that covers it, and its state in this landing.
 
@@ -82,7 +83,7 @@ test or run that covers it, and its state in this landing.
      - A halved Miller capacitor leaves the model's sndr unchanged.
      - That fault is caught by ota1_pm; the Sp/Sn swap moves sndr.
      - The planted faults.
-     - not built
+     - see 5
    * - DR9
      - moderate
      - A comp bench without DAC and int1 cannot see tau_d or the
@@ -103,14 +104,14 @@ test or run that covers it, and its state in this landing.
        the kT/C of Cc.
      - 5 uVrms line; the model adds sqrt(kT Cc) per transition.
      - noise bench; the model's noise sources.
-     - noise bench built, model not built
+     - see 5
    * - DR12
      - moderate
      - The uncompensated loop was claimed unstable from 0.3 Ts, but a
        1-bit run stays bounded and loses 11 dB.
      - Behavioural figures stated instead.
      - The model's tau_d sweep with and without compensation.
-     - not built
+     - see 5
    * - DR13
      - serious
      - Window edges are matched on the synthesised netlist only. A buffer
@@ -119,8 +120,8 @@ test or run that covers it, and its state in this landing.
      - The flow must report routed T2 - T1 at the slow and fast corners
        and fail above 60 ps, or the comp bench must run on the routed
        netlist with its wire capacitances.
-     - flow bench (not built yet).
-     - not built, listed in the pending list
+     - flow bench (window_skew_ps, project row flow_window_skew).
+     - see 5
 
    * - DR14
      - serious
@@ -215,6 +216,79 @@ test or run that covers it, and its state in this landing.
        reset switch holds int1 within 10 mV at slow.
      - ctrl bench; startup bench.
      - see 3
+   * - DR27
+     - serious
+     - The flow's timing as planned checks the RST2 release into
+       window_ff as removal against the same edge and misses the recovery
+       that matters; rise_ff and fall_ff are not clocked at all.
+     - Constraints of architecture Section 5.2 with DR34's corrections,
+       every exception with its reason, no blanket false path.
+     - flow bench (recovery_slack_ns, project row flow_recovery;
+       flow_setup, flow_hold).
+     - see 5
+   * - DR28
+     - serious
+     - CI on two cores no longer fits once the model, logic bench and
+       flow land.
+     - Delay probe of 8 periods, comp settings of 16 clocks, model bench
+       with each block run once; CI prints the CPU seconds of every run.
+     - `.ci/run` under `taskset -c 0,1`; the simulation cost document.
+     - see 5
+   * - DR29
+     - moderate
+     - Icarus 13 rejects the kit's whole cell file, and its cells have
+       zero delay.
+     - Only the instantiated cells, copied from the kit at build time;
+       the bench states what a zero-delay run cannot check.
+     - rtl bench (logic_bench, logic_reset).
+     - see 5
+   * - DR30
+     - serious
+     - ota1's UGF and phase margin miss at the crossing corners, because
+       its gm follows the mobility.
+     - Hold ota1's gm over temperature (constant-gm bias or tracking
+       nulling resistor).
+     - crossing table with ten ota1 samples.
+     - open, in the pending list (crossings-ota1)
+   * - DR31
+     - moderate
+     - The compensation current has little room for mismatch, and the
+       compensation block bench disagrees with the loop at ff, 1.08 V,
+       100 C.
+     - Mirrors sized for 1 % per current; the bench or block mended.
+     - compensation block bench with 30 samples; comp_charge_mismatch.
+     - open, in the pending list (crossings-comp-block); the cause of
+       the disagreement is given in the loop model document
+   * - DR32
+     - serious
+     - int1's swing at fast has no lasting margin.
+     - More linear range of ota1 or a smaller int1 state.
+     - stability bench at fast and two more DC runs.
+     - open
+   * - DR33
+     - serious
+     - The comp bench's slow sine leaves categories of transition
+       unjudged, without a word.
+     - A faster sine that crosses zero within each setting, and a count
+       of the categories short of the rule.
+     - comp bench (project rows comp_categories and
+       comp_categories_mismatch); unit tests of a setting without a
+       category.
+     - see 5
+   * - DR34
+     - serious
+     - The first corrected constraints still timed removal on the same
+       edge, took rst2_n's latency through clk0, and checked cmp one
+       period late; the charge budget summed to 11 %.
+     - Architecture Section 5.2 as now written.
+     - flow bench.
+     - see 5
+   * - DR35
+     - moderate
+     - The drawn int1 is not symmetric between its halves.
+     - Mirror-image halves with matched differential routes.
+     - extracted pair capacitances; supply rejection of int1.
+     - open
 
 2. State of the first landing
 -----------------------------

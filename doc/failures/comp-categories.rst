@@ -57,3 +57,22 @@ times in every setting at another phase in each. The two periods before a
 setting give the history of its first transitions, whose charge the
 setting's own window delivers, so every setting judges 16 transitions or
 quiet periods instead of 14.
+
+The comparator's memory of its last decision was removed at the same time
+(failure note on the comparator memory), which was thought to cause the
+runs of two. It was 1.5 mV at slow and 6.0 mV at fast, so it explains
+part of them at most. With the new comparator and this stimulus, the comp
+bench (schematic blocks, int1 extracted) judged every category at every
+setting at typ, missed one category at one setting at slow (no fall after a
+transition at 0.516 Ts) and six at fast, and missed one or two in each of
+the three mismatch samples at typ. The charge of every category that
+occurred stayed within 4.0 % nominal and 5.9 % in the samples.
+
+A gap no longer stops the bench. category_gaps counts the categories with
+no transition at a setting or fewer than three over the sweep, the bench
+prints each gap, and the project rows comp_categories and
+comp_categories_mismatch hold it to zero, so the charge of the categories
+that did occur is still measured and judged. The three stimuli above, the
+scan of six more and this run are the attempts so far. Longer settings
+would judge more transitions but do not fit the CPU budget of the comp
+runs, so both rows stay in the pending list.

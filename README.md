@@ -87,7 +87,8 @@ sine 1058 at typ, 11340 s in all (189 minutes). The whole `.ci/run` took
 ## Use
 
 The main job runs the whole loop on transistors at the typical corner with a
--6 dBFS sine, and prints its SINAD, power and loop delay. It takes about
+-6 dBFS sine, and prints its SINAD, power and loop delay. It draws and
+extracts int1 and synthesises the control logic first, and takes about
 15 CPU minutes:
 
     make loop
@@ -96,19 +97,31 @@ The unit tests of the measurement code run with:
 
     make test
 
-`make blocks` runs the design benches that no row names (comparator,
-compensation block, delay line, control logic and the loop pilot) at typ,
-slow and fast. `make crossings` runs every block bench at the
-crossing corners and writes doc/crossings.rst. `make layout` draws int1 into
-build/ and extracts it, and is part of `make all`.
+The loop model runs any DC or sine input with a parameter file, either the
+nominal one or one that the model bench wrote at a corner, and prints the
+weighted mean, both integrator peaks and the SNDR:
+
+    make model-run INPUT=sine:-6 PARAMS=model/nominal.params
+    make model-run INPUT=dc:0.25 PARAMS=build/signoff/meitrak/spec/model/fast/model.params
+
+`make model-sweeps` runs the longer model sweeps (SNDR against input level,
+and against tau_d with and without compensation at the three corners) and
+records them in doc/model_sweeps.rst. `make blocks` runs the design benches
+that no row names (compensation block, delay line, control logic and the
+loop pilot) at typ, slow and fast. `make crossings` runs every block bench
+at the crossing corners and writes doc/crossings.rst. `make layout` draws
+int1 into build/ and extracts it, and is part of `make all`.
 
 ## Tools
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`,
 Yosys with read_slang, KLayout (which draws int1 and runs the kit's DRC),
-Magic and Netgen (extraction and LVS), Python 3 with NumPy and pytest, and
-the sign-off command `signoff`. `signoff run signoff/meitrak.toml` judges
-every row of the specification over the corners, and `signoff run
-signoff/int1.toml` judges the drawn int1. Only a last line of SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure is listed in
-`signoff/pending`, which `.ci/run` prints.
+Magic and Netgen (extraction and LVS), Icarus Verilog 13 (the logic bench),
+Verilator (the loop model), OpenROAD with the OpenROAD flow scripts under
+`FLOW_HOME` (the flow of the control logic), Python 3 with NumPy and pytest,
+and the sign-off command `signoff`. matplotlib draws the datasheet curves
+(`python3 scripts/plots.py` after a sign-off run) and is not needed by CI.
+`signoff run signoff/meitrak.toml` judges every row of the specification
+over the corners, and `signoff run signoff/int1.toml` judges the drawn int1.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure is listed in `signoff/pending`, which `.ci/run` prints.
