@@ -94,6 +94,7 @@ model-run:
 # Runs the model bench at each corner for its parameters, unless FROM names
 # a folder that holds them (CORNER.params or model_CORNER runs).
 model-sweeps:
-	PYTHONPATH=. $(PYTHON) scripts/model_sweeps.py $(if $(FROM),--from $(FROM)) $(if $(JOBS),--jobs $(JOBS)); \
+	PYTHONPATH=. $(PYTHON) scripts/model_sweeps.py $(if $(FROM),--from $(FROM)) $(if $(JOBS),--jobs $(JOBS)) \
+	  $(if $(RUN),--run "$(RUN)"); \
 	  status=$$?; \
 	  $(PYTHON) scripts/sweep_png.py doc/model_sweeps.json doc/model_sweeps.png && exit $$status
