@@ -68,10 +68,7 @@ k1 tau_d, so k2/k1 is raised by 0.5.
 The bench supplies clk at 2 fs. The control logic divides it to clk0 and
 decodes RST2 (clk and clk0 both low, 0.75 Ts to Ts) from the two. Running
 clk at twice the sample rate gives the quarter-period reset phases without
-a second clock input, so the IP takes one clock pin. The paper's design ran
-at 250 MS/s for a 2 MHz band. At 64 MS/s the same OSR covers 500 kHz, and
-the longer period leaves room for a transistor-level loop delay of up to
-0.55 Ts from a delay line of cap-loaded inverters.
+a second clock input, so the IP takes one clock pin.
 
 The table below lists the signals of one period, with t from the clk0 edge.
 
@@ -84,7 +81,30 @@ RST2      0.75 Ts                                 Ts
 rst3      0.75 Ts, only where md stayed off       Ts
 ========  ======================================  =========================
 
-3.3 Reset and start-up
+3.3 Change of clock rate
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The design of the paper on ELD tracking compensation samples at 250 MS/s
+for a 2 MHz band at OSR 64 in a 65 nm process. Meitrak keeps the OSR and
+the technique and samples at 64 MS/s for a 500 kHz band, for four reasons.
+
+- The telemetry of the power manager needs 500 kHz. A faster clock would
+  widen a band that is not used and raise the power of every block.
+- An active-RC integrator needs a loop UGF of a few times fs. ota1 reaches
+  173 to 212 MHz as loaded at 0.9 mA (Section 4), and 250 MS/s would need
+  about four times that from the sg13_lv devices at 1.2 V.
+- The window is made of kit flip-flops and gates, whose delays are 0.2 to
+  0.6 ns at the slow corner. At Ts = 4 ns the shortest setting of 0.1 Ts
+  would be 0.4 ns, less than the comparator decision and the retiming
+  flip-flop together, and the 60 ps allowed for T2 - T1 would be 1.5 % of
+  the period. At 15.625 ns 0.1 Ts is 1.56 ns.
+- The dump must be nearly complete by the next clk0 edge. N = (Ts -
+  tau_d)/tau of 4 at tau_d = 0.5 Ts allows tau up to 1.95 ns at 64 MS/s,
+  against 0.5 ns at 250 MS/s, which the int2 virtual ground of about
+  0.3 kOhm in series with Rc and the MD switch would not reach with a Cc
+  large enough to swamp its movement (Section 3.5).
+
+3.4 Reset and start-up
 ~~~~~~~~~~~~~~~~~~~~~~
 
 vrefp, vrefn, vcm and ibias come up with vdd, as an on-chip reference would.
@@ -133,7 +153,7 @@ The faults met on the way (the reset switch load on ota1, the slow replica
 and int1 load gates, the common mode of int2 in reset and the load gates of
 the resized OTAs) have their notes in doc/failures.
 
-3.4 Choice of Cc and Rc
+3.5 Choice of Cc and Rc
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The virtual ground of int2 looks like 1/(2 pi GBW2 C2), about 0.3 kOhm, and
@@ -155,7 +175,7 @@ after its gates and the open path is slower than the close path. The
 sources and sinks of eld_comp are 3.5 % wider than their replicas in
 eld_bias, which trims the remaining ratio error of the charge.
 
-3.5 Noise budget
+3.6 Noise budget
 ~~~~~~~~~~~~~~~~
 
 The input-referred noise is integrated from 100 Hz to 500 kHz. The four
@@ -201,7 +221,7 @@ commit 20ac4ea, on the drawn and extracted int1, the noise row read 24.6,
 ------------------------
 
 The figures in this section come from the block benches of the sign-off
-run of commit 20ac4ea, with int1 drawn and extracted (capacitance only) and
+run of commit eb41f22, with int1 drawn and extracted (capacitance only) and
 the other blocks as schematics with estimated wire loads. The loop gains
 and margins are taken by Tian's method with the loop opened at the split
 ports of each integrator and every load in place, the int2 summing nodes
@@ -224,13 +244,20 @@ noise, 100 Hz-500 kHz      24.6    24.4    27.0    40 max
 =========================  ======  ======  ======  ===========
 
 Ten mismatch samples of the ota1 bench at typ gave a gain of 59.50 to
-59.65 dB, a UGF of 193 to 218 MHz and a phase margin of 65.1 to 67.1
+59.63 dB, a UGF of 194 to 216 MHz and a phase margin of 65.2 to 67.0
 degrees. ota2's input offset is 0.39 mV (one sigma, ten samples of the ota2
 bench at typ, commit 1c787e9, schematic). Its pair was widened and
 lengthened for that offset, which lowered the int2 loop UGF from about
 280 MHz to the figures above. The noise is an estimate from .noise, which
 cannot show the switched kT/C of Cc. The kit's rppd makes 4kTR noise in
 .noise (checked against a single resistor in the noise bench).
+
+The comparator drives equal inverters from its StrongARM outputs into a
+NOR set-reset latch, so that the StrongARM sees the same load whatever the
+latch holds. In the comparator bench 10 mV resolved in 0.294, 0.502 and
+0.188 ns at typ, slow and fast (0.6 ns allowed at slow), and a 2 mV input
+after 15 mV of either sign was decided the same way at every corner
+(comparator_resolve and comparator_memory).
 
 The block benches were also run at the crossing corners of supply,
 temperature and passives (doc/crossings.rst, `make crossings`).
@@ -242,69 +269,78 @@ figures in the block notes (doc/quantizer_blocks.rst).
 -----------------------------
 
 The figures in this section come from the whole loop on transistors in the
-sign-off run of commit 20ac4ea (int1 drawn and extracted, the other blocks
+sign-off run of commit eb41f22 (int1 drawn and extracted, the other blocks
 schematics with estimated wire loads, control logic as the synthesised
 sg13g2 netlist). Each loop bench first measures the loop delay of the
 single delay sections on the quantizer path alone and picks the dsel code
 nearest its target. It then runs the loop from the supply ramp, releases
 rst_n 200 ns after it, and counts the settling clocks from the first clk0
 edge after the release. The stability bench holds +0.25 FS at the input
-for 32 settling and 256 recorded clocks.
+for 32 settling and 256 recorded clocks, and runs the loop model on the
+same input, setting and record with parameters from its own block runs.
 
-=================================  =======  =======  =======  ===========
+=================================  =======  =======  =======  ============
 Figure                             typ      slow     fast     Limit
-=================================  =======  =======  =======  ===========
+=================================  =======  =======  =======  ============
 dsel code                          21       12       26
-tau_d (Ts)                         0.504    0.516    0.502    0.45 to 0.55
-tau_d spread over the run (ps)     43       76       22
-weighted mean error (FS)           0.0005   0.0011   0.0013   0.02 max
-int1 peak, share of swing (%)      53.5     48.7     67.6     80 max
-int2 peak, share of swing (%)      24.9     20.6     28.6     80 max
+tau_d (Ts)                         0.503    0.516    0.502    0.45 to 0.55
+tau_d spread over the run (ps)     41       81       25
+weighted mean error (FS)           0.0004   0.0015   0.0012   0.02 max
+model minus transistors (FS)       0.0001   0.0017   0.0010   0.01 max
+int1 peak, share of swing (%)      49.6     46.6     54.5     80 max
+int1 peak in the model (%)         43.4     40.1     48.5
+int2 peak, share of swing (%)      23.0     19.6     25.3     80 max
+int2 peak in the model (%)         16.5     14.6     18.1
 int1 linear swing (V, diff.)       +-0.57   +-0.52   +-0.61
 int2 linear swing (V, diff.)       +-0.61   +-0.55   +-0.70
-first clock inside 50 % of swing   285      0        277
-=================================  =======  =======  =======  ===========
+first clock inside 50 % of swing   8        0        285
+CPU time (s)                       3085     2865     3277
+=================================  =======  =======  =======  ============
 
-The last line is the clock from which both integrators stay inside half
-of their linear swing. int1 passes half of its swing in normal operation
-with this input at every corner, so the line shows the last such peak and
-not a recovery from reset. At typ the int1 peak of each group of eight
-clocks lies between 36 and 54 % over the whole run, and it is 50.5 % in
-the first eight clocks after the release, so the loop starts in its steady
-state (stability run at typ with the circuit of commit 20ac4ea, read from
-its waveform). The int1 peak at fast comes from rare excursions of the bit
-pattern. Over small changes of the loop it read between 66 and 80 %
-(failure note on the int1 swing at fast), 67.6 % in this run, so this row
-has little margin at fast.
+The clock from which both integrators stay inside half of their linear
+swing marks the last peak above half, which int1 passes in normal operation
+with this input, and not a recovery from reset. The int1 peak at fast comes
+from rare excursions of the bit pattern, which read between 66 and 80 %
+over small changes of the loop before this revision (failure note on the
+int1 swing at fast). The model's peaks are lower than the transistors'.
 
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
-0.5 Ts in one run with a -6 dBFS sine at the input, and integrates the
-current through Rc in every period. charge_error_pct is the error of the
-charge against 2 I_DAC2 tau_d of the worst setting and category. The fit
-of Q = 2 I_DAC2 (tau_d - t_off)(1 + g) over the five settings is printed
-beside it for the designer and gates nothing. The table gives the sign-off
-run.
+0.5 Ts, 16 clocks each, in one run with 0.6 FS at fs/12 at the input, and
+integrates the current through Rc in every period. charge_error_pct is the
+error of the charge against 2 I_DAC2 tau_d of the worst setting and
+category. category_gaps counts the categories with no transition at a
+setting or fewer than three over the sweep. The fit of
+Q = 2 I_DAC2 (tau_d - t_off)(1 + g) over the five settings is printed
+beside it for the designer and gates nothing.
 
-=============================  ========  ========  ========  ========
-Figure                         typ       slow      fast      Limit
-=============================  ========  ========  ========  ========
-charge error, worst (%)        4.06      5.16      3.07      10 max
-rise / fall mean error (%)     -0.59 /   -2.27 /   +1.25 /
-                               -1.52     -2.68     +0.08
-t_off (ps)                     +9        -57       +40
-g (%)                          -0.52     -3.50     +2.34
-shortest setting (Ts)          0.108     0.116     0.094
-longest setting (Ts)           0.505     0.518     0.503
-dump time constant (ns)        0.81      1.35      0.90
-residue at next clk0 (%)       0.11      1.45      0.17
-I_DAC2 (uA)                    3.14      2.90      3.35
-=============================  ========  ========  ========  ========
+=================================  =======  =======  =======  ============
+Figure                             typ      slow     fast     Limit
+=================================  =======  =======  =======  ============
+charge error, worst (%)            2.65     4.00     3.48     10 max
+category gaps                      0        1        6        0 max
+rise mean error (%)                +0.13    +0.44    +0.05
+fall mean error (%)                -0.15    +0.13    -0.05
+t_off (ps)                         -1       -83      +62
+g (%)                              +0.02    -1.10    +2.90
+shortest setting (Ts)              0.108    0.116    0.094
+longest setting (Ts)               0.505    0.518    0.503
+dump time constant (ns)            0.82     1.29     0.94
+residue at next clk0 (%)           0.12     1.35     0.19
+I_DAC2 (uA)                        3.11     2.84     3.39
+CPU time (s)                       1314     1206     1418
+=================================  =======  =======  =======  ============
+
+The figure below gives the worst category error of every setting against
+its tau_d (scripts/plots.py, same run).
+
+.. image:: charge_error.png
+   :width: 600
 
 Three mismatch samples at typ, run at the settings nearest 0.1 and 0.5 Ts,
-gave 2.87, 1.36 and 7.39 %. The third has g = -5.0 %, a ratio error of the
-sources and sinks, whose threshold mismatch is the largest of the mirrors.
-The sweep cannot start at 0.1 Ts at slow, where the shortest setting is
-0.116 Ts. The history of the figure is in doc/failures.
+gave 2.83, 2.35 and 5.93 %, the third with g = -2.9 %, a ratio error of
+the sources and sinks. Each sample lacked a transition after a transition
+of one sign at one of its two settings. The sweep cannot start at 0.1 Ts at slow, where the shortest
+setting is 0.116 Ts.
 
 The sine bench drives a -6 dBFS sine at fs/160 (400 kHz) and records 160
 clocks after 32 settling clocks at typ. The bitstream is filtered to the
@@ -312,17 +348,138 @@ band by an 81-tap windowed-sinc low-pass, decimated by 4 and fitted with a
 sine of the known frequency. The sampled-data second-order loop of the unit
 tests reads 55.4 dB through the same filter and fit. The short record shows
 that the loop converts, and it is not the 500 kHz-band SNDR of the
-specification, which the model must give.
+specification, which the model gives (Section 6).
 
 =============================  =========  ========
 Figure                         typ        Limit
 =============================  =========  ========
-SINAD of the short record      54.2 dB    40 min
-power (vdd, vrefp and vrefn)   1.87 mW    5 max
-tau_d at dsel = 21             0.504 Ts
+SINAD of the short record      62.5 dB    40 min
+power (vdd, vrefp and vrefn)   1.88 mW    5 max
+tau_d at dsel = 21             0.503 Ts
 =============================  =========  ========
 
-6. Layout
+The short record read 54.2 dB before the comparator lost its memory of the
+last decision (sign-off run of commit 20ac4ea).
+
+6. Loop model
+-------------
+
+The real-number SystemVerilog model in model/ holds both integrators with
+the DC gain and loop UGF of their OTAs and clipped at their linear swing,
+the comparator with its offset, hysteresis and decision time, NRZ DAC1 and
+DAC2, and the compensation charge of 2 I_DAC2 tau_d times the measured
+charge gain, dumped with the measured time constant. Noise enters at the
+input, white and flicker, fitted to the .noise spectrum of the extracted
+int1, and as a charge of sqrt(kT Cc) per transition. The model starts from
+the zero state at the release of rst_n. Its equations and the block run of
+each parameter are given in the loop model document (doc/loop_model.rst).
+
+The model bench measures the parameters at the corner in short block runs
+of the transistors, each once, and runs the model with a -6 dBFS sine on
+bin 101 of 2^16 clocks (98.6 kHz) after 256 settling clocks. The bitstream
+is weighted with a Hann window, the signal takes bins 98 to 104, and bins 3
+to 512 (500 kHz at OSR 64) outside them count as noise and distortion. The
+table below gives the sign-off run of commit eb41f22 (model, with
+parameters from block runs on the extracted int1 and the other blocks as
+schematics).
+
+==================================  =======  =======  =======  ==========
+Figure                              typ      slow     fast     Limit
+==================================  =======  =======  =======  ==========
+SNDR, -6 dBFS, own tau_d (dB)       70.12    69.05    69.46    64 min
+SNDR without compensation (dB)      58.80    59.80    52.00
+SNDR at tau_d = 0.10 Ts (dB)        69.10    67.83    67.05
+SNDR at tau_d = 0.55 Ts (dB)        70.14    69.46    69.05
+tau_d of the chosen code (Ts)       0.500    0.508    0.499
+charge gain of the block run        1.002    1.000    1.011
+int1 loop UGF as loaded (MHz)       208      212      173
+comparator decision, 10 mV (ns)     0.293    0.499    0.188
+model bench CPU time (s)            177      180      183
+==================================  =======  =======  =======  ==========
+
+The stretch row (68 dB) is met at every corner. The model bench took
+about 3 CPU minutes a corner with eight runs sharing the machine, against
+the 2 aimed at, and its delay probe alone takes about 75 s. The model
+itself runs a record of 2^16 clocks in about 6 s under Verilator.
+
+The stability bench runs the model on its own input, setting and record,
+with parameters from its own block runs, and compares the weighted mean
+with that of the transistors (model_agreement). The weighted mean is close
+to the input for any loop that works, so the model's integrator peaks are
+printed beside the transistors' (Section 5).
+
+The figure below gives the SNDR against tau_d with and without the
+compensation at the three corners (model, parameter files of the model
+bench of the same run, `make model-sweeps`, recorded in
+doc/model_sweeps.rst with the SNDR against input level). Without
+compensation the loop keeps converting but reads 58.0, 59.9 and 46.9 dB at
+0.55 Ts at typ, slow and fast. With it the SNDR stays between 67.0 and
+70.1 dB over 0.1 to 0.55 Ts at every corner. The SNDR peaks near -6 dBFS,
+and at 0 dBFS the loop overloads (36 to 38 dB).
+
+.. image:: model_sweeps.png
+   :width: 600
+
+The output spectrum at typ below comes from the record of the model bench
+(scripts/plots.py).
+
+.. image:: spectrum_typ.png
+   :width: 600
+
+7. Control logic and flow
+-------------------------
+
+eld_ctrl is SystemVerilog (rtl/eld_ctrl.sv), synthesised by Yosys to
+sg13g2 standard cells, with the window cells instantiated by hand and
+kept. The rtl bench closes the RTL around sdm_analog of the model, with
+a delay-line stand-in that sets tau_d, under Icarus with the kit cells
+that eld_ctrl instantiates. It checks every period of the patterns 0000,
+0011 and 0101 at 0.1, 0.5 and 0.55 Ts and of a sine record at 0.1 and
+0.5 Ts: the window against tau_d, up or dn by y_old, md from the
+transition to the next clk0, rst3 only without a transition, and the clear
+by RST2. The kit's Verilog cells have no delay, so the window timing, skew
+and recovery are judged on transistors by the ctrl and comp benches and in
+the flow. The reset test drives X on every input before reset and counts
+unknown outputs after it.
+
+The flow bench takes the synthesised netlist through the kit's stock
+OpenROAD flow for ihp-sg13g2, with the constraints of the architecture
+(Section 5.2) in flow/constraints.sdc, each exception with its reason, and
+times the routed block with OpenSTA at the slow and fast Liberty corners
+with 5 % derate. The table below gives the sign-off run of commit eb41f22
+(routed layout, OpenSTA, slow Liberty at 1.08 V and 125 C, fast at
+1.32 V and -40 C).
+
+=====================================  =======  =======  ============
+Figure                                 slow     fast     Limit
+=====================================  =======  =======  ============
+detailed-route violations              0                 0 max
+setup slack (ns)                       0.038    0.301    0 min
+hold slack (ns)                        0.347    0.147    0 min
+same-edge recovery slack (ns)          0.672    0.301    0 min
+T2 - T1 of up, routed (ps)             143.5    63.6
+T2 - T1 of up, synthesised (ps)        131.3    59.5
+T2 - T1 of dn, routed (ps)             145.8    64.9
+T2 - T1 of dn, synthesised (ps)        131.7    60.2
+change by placement and routing (ps)   14.1              60 max
+=====================================  =======  =======  ============
+
+The worst setup path at slow runs from the comparator into the retiming
+flip-flop at the shortest setting in use (dsel = 0, 0.1145 Ts), with the
+comparator's 10 mV decision of 0.502 ns as its input delay. Settings below
+0.1 Ts are not used, so at fast the earliest clkd is that of dsel = 3.
+
+The rtl bench checked 4672 periods with no failure, and the reset test
+found no unknown output after reset. The planted fault that leaves RST2
+out of the window clear gave 13549 failures (rtl bench on a patched copy
+of commit 2d20c2b).
+
+T2 - T1 of the logic is not zero by design, because the stop delay cell
+makes up for the DAC2 switch outside the logic. window_skew_ps is the
+change that placement and routing make to it, routed against synthesised,
+over both corners and both edges.
+
+8. Layout
 ---------
 
 The first integrator is drawn by scripts/int1_layout.py from the kit's
@@ -336,21 +493,35 @@ extracted int1, with its fingers joined into one device each.
 .. image:: int1_layout.png
    :width: 600
 
-7. Limitations of this revision
+9. Limitations of this revision
 -------------------------------
 
-The model, the control-logic bench, the flow of the control logic and
-their planted faults are not built. Every row that they judge stands in the
-pending list.
+The comp bench cannot judge every category of transition at every setting
+in its 16 clocks. The loop makes runs of two equal bits near zero input,
+so a transition after a transition is rare, and the rows comp_categories
+and comp_categories_mismatch are in the pending list (Section 5).
+The charge of every category that occurs is judged (failure note on the comp
+bench categories).
 
 At the crossing corners ota1's loop UGF falls to 136 MHz at ss, 1.08 V,
 100 C, and its phase margin to 58.1 degrees at ff, 1.32 V, 0 C
 (doc/crossings.rst). ota1 runs from a bias current that is fixed over
-temperature, and no mend was tried in this revision. The shortest delay
-setting at slow is 0.116 Ts instead of 0.1 Ts, and three attempts show that
-it needs a faster retiming stage than the kit's flip-flops. These are listed
-in the pending list.
+temperature, and no mend was tried in this revision. The compensation
+block bench reads 12.15 % at ff, 1.08 V, 100 C, where the whole loop reads
+4.33 %; the block bench judges each side alone, while the loop sees the
+mean of the two sides (loop model document, Section 2). The shortest delay
+setting at slow is 0.116 Ts instead of 0.1 Ts, and three attempts show
+that it needs a faster retiming stage than the kit's flip-flops. These are
+listed in the pending list.
 
-int1_swing at fast is met, but its peak comes from a rare excursion of the
-bit pattern, which read between 66 and 80 % over small changes of the loop
-(failure note on the int1 swing at fast).
+The crossing table is that of commit 1a22c35, before the comparator was
+given its inverters and NOR latch. The comparator bench alone was run again
+at the five crossing corners (`signoff sim` on the crossing configuration,
+schematic): the 10 mV decision took 0.188 to 0.502 ns, and no decision
+kept a memory of the last one.
+
+int1's peak at fast comes from rare excursions of the bit pattern, which
+read between 66 and 80 % over small changes of the loop before this
+revision (failure note on the int1 swing at fast). The model's int1 peaks
+are lower than the transistors' (Section 6), so the model does not yet
+predict this margin.

@@ -438,3 +438,51 @@ DR23. The sign-off run of commit 20ac4ea (`.ci/run` on a clean clone with
 an empty HOME, restricted to two cores) took 98 minutes, and its loop runs
 took 189 CPU minutes in all and at most 32 for one run (simulation cost
 document).
+
+5. State of the model, logic and flow landing
+---------------------------------------------
+
+The findings marked "see 5" have their fix and their run in this landing.
+The figures come from the sign-off run named in the datasheet.
+
+DR3, DR11 and DR12. The real-number model takes the OTA gains and loop
+UGFs, the linear swings, the comparator's offset, hysteresis and decision
+time, tau_d, the passives, the charge gain and dump time constant of the
+compensation, and the int1 noise from block runs at the corner, and adds
+sqrt(kT Cc) per transition. The model bench prints the SNDR at each corner
+with the compensation on and off and at 0.1 and 0.55 Ts, and `make
+model-sweeps` records the sweeps over tau_d and input level.
+
+DR8. The planted fault that swaps Sp and Sn in eld_comp turns the sign of
+the charge gain that the block run measures, and the model's sndr falls
+below 64 dB. The halved Miller capacitor stays with ota1_pm.
+
+DR13, DR27 and DR34. flow/constraints.sdc holds the constraints of
+architecture Section 5.2, each exception with its reason. The flow bench
+prints setup, hold and same-edge recovery slack at the slow and fast
+Liberty corners with 5 % derate, and the change that placement and routing
+make to the window's T2 - T1. The earliest clkd is the line delay of the
+setting nearest 0.1 Ts, because shorter settings are not used.
+
+DR28. The delay probe runs code 0 for two periods and each single section
+for one, from the longest section down (simulation cost document,
+Section 3), and the comp bench steps five settings of 16 clocks. Every
+bench run's CPU seconds and their sum are printed by `.ci/run`.
+
+DR29. The rtl bench copies the six kit cells that eld_ctrl instantiates,
+and the primitive that they use, from the kit's Verilog at build time. It
+states that window timing, skew and recovery are left to the transistor
+benches and the flow. The planted fault that leaves RST2 out of the window
+clear is caught by logic_bench.
+
+DR33. The comp bench drives 0.6 FS at fs/12, and category_gaps counts the
+categories that a setting or the sweep lacks. Three stimuli and a scan of
+six more did not give every category at every setting on transistors
+(failure note on the comp bench categories), so comp_categories and
+comp_categories_mismatch are in the pending list.
+
+The model bench also found a memory of the last decision in the
+comparator, 6.0 mV at fast, which cost the model 5 dB of SNDR there. The
+comparator now buffers its StrongARM outputs into a NOR latch (failure note
+on the comparator memory), and the project rows comparator_resolve and
+comparator_memory judge its bench at every corner.

@@ -137,7 +137,12 @@ The table below gives the model bench at each corner (`signoff sim
 signoff/meitrak.toml model --corner CORNER --samples 0`).
 
 The parameter files and figures are those of commit a107c0e (int1 extracted,
-other blocks as schematics).
+other blocks as schematics), before the comparator lost its memory of the
+last decision (failure note on the comparator memory). With the new
+comparator the sign-off run of commit eb41f22 read 70.12, 69.05 and
+69.46 dB at typ, slow and fast, with no hysteresis at any corner, and its
+stability runs gave model_delta_fs of 0.0001, 0.0017 and 0.0010 (datasheet,
+Sections 5 and 6).
 
 ==================================  ========  ========  ========  =========
 Figure                              typ       slow      fast      Limit

@@ -110,52 +110,78 @@ run.
 Bench            Runs                   Clocks each after reset     Clocks
 ===============  =====================  ==========================  =======
 stability        typ, slow, fast        32 settling, 256 recorded   864
-comp             typ, slow, fast        16 settling, 5 settings     408
-                                        of 24
-comp mismatch    three samples at typ   16 settling, 2 settings     192
-                                        of 24
+comp             typ, slow, fast        16 settling, 5 settings     288
+                                        of 16
+comp mismatch    three samples at typ   16 settling, 2 settings     144
+                                        of 16
 sine             typ                    32 settling, 160 recorded   192
 ===============  =====================  ==========================  =======
 
-Each run also holds about 14 clocks of reset and a delay probe of 21 clocks
-of the quantizer path alone, and the stability bench sweeps both
-integrators at DC for their linear swing.
+Each run also holds about 14 clocks of reset and the delay probe of eight
+periods of the quantizer path (Section 3), and the stability bench sweeps
+both integrators at DC for their linear swing and runs the block benches
+and the loop model. The model bench runs the delay probe and the block
+benches once a corner and four model records of 2^16 clocks.
 
 The table below gives the CPU time of every loop run in the sign-off run of
-commit 20ac4ea (`.ci/run` on a clean clone, restricted to two cores, int1
-extracted with the load gate switches), and of commit 49e3a73 before it
-(eight cores, two other simulations sharing the machine). It includes the
-delay probe and, for stability, the swing sweeps.
+commit eb41f22 (`.ci/run` on a clean clone with an empty HOME, on the
+eight cores of the machine, eight runs at a time, printed by
+scripts/run_cost.py), and of commit 20ac4ea before it (two cores). It
+includes the delay probe, the swing sweeps and, for stability, the block
+runs and the model.
 
 =======================  ==================  ==================  ==================
 Bench                    typ (s)             slow (s)            fast (s)
 =======================  ==================  ==================  ==================
-stability                1616 (was 1664)     1553 (was 1520)     1902 (was 1794)
-comp                     1012 (was 888)      998 (was 805)       1217 (was 949)
-comp mismatch samples    642, 670, 673
-                         (were 476, 510,
-                         494)
-sine                     1058 (was 1137)
+stability                3085 (was 1616)     2865 (was 1553)     3277 (was 1902)
+comp                     1314 (was 1012)     1206 (was 998)      1418 (was 1217)
+comp mismatch samples    649, 795, 697
+                         (were 642, 670,
+                         673)
+sine                     2193 (was 1058)
+model                    177                 180                 183
 =======================  ==================  ==================  ==================
 
-The loop runs took 11340 CPU seconds (189 minutes) in all, against 10235
-before, and the longest run 32 minutes, within the budget of 200 minutes in
-all and 60 for one run. The comp runs took 14 to 35 % more CPU time than in
-the eight-core run, while stability and sine moved by 7 % or less. The
-circuit gained only four switches and two resistors, and the cause of the
-difference in the comp runs was not looked into. Joining the fingers of the
-extracted int1 keeps the cost down (int1 layout datasheet, Section 5).
+The loop runs took 17499 CPU seconds (292 minutes), the model benches 540
+and the model bench of the planted fault 399 more, and every bench run
+together 19100 seconds (318 minutes), against the 200 minutes budgeted.
+The block benches, the rtl and flow benches and the other faults took less
+than 15 minutes together. `.ci/run` took 60 minutes on the eight cores,
+with 320 CPU minutes for everything that it ran. The longest run was the
+stability bench at fast, 55 minutes.
+
+The comp runs hold 96 clocks against 136 before, and the stability runs
+the same 288 clocks, yet every loop run took more CPU time than in the run
+of commit 20ac4ea, stability and sine about twice as much. The pilot bench
+of the landed tree of commit 76152f2 gave 8.4 CPU seconds a clock on this
+machine in this session, with other simulations running, against 3.0 in
+the pilot of commit 1214600 (Section 2), so much of the difference is the
+machine, and the design review (DR28) found the same run to differ twofold
+between machines of this kind. The share of the new comparator was not
+separated, and the cost of these runs on a machine of the faster kind was
+not measured.
 
 5. Two-core run
 ---------------
 
-The `.ci/run` of commit 20ac4ea on a clean clone with an empty HOME,
-restricted to two cores by `taskset -c 0,1`, finished in 5890 s (98
-minutes) with exit status 0, against the 110 minutes aimed at and the 120
-that CI has. No other simulation ran on the machine during the loop runs.
-signoff/int1.toml ended in SIGNOFF PASS and signoff/meitrak.toml in SIGNOFF
-OPEN with 21 of 28 items met, every open item on the pending list. The lock
-check had no shared folder beside that clone and was not applicable there.
+A `.ci/run` of commit a0276ab on a clean clone with an empty HOME,
+restricted to two cores by `taskset -c 0,1`, was stopped after 56 minutes,
+because it would not have finished within the session that made this
+landing. Other simulations ran on the remaining six cores during it. By
+then it had passed the build, the unit tests and signoff/int1.toml, run
+the model bench at the three corners (129 to 144 CPU seconds each) and the
+sine bench (2041 CPU seconds, against 1058 in the two-core run of commit
+20ac4ea), and its stability run at typ had used 50 CPU minutes without
+finishing, against 27 minutes for the whole bench in that run.
 
-The earlier two-core run, of commit 5d6c047 with a schematic int1, took
-3812 s (64 minutes).
+In the same session the pilot bench read 7.5 CPU seconds a clock at typ,
+and 8.4 on the landed tree of commit 76152f2, each with other simulations
+on the machine, against 3.0 in the pilot of commit 1214600 (Section 2).
+This machine was therefore of the slower kind that the design review found
+(about twice the CPU seconds of the same run), or slowed by the other runs,
+which was not separated. The two-core wall time of this landing was not
+measured, and the item is in the pending list. The eight-core sign-off run
+of commit eb41f22 is in Section 4.
+
+The earlier two-core runs took 5890 s (98 minutes, commit 20ac4ea) and
+3812 s (64 minutes, commit 5d6c047, schematic int1).

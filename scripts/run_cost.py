@@ -49,10 +49,13 @@ def run_cost(folder):
 
 
 def run_folders(top):
-    """Every folder under top that holds one bench run at one corner or sample."""
-    found = set()
-    for marker in ("command.log", "run.log"):
-        found.update(path.parent for path in top.rglob(marker))
+    """Every folder under top that holds one bench run at one corner or sample.
+
+    A planted fault's folder holds signoff's own run.log beside the folder of
+    its bench runs, and no deck, so a run.log counts only beside a deck.
+    """
+    found = {path.parent for path in top.rglob("command.log")}
+    found.update(path.parent for path in top.rglob("run.log") if any(path.parent.glob("*.sp")))
     return sorted(found)
 
 

@@ -60,3 +60,15 @@ def test_garbled_or_missing_input_fails(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(run_cost.CostError, match="no bench run"):
         run_cost.report(tmp_path / "empty")
+
+
+def test_a_fault_folder_counts_its_runs_and_not_its_own_log(tmp_path):
+    fault = tmp_path / "faults" / "comp_swap"
+    fault.mkdir(parents=True)
+    (fault / "run.log").write_text("signoff run\n")
+    (fault / "patch.log").write_text("patched\n")
+    command_run(fault / "run" / "spec" / "model" / "typ", "sndr_db = 52.6\ncpu_s = 130\n")
+    deck_run(fault / "run" / "spec" / "ota1" / "typ", 100.0, 112.0)
+    lines, totals = run_cost.report(tmp_path)
+    assert totals == {"cpu": pytest.approx(130), "wall": pytest.approx(12)}
+    assert len(lines) == 3

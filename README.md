@@ -31,42 +31,58 @@ cells and simulated as their transistors inside the loop. The datasheet is
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit 20ac4ea
-(`.ci/run` on a clean clone with an empty HOME, restricted to two cores of
-this machine by `taskset -c 0,1`). int1 is the drawn layout, extracted
-(capacitance only) with its fingers joined, in every bench. The other blocks
-are schematics with estimated wire loads, and the control logic is its
-synthesised netlist. Rows that are not met, and every part not built yet
-(the model, the logic bench, the flow and their planted faults), are listed
-in `signoff/pending` with their reasons.
+The table below holds the figures of the sign-off run of commit eb41f22
+(`.ci/run` on a clean clone with an empty HOME, on the eight cores of this
+machine). int1 is the drawn layout, extracted (capacitance only) with its
+fingers joined, in every bench. The other blocks are schematics with
+estimated wire loads, and the control logic is its synthesised netlist.
+sndr comes from the real-number loop model with parameters from block runs
+at each corner. Rows that are not met, and the parts not built yet, are
+listed in `signoff/pending` with their reasons.
 
 | Row | Limit | typ | slow | fast |
 |---|---|---|---|---|
+| sndr (dB, model, -6 dBFS, 2^16 clocks) | 64 min (68 stretch) | 70.12 | 69.05 | 69.46 |
+| model_agreement (FS) | 0.01 max | 0.0001 | 0.0017 | 0.0010 |
+| function_typ, SINAD of 160 clocks, -6 dBFS (dB) | 40 min | 62.5 | | |
+| power (mW) | 5 max | 1.88 | | |
+| dc_tracking (FS) | 0.02 max | 0.0004 | 0.0015 | 0.0012 |
+| int1_swing / int2_swing (%) | 80 max | 49.6 / 23.0 | 46.6 / 19.6 | 54.5 / 25.3 |
+| loop_delay (Ts) | 0.45 to 0.55 | 0.503 | 0.516 | 0.502 |
+| comp_charge (%, worst setting and category) | 10 max | 2.65 | 4.00 | 3.48 |
+| comp_charge_mismatch (%, typ samples 1 to 3) | 10 max | 2.83 / 2.35 / 5.93 | | |
 | ota1_gain (dB) | 55 min | 59.6 | 58.6 | 59.1 |
 | ota1_ugf (MHz) | 150 min | 208 | 212 | 173 |
 | ota1_pm (deg) | 60 min | 65.9 | 67.4 | 64.6 |
+| ota1 mismatch, ten samples at typ (worst gain, UGF, PM) | as above | 59.50 dB, 194 MHz, 65.2 deg | | |
 | ota2_pm (deg) | 60 min | 71.6 | 73.8 | 67.8 |
 | cmfb1_pm / cmfb2_pm (deg) | 45 min | 53.6 / 53.8 | 55.8 / 56.4 | 51.8 / 54.1 |
 | replica_pm (deg) | 60 min | 65.8 | 65.6 | 69.2 |
-| noise (uVrms, 100 Hz to 500 kHz, .noise estimate) | 40 max | 24.6 | 24.4 | 27.0 |
-| dc_tracking (FS) | 0.02 max | 0.0005 | 0.0011 | 0.0013 |
-| int1_swing / int2_swing (%) | 80 max | 53.5 / 24.9 | 48.7 / 20.6 | 67.6 / 28.6 |
-| loop_delay (Ts) | 0.45 to 0.55 | 0.504 | 0.516 | 0.502 |
-| comp_charge (%, worst setting and category) | 10 max | 4.06 | 5.16 | 3.07 |
-| comp_charge_mismatch (%, typ samples 1 to 3) | 10 max | 2.87 / 1.36 / 7.39 | | |
-| function_typ, SINAD of 160 clocks, -6 dBFS (dB) | 40 min | 54.2 | | |
-| power (mW) | 5 max | 1.87 | | |
+| noise (uVrms, 100 Hz to 500 kHz, .noise estimate) | 40 max (25 stretch) | 24.6 | 24.4 | 27.0 |
+| logic_bench / logic_reset (count) | 0 max | 0 / 0 | | |
+| flow_routing (count) | 0 max | 0 | | |
+| flow_setup / flow_hold (ns, worst of slow and fast) | 0 min | 0.038 / 0.147 | | |
+| flow_recovery (ns, project row) | 0 min | 0.301 | | |
+| flow_window_skew (ps, project row) | 60 max | 14.1 | | |
 | startup_settle (ns, project row) | 200 max | 164.3 | 123.7 | 151.7 |
 | reset_hold_int1 (mV, project row) | -10 to 10 | 0.46 | 8.95 | -3.11 |
+| comparator_resolve (ns, project row) | 0.6 max | 0.294 | 0.502 | 0.188 |
+| comparator_memory (count, project row) | 0 max | 0 | 0 | 0 |
+| comp_categories (count, project row) | 0 max | 0 | 1 | 6 |
+| comp_categories_mismatch (count, typ samples 1 to 3) | 0 max | 2 / 2 / 1 | | |
 
-Every transistor row of the specification is met at every corner. Ten
-mismatch samples of ota1 at typ met every ota1 row (gain 59.50 dB, UGF
-193 MHz and phase margin 65.1 deg at the worst). The noise stretch row
-(25 uVrms) is missed at fast. `signoff run signoff/int1.toml` ends in
-SIGNOFF PASS: the drawn int1 has no DRC error, matches its schematic, and
-holds the noise row alone (kind analog). Both planted faults of this
-revision are caught: the halved ota1 Miller capacitor by ota1_pm, and a
-crossed drain of the common-centroid input pair by LVS.
+Every row of the specification is met at every corner and under mismatch,
+with int1 drawn and extracted, and the model also meets the SNDR stretch
+row. The noise stretch row (25 uVrms) is missed at fast. The comp bench
+judges every category of transition at every setting at typ, but not at
+slow and fast or in the mismatch samples, so the project rows
+comp_categories and comp_categories_mismatch are open (failure note on the
+comp bench categories). `signoff run signoff/int1.toml` ends in SIGNOFF
+PASS: the drawn int1 has no DRC error, matches its schematic, and holds the
+noise row alone. The four planted faults are caught: the halved ota1 Miller
+capacitor by ota1_pm, Sp and Sn swapped in eld_comp by sndr through the
+model, RST2 left out of the window clear by logic_bench, and a crossed
+drain of the int1 input pair by LVS.
 
 The shortest delay setting at slow is 0.116 Ts against 0.10 Ts, and three
 recorded attempts show that it needs a retiming stage faster than the kit's
@@ -74,15 +90,15 @@ flip-flops (failure note on the shortest setting). The block benches at the
 crossing corners (doc/crossings.rst) found ota1's loop UGF under 150 MHz at
 ss, 1.08 V, 100 C and its phase margin under 60 deg at ff, 1.32 V, 0 C, and
 the compensation block bench above 10 % at ff, 1.08 V, 100 C. These are
-listed in `signoff/pending`. int1_swing at fast is met, but its peak comes
-from rare excursions of the bit pattern (failure note on the int1 swing at
-fast).
+listed in `signoff/pending`.
 
-Every loop run finished on its first try. The CPU seconds of the loop runs
-in that run were: stability 1616 (typ), 1553 (slow) and 1902 (fast), comp
-1012, 998 and 1217, the three comp mismatch samples 642, 670 and 673, and
-sine 1058 at typ, 11340 s in all (189 minutes). The whole `.ci/run` took
-5890 s (98 minutes) on the two cores.
+Every loop run finished on its first try. The loop runs took 17499 CPU
+seconds (292 minutes), every bench run 19100 (318 minutes), and the whole
+`.ci/run` 60 minutes on the eight cores of this machine, which ran the same
+benches about twice as slowly as the machine of the earlier landing
+(simulation cost document). That is over the 200 CPU minutes budgeted for
+two cores, and a run of `.ci/run` on two cores was not completed for this
+landing. That item is in the pending list.
 
 ## Use
 
