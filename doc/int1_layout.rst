@@ -184,7 +184,7 @@ ota1 gain (dB)           59.0 / 58.2 / 58.5   59.1 / 58.2 / 58.5   55 min
 int1 loop UGF (MHz)      215 / 233 / 177      200 / 214 / 167      150 min
 int1 loop PM (deg)       70.9 / 73.2 / 67.5   66.6 / 69.2 / 63.4   60 min
 int1 CM loop PM (deg)    64.4 / 65.9 / 63.4   60.0 / - / 58.8      45 min
-ota1 swing (V)           -                    0.635 / 0.566 / 0.748
+ota1 swing (V)           -                    0.635/0.566/0.748
 noise (uVrms, typ)       32.8                 32.9                 40 max
 =======================  ===================  ===================  =======
 

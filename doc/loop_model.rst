@@ -108,7 +108,7 @@ The whole-loop comp bench read a worst error of 4.06 % at typ and 3.07 % at
 fast in the sign-off run of commit 20ac4ea. The block run drives ideal
 windows of exactly tau_d into a virtual ground held at vcm through 300 ohm,
 so it holds the source and sink ratios, the switch charge and the dump
-residue, but not the window timing of the control logic (|T2 - T1| and
+residue, but not the window timing of the control logic (T2 - T1 and
 t_off), the movement of the int2 summing node, the ota2 offset that a
 repeat leaves on Cc, or the RST3 timing of the loop. The comp bench also
 takes the worst of four categories over five settings, each from a few
@@ -157,8 +157,8 @@ charge gain                         1.0022    0.9999    1.0105
 dump time constant (ns)             0.655     1.138     0.488
 comparator hysteresis (mV)          3.5       1.5       6.0
 comparator resolution time (ps)     291       487       195
-ota1 gain, loop UGF (MHz)           950, 208  848, 212  902, 173
-ota2 gain, loop UGF (MHz)           1286, 145 1117, 157 1239, 121
+ota1 gain, loop UGF (MHz)           950/208   848/212   902/173
+ota2 gain, loop UGF (MHz)           1286/145  1117/157  1239/121
 int1, int2 linear swing (V)         0.57,     0.52,     0.61,
                                     0.61      0.55      0.70
 input-referred noise of the fit     24.4      24.2      26.7

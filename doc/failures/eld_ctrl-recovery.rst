@@ -1,5 +1,5 @@
 Control logic: RST2 released too close to the window clock
-=========================================================
+==========================================================
 
 Seen
 ----
