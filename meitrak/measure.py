@@ -187,6 +187,15 @@ CATEGORIES = ("rise_after_repeat", "rise_after_transition",
               "fall_after_repeat", "fall_after_transition")
 
 
+def transition_category(bits, k):
+    """Category of the transition into period k, or None where the bit repeats."""
+    if bits[k] == bits[k - 1]:
+        return None
+    kind = "rise" if bits[k] else "fall"
+    history = "after_repeat" if bits[k - 1] == bits[k - 2] else "after_transition"
+    return f"{kind}_{history}"
+
+
 def charge_categories(bits, charges, expected):
     """Mean relative charge error per category of transition.
 
@@ -201,13 +210,12 @@ def charge_categories(bits, charges, expected):
         raise MeasureError("bits, charges and expected differ in length")
     errors = {name: [] for name in CATEGORIES}
     for k in range(2, b.size):
-        if b[k] == b[k - 1]:
+        name = transition_category(b, k)
+        if name is None:
             continue
         if e[k] == 0 or np.sign(e[k]) != (1 if b[k] else -1):
             raise MeasureError(f"expected charge of period {k} has the wrong sign")
-        kind = "rise" if b[k] else "fall"
-        history = "after_repeat" if b[k - 1] == b[k - 2] else "after_transition"
-        errors[f"{kind}_{history}"].append((q[k] - e[k]) / e[k])
+        errors[name].append((q[k] - e[k]) / e[k])
     return {name: (float(np.mean(v)) if v else None) for name, v in errors.items()}
 
 
@@ -216,11 +224,9 @@ def category_counts(bits):
     b = _array(bits, "bits", 3)
     counts = {name: 0 for name in CATEGORIES}
     for k in range(2, b.size):
-        if b[k] == b[k - 1]:
-            continue
-        kind = "rise" if b[k] else "fall"
-        history = "after_repeat" if b[k - 1] == b[k - 2] else "after_transition"
-        counts[f"{kind}_{history}"] += 1
+        name = transition_category(b, k)
+        if name is not None:
+            counts[name] += 1
     return counts
 
 
