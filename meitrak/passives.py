@@ -21,17 +21,22 @@ def instance_params(netlist, cell, instance):
     return {k: v for k, v in params.items() if k in DEVICE_KEYS}
 
 
+def printed_ohms(corner, name, lines, control, what):
+    """Runs a one-point deck that prints ohms, and returns the value."""
+    deck = write_deck(corner, name, lines, control + ["print ohms"])
+    log, _, _ = run_ngspice(deck, 5)
+    found = re.search(r"^ohms\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise BenchError(f"{what} deck printed no value")
+    return float(found.group(1))
+
+
 def rppd_ohms(corner, params):
     """DC resistance of one rppd at this corner, from a one-line deck."""
     values = " ".join(f"{k}={v}" for k, v in params.items())
     lines = ["vtest a 0 0.1", f"xr a 0 0 rppd {values}"]
-    control = ["op", "let ohms = 0.1 / abs(i(vtest))", "print ohms"]
-    deck = write_deck(corner, "rc_value", lines, control)
-    log, _, _ = run_ngspice(deck, 5)
-    found = re.search(r"^ohms\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not found:
-        raise BenchError("resistor deck printed no value")
-    return float(found.group(1))
+    control = ["op", "let ohms = 0.1 / abs(i(vtest))"]
+    return printed_ohms(corner, "rc_value", lines, control, "resistor")
 
 
 def dac2_resistance(corner):
@@ -40,13 +45,8 @@ def dac2_resistance(corner):
              "ibias vdd ib 20u", "rbias vdd ib 1meg",
              f"vdp dp 0 {corner.vcm + 0.25}", f"vdn dn 0 {corner.vcm - 0.25}",
              "x1 vcm vcm dp dn sp sn sp sn outp outn cm cm ib vcm vdd vdd 0 int2"]
-    control = ["op", "let ohms = (v(dp) - v(sn)) / abs(i(vdp))", "print ohms"]
-    deck = write_deck(corner, "rdac2_value", lines, control)
-    log, _, _ = run_ngspice(deck, 5)
-    found = re.search(r"^ohms\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not found:
-        raise BenchError("DAC2 resistance deck printed no value")
-    return float(found.group(1))
+    control = ["op", "let ohms = (v(dp) - v(sn)) / abs(i(vdp))"]
+    return printed_ohms(corner, "rdac2_value", lines, control, "DAC2 resistance")
 
 
 # ---- several devices in one run ---------------------------------------------
