@@ -4,17 +4,18 @@
 import numpy as np
 
 from meitrak import measure
-from meitrak.bench import FS, TS, BenchError, Corner, fail, figure
+from meitrak.bench import TS, BenchError, Corner, fail, figure
 from meitrak import loop
 from meitrak.passives import dac2_resistance, instance_params, rppd_ohms
 
 TARGETS = (0.1, 0.2, 0.3, 0.4, 0.5)
 SAMPLE_TARGETS = (0.1, 0.5)
-SETTLE = 16
+SETTLE = 8                  # int1 and int2 inside half their swing from clock 8 at typ
 PER_SETTING = 16
-AMPLITUDE_FS = 0.6
+AMPLITUDE_FS = 0.45         # square wave, +-0.45 FS
 FULL_SCALE = 0.5
-FREQUENCY = FS / 12
+PERIOD = PER_SETTING * TS   # one cycle a setting, high in its first half
+EDGE = 1e-9
 RC_NODES = ("xdut.xcomp.ccp", "xdut.xcomp.mxp", "xdut.xcomp.ccn", "xdut.xcomp.mxn")
 
 
@@ -49,17 +50,18 @@ def main():
                       for i in range(1, len(codes))]
     steps = list(zip(starts, codes))
     clocks = SETTLE + len(codes) * PER_SETTING
-    # The sine crosses zero two or three times in every setting, at another
-    # phase in each, and is fast and large enough to break the runs of two
-    # that the loop makes near zero input, so that every category of
-    # transition occurs in every setting (failure note on the comp bench
-    # categories).
+    # The input is +0.45 FS for the first half of every setting and -0.45 FS
+    # for the second. Near zero input the loop makes runs of two, and an
+    # isolated bit, which a transition after a transition needs, comes where
+    # the input is about a third of full scale or more from zero: 110110 on
+    # the positive side, 001001 on the negative. Every setting therefore
+    # sees both, and the step between them adds a run (failure note on the
+    # comp bench categories).
     half = AMPLITUDE_FS * FULL_SCALE / 2
-    middle = loop.first_clock() + (SETTLE + PER_SETTING / 2) * TS
-    phase = -360 * ((FREQUENCY * middle) % 1)
-    sine = f"{FREQUENCY} 0 0 {phase:.3f}"
-    table = loop.run_loop(corner, "comp", f"sin({corner.vcm} {half} {sine})",
-                          f"sin({corner.vcm} {-half} {sine})", steps, clocks,
+    rise = loop.first_clock() + SETTLE * TS
+    square = f"{rise:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g}"
+    table = loop.run_loop(corner, "comp", f"pulse({corner.vcm - half} {corner.vcm + half} {square})",
+                          f"pulse({corner.vcm + half} {corner.vcm - half} {square})", steps, clocks,
                           extra_nodes=RC_NODES + ("xdut.s2p", "xdut.s2n"), minutes=60)
 
     time = table["time"]

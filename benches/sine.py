@@ -7,17 +7,19 @@ from meitrak import measure
 from meitrak.bench import FS, TS, BenchError, Corner, fail, figure
 from meitrak import loop
 
-SETTLE = 32
-RECORD = 160
+SETTLE = 16                 # int1 and int2 inside half their swing from clock 8 at typ
+RECORD = 128
 AMPLITUDE_FS = 0.5          # -6 dBFS
 FULL_SCALE = 0.5
-FREQUENCY = FS / RECORD
+FREQUENCY = 400e3           # in band, 0.8 of a cycle in the record
 BAND = 500e3
 
-# An 81-tap band filter leaves 80 outputs of the 160-clock record, 20 after
-# decimation by 4. An ideal second-order loop reads about 55 dB this way,
-# against 61 dB from 352 clocks and a 129-tap filter.
-TAPS = 81
+# A 61-tap band filter leaves 68 outputs of the 128-clock record, 17 after
+# decimation by 4. A sampled second-order loop in Python reads 47 to 62 dB
+# this way over 13 phases of the sine, against 51 to 65 dB from 160 clocks
+# and 81 taps; the row asks for 40 dB. The record is kept this short for the
+# CPU time of the run (simulation cost document, Section 4).
+TAPS = 61
 DECIMATION = 4
 
 

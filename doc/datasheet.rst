@@ -305,7 +305,8 @@ over small changes of the loop before this revision (failure note on the
 int1 swing at fast). The model's peaks are lower than the transistors'.
 
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
-0.5 Ts, 16 clocks each, in one run with 0.6 FS at fs/12 at the input, and
+0.5 Ts, 16 clocks each after 8 of settling, in one run with a square wave
+of +-0.45 FS at the input, positive in the first half of each setting, and
 integrates the current through Rc in every period. charge_error_pct is the
 error of the charge against 2 I_DAC2 tau_d of the worst setting and
 category. category_gaps counts the categories with no transition at a

@@ -475,10 +475,11 @@ states that window timing, skew and recovery are left to the transistor
 benches and the flow. The planted fault that leaves RST2 out of the window
 clear is caught by logic_bench.
 
-DR33. The comp bench drives 0.6 FS at fs/12, and category_gaps counts the
-categories that a setting or the sweep lacks. Three stimuli and a scan of
-six more did not give every category at every setting on transistors
-(failure note on the comp bench categories), so comp_categories and
+DR33. The comp bench drives a square wave of +-0.45 FS, one cycle a
+setting, and category_gaps counts the categories that a setting or the
+sweep lacks. None of twelve stimuli, this one among them, gave every
+category at every setting at every corner on transistors (failure note on
+the comp bench categories), so comp_categories and
 comp_categories_mismatch are in the pending list.
 
 The model bench also found a memory of the last decision in the

@@ -25,6 +25,35 @@ With a 200 ps maximum, two of eight loop runs at the fast corner still
 stopped, and with 100 ps none of eight did, on time grids of 300 to 500 ps
 (failure note "Whole loop: transient stops on a too small time step").
 
+Savings per clock were tried again on the pilot bench of commit e02bb9a
+(20 clocks at dsel = 16 and zero input, typ, schematic blocks with int1
+extracted, `signoff sim` of a scratch bench that sets the options, four runs
+together with six other loop runs on the eight cores). A larger cap would
+be taken only where the mean tau_d of a stability run moved by less than
+5 ps.
+
+========================================  =========  ==========  ===========
+Setting                                   steps/Ts   CPU s/clk   tau_d (Ts)
+========================================  =========  ==========  ===========
+landed: cap 100 ps                        309.1      7.24        0.4031
+cap 150 ps                                284.7      7.00        0.4006
+cap 200 ps                                276.9      6.98        0.4013
+cap 100 ps, vntol 1e-5, abstol 1e-10      309.2      7.05        0.4030
+========================================  =========  ==========  ===========
+
+Most time steps are taken at the edges of the period, not at the cap: a
+cap of twice the size removes 10 % of the steps and 4 % of the CPU time,
+and moves tau_d of the pilot by 28 to 39 ps, so the cap stays at 100 ps.
+The looser vntol and abstol take the same steps with 3 % less CPU time
+and move the pilot's tau_d by 1.6 ps. The stability bench with them
+(scratch bench of the same commit, typ and fast, eight runs on the
+machine) gave the same mean error at both corners, tau_d within 0.0001 Ts
+(1.6 ps) of the sign-off run of commit eb41f22, and 3143 and 3390 CPU
+seconds against 3085 and 3277 there, so no saving showed with other runs on
+the machine. The int1 peak at fast read 66.2 % against 54.5 %, a rare
+excursion of the bit pattern moved by the small change (failure note on the
+int1 swing at fast). The tolerances stay at their defaults.
+
 2. Pilot
 --------
 
@@ -48,7 +77,19 @@ time steps per Ts                 294     265     317
 CPU seconds per simulated period  3.04    2.78    3.25
 ================================  ======  ======  ======
 
-The table below counts the transistors of each block in the same run.
+On the machine of the sign-off run of this landing, with nothing else
+running, the same pilot of commit 1214600 took 5.54 CPU seconds a clock
+(293.7 steps per Ts), and the pilot of commit e02bb9a 6.26 (575
+transistors, 309.1 steps per Ts). This machine is therefore 1.8 times
+slower per time step than the one of the table above, and the design of
+commit e02bb9a costs 13 % more a clock than that of commit 1214600: 10 %
+more transistors (20 more in the DAC, 16 in the control logic, 8 in the
+delay line, 4 in the comparator, 2 in each integrator) and 5 % more
+steps. Both runs took 41 us a transistor and time step over the whole run,
+reset included.
+
+The table below counts the transistors of each block in the pilot run of
+commit 1214600.
 
 ============  ===========
 Block         Transistors
@@ -110,12 +151,22 @@ run.
 Bench            Runs                   Clocks each after reset     Clocks
 ===============  =====================  ==========================  =======
 stability        typ, slow, fast        32 settling, 256 recorded   864
-comp             typ, slow, fast        16 settling, 5 settings     288
+comp             typ, slow, fast        8 settling, 5 settings      264
                                         of 16
-comp mismatch    three samples at typ   16 settling, 2 settings     144
+comp mismatch    three samples at typ   8 settling, 2 settings      120
                                         of 16
-sine             typ                    32 settling, 160 recorded   192
+sine             typ                    16 settling, 128 recorded   144
 ===============  =====================  ==========================  =======
+
+Against the sign-off run of commit eb41f22, the comp runs settle for 8
+clocks instead of 16 and the sine run for 16 instead of 32. In the
+stability runs of that commit both integrators stayed inside half of their
+swing from clock 8 at typ and clock 0 at slow (settled_clock; at fast the
+figure marks a late peak of the bit pattern at clock 285), and the charge
+through Rc does not wait for the integrators. The sine record
+is 128 clocks instead of 160, which the function_typ row of 40 dB allows
+(the filter and its figures are in the sine bench's header). Together they
+remove 120 loop clocks, about 13 CPU minutes on this machine.
 
 Each run also holds about 14 clocks of reset and the delay probe of eight
 periods of the quantizer path (Section 3), and the stability bench sweeps

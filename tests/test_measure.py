@@ -276,12 +276,11 @@ def test_bitstream_sinad_of_a_second_order_loop():
 
 
 def test_bitstream_sinad_of_the_short_sine_record():
-    # the sine bench: one cycle in 160 clocks after 32 settling clocks, 81 taps
-    rate, record, settle = 64e6, 160, 32
-    freq = rate / record
+    # the sine bench: 400 kHz, 128 clocks after 16 settling clocks, 61 taps
+    rate, record, settle, freq = 64e6, 128, 16, 400e3
     x = 0.5 * np.sin(2 * np.pi * freq * np.arange(settle + record) / rate + 0.3)
     bits = second_order_bits(x, 1.5)
-    sinad, amplitude = m.bitstream_sinad(bits[settle:], freq, rate, 500e3, 4, 81)
+    sinad, amplitude = m.bitstream_sinad(bits[settle:], freq, rate, 500e3, 4, 61)
     assert amplitude == pytest.approx(0.5, rel=0.05)
     assert 45 < sinad < 70
 

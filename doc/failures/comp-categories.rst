@@ -68,11 +68,40 @@ transition at 0.516 Ts) and six at fast, and missed one or two in each of
 the three mismatch samples at typ. The charge of every category that
 occurred stayed within 4.0 % nominal and 5.9 % in the samples.
 
+A later round (scratch benches of the same loop deck, schematic blocks
+with int1 extracted, one run a corner, settings of 16 clocks) drove a
+square wave or a trapezoid of one cycle a setting, positive in the first
+half, so that every setting holds both sides of zero at about a third of
+full scale or more, where isolated bits come. The table gives the count of
+pairs of a setting and a category with no transition, counted from the
+printed bits of each setting and the two periods before it; no category
+had fewer than three transitions over a sweep. The sine row is the comp
+bench of the sign-off run of commit eb41f22.
+
+=================================  =====  =====  =====
+Stimulus, clocks of settling       typ    slow   fast
+=================================  =====  =====  =====
+sine, fs/12, 0.6 FS, 16            0      1      6
+square, +-0.35 FS, 16              3      0      0
+square, +-0.45 FS, 16              0      0      2
+trapezoid, +-0.4 FS, 3 Ts ramps, 8 0      1      2
+trapezoid, +-0.5 FS, 3 Ts ramps, 8 1      0      4
+=================================  =====  =====  =====
+
+At fast, and at typ at the two longest settings, the loop still makes runs
+of four to six equal bits after each step of the input, and a setting of 16
+clocks holds about eight transitions for four categories, so some pair is
+missed at some corner whichever stimulus is used: 2 of the 60 pairs of the
+three corners at best. The
+comp bench now drives the square wave of +-0.45 FS, the least count of
+gaps, with 8 clocks of settling.
+
 A gap no longer stops the bench. category_gaps counts the categories with
 no transition at a setting or fewer than three over the sweep, the bench
 prints each gap, and the project rows comp_categories and
 comp_categories_mismatch hold it to zero, so the charge of the categories
-that did occur is still measured and judged. The three stimuli above, the
-scan of six more and this run are the attempts so far. Longer settings
-would judge more transitions but do not fit the CPU budget of the comp
-runs, so both rows stay in the pending list.
+that did occur is still measured and judged. The stimuli above, the scan
+of six more and the square and trapezoid round are the attempts so far.
+Longer settings would judge more transitions but do not fit the CPU budget
+of the comp runs (simulation cost document, Section 4), so both rows stay
+in the pending list with their counts from the sign-off run.
