@@ -221,7 +221,7 @@ commit 20ac4ea, on the drawn and extracted int1, the noise row read 24.6,
 ------------------------
 
 The figures in this section come from the block benches of the sign-off
-run of commit eb41f22, with int1 drawn and extracted (capacitance only) and
+run of commit 5f9b1e9, with int1 drawn and extracted (capacitance only) and
 the other blocks as schematics with estimated wire loads. The loop gains
 and margins are taken by Tian's method with the loop opened at the split
 ports of each integrator and every load in place, the int2 summing nodes
@@ -269,7 +269,7 @@ figures in the block notes (doc/quantizer_blocks.rst).
 -----------------------------
 
 The figures in this section come from the whole loop on transistors in the
-sign-off run of commit eb41f22 (int1 drawn and extracted, the other blocks
+sign-off run of commit 5f9b1e9 (int1 drawn and extracted, the other blocks
 schematics with estimated wire loads, control logic as the synthesised
 sg13g2 netlist). Each loop bench first measures the loop delay of the
 single delay sections on the quantizer path alone and picks the dsel code
@@ -294,7 +294,7 @@ int2 peak in the model (%)         16.5     14.6     18.1
 int1 linear swing (V, diff.)       +-0.57   +-0.52   +-0.61
 int2 linear swing (V, diff.)       +-0.61   +-0.55   +-0.70
 first clock inside 50 % of swing   8        0        285
-CPU time (s)                       3085     2865     3277
+CPU time (s)                       3126     2417     3089
 =================================  =======  =======  =======  ============
 
 The clock from which both integrators stay inside half of their linear
@@ -317,18 +317,18 @@ beside it for the designer and gates nothing.
 =================================  =======  =======  =======  ============
 Figure                             typ      slow     fast     Limit
 =================================  =======  =======  =======  ============
-charge error, worst (%)            2.65     4.00     3.48     10 max
-category gaps                      0        1        6        0 max
-rise mean error (%)                +0.13    +0.44    +0.05
-fall mean error (%)                -0.15    +0.13    -0.05
-t_off (ps)                         -1       -83      +62
-g (%)                              +0.02    -1.10    +2.90
+charge error, worst (%)            2.62     3.07     3.33     10 max
+category gaps                      0        0        2        0 max
+rise mean error (%)                -0.19    +0.17    -0.38
+fall mean error (%)                -0.47    +0.04    -0.79
+t_off (ps)                         +10      -102     -13
+g (%)                              -0.06    -2.20    -0.82
 shortest setting (Ts)              0.108    0.116    0.094
 longest setting (Ts)               0.505    0.518    0.503
-dump time constant (ns)            0.82     1.29     0.94
-residue at next clk0 (%)           0.12     1.35     0.19
-I_DAC2 (uA)                        3.11     2.84     3.39
-CPU time (s)                       1314     1206     1418
+dump time constant (ns)            0.81     1.32     0.90
+residue at next clk0 (%)           0.13     1.47     0.16
+I_DAC2 (uA)                        3.12     2.84     3.42
+CPU time (s)                       1103     867      1006
 =================================  =======  =======  =======  ============
 
 The figure below gives the worst category error of every setting against
@@ -338,29 +338,32 @@ its tau_d (scripts/plots.py, same run).
    :width: 600
 
 Three mismatch samples at typ, run at the settings nearest 0.1 and 0.5 Ts,
-gave 2.83, 2.35 and 5.93 %, the third with g = -2.9 %, a ratio error of
-the sources and sinks. Each sample lacked a transition after a transition
-of one sign at one of its two settings. The sweep cannot start at 0.1 Ts at slow, where the shortest
+gave 2.44, 2.58 and 5.51 %. The first two lacked a transition after a
+transition of one sign at the setting nearest 0.5 Ts, and the third judged
+every category. At fast the setting nearest 0.1 Ts had no rise after a
+transition, and the setting nearest 0.5 Ts none either. The sweep cannot start at 0.1 Ts at slow, where the shortest
 setting is 0.116 Ts.
 
-The sine bench drives a -6 dBFS sine at fs/160 (400 kHz) and records 160
-clocks after 32 settling clocks at typ. The bitstream is filtered to the
-band by an 81-tap windowed-sinc low-pass, decimated by 4 and fitted with a
-sine of the known frequency. The sampled-data second-order loop of the unit
-tests reads 55.4 dB through the same filter and fit. The short record shows
+The sine bench drives a -6 dBFS sine at 400 kHz and records 128 clocks
+after 16 settling clocks at typ. The bitstream is filtered to the band by a
+61-tap windowed-sinc low-pass, decimated by 4 and fitted with a sine of the
+known frequency. A sampled-data second-order loop in Python reads 47 to
+62 dB through the same filter and fit over 13 phases of the sine. The short record shows
 that the loop converts, and it is not the 500 kHz-band SNDR of the
 specification, which the model gives (Section 6).
 
 =============================  =========  ========
 Figure                         typ        Limit
 =============================  =========  ========
-SINAD of the short record      62.5 dB    40 min
+SINAD of the short record      55.2 dB    40 min
 power (vdd, vrefp and vrefn)   1.88 mW    5 max
 tau_d at dsel = 21             0.503 Ts
 =============================  =========  ========
 
-The short record read 54.2 dB before the comparator lost its memory of the
-last decision (sign-off run of commit 20ac4ea).
+The record of 160 clocks after 32 read 62.5 dB in the sign-off run of
+commit eb41f22, and 54.2 dB before the comparator lost its memory of the
+last decision (sign-off run of commit 20ac4ea). The record is now shorter
+for the CPU time of the run (simulation cost document, Section 4).
 
 6. Loop model
 -------------
@@ -380,7 +383,7 @@ of the transistors, each once, and runs the model with a -6 dBFS sine on
 bin 101 of 2^16 clocks (98.6 kHz) after 256 settling clocks. The bitstream
 is weighted with a Hann window, the signal takes bins 98 to 104, and bins 3
 to 512 (500 kHz at OSR 64) outside them count as noise and distortion. The
-table below gives the sign-off run of commit eb41f22 (model, with
+table below gives the sign-off run of commit 5f9b1e9 (model, with
 parameters from block runs on the extracted int1 and the other blocks as
 schematics).
 
@@ -395,11 +398,11 @@ tau_d of the chosen code (Ts)       0.500    0.508    0.499
 charge gain of the block run        1.002    1.000    1.011
 int1 loop UGF as loaded (MHz)       208      212      173
 comparator decision, 10 mV (ns)     0.293    0.499    0.188
-model bench CPU time (s)            177      180      183
+model bench CPU time (s)            207      214      202
 ==================================  =======  =======  =======  ==========
 
 The stretch row (68 dB) is met at every corner. The model bench took
-about 3 CPU minutes a corner with eight runs sharing the machine, against
+about 3.5 CPU minutes a corner with two runs sharing two cores, against
 the 2 aimed at, and its delay probe alone takes about 75 s. The model
 itself runs a record of 2^16 clocks in about 6 s under Verilator.
 
@@ -447,7 +450,7 @@ The flow bench takes the synthesised netlist through the kit's stock
 OpenROAD flow for ihp-sg13g2, with the constraints of the architecture
 (Section 5.2) in flow/constraints.sdc, each exception with its reason, and
 times the routed block with OpenSTA at the slow and fast Liberty corners
-with 5 % derate. The table below gives the sign-off run of commit eb41f22
+with 5 % derate. The table below gives the sign-off run of commit 5f9b1e9
 (routed layout, OpenSTA, slow Liberty at 1.08 V and 125 C, fast at
 1.32 V and -40 C).
 
@@ -498,9 +501,11 @@ extracted int1, with its fingers joined into one device each.
 -------------------------------
 
 The comp bench cannot judge every category of transition at every setting
-in its 16 clocks. The loop makes runs of two equal bits near zero input,
-so a transition after a transition is rare, and the rows comp_categories
-and comp_categories_mismatch are in the pending list (Section 5).
+in its 16 clocks. The loop makes runs of two equal bits near zero input and
+runs of four to six after a step of the input, so a transition after a
+transition is missed at two settings at fast and at one in each of two
+mismatch samples, and the rows comp_categories and
+comp_categories_mismatch are in the pending list (Section 5).
 The charge of every category that occurs is judged (failure note on the comp
 bench categories).
 

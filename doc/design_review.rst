@@ -233,7 +233,7 @@ test or run that covers it, and its state in this landing.
      - Delay probe of 8 periods, comp settings of 16 clocks, model bench
        with each block run once; CI prints the CPU seconds of every run.
      - `.ci/run` under `taskset -c 0,1`; the simulation cost document.
-     - see 5
+     - open, in the pending list (ci-two-cores); see 5
    * - DR29
      - moderate
      - Icarus 13 rejects the kit's whole cell file, and its cells have
@@ -269,12 +269,13 @@ test or run that covers it, and its state in this landing.
      - serious
      - The comp bench's slow sine leaves categories of transition
        unjudged, without a word.
-     - A faster sine that crosses zero within each setting, and a count
+     - A stimulus that crosses zero within each setting, and a count
        of the categories short of the rule.
      - comp bench (project rows comp_categories and
        comp_categories_mismatch); unit tests of a setting without a
        category.
-     - see 5
+     - open, in the pending list (comp_categories and
+       comp_categories_mismatch); see 5
    * - DR34
      - serious
      - The first corrected constraints still timed removal on the same
@@ -466,8 +467,13 @@ setting nearest 0.1 Ts, because shorter settings are not used.
 
 DR28. The delay probe runs code 0 for two periods and each single section
 for one, from the longest section down (simulation cost document,
-Section 3), and the comp bench steps five settings of 16 clocks. Every
-bench run's CPU seconds and their sum are printed by `.ci/run`.
+Section 3), and the comp bench steps five settings of 16 clocks after 8
+of settling. The sine bench records 128 clocks after 16. A larger step cap
+and looser vntol and abstol were tried and not taken (simulation cost
+document, Section 1). Every bench run's CPU seconds and their sum are
+printed by `.ci/run`. The two-core run of commit 5f9b1e9 passed in 144
+minutes with 280 CPU minutes, against 100 and 200 (simulation cost
+document, Section 5), so the finding stays open in the pending list.
 
 DR29. The rtl bench copies the six kit cells that eld_ctrl instantiates,
 and the primitive that they use, from the kit's Verilog at build time. It

@@ -175,64 +175,64 @@ and the loop model. The model bench runs the delay probe and the block
 benches once a corner and four model records of 2^16 clocks.
 
 The table below gives the CPU time of every loop run in the sign-off run of
-commit eb41f22 (`.ci/run` on a clean clone with an empty HOME, on the
-eight cores of the machine, eight runs at a time, printed by
-scripts/run_cost.py), and of commit 20ac4ea before it (two cores). It
-includes the delay probe, the swing sweeps and, for stability, the block
-runs and the model.
+commit 5f9b1e9 (`.ci/run` on a clean clone with an empty HOME, restricted
+to two cores by `taskset -c 0,1`, two runs at a time, nothing else running
+on the machine, printed by scripts/run_cost.py), and in that of commit
+eb41f22 before it (eight cores, eight runs at a time). It includes the
+delay probe, the swing sweeps and, for stability, the block runs and the
+model.
 
 =======================  ==================  ==================  ==================
 Bench                    typ (s)             slow (s)            fast (s)
 =======================  ==================  ==================  ==================
-stability                3085 (was 1616)     2865 (was 1553)     3277 (was 1902)
-comp                     1314 (was 1012)     1206 (was 998)      1418 (was 1217)
-comp mismatch samples    649, 795, 697
-                         (were 642, 670,
-                         673)
-sine                     2193 (was 1058)
-model                    177                 180                 183
+stability                3126 (was 3085)     2417 (was 2865)     3089 (was 3277)
+comp                     1103 (was 1314)     867 (was 1206)      1006 (was 1418)
+comp mismatch samples    506, 502, 502
+                         (were 649, 795,
+                         697)
+sine                     1929 (was 2193)
+model                    207 (was 177)       214 (was 180)       202 (was 183)
 =======================  ==================  ==================  ==================
 
-The loop runs took 17499 CPU seconds (292 minutes), the model benches 540
-and the model bench of the planted fault 399 more, and every bench run
-together 19100 seconds (318 minutes), against the 200 minutes budgeted.
-The block benches, the rtl and flow benches and the other faults took less
-than 15 minutes together. `.ci/run` took 60 minutes on the eight cores,
-with 320 CPU minutes for everything that it ran. The longest run was the
-stability bench at fast, 55 minutes.
+The loop runs took 15047 CPU seconds (251 minutes): stability 8632,
+comp 2976, the comp mismatch samples 1510 and sine 1929. The model
+benches took 623 s and the model bench of the planted fault 446 more, and
+every bench run together 16666 s (278 minutes), against the 200 minutes
+budgeted. The block benches, the rtl and flow benches and the other faults
+took about 10 minutes together.
 
-The comp runs hold 96 clocks against 136 before, and the stability runs
-the same 288 clocks, yet every loop run took more CPU time than in the run
-of commit 20ac4ea, stability and sine about twice as much. The pilot bench
-of the landed tree of commit 76152f2 gave 8.4 CPU seconds a clock on this
-machine in this session, with other simulations running, against 3.0 in
-the pilot of commit 1214600 (Section 2), so much of the difference is the
-machine, and the design review (DR28) found the same run to differ twofold
-between machines of this kind. The share of the new comparator was not
-separated, and the cost of these runs on a machine of the faster kind was
-not measured.
+The stability runs alone, whose 288 clocks at each corner the
+specification sets, took 144 CPU minutes. Run alone on the idle machine,
+the pilot costs 6.26 CPU seconds a clock (Section 2); with two runs at a
+time on two cores a clock cost about 10 (the stability run at typ took
+3126 s for its 302 clocks, its probe and its block runs). At that rate the
+loop clocks of CI (about 1530, and 16 delay probes of 11 periods of the
+quantizer path) take about 250 CPU minutes. A total of 200 would leave
+them about 173, 31 % less CPU a clock. The time steps are set by the
+edges of the period and not by the cap (Section 1), so that saving would
+need fewer transistors in the loop: eld_ctrl holds 342 of the 575, 264 of
+them in eight kit flip-flops of 32 and 34 transistors.
 
 5. Two-core run
 ---------------
 
-A `.ci/run` of commit a0276ab on a clean clone with an empty HOME,
-restricted to two cores by `taskset -c 0,1`, was stopped after 56 minutes,
-because it would not have finished within the session that made this
-landing. Other simulations ran on the remaining six cores during it. By
-then it had passed the build, the unit tests and signoff/int1.toml, run
-the model bench at the three corners (129 to 144 CPU seconds each) and the
-sine bench (2041 CPU seconds, against 1058 in the two-core run of commit
-20ac4ea), and its stability run at typ had used 50 CPU minutes without
-finishing, against 27 minutes for the whole bench in that run.
+`.ci/run` of commit 5f9b1e9 on a clean clone with an empty HOME, under
+`taskset -c 0,1` on this machine with nothing else running, passed: the
+build, the unit tests, signoff/int1.toml (SIGNOFF PASS) and
+signoff/meitrak.toml (SIGNOFF OPEN, 32 of 34 spec items, 3 of 3 faults
+caught, the two open items in the pending list). It took 144 minutes of
+wall time (2:24:07) and 280 CPU minutes (278.6 user and 1.2 system, from
+`times` and GNU time), against 100 and 200 budgeted. The stability run at
+typ started 8 minutes into the run and the last comp mismatch sample
+ended after 135, so two loop runs shared the two cores for most of the
+run.
 
-In the same session the pilot bench read 7.5 CPU seconds a clock at typ,
-and 8.4 on the landed tree of commit 76152f2, each with other simulations
-on the machine, against 3.0 in the pilot of commit 1214600 (Section 2).
-This machine was therefore of the slower kind that the design review found
-(about twice the CPU seconds of the same run), or slowed by the other runs,
-which was not separated. The two-core wall time of this landing was not
-measured, and the item is in the pending list. The eight-core sign-off run
-of commit eb41f22 is in Section 4.
+The figures of every row equal those of the eight-core run of commit
+eb41f22, but for the comp bench, whose stimulus changed, and the sine
+bench, whose record is shorter (the comparison of the two report files of
+signoff, item by item).
 
-The earlier two-core runs took 5890 s (98 minutes, commit 20ac4ea) and
-3812 s (64 minutes, commit 5d6c047, schematic int1).
+Earlier two-core runs took 5890 s (98 minutes, commit 20ac4ea) and 3812 s (64
+minutes, commit 5d6c047, schematic int1). A two-core run of commit a0276ab
+was stopped after 56 minutes with other simulations on the machine. The
+item stays in the pending list with the figures above.

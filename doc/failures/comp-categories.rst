@@ -78,15 +78,15 @@ printed bits of each setting and the two periods before it; no category
 had fewer than three transitions over a sweep. The sine row is the comp
 bench of the sign-off run of commit eb41f22.
 
-=================================  =====  =====  =====
-Stimulus, clocks of settling       typ    slow   fast
-=================================  =====  =====  =====
-sine, fs/12, 0.6 FS, 16            0      1      6
-square, +-0.35 FS, 16              3      0      0
-square, +-0.45 FS, 16              0      0      2
-trapezoid, +-0.4 FS, 3 Ts ramps, 8 0      1      2
-trapezoid, +-0.5 FS, 3 Ts ramps, 8 1      0      4
-=================================  =====  =====  =====
+====================================  =====  =====  =====
+Stimulus, clocks of settling          typ    slow   fast
+====================================  =====  =====  =====
+sine, fs/12, 0.6 FS, 16               0      1      6
+square, +-0.35 FS, 16                 3      0      0
+square, +-0.45 FS, 16                 0      0      2
+trapezoid, +-0.4 FS, 3 Ts ramps, 8    0      1      2
+trapezoid, +-0.5 FS, 3 Ts ramps, 8    1      0      4
+====================================  =====  =====  =====
 
 At fast, and at typ at the two longest settings, the loop still makes runs
 of four to six equal bits after each step of the input, and a setting of 16
@@ -94,7 +94,9 @@ clocks holds about eight transitions for four categories, so some pair is
 missed at some corner whichever stimulus is used: 2 of the 60 pairs of the
 three corners at best. The
 comp bench now drives the square wave of +-0.45 FS, the least count of
-gaps, with 8 clocks of settling.
+gaps, with 8 clocks of settling. In the sign-off run of commit 5f9b1e9 it
+left the same 2 gaps at fast and none at typ and slow, and 1, 1 and 0 in
+the three mismatch samples at typ.
 
 A gap no longer stops the bench. category_gaps counts the categories with
 no transition at a setting or fewer than three over the sweep, the bench

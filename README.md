@@ -31,9 +31,9 @@ cells and simulated as their transistors inside the loop. The datasheet is
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit eb41f22
-(`.ci/run` on a clean clone with an empty HOME, on the eight cores of this
-machine). int1 is the drawn layout, extracted (capacitance only) with its
+The table below holds the figures of the sign-off run of commit 5f9b1e9
+(`.ci/run` on a clean clone with an empty HOME, restricted to two cores by
+`taskset -c 0,1`). int1 is the drawn layout, extracted (capacitance only) with its
 fingers joined, in every bench. The other blocks are schematics with
 estimated wire loads, and the control logic is its synthesised netlist.
 sndr comes from the real-number loop model with parameters from block runs
@@ -44,13 +44,13 @@ listed in `signoff/pending` with their reasons.
 |---|---|---|---|---|
 | sndr (dB, model, -6 dBFS, 2^16 clocks) | 64 min (68 stretch) | 70.12 | 69.05 | 69.46 |
 | model_agreement (FS) | 0.01 max | 0.0001 | 0.0017 | 0.0010 |
-| function_typ, SINAD of 160 clocks, -6 dBFS (dB) | 40 min | 62.5 | | |
+| function_typ, SINAD of 128 clocks, -6 dBFS (dB) | 40 min | 55.2 | | |
 | power (mW) | 5 max | 1.88 | | |
 | dc_tracking (FS) | 0.02 max | 0.0004 | 0.0015 | 0.0012 |
 | int1_swing / int2_swing (%) | 80 max | 49.6 / 23.0 | 46.6 / 19.6 | 54.5 / 25.3 |
 | loop_delay (Ts) | 0.45 to 0.55 | 0.503 | 0.516 | 0.502 |
-| comp_charge (%, worst setting and category) | 10 max | 2.65 | 4.00 | 3.48 |
-| comp_charge_mismatch (%, typ samples 1 to 3) | 10 max | 2.83 / 2.35 / 5.93 | | |
+| comp_charge (%, worst setting and category) | 10 max | 2.62 | 3.07 | 3.33 |
+| comp_charge_mismatch (%, typ samples 1 to 3) | 10 max | 2.44 / 2.58 / 5.51 | | |
 | ota1_gain (dB) | 55 min | 59.6 | 58.6 | 59.1 |
 | ota1_ugf (MHz) | 150 min | 208 | 212 | 173 |
 | ota1_pm (deg) | 60 min | 65.9 | 67.4 | 64.6 |
@@ -68,16 +68,16 @@ listed in `signoff/pending` with their reasons.
 | reset_hold_int1 (mV, project row) | -10 to 10 | 0.46 | 8.95 | -3.11 |
 | comparator_resolve (ns, project row) | 0.6 max | 0.294 | 0.502 | 0.188 |
 | comparator_memory (count, project row) | 0 max | 0 | 0 | 0 |
-| comp_categories (count, project row) | 0 max | 0 | 1 | 6 |
-| comp_categories_mismatch (count, typ samples 1 to 3) | 0 max | 2 / 2 / 1 | | |
+| comp_categories (count, project row) | 0 max | 0 | 0 | 2 |
+| comp_categories_mismatch (count, typ samples 1 to 3) | 0 max | 1 / 1 / 0 | | |
 
 Every row of the specification is met at every corner and under mismatch,
 with int1 drawn and extracted, and the model also meets the SNDR stretch
 row. The noise stretch row (25 uVrms) is missed at fast. The comp bench
-judges every category of transition at every setting at typ, but not at
-slow and fast or in the mismatch samples, so the project rows
-comp_categories and comp_categories_mismatch are open (failure note on the
-comp bench categories). `signoff run signoff/int1.toml` ends in SIGNOFF
+judges every category of transition at every setting at typ and slow, but
+misses two at fast and one in each of two mismatch samples, so the project
+rows comp_categories and comp_categories_mismatch are open (failure note on
+the comp bench categories). `signoff run signoff/int1.toml` ends in SIGNOFF
 PASS: the drawn int1 has no DRC error, matches its schematic, and holds the
 noise row alone. The four planted faults are caught: the halved ota1 Miller
 capacitor by ota1_pm, Sp and Sn swapped in eld_comp by sndr through the
@@ -92,20 +92,20 @@ ss, 1.08 V, 100 C and its phase margin under 60 deg at ff, 1.32 V, 0 C, and
 the compensation block bench above 10 % at ff, 1.08 V, 100 C. These are
 listed in `signoff/pending`.
 
-Every loop run finished on its first try. The loop runs took 17499 CPU
-seconds (292 minutes), every bench run 19100 (318 minutes), and the whole
-`.ci/run` 60 minutes on the eight cores of this machine, which ran the same
-benches about twice as slowly as the machine of the earlier landing
-(simulation cost document). That is over the 200 CPU minutes budgeted for
-two cores, and a run of `.ci/run` on two cores was not completed for this
-landing. That item is in the pending list.
+Every loop run finished on its first try. `.ci/run` passed on two cores
+(`taskset -c 0,1`) in 144 minutes with 280 CPU minutes; the loop runs took
+251 of them and every bench run 278. That is over the 100 minutes and 200
+CPU minutes budgeted for two cores: a loop clock costs about 10 CPU
+seconds on this machine with two runs at a time, and the stability runs
+that the specification sets take 144 CPU minutes alone (simulation cost
+document, Sections 4 and 5). That item is in the pending list.
 
 ## Use
 
 The main job runs the whole loop on transistors at the typical corner with a
 -6 dBFS sine, and prints its SINAD, power and loop delay. It draws and
-extracts int1 and synthesises the control logic first, and takes about
-15 CPU minutes:
+extracts int1 and synthesises the control logic first, and took 32 CPU
+minutes in the two-core sign-off run (about 20 with the machine to itself):
 
     make loop
 
