@@ -105,7 +105,8 @@ document, Sections 4 and 5). That item is in the pending list.
 The main job runs the whole loop on transistors at the typical corner with a
 -6 dBFS sine, and prints its SINAD, power and loop delay. It draws and
 extracts int1 and synthesises the control logic first, and took 32 CPU
-minutes in the two-core sign-off run (about 20 with the machine to itself):
+minutes in the two-core sign-off run (about 18 with the machine to itself,
+estimated from the pilot bench's cost a clock):
 
     make loop
 
