@@ -58,8 +58,8 @@ def main():
     # sees both, and the step between them adds a run (failure note on the
     # comp bench categories).
     half = AMPLITUDE_FS * FULL_SCALE / 2
-    rise = loop.first_clock() + SETTLE * TS
-    square = f"{rise:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g}"
+    first_rise = loop.first_clock() + SETTLE * TS
+    square = f"{first_rise:.6g} {EDGE:.3g} {EDGE:.3g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g}"
     table = loop.run_loop(corner, "comp", f"pulse({corner.vcm - half} {corner.vcm + half} {square})",
                           f"pulse({corner.vcm + half} {corner.vcm - half} {square})", steps, clocks,
                           extra_nodes=RC_NODES + ("xdut.s2p", "xdut.s2n"), minutes=60)
