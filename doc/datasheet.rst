@@ -221,7 +221,7 @@ commit 20ac4ea, on the drawn and extracted int1, the noise row read 24.6,
 ------------------------
 
 The figures in this section come from the block benches of the sign-off
-run of commit 5f9b1e9, with int1 drawn and extracted (capacitance only) and
+run of commit e73995a, with int1 drawn and extracted (capacitance only) and
 the other blocks as schematics with estimated wire loads. The loop gains
 and margins are taken by Tian's method with the loop opened at the split
 ports of each integrator and every load in place, the int2 summing nodes
@@ -269,7 +269,7 @@ figures in the block notes (doc/quantizer_blocks.rst).
 -----------------------------
 
 The figures in this section come from the whole loop on transistors in the
-sign-off run of commit 5f9b1e9 (int1 drawn and extracted, the other blocks
+sign-off run of commit e73995a (int1 drawn and extracted, the other blocks
 schematics with estimated wire loads, control logic as the synthesised
 sg13g2 netlist). Each loop bench first measures the loop delay of the
 single delay sections on the quantizer path alone and picks the dsel code
@@ -277,7 +277,8 @@ nearest its target. It then runs the loop from the supply ramp, releases
 rst_n 200 ns after it, and counts the settling clocks from the first clk0
 edge after the release. The stability bench holds +0.25 FS at the input
 for 32 settling and 256 recorded clocks, and runs the loop model on the
-same input, setting and record with parameters from its own block runs.
+same input, setting and record with parameters from block runs at its
+corner (the model bench's runs of the same decks, copied).
 
 =================================  =======  =======  =======  ============
 Figure                             typ      slow     fast     Limit
@@ -294,7 +295,7 @@ int2 peak in the model (%)         16.5     14.6     18.1
 int1 linear swing (V, diff.)       +-0.57   +-0.52   +-0.61
 int2 linear swing (V, diff.)       +-0.61   +-0.55   +-0.70
 first clock inside 50 % of swing   8        0        285
-CPU time (s)                       3126     2417     3089
+CPU time (s)                       3144     2977     3563
 =================================  =======  =======  =======  ============
 
 The clock from which both integrators stay inside half of their linear
@@ -328,7 +329,7 @@ longest setting (Ts)               0.505    0.518    0.503
 dump time constant (ns)            0.81     1.32     0.90
 residue at next clk0 (%)           0.13     1.47     0.16
 I_DAC2 (uA)                        3.12     2.84     3.42
-CPU time (s)                       1103     867      1006
+CPU time (s)                       1245     917      977
 =================================  =======  =======  =======  ============
 
 The figure below gives the worst category error of every setting against
@@ -383,7 +384,7 @@ of the transistors, each once, and runs the model with a -6 dBFS sine on
 bin 101 of 2^16 clocks (98.6 kHz) after 256 settling clocks. The bitstream
 is weighted with a Hann window, the signal takes bins 98 to 104, and bins 3
 to 512 (500 kHz at OSR 64) outside them count as noise and distortion. The
-table below gives the sign-off run of commit 5f9b1e9 (model, with
+table below gives the sign-off run of commit e73995a (model, with
 parameters from block runs on the extracted int1 and the other blocks as
 schematics).
 
@@ -398,16 +399,19 @@ tau_d of the chosen code (Ts)       0.500    0.508    0.499
 charge gain of the block run        1.002    1.000    1.011
 int1 loop UGF as loaded (MHz)       208      212      173
 comparator decision, 10 mV (ns)     0.293    0.499    0.188
-model bench CPU time (s)            207      214      202
+model bench CPU time (s)            132      139      136
 ==================================  =======  =======  =======  ==========
 
 The stretch row (68 dB) is met at every corner. The model bench took
-about 3.5 CPU minutes a corner with two runs sharing two cores, against
-the 2 aimed at, and its delay probe alone takes about 75 s. The model
+about 2.3 CPU minutes a corner with two runs on two cores, against the 2
+aimed at, and its delay probe alone takes about 75 s. The stability, comp
+and sine benches at the same corner copy that probe, and the stability
+bench its block runs, instead of running the same decks again
+(simulation cost document, Section 4). The model
 itself runs a record of 2^16 clocks in about 6 s under Verilator.
 
 The stability bench runs the model on its own input, setting and record,
-with parameters from its own block runs, and compares the weighted mean
+with parameters from block runs at its corner, and compares the weighted mean
 with that of the transistors (model_agreement). The weighted mean is close
 to the input for any loop that works, so the model's integrator peaks are
 printed beside the transistors' (Section 5).
@@ -450,7 +454,7 @@ The flow bench takes the synthesised netlist through the kit's stock
 OpenROAD flow for ihp-sg13g2, with the constraints of the architecture
 (Section 5.2) in flow/constraints.sdc, each exception with its reason, and
 times the routed block with OpenSTA at the slow and fast Liberty corners
-with 5 % derate. The table below gives the sign-off run of commit 5f9b1e9
+with 5 % derate. The table below gives the sign-off run of commit e73995a
 (routed layout, OpenSTA, slow Liberty at 1.08 V and 125 C, fast at
 1.32 V and -40 C).
 

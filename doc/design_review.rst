@@ -231,7 +231,9 @@ test or run that covers it, and its state in this landing.
      - CI on two cores no longer fits once the model, logic bench and
        flow land.
      - Delay probe of 8 periods, comp settings of 16 clocks, model bench
-       with each block run once; CI prints the CPU seconds of every run.
+       with each block run once, and a deck that repeats within a
+       sign-off run copied, not run again; CI prints the CPU seconds of
+       every run.
      - `.ci/run` under `taskset -c 0,1`; the simulation cost document.
      - open, in the pending list (ci-two-cores); see 5
    * - DR29
@@ -470,10 +472,14 @@ for one, from the longest section down (simulation cost document,
 Section 3), and the comp bench steps five settings of 16 clocks after 8
 of settling. The sine bench records 128 clocks after 16. A larger step cap
 and looser vntol and abstol were tried and not taken (simulation cost
-document, Section 1). Every bench run's CPU seconds and their sum are
-printed by `.ci/run`. The two-core run of commit 5f9b1e9 passed in 144
-minutes with 280 CPU minutes, against 100 and 200 (simulation cost
-document, Section 5), so the finding stays open in the pending list.
+document, Section 1). A deck that has already run in the same sign-off
+run is copied, not run again, so the delay probe and the block runs of
+the loop model run once a corner. Every bench run's CPU seconds and their
+sum are printed by `.ci/run`. The two-core run of commit e73995a passed in
+150 minutes with 291 CPU minutes, and that of commit 5f9b1e9 in 144
+minutes with 280, against 100 and 200; the speed of the machine changed by
+a factor of 1.9 within the hour (simulation cost document, Sections 4 and
+5), so the finding stays open in the pending list.
 
 DR29. The rtl bench copies the six kit cells that eld_ctrl instantiates,
 and the primitive that they use, from the kit's Verilog at build time. It

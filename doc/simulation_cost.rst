@@ -104,6 +104,40 @@ eld_bias      17
 dac           32
 ============  ===========
 
+The decks below were rerun by hand with ngspice's `rusage all`, from the
+folders of the two-core sign-off run of commit 5f9b1e9, each alone on one
+core unless said otherwise (commit e73995a has the same circuit). A period
+here is Ts of simulated time from t = 0, the supply ramp and the reset
+included.
+
+* The stability deck at typ, whole (303.3 periods): 2310 CPU seconds, 7.6 a
+  period, against about 2940 s of the deck's wall time in the sign-off run,
+  where two runs shared two cores. It took 91537 accepted and 22000
+  rejected time points and 482810 Newton iterations, 5.3 an accepted point.
+  The accepted points equal the rows of the sign-off run's data file.
+* The same deck cut at 850 ns (54.4 periods): 352 s, 6.5 a period, 4.9
+  iterations an accepted point and 17 % of the points rejected. The pilot
+  deck cut at 850 ns took 361 s, so the pilot's cost a clock holds for the
+  start of a loop run, and the stability run's later periods cost about
+  20 % more (7.9 s each).
+* The pilot deck cut at 350 ns (the reset and 8 clocks) with itl4 = 20 and
+  with itl4 = 40 took the same 23444 iterations and 797 rejected of 6270
+  points as with the default, so no point fails Newton: the rejected points
+  are rejected on truncation error.
+* `perf record` of the pilot deck cut at 260 ns (supply ramp, reset and two
+  clocks): 58 % of the CPU time in the kit's PSP model (psp103.osdi), 16 %
+  in the maths library that it calls, 21 % in ngspice itself (load, KLU and
+  the step control) and 1.3 % in the resistor model. The loop's cost is the
+  number of transistors times their evaluations.
+* The speed of this machine changes within the hour. The pilot deck cut at
+  350 ns took 156 s at 03:55 and 110 s at 04:16 the same night, with
+  nothing else of this project running. Two runs of the deck cut at 260 ns
+  on cores 0 and 1 at the same time took 82 and 84 s, against 86 s alone on
+  core 0, so two runs on two cores do not slow each other. The same deck
+  took 114 s on core 2 at 05:36, while the sign-off run of commit e73995a
+  used cores 0 and 1. The stability deck's 2940 s in the sign-off run of
+  commit 5f9b1e9 against 2310 s here is the machine's speed at the time.
+
 3. Delay probe
 --------------
 
@@ -174,63 +208,110 @@ both integrators at DC for their linear swing and runs the block benches
 and the loop model. The model bench runs the delay probe and the block
 benches once a corner and four model records of 2^16 clocks.
 
+From commit e73995a on, a deck that has already run in the same sign-off
+run is not run again: the benches hash each deck with its included files
+read in, keep the log and data files of every run in the run's folder
+(shared_runs), and copy them when the same hash comes again (the section
+on runs shared within one sign-off run in meitrak/bench.py). At each
+corner the model bench, which signoff starts first, runs the delay probe,
+the swing sweeps and the block runs of the loop model; the stability bench
+then copies all of them, and the comp and sine benches copy the probe.
+That leaves one probe a corner instead of three or four, seven fewer in
+all, and three sets of block runs fewer. The mismatch samples and the
+planted fault's runs have other circuits and run their own.
+
 The table below gives the CPU time of every loop run in the sign-off run of
-commit 5f9b1e9 (`.ci/run` on a clean clone with an empty HOME, restricted
-to two cores by `taskset -c 0,1`, two runs at a time, nothing else running
-on the machine, printed by scripts/run_cost.py), and in that of commit
-eb41f22 before it (eight cores, eight runs at a time). It includes the
-delay probe, the swing sweeps and, for stability, the block runs and the
-model.
+commit e73995a (`.ci/run` on a clean clone with an empty HOME, restricted
+to two cores by `taskset -c 0,1`, two runs at a time, nothing else of this
+project running but the speed samples of Section 5, printed by
+scripts/run_cost.py), and in that of commit 5f9b1e9 before it (the same
+way, with no copied runs). It includes the delay probe, the swing sweeps
+and, for stability, the block runs and the model. In the run of commit
+e73995a the model bench ran first at each corner, and the stability, comp
+and sine benches copied its probe; the stability bench also copied its
+swing sweeps and block runs.
 
 =======================  ==================  ==================  ==================
 Bench                    typ (s)             slow (s)            fast (s)
 =======================  ==================  ==================  ==================
-stability                3126 (was 3085)     2417 (was 2865)     3089 (was 3277)
-comp                     1103 (was 1314)     867 (was 1206)      1006 (was 1418)
-comp mismatch samples    506, 502, 502
-                         (were 649, 795,
-                         697)
-sine                     1929 (was 2193)
-model                    207 (was 177)       214 (was 180)       202 (was 183)
+stability                3144 (was 3126)     2977 (was 2417)     3563 (was 3089)
+comp                     1245 (was 1103)     917 (was 867)       977 (was 1006)
+comp mismatch samples    523, 536, 524
+                         (were 506, 502,
+                         502)
+sine                     1527 (was 1929)
+model                    132 (was 207)       139 (was 214)       136 (was 202)
 =======================  ==================  ==================  ==================
 
-The loop runs took 15047 CPU seconds (251 minutes): stability 8632,
-comp 2976, the comp mismatch samples 1510 and sine 1929. The model
-benches took 623 s and the model bench of the planted fault 446 more, and
-every bench run together 16666 s (278 minutes), against the 200 minutes
-budgeted. The block benches, the rtl and flow benches and the other faults
-took about 10 minutes together.
+The loop runs took 15932 CPU seconds (266 minutes): stability 9684, comp
+3139, the comp mismatch samples 1582 and sine 1527. The model benches took
+406 s and the model bench of the planted fault 425 more, and every bench
+run together 17330 s (289 minutes), against the 200 minutes budgeted. The
+block benches, the rtl and flow benches and the other faults took about 9
+minutes together.
 
-The stability runs alone, whose 288 clocks at each corner the
-specification sets, took 144 CPU minutes. Run alone on the idle machine,
-the pilot costs 6.26 CPU seconds a clock (Section 2); with two runs at a
-time on two cores a clock cost about 10 (the stability run at typ took
-3126 s for its 302 clocks, its probe and its block runs). At that rate the
-loop clocks of CI (about 1530, and 16 delay probes of 11 periods of the
-quantizer path) take about 250 CPU minutes. A total of 200 would leave
-them about 173, 31 % less CPU a clock. The time steps are set by the
-edges of the period and not by the cap (Section 1), so that saving would
-need fewer transistors in the loop: eld_ctrl holds 342 of the 575, 264 of
-them in eight kit flip-flops of 32 and 34 transistors.
+The copies removed seven probes of about 60 to 100 s each and three sets
+of swing sweeps and block runs of about a minute each, about 15 CPU
+minutes at the speed of the run of commit 5f9b1e9. Yet most benches took
+longer than there, because the machine ran slower for most of this run
+(Section 5): the speed of the machine, not the content of the run, decides
+whether CI meets its budget.
+
+The stability runs, whose 288 clocks at each corner the specification
+sets, took 161 CPU minutes here and 144 in the run of commit 5f9b1e9. Run
+alone at a fast hour of the machine, the stability deck at typ costs 7.6
+CPU seconds a period (Section 2). At that speed the loop periods of CI
+(about 1530 with the reset, 906 of them in the stability runs) and nine
+probes would take about 203 CPU minutes, and the model, fault and block
+benches about 23 more (their times in this run). A total of 200 for the
+whole of CI would need about 13 % less CPU a period even then. The time
+steps are set by the edges of the period and not by the cap (Section 1),
+no time point fails Newton, and 58 % of the CPU time is spent in the kit's
+transistor model and 16 % in the maths library (Section 2), so that saving
+would need fewer transistors in the loop: eld_ctrl holds 342 of the 575,
+264 of them in eight kit flip-flops of 32 and 34 transistors, which the
+specification sets as the synthesised logic on transistors.
 
 5. Two-core run
 ---------------
 
-`.ci/run` of commit 5f9b1e9 on a clean clone with an empty HOME, under
-`taskset -c 0,1` on this machine with nothing else running, passed: the
-build, the unit tests, signoff/int1.toml (SIGNOFF PASS) and
-signoff/meitrak.toml (SIGNOFF OPEN, 32 of 34 spec items, 3 of 3 faults
-caught, the two open items in the pending list). It took 144 minutes of
-wall time (2:24:07) and 280 CPU minutes (278.6 user and 1.2 system, from
-`times` and GNU time), against 100 and 200 budgeted. The stability run at
-typ started 8 minutes into the run and the last comp mismatch sample
-ended after 135, so two loop runs shared the two cores for most of the
-run.
+`.ci/run` of commit e73995a on a clean clone with an empty HOME, under
+`taskset -c 0,1` on this machine, passed: the build, the unit tests,
+signoff/int1.toml (SIGNOFF PASS) and signoff/meitrak.toml (SIGNOFF OPEN,
+32 of 34 spec items, 3 of 3 faults caught, the two open items in the
+pending list). It took 150 minutes of wall time (2:29:40) and 291 CPU
+minutes (289.4 user and 1.2 system, from `times` and GNU time), against
+100 and 200 budgeted. Every item and figure of signoff's report file equals
+that of the run of commit 5f9b1e9 (compared item by item), so the copied
+runs changed no result.
 
-The figures of every row equal those of the eight-core run of commit
-eb41f22, but for the comp bench, whose stimulus changed, and the sine
-bench, whose record is shorter (the comparison of the two report files of
-signoff, item by item).
+During the run, the pilot deck cut at 260 ns (Section 2) ran alone on
+core 2 (05:36) and then on core 4 every ten minutes or so as a sample of
+the machine's speed; it took 86 s on core 0 at 04:00, before the run.
+
+=========  ======
+Start      CPU s
+=========  ======
+05:36      114
+06:08      106
+06:17      128
+06:28      102
+06:37      109
+06:56      71
+07:06      68
+=========  ======
+
+The run started at 04:45. The same deck took between 68 and 128 s within
+one hour, so the CPU time of a run on this machine can differ by a factor
+of about 1.9 with the hour. Scaled from the mean of the samples (100 s)
+to the fastest, this run would have taken about 200 CPU minutes, and to
+the slowest about 370.
+
+`.ci/run` of commit 5f9b1e9 the night before, the same way and without the
+copied runs, passed in 144 minutes (2:24:07) with 280 CPU minutes; its
+stability run at typ started 8 minutes into the run and the last comp
+mismatch sample ended after 135, so two loop runs shared the two cores for
+most of the run.
 
 Earlier two-core runs took 5890 s (98 minutes, commit 20ac4ea) and 3812 s (64
 minutes, commit 5d6c047, schematic int1). A two-core run of commit a0276ab

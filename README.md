@@ -31,7 +31,7 @@ cells and simulated as their transistors inside the loop. The datasheet is
 
 ## Results
 
-The table below holds the figures of the sign-off run of commit 5f9b1e9
+The table below holds the figures of the sign-off run of commit e73995a
 (`.ci/run` on a clean clone with an empty HOME, restricted to two cores by
 `taskset -c 0,1`). int1 is the drawn layout, extracted (capacitance only) with its
 fingers joined, in every bench. The other blocks are schematics with
@@ -92,21 +92,26 @@ ss, 1.08 V, 100 C and its phase margin under 60 deg at ff, 1.32 V, 0 C, and
 the compensation block bench above 10 % at ff, 1.08 V, 100 C. These are
 listed in `signoff/pending`.
 
-Every loop run finished on its first try. `.ci/run` passed on two cores
-(`taskset -c 0,1`) in 144 minutes with 280 CPU minutes; the loop runs took
-251 of them and every bench run 278. That is over the 100 minutes and 200
-CPU minutes budgeted for two cores: a loop clock costs about 10 CPU
-seconds on this machine with two runs at a time, and the stability runs
-that the specification sets take 144 CPU minutes alone (simulation cost
-document, Sections 4 and 5). That item is in the pending list.
+Every loop run finished on its first try. `.ci/run` of commit e73995a
+passed on two cores (`taskset -c 0,1`) in 150 minutes with 291 CPU
+minutes; the loop runs took 266 of them and every bench run 289. That is
+over the 100 minutes and 200 CPU minutes budgeted for two cores. The
+same run of commit 5f9b1e9, without the copies of repeated decks, took
+144 minutes and 280 CPU minutes. The speed of this machine changed by a
+factor of 1.9 within the hour of the run, and at its fastest the loop
+runs alone would take about 200 CPU minutes; the stability runs that the
+specification sets took 161 of them (simulation cost document, Sections 2,
+4 and 5). That item is in the pending list.
 
 ## Use
 
 The main job runs the whole loop on transistors at the typical corner with a
 -6 dBFS sine, and prints its SINAD, power and loop delay. It draws and
-extracts int1 and synthesises the control logic first, and took 32 CPU
-minutes in the two-core sign-off run (about 18 with the machine to itself,
-estimated from the pilot bench's cost a clock):
+extracts int1 and synthesises the control logic first. Its bench took 25
+CPU minutes in the two-core sign-off run of commit e73995a, where it
+copied the delay probe of the model bench (about a minute more when it
+runs alone), and 32 in that of commit 5f9b1e9, at a slower hour of the
+machine:
 
     make loop
 
