@@ -297,15 +297,16 @@ Start      CPU s
 06:17      128
 06:28      102
 06:37      109
+06:47      78
 06:56      71
 07:06      68
 =========  ======
 
 The run started at 04:45. The same deck took between 68 and 128 s within
 one hour, so the CPU time of a run on this machine can differ by a factor
-of about 1.9 with the hour. Scaled from the mean of the samples (100 s)
+of about 1.9 with the hour. Scaled from the mean of the samples (97 s)
 to the fastest, this run would have taken about 200 CPU minutes, and to
-the slowest about 370.
+the slowest about 380.
 
 `.ci/run` of commit 5f9b1e9 the night before, the same way and without the
 copied runs, passed in 144 minutes (2:24:07) with 280 CPU minutes; its
