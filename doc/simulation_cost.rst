@@ -126,7 +126,7 @@ included.
   are rejected on truncation error.
 * `perf record` of the pilot deck cut at 260 ns (supply ramp, reset and two
   clocks): 58 % of the CPU time in the kit's PSP model (psp103.osdi), 16 %
-  in the maths library that it calls, 21 % in ngspice itself (load, KLU and
+  in the maths library (libm), 21 % in ngspice itself (load, KLU and
   the step control) and 1.3 % in the resistor model. The loop's cost is the
   number of transistors times their evaluations.
 * The speed of this machine changes within the hour. The pilot deck cut at
@@ -212,12 +212,11 @@ From commit e73995a on, a deck that has already run in the same sign-off
 run is not run again: the benches hash each deck with its included files
 read in, keep the log and data files of every run in the run's folder
 (shared_runs), and copy them when the same hash comes again (the section
-on runs shared within one sign-off run in meitrak/bench.py). At each
-corner the model bench, which signoff starts first, runs the delay probe,
-the swing sweeps and the block runs of the loop model; the stability bench
-then copies all of them, and the comp and sine benches copy the probe.
-That leaves one probe a corner instead of three or four, seven fewer in
-all, and three sets of block runs fewer. The mismatch samples and the
+on runs shared within one sign-off run in meitrak/bench.py). The model,
+stability, comp and sine benches at a corner run the same delay probe, and
+the model and stability benches the same swing sweeps and block runs of
+the loop model, so whichever bench runs them first runs them once a
+corner. The mismatch samples and the
 planted fault's runs have other circuits and run their own.
 
 The table below gives the CPU time of every loop run in the sign-off run of
@@ -228,8 +227,8 @@ scripts/run_cost.py), and in that of commit 5f9b1e9 before it (the same
 way, with no copied runs). It includes the delay probe, the swing sweeps
 and, for stability, the block runs and the model. In the run of commit
 e73995a the model bench ran first at each corner, and the stability, comp
-and sine benches copied its probe; the stability bench also copied its
-swing sweeps and block runs.
+and sine benches copied its probe, seven probes in all; the stability bench
+also copied its swing sweeps and block runs, three sets in all.
 
 =======================  ==================  ==================  ==================
 Bench                    typ (s)             slow (s)            fast (s)
@@ -251,7 +250,7 @@ block benches, the rtl and flow benches and the other faults took about 9
 minutes together.
 
 The copies removed seven probes of about 60 to 100 s each and three sets
-of swing sweeps and block runs of about a minute each, about 15 CPU
+of swing sweeps and block runs of about a minute each, 10 to 15 CPU
 minutes at the speed of the run of commit 5f9b1e9. Yet most benches took
 longer than there, because the machine ran slower for most of this run
 (Section 5): the speed of the machine, not the content of the run, decides
@@ -308,7 +307,7 @@ of about 1.9 with the hour. Scaled from the mean of the samples (97 s)
 to the fastest, this run would have taken about 200 CPU minutes, and to
 the slowest about 380.
 
-`.ci/run` of commit 5f9b1e9 the night before, the same way and without the
+`.ci/run` of commit 5f9b1e9 earlier the same night, the same way and without the
 copied runs, passed in 144 minutes (2:24:07) with 280 CPU minutes; its
 stability run at typ started 8 minutes into the run and the last comp
 mismatch sample ended after 135, so two loop runs shared the two cores for
