@@ -1,10 +1,8 @@
 # ==========================================================================
 # bench.py  Whole-loop deck writer and ngspice runner
 # ==========================================================================
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -148,95 +146,8 @@ def log_errors(text):
     return [line for line in found if "no error" not in line.lower()]
 
 
-# ---- runs shared within one sign-off run ---------------------------------
-# Several benches at a corner run the same deck: the delay probe (model,
-# stability, comp and sine) and the block runs of the loop model (model and
-# stability). ngspice gives the same output for the same input, so the log
-# and data files of the first run are kept in the sign-off run's folder,
-# under a hash of the deck with every included file read in, and a later
-# bench copies them instead of running the deck again. The kit's model files
-# (.lib lines) and ngspice itself do not change within a run, and signoff
-# empties the folder with the run. A deck outside a sign-off bench folder
-# (RUN/spec/BENCH/CORNER) is always run.
-
-def deck_key(deck):
-    """Hash of what ngspice reads: every line, included files read in, comments left out."""
-    digest = hashlib.sha256()
-
-    def feed(path, depth):
-        if depth > 8:
-            raise BenchError(f"{deck.name}: includes nested deeper than 8")
-        if not path.is_file():
-            raise BenchError(f"{deck.name}: missing include {path}")
-        for line in path.read_text(errors="replace").splitlines():
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".include":
-                feed(path.parent / words[1].strip("\"'"), depth + 1)
-            else:
-                digest.update(" ".join(words).encode() + b"\n")
-
-    feed(deck, 0)
-    return digest.hexdigest()[:24]
-
-
-def shared_store(deck):
-    """Folder of the runs shared within this sign-off run, or None."""
-    folder = deck.resolve().parent
-    if len(folder.parents) < 3 or folder.parents[1].name != "spec":
-        return None
-    return folder.parents[2] / "shared_runs"
-
-
-def deck_outputs(deck):
-    """Data files that the deck writes with wrdata."""
-    return re.findall(r"^\s*wrdata\s+(\S+)", deck.read_text(), re.M)
-
-
-def reuse_run(deck, store, key):
-    """Copy a stored run's log and data files beside the deck; its log text, or None."""
-    entry = store / key
-    if not entry.is_dir():
-        return None
-    names = deck_outputs(deck)
-    for name in names + ["ngspice.log", "origin"]:
-        if not (entry / name).is_file():
-            raise BenchError(f"{deck.name}: shared run {entry} lacks {name}")
-    for name in names:
-        shutil.copyfile(entry / name, deck.parent / name)
-    text = (entry / "ngspice.log").read_text(errors="replace")
-    deck.with_suffix(".log").write_text(text)
-    origin = (entry / "origin").read_text().strip()
-    print(f"{deck.name}: the same deck ran in {origin} in this run; its log and data are copied",
-          flush=True)
-    return text
-
-
-def keep_run(deck, store, key):
-    """Store a finished run for later benches; a run stored meanwhile stays."""
-    store.mkdir(exist_ok=True)
-    partial = store / f".{key}.{os.getpid()}"
-    partial.mkdir()
-    for name in deck_outputs(deck):
-        shutil.copyfile(deck.parent / name, partial / name)
-    shutil.copyfile(deck.with_suffix(".log"), partial / "ngspice.log")
-    origin = deck.resolve().relative_to(store.parent)
-    (partial / "origin").write_text(f"{origin.parent}\n")
-    try:
-        partial.rename(store / key)
-    except OSError:
-        shutil.rmtree(partial)
-
-
 def run_ngspice(deck, minutes):
-    """Run one ngspice job, or copy the same deck's run; a crash, an error line or the time limit fails."""
-    store = shared_store(deck)
-    key = deck_key(deck) if store else None
-    if store:
-        text = reuse_run(deck, store, key)
-        if text is not None:
-            return text, 0.0, 0.0
+    """Run one ngspice job; a crash, an error line or the time limit fails."""
     log = deck.with_suffix(".log")
     started = resource_seconds()
     wall = time.time()
@@ -250,10 +161,7 @@ def run_ngspice(deck, minutes):
     bad = log_errors(text)
     if proc.returncode != 0 or bad:
         raise BenchError(f"{deck.name}: ngspice exit {proc.returncode}; " + " | ".join(bad[:3]))
-    cpu = resource_seconds()
-    if store:
-        keep_run(deck, store, key)
-    return text, time.time() - wall, cpu - started
+    return text, time.time() - wall, resource_seconds() - started
 
 
 def resource_seconds():

@@ -31,7 +31,7 @@ def test_other_errors_before_the_transient_fail():
     assert log_errors(text) == ["Error: unknown subckt: xdut.xctrl"]
 
 
-# ---- runs shared within one sign-off run ---------------------------------
+# ---- ngspice runs --------------------------------------------------------
 
 import os
 import stat
@@ -39,22 +39,24 @@ import sys
 
 import pytest
 
-from meitrak.bench import BenchError, deck_key, run_ngspice
+from meitrak.bench import BenchError, run_ngspice
 
 FAKE_NGSPICE = """#!{python}
 # Stands in for ngspice: writes each wrdata file named in the deck with a
-# value read from the deck's 'value' parameter, and counts its calls.
+# value read from the deck's 'value' parameter, counts its calls, and prints
+# the deck's 'say' line or exits with its 'code'.
 import re, sys
 from pathlib import Path
 deck = Path(sys.argv[-1]).read_text()
-for path in re.findall(r"^\\.include (\\S+)", deck, re.M):
-    deck += Path(path).read_text()
-value = re.search(r"^\\.param value=(\\S+)", deck, re.M)[1]
 for name in re.findall(r"^wrdata (\\S+)", deck, re.M):
+    value = re.search(r"^\\.param value=(\\S+)", deck, re.M)[1]
     Path(name).write_text("time v(x)\\n" + "".join(f"{{i}} {{value}}\\n" for i in range(12)))
 with open("{calls}", "a") as calls:
     calls.write(sys.argv[-1] + "\\n")
-print("No. of Data Rows : 12")
+say = re.search(r"^\\* say (.*)$", deck, re.M)
+print(say[1] if say else "No. of Data Rows : 12")
+code = re.search(r"^\\* code (\\d+)", deck, re.M)
+sys.exit(int(code[1]) if code else 0)
 """
 
 
@@ -71,14 +73,13 @@ def fake_ngspice(tmp_path, monkeypatch):
     return calls
 
 
-def bench_deck(root, bench, corner, value, comment="", name="probe"):
-    """A deck in RUN/spec/BENCH/CORNER that includes a cells file holding the value."""
+def bench_deck(root, bench, corner, value, extra=""):
+    """A deck in RUN/spec/BENCH/CORNER, as a sign-off bench writes it."""
     folder = root / "spec" / bench / corner
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "cells.spice").write_text(f"* the cells of bench {bench}{comment}\n.param value={value}\n")
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"meitrak {name} at {corner}\n.include {folder / 'cells.spice'}\n"
-                    f".control\nwrdata {name}.dat v(x)\n.endc\n.end\n")
+    deck = folder / "probe.sp"
+    deck.write_text(f"meitrak probe at {corner}\n{extra}.param value={value}\n"
+                    f".control\nwrdata probe.dat v(x)\n.endc\n.end\n")
     return deck
 
 
@@ -86,57 +87,31 @@ def calls(path):
     return path.read_text().split()
 
 
-def test_a_second_bench_copies_the_same_deck_run(tmp_path, fake_ngspice):
+def test_the_same_deck_in_two_benches_runs_twice(tmp_path, fake_ngspice):
     first = bench_deck(tmp_path, "model", "typ", 0.25)
-    second = bench_deck(tmp_path, "stability", "typ", 0.25, comment=" (another title)")
+    second = bench_deck(tmp_path, "stability", "typ", 0.25)
     run_ngspice(first, 1)
     text, wall, cpu = run_ngspice(second, 1)
-    assert calls(fake_ngspice) == [str(first)]
-    assert (wall, cpu) == (0.0, 0.0)
-    assert "No. of Data Rows : 12" in text
-    assert (second.parent / "probe.dat").read_text() == (first.parent / "probe.dat").read_text()
-    assert (second.parent / "probe.log").read_text() == text
-
-
-def test_a_changed_include_runs_again(tmp_path, fake_ngspice):
-    first = bench_deck(tmp_path, "model", "typ", 0.25)
-    second = bench_deck(tmp_path, "comp", "typ", 0.5)
-    run_ngspice(first, 1)
-    run_ngspice(second, 1)
     assert calls(fake_ngspice) == [str(first), str(second)]
-    assert "0.5" in (second.parent / "probe.dat").read_text()
-    assert "0.25" in (first.parent / "probe.dat").read_text()
-
-
-def test_either_order_keys_differ(tmp_path):
-    low = bench_deck(tmp_path, "model", "typ", 0.25)
-    high = bench_deck(tmp_path, "model", "slow", 0.5)
-    assert deck_key(low) != deck_key(high)
-    assert deck_key(low) == deck_key(bench_deck(tmp_path, "sine", "typ", 0.25))
-
-
-def test_a_deck_outside_a_bench_folder_is_always_run(tmp_path, fake_ngspice):
-    deck = bench_deck(tmp_path / "scratch", "x", "typ", 0.25)
-    loose = tmp_path / "loose"
-    loose.mkdir()
-    moved = loose / "probe.sp"
-    moved.write_text(deck.read_text())
-    run_ngspice(moved, 1)
-    run_ngspice(moved, 1)
-    assert calls(fake_ngspice) == [str(moved), str(moved)]
+    assert "No. of Data Rows : 12" in text
+    assert (second.parent / "probe.log").read_text() == text
     assert not (tmp_path / "shared_runs").exists()
 
 
-def test_a_stored_run_without_its_data_fails(tmp_path, fake_ngspice):
-    first = bench_deck(tmp_path, "model", "typ", 0.25)
-    run_ngspice(first, 1)
-    (tmp_path / "shared_runs" / deck_key(first) / "probe.dat").unlink()
-    with pytest.raises(BenchError, match="lacks probe.dat"):
-        run_ngspice(bench_deck(tmp_path, "sine", "typ", 0.25), 1)
+def test_each_bench_reads_its_own_data(tmp_path, fake_ngspice):
+    run_ngspice(bench_deck(tmp_path, "model", "typ", 0.25), 1)
+    second = bench_deck(tmp_path, "comp", "typ", 0.5)
+    run_ngspice(second, 1)
+    assert "0.5" in (second.parent / "probe.dat").read_text()
+    assert "0.25" in (tmp_path / "spec" / "model" / "typ" / "probe.dat").read_text()
 
 
-def test_a_missing_include_fails(tmp_path):
-    deck = bench_deck(tmp_path, "model", "typ", 0.25)
-    (deck.parent / "cells.spice").unlink()
-    with pytest.raises(BenchError, match="missing include"):
-        deck_key(deck)
+def test_a_crash_fails(tmp_path, fake_ngspice):
+    with pytest.raises(BenchError, match="exit 3"):
+        run_ngspice(bench_deck(tmp_path, "sine", "typ", 0.25, extra="* code 3\n"), 1)
+
+
+def test_an_error_line_fails(tmp_path, fake_ngspice):
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 8.4e-07, timestep = 2.5e-22"
+    with pytest.raises(BenchError, match="Timestep too small"):
+        run_ngspice(bench_deck(tmp_path, "sine", "typ", 0.25, extra=f"* say {stop}\n"), 1)
