@@ -97,4 +97,4 @@ model-sweeps:
 	PYTHONPATH=. $(PYTHON) scripts/model_sweeps.py $(if $(FROM),--from $(FROM)) $(if $(JOBS),--jobs $(JOBS)) \
 	  $(if $(RUN),--run "$(RUN)"); \
 	  status=$$?; \
-	  $(PYTHON) scripts/sweep_png.py doc/model_sweeps.json doc/model_sweeps.png && exit $$status
+	  $(PYTHON) scripts/plots.py --sweeps doc/model_sweeps.json --out doc && exit $$status

@@ -3,6 +3,7 @@
 # plots.py  Datasheet curves from the benches of a sign-off run
 # ==========================================================================
 import argparse
+import json
 import pathlib
 import re
 import sys
@@ -40,6 +41,29 @@ def spectrum_db(bits):
     spectrum = np.abs(np.fft.rfft((2 * data - 1) * window)) ** 2
     full_scale = (window.sum() / 2) ** 2
     return 10 * np.log10(np.maximum(spectrum / full_scale, 1e-30))
+
+
+def sweep_curves(data):
+    """(corner, state, tau_d in Ts, SNDR in dB) of each curve of the model sweep data."""
+    try:
+        taus = [float(t) for t in data["taus"]]
+        corners = data["tau"]
+    except (KeyError, TypeError, ValueError):
+        raise PlotError("sweep data lacks taus or tau") from None
+    curves = []
+    for corner, states in corners.items():
+        for state in ("on", "off"):
+            values = states.get(state) if isinstance(states, dict) else None
+            if values is None or len(values) != len(taus):
+                raise PlotError(f"sweep data: {corner} {state} does not match taus")
+            points = [(t, v) for t, v in zip(taus, values) if v is not None]
+            if not points:
+                raise PlotError(f"sweep data: {corner} {state} has no value")
+            tau, sndr = np.array(points, dtype=float).T
+            curves.append((corner, state, tau, sndr))
+    if not curves:
+        raise PlotError("sweep data holds no corner")
+    return curves
 
 
 def read_log(path):
@@ -96,14 +120,45 @@ def plot_spectrum(run, out, corner="typ"):
     plt.close(figure)
 
 
+def plot_sweeps(data_path, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    data_path = pathlib.Path(data_path)
+    if not data_path.is_file():
+        raise PlotError(f"missing {data_path}")
+    curves = sweep_curves(json.loads(data_path.read_text()))
+    colours = dict(zip(CORNERS, ("tab:blue", "tab:red", "tab:green")))
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for corner, state, tau, sndr in curves:
+        axes.plot(tau, sndr, color=colours.get(corner, "black"),
+                  linestyle="-" if state == "on" else "--", marker="o", markersize=3,
+                  label=f"{corner}, compensation {state}")
+    axes.axhline(64, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("tau_d (Ts)")
+    axes.set_ylabel("SNDR (dB)")
+    axes.set_title("SNDR against loop delay, -6 dBFS (model)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from a sign-off run.")
     parser.add_argument("--run", default="build/signoff/meitrak",
                         help="output folder of signoff run signoff/meitrak.toml")
     parser.add_argument("--out", default="doc")
+    parser.add_argument("--sweeps", metavar="DATA",
+                        help="draw only the model sweep plot from DATA (model_sweeps.json)")
     args = parser.parse_args()
     run, out = pathlib.Path(args.run), pathlib.Path(args.out)
     try:
+        if args.sweeps:
+            plot_sweeps(args.sweeps, out / "model_sweeps.png")
+            return
         plot_charge_errors(run, out / "charge_error.png")
         plot_spectrum(run, out / "spectrum_typ.png")
     except PlotError as error:

@@ -43,3 +43,24 @@ def test_spectrum_of_a_full_scale_square_reads_near_zero_dbfs():
 def test_spectrum_rejects_levels_that_are_not_bits():
     with pytest.raises(plots.PlotError):
         plots.spectrum_db([0, 1, 2] * 100)
+
+
+SWEEPS = {"taus": [0.1, 0.3, 0.5],
+          "tau": {"typ": {"on": [69.1, 70.2, None], "off": [65.4, 62.4, 58.2]}}}
+
+
+def test_sweep_curves_keep_each_state_and_drop_missing_points():
+    curves = plots.sweep_curves(SWEEPS)
+    assert [(corner, state) for corner, state, _, _ in curves] == [("typ", "on"), ("typ", "off")]
+    assert curves[0][2].tolist() == [0.1, 0.3]
+    assert curves[0][3].tolist() == [69.1, 70.2]
+    assert curves[1][3].tolist() == [65.4, 62.4, 58.2]
+
+
+def test_sweep_curves_reject_garbled_data():
+    with pytest.raises(plots.PlotError):
+        plots.sweep_curves({"taus": [0.1, 0.3]})
+    with pytest.raises(plots.PlotError):
+        plots.sweep_curves({"taus": [0.1, 0.3], "tau": {"typ": {"on": [69.0], "off": [60.0, 61.0]}}})
+    with pytest.raises(plots.PlotError):
+        plots.plot_sweeps(pathlib.Path("/nonexistent/model_sweeps.json"), pathlib.Path("x.png"))
