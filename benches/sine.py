@@ -1,11 +1,13 @@
 # ==========================================================================
 # sine.py  Short sine record and supply power, whole loop
 # ==========================================================================
+import math
+
 import numpy as np
 
 from meitrak import measure
-from meitrak.bench import FS, TS, BenchError, Corner, fail, figure
-from meitrak import loop
+from meitrak.bench import FS, TS, BenchError, Corner, fail, figure, resource_seconds
+from meitrak import loop, model, params
 
 SETTLE = 16                 # int1 and int2 inside half their swing from clock 8 at typ
 RECORD = 128
@@ -57,11 +59,28 @@ def main():
     figure("power_mw", power * 1e3)
     figure("tau_d_ts", float(np.mean(delays)) / TS)
     figure("dsel_code", code)
-    figure("cpu_s", trim_cpu + table["cpu_s"])
+
+    # ---- model on the same input and record
+    # The bench's sine starts at t = 0, so its phase at the first clk0 edge
+    # is handed to the model, whose record then holds the same input.
+    model_started = resource_seconds()
+    values = params.measure_all(corner, tau_d=float(np.mean(delays)))
+    values["dsel_code"] = code
+    path = corner.folder / "model.params"
+    model.write_params(path, values, f"loop model parameters at {corner.name}, from block runs")
+    phase = math.remainder(2 * math.pi * FREQUENCY * edges[0], 2 * math.pi)
+    model_bits, _ = model.run(path, corner.folder / "model_sine.bits", values["tau_d"],
+                              AMPLITUDE_FS, FREQUENCY, clocks=RECORD, settle=SETTLE, phase=phase)
+    model_sinad, model_amplitude = measure.bitstream_sinad(model_bits, FREQUENCY, FS, BAND,
+                                                           DECIMATION, TAPS)
+    print(f"model fitted amplitude {model_amplitude:.3f} FS", flush=True)
+    figure("model_sinad_db", model_sinad)
+    figure("model_sinad_delta_db", model_sinad - sinad)
+    figure("cpu_s", trim_cpu + table["cpu_s"] + resource_seconds() - model_started)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, measure.MeasureError, params.ParamsError, model.ModelError) as error:
         fail(str(error))

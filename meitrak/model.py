@@ -63,13 +63,17 @@ def sine_frequency(bin_index=SINE_BIN, clocks=RECORD):
     return bin_index * FS / clocks
 
 
-def run(params, out, tau_d, amplitude, frequency=0.0, clocks=RECORD, settle=SETTLE, comp=True):
-    """One model record; returns the bits and the extremes of v1 and v2."""
+def run(params, out, tau_d, amplitude, frequency=0.0, clocks=RECORD, settle=SETTLE, comp=True,
+        phase=0.0):
+    """One model record; returns the bits and the extremes of v1 and v2.
+
+    phase is the sine's phase in radians at the first clk0 edge after the release.
+    """
     exe = build()
     out = Path(out).resolve()
     params = Path(params).resolve()
     args = [str(exe), f"+params={params}", f"+tau_d={tau_d:.6f}", f"+amplitude={amplitude:.9g}",
-            f"+frequency={frequency:.9g}", f"+clocks={clocks}", f"+settle={settle}",
+            f"+frequency={frequency:.9g}", f"+phase={phase:.9g}", f"+clocks={clocks}", f"+settle={settle}",
             f"+comp={1 if comp else 0}", f"+out={out}"]
     done = subprocess.run(args, cwd=out.parent, capture_output=True, text=True)
     if done.returncode != 0 or "fatal" in done.stdout.lower() + done.stderr.lower():

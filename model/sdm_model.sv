@@ -10,6 +10,7 @@ module sdm_model;
   real    tau_d     = 0.5;      // Ts
   real    amplitude = 0.25;     // share of full scale
   real    frequency = 0.0;      // Hz, 0 gives a DC input
+  real    phase     = 0.0;      // rad at the first clk0 edge after the release
   real    full_scale = 0.5;     // V differential peak
   real    input_step = 1.953125; // ns, Ts/8
   integer clocks    = 4096;
@@ -38,7 +39,8 @@ module sdm_model;
     forever begin
       if (frequency > 0.0)
         vin = amplitude * full_scale
-            * $sin(6.283185307179586 * frequency * ($realtime - t_release) * 1e-9);
+            * $sin(6.283185307179586 * frequency * ($realtime - t_release - 0.5 * ts) * 1e-9
+                   + phase);
       else
         vin = amplitude * full_scale;
       #(input_step);
@@ -111,6 +113,7 @@ module sdm_model;
     void'($value$plusargs("tau_d=%f", tau_d));
     void'($value$plusargs("amplitude=%f", amplitude));
     void'($value$plusargs("frequency=%f", frequency));
+    void'($value$plusargs("phase=%f", phase));
     void'($value$plusargs("clocks=%d", clocks));
     void'($value$plusargs("settle=%d", settle));
     void'($value$plusargs("comp=%d", comp_on));
