@@ -1,5 +1,5 @@
 # ==========================================================================
-# int1_layout.py  First integrator layout from kit PCells
+# int1_layout.py  First integrator layout, mirrored about one axis
 # ==========================================================================
 
 import math
@@ -19,14 +19,16 @@ GRID       = 0.005
 PAD        = 0.29     # via pad, 0.05 around a 0.19 via
 VIA        = 0.19
 WIRE       = 0.20
-TRACK      = 1.20     # channel and spine pitch
+TRACK      = 1.20     # channel and bus pitch
 GAP        = 1.20     # between neighbours in a row
 CHANNEL    = 1.00     # device edge to first track
+ROW_GAP    = 2.00     # between rows
+AXIS_GAP   = 1.00     # axis to the first bus
+BUS_EDGE   = 3.00     # last bus to the devices
 MAX_WIDTH  = 30.0     # widest MOS part, keeps latch-up taps within 20 um
 MAX_RES    = 40.5     # longest rppd segment
 RES_GAP    = 1.40
 TAP_W      = 1.00
-CAP_GAP    = 3.00     # between C1 units
 CAP_TAB    = 1.64     # top-plate tab, TopMetal1 minimum width
 
 LAYERS = {
@@ -41,6 +43,15 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2",
         ("Metal3", "Metal4"): "Via3", ("Metal4", "Metal5"): "Via4"}
 PORTS = "inp inn dp dn sp sn gp gn outp outn cmo cmg ib vcm rst_n vdd vss".split()
+
+# Nets that trade places in the mirror image; all others map to themselves
+MIRROR = {"inp": "inn", "dn": "dp", "sp": "sn", "gp": "gn", "x1p": "x1n", "outp": "outn",
+          "s4p": "s4n", "lrp": "lrn", "s6p": "s6n", "zp": "zn"}
+MIRROR.update({n: p for p, n in list(MIRROR.items())})
+
+
+def mirror(net):
+    return MIRROR.get(net, net)
 
 
 def snap(value):
@@ -59,16 +70,10 @@ def si(text):
 # Netlist
 # --------------------------------------------------------------------------
 def read_devices(path):
-    lines = []
-    for raw in open(path):
-        line = raw.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     devices = {}
     inside = False
-    for line in lines:
+    for raw in open(path):
+        line = raw.split("$")[0].strip()
         if line.lower().startswith(".subckt int1"):
             inside = True
             continue
@@ -77,19 +82,22 @@ def read_devices(path):
         if not inside or not line or line[0] in "*+.":
             continue
         words = line.split()
-        params = dict(w.split("=") for w in words if "=" in w)
+        params = {k.lower(): si(v) for k, v in (w.split("=") for w in words if "=" in w)}
         nodes = [w for w in words[1:] if "=" not in w]
         model = nodes.pop()
         if model == "cparasitic":
             continue
-        size = {k: si(v) * (1e6 if k in ("w", "l") else 1) for k, v in params.items()}
-        devices[words[0].lower()] = {"nodes": nodes, "model": model, **size}
+        devices[words[0].lower()] = {"nodes": nodes, "model": model,
+                                     "w": params.get("w", 0) * 1e6, "l": params.get("l", 0) * 1e6,
+                                     "ng": int(params.get("ng", 1))}
     return devices
 
 
 # --------------------------------------------------------------------------
 # Layout database
 # --------------------------------------------------------------------------
+# Every shape is given in the frame of the left half (x < 0). With flip
+# set, the same calls draw the right half as its mirror image.
 class Drawing:
     def __init__(self):
         self.layout = pya.Layout()
@@ -98,25 +106,34 @@ class Drawing:
         self.top = self.layout.create_cell("int1")
         self.index = {name: self.layout.layer(*ld) for name, ld in LAYERS.items()}
         self.cells = {}
+        self.flip = False
 
     def box(self, layer, x1, y1, x2, y2):
-        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        x1, x2 = min(x1, x2), max(x1, x2)
+        if self.flip:
+            x1, x2 = -x2, -x1
+        box = pya.DBox(snap(x1), snap(min(y1, y2)), snap(x2), snap(max(y1, y2)))
         self.top.shapes(self.index[layer]).insert(box)
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
-    def pcell(self, name, params, x, y):
+    def cell(self, name, params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
                 sys.exit(f"PCell {name} not found (KLAYOUT_PATH?)")
             self.cells[key] = cell
-        cell = self.cells[key]
-        trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
+        return self.cells[key]
+
+    def pcell(self, name, params, x, y):
+        cell = self.cell(name, params)
+        if self.flip:
+            trans = pya.DCplxTrans(1, 180, True, -snap(x), snap(y))
+        else:
+            trans = pya.DCplxTrans(1, 0, False, snap(x), snap(y))
         self.top.insert(pya.DCellInstArray(cell.cell_index(), trans))
-        return cell.dbbox()
 
     def via(self, lower, upper, x, y):
         low, high = METALS.index(lower), METALS.index(upper)
@@ -126,7 +143,6 @@ class Drawing:
             self.square(METALS[level + 1], x, y, PAD)
 
     def contacts(self, x1, y1, x2, y2, pitch=0.36):
-        """Cont array inside a box, centred."""
         columns = max(1, int((x2 - x1 - 0.16) / pitch) + 1)
         rows = max(1, int((y2 - y1 - 0.16) / pitch) + 1)
         x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
@@ -136,7 +152,8 @@ class Drawing:
                 self.square("Cont", x0 + i * pitch, y0 + j * pitch, 0.16)
 
     def label(self, net, x, y):
-        text = pya.DText(net, pya.DTrans(snap(x), snap(y)))
+        xt = -x if self.flip else x
+        text = pya.DText(mirror(net) if self.flip else net, pya.DTrans(snap(xt), snap(y)))
         self.top.shapes(self.index["Metal4.text"]).insert(text)
         self.square("Metal4.pin", x, y, 0.3)
 
@@ -145,38 +162,37 @@ class Drawing:
 # Row items
 # --------------------------------------------------------------------------
 # Each item draws itself with its lower left at (x, y) and returns its pins
-# as (net, x, y, stub layer, channel side).
-class Item:
-    width = 0.0
-    bottom = 0.0
-    top = 0.0
-    nwell = None
-
-    def draw(self, drawing, x, y):
-        raise NotImplementedError
-
-
-class Mos(Item):
-    def __init__(self, model, w, l, ng, drain, gate, source):
-        self.model, self.l, self.ng = model, l, ng
-        self.finger = snap(w / ng)
+# as (net, x, y, stub layer, channel side). names holds the netlist devices
+# that it is part of, with the width, length or count that it holds of each.
+class Mos:
+    def __init__(self, name, device, ng, nets, well=None, finger=None):
+        self.model, self.l, self.ng = device["model"], device["l"], ng
+        self.finger = snap(finger or device["w"] / device["ng"])
         self.w = self.finger * ng
-        self.nets = (drain, gate, source)
+        self.nets, self.well = nets, well
+        self.names = {name: self.w} if name else {}
+        self.bottom, self.top = -0.70, self.finger + 0.61
+        self.kind = "pmos" if self.model.endswith("pmos") else "nmos"
+        self.params = {"model": self.model, "w": f"{self.w:.3f}u", "l": f"{self.l:.3f}u", "ng": str(ng)}
         self.width = None
-        self.bottom = -0.70
-        self.top = self.finger + 0.61
+
+    def measure(self, drawing):
+        activ = pya.Region(drawing.cell(self.kind, self.params).begin_shapes_rec(drawing.index["Activ"])).bbox()
+        self.width = activ.width() * drawing.layout.dbu
 
     def draw(self, drawing, x, y):
-        kind = "pmos" if self.model.endswith("pmos") else "nmos"
-        params = {"model": self.model, "w": f"{self.w:.3f}u", "l": f"{self.l:.3f}u", "ng": str(self.ng)}
-        drawing.pcell(kind, params, x, y)
-        strips = self.strips(drawing, kind, params)
+        drawing.pcell(self.kind, self.params, x, y)
+        cell = drawing.cell(self.kind, self.params)
+        dbu = drawing.layout.dbu
+        poly = pya.Region(cell.begin_shapes_rec(drawing.index["GatPoly"])).merged()
+        cont = pya.Region(cell.begin_shapes_rec(drawing.index["Cont"])).merged()
+        gates = sorted((p.bbox().left * dbu, p.bbox().right * dbu) for p in poly.each())
+        sd = sorted({round((p.bbox().left + p.bbox().right) / 2 * dbu, 3) for p in cont.each()})
         height = self.finger
         drain, gate, source = self.nets
         pins = []
 
         # gate bar
-        gates = strips["gates"]
         gx1, gx2 = gates[0][0], gates[-1][1]
         centre = (gx1 + gx2) / 2
         gx1, gx2 = min(gx1, centre - 0.25), max(gx2, centre + 0.25)
@@ -190,9 +206,7 @@ class Mos(Item):
         pins.append((gate, gmid, y + height + 0.43, "Metal2", "up"))
 
         # source bar, even strips
-        sd = strips["sd"]
-        sources = sd[0::2]
-        drains = sd[1::2]
+        sources, drains = sd[0::2], sd[1::2]
         for cx in sources:
             drawing.box("Metal1", x + cx - 0.08, y - 0.40, x + cx + 0.08, y)
         drawing.box("Metal1", x + sources[0] - 0.08, y - 0.70, x + sources[-1] + 0.08, y - 0.40)
@@ -209,63 +223,46 @@ class Mos(Item):
         pins.append((drain, dcx, dy, "Metal2", "down"))
         return pins
 
-    def strips(self, drawing, kind, params):
-        cell = drawing.cells[(kind, tuple(sorted(params.items())))]
-        layout = drawing.layout
-        poly = pya.Region(cell.begin_shapes_rec(drawing.index["GatPoly"])).merged()
-        cont = pya.Region(cell.begin_shapes_rec(drawing.index["Cont"])).merged()
-        gates = sorted((b.left * layout.dbu, b.right * layout.dbu) for b in (p.bbox() for p in poly.each()))
-        sd = sorted({round((b.left + b.right) / 2 * layout.dbu, 3) for b in (p.bbox() for p in cont.each())})
-        return {"gates": gates, "sd": sd}
 
-    def measure(self, drawing):
-        kind = "pmos" if self.model.endswith("pmos") else "nmos"
-        params = {"model": self.model, "w": f"{self.w:.3f}u", "l": f"{self.l:.3f}u", "ng": str(self.ng)}
-        key = (kind, tuple(sorted(params.items())))
-        if key not in drawing.cells:
-            drawing.cells[key] = drawing.layout.create_cell(kind, "SG13_dev", params)
-        activ = pya.Region(drawing.cells[key].begin_shapes_rec(drawing.index["Activ"])).bbox()
-        self.width = activ.width() * drawing.layout.dbu
-
-
-class Tap(Item):
+class Tap:
     """Substrate (p) or well (n) tie strip."""
 
-    def __init__(self, net, height, kind):
-        self.net, self.height, self.kind = net, height, kind
-        self.width = TAP_W
-        self.bottom = 0.0
-        self.top = height
+    def __init__(self, net, kind, well=None):
+        self.nets, self.kind, self.well = (net,), kind, well
+        self.names = {}
+        self.width, self.bottom, self.top = TAP_W, 0.0, 1.0
 
     def draw(self, drawing, x, y):
-        drawing.box("Activ", x, y, x + TAP_W, y + self.height)
+        drawing.box("Activ", x, y, x + TAP_W, y + self.top)
         if self.kind == "p":
-            drawing.box("pSD", x - 0.03, y - 0.03, x + TAP_W + 0.03, y + self.height + 0.03)
-        drawing.contacts(x + 0.07, y + 0.07, x + TAP_W - 0.07, y + self.height - 0.07)
-        drawing.box("Metal1", x + 0.05, y + 0.05, x + TAP_W - 0.05, y + self.height - 0.05)
+            drawing.box("pSD", x - 0.03, y - 0.03, x + TAP_W + 0.03, y + self.top + 0.03)
+        drawing.contacts(x + 0.07, y + 0.07, x + TAP_W - 0.07, y + self.top - 0.07)
+        drawing.box("Metal1", x + 0.05, y + 0.05, x + TAP_W - 0.05, y + self.top - 0.05)
         drawing.via("Metal1", "Metal2", x + TAP_W / 2, y + 0.25)
-        return [(self.net, x + TAP_W / 2, y + 0.25, "Metal2", "down")]
+        return [(self.nets[0], x + TAP_W / 2, y + 0.25, "Metal2", "down")]
 
 
-class Resistor(Item):
+class Resistor:
     """Series rppd segments, joined end to end next to each other."""
 
-    def __init__(self, w, l, top, bottom):
-        self.w = w
-        count = max(1, math.ceil(l / MAX_RES))
-        self.segment = snap(l / count)
-        self.count = count
-        self.ends = (top, bottom)
+    def __init__(self, name, w, l, top, bottom):
+        self.w, self.well = w, None
+        self.count = max(1, math.ceil(l / MAX_RES - 1e-9))
+        self.segment = snap(l / self.count)
+        self.nets = (top, bottom)
+        self.names = {name: self.segment * self.count} if name else {}
         self.pitch = w + RES_GAP
-        self.width = count * self.pitch - RES_GAP
-        self.bottom = -0.45
-        self.top = self.segment + 0.45
+        self.width = self.count * self.pitch - RES_GAP
+        self.bottom, self.top = -0.45, self.segment + 0.45
 
     def draw(self, drawing, x, y):
         params = {"w": f"{self.w:.3f}u", "l": f"{self.segment:.3f}u", "b": "0"}
-        top, bottom = self.ends
+        top, bottom = self.nets
         for index in range(self.count):
             drawing.pcell("rppd", params, x + index * self.pitch, y)
+
+        # Segment i meets segment i + 1 at the bottom heads for even i and
+        # at the top heads for odd i, so the free end alternates with the count.
         for index in range(self.count - 1):
             left = x + index * self.pitch
             if index % 2 == 1:
@@ -273,12 +270,11 @@ class Resistor(Item):
             else:
                 ylow, yhigh = y - 0.43, y - 0.13
             drawing.box("Metal1", left + 0.02, ylow, left + self.pitch + self.w - 0.02, yhigh)
-        pins = []
         xa = x + self.w / 2
         drawing.via("Metal1", "Metal2", xa, y + self.segment + 0.28)
-        pins.append((top, xa, y + self.segment + 0.28, "Metal2", "up"))
+        pins = [(top, xa, y + self.segment + 0.28, "Metal2", "up")]
         xb = x + (self.count - 1) * self.pitch + self.w / 2
-        if self.count % 2 == 1:
+        if self.count % 2:
             drawing.via("Metal1", "Metal2", xb, y - 0.28)
             pins.append((bottom, xb, y - 0.28, "Metal2", "down"))
         else:
@@ -287,45 +283,186 @@ class Resistor(Item):
         return pins
 
 
-class Capacitor(Item):
+class Capacitor:
     """One cap_cmim with a Metal5 tab down and a TopMetal1 tab up."""
 
-    def __init__(self, w, l, top, bottom):
-        self.w, self.l = w, l
+    def __init__(self, name, w, l, top, bottom):
+        self.w, self.l, self.well = w, l, None
         self.nets = (top, bottom)
+        self.names = {name: 1} if name else {}
         self.width = max(w + 1.2, 2 * CAP_TAB + 2.0)
-        self.bottom = -0.6 - 2.0
-        self.top = l + 0.6 + 3.2
+        self.bottom, self.top = -2.6, l + 3.8
 
     def draw(self, drawing, x, y):
         top, bottom = self.nets
         cx = x + 0.6
         drawing.pcell("cmim", {"w": f"{self.w:.3f}u", "l": f"{self.l:.3f}u"}, cx, y)
-        pins = []
 
         # bottom plate tab
         bx = cx + self.w / 2
         drawing.box("Metal5", bx - 0.5, y - 2.4, bx + 0.5, y - 0.6)
         drawing.via("Metal4", "Metal5", bx, y - 2.0)
-        pins.append((bottom, bx, y - 2.0, "Metal4", "down"))
 
         # top plate tab over a Metal5 island
-        tx = bx
-        drawing.box("TopMetal1", tx - CAP_TAB / 2, y + self.l - 0.22 - CAP_TAB, tx + CAP_TAB / 2, y + self.l + 3.0)
+        drawing.box("TopMetal1", bx - CAP_TAB / 2, y + self.l - 0.22 - CAP_TAB, bx + CAP_TAB / 2, y + self.l + 3.0)
         iy = y + self.l + 0.6 + 0.21 + 1.0
-        drawing.square("Metal5", tx, iy, 0.8)
-        drawing.square("TopVia1", tx, iy, 0.42)
-        drawing.via("Metal4", "Metal5", tx, iy)
-        pins.append((top, tx, iy, "Metal4", "up"))
-        return pins
+        drawing.square("Metal5", bx, iy, 0.8)
+        drawing.square("TopVia1", bx, iy, 0.42)
+        drawing.via("Metal4", "Metal5", bx, iy)
+        return [(bottom, bx, y - 2.0, "Metal4", "down"), (top, bx, iy, "Metal4", "up")]
 
 
-class Spacer(Item):
-    def __init__(self, width):
-        self.width = width
+# --------------------------------------------------------------------------
+# Rows
+# --------------------------------------------------------------------------
+class Floor:
+    """Rows stacked upwards, each drawn on the left and mirrored to the right."""
 
-    def draw(self, drawing, x, y):
-        return []
+    def __init__(self, devices):
+        self.devices = devices
+        self.drawing = Drawing()
+        self.rows = []
+        self.placed = {}
+        self.joins = {}           # (side, net) -> [y]
+
+    def add(self, items, right=None):
+        """A row; right holds other items for the right half, in right-half nets."""
+        self.rows.append((items, right))
+
+    def account(self, items, partner):
+        for item in items:
+            for name, amount in item.names.items():
+                name = partner(name)
+                self.placed[name] = self.placed.get(name, 0.0) + amount
+
+    def slots(self):
+        nets = []
+        for items, right in self.rows:
+            for item in items:
+                nets += [n for n in item.nets + ((item.well,) if item.well else ()) if "." not in n]
+            for item in right or []:
+                nets += [mirror(n) for n in item.nets if "." not in n]
+        order = []
+        for net in nets:
+            if net not in order:
+                order.append(net)
+
+        # differential nets nearest the axis, so that their bridges are short
+        order.sort(key=lambda n: (0 if mirror(n) != n else 1))
+        self.bus = {net: -(AXIS_GAP + index * TRACK) for index, net in enumerate(order)}
+        self.edge = -(AXIS_GAP + len(order) * TRACK + BUS_EDGE)
+
+    def draw_row(self, items, y):
+        drawing = self.drawing
+        for item in items:
+            if item.width is None:
+                item.measure(drawing)
+        bottom = min(item.bottom for item in items)
+        top = max(item.top for item in items)
+        for item in items:
+            if isinstance(item, Tap):
+                item.top = max(i.finger for i in items if isinstance(i, Mos)) if any(
+                    isinstance(i, Mos) for i in items) else 1.0
+        lower, upper = [], []
+        for item in items:
+            for net, side in sides(item):
+                channel = lower if side == "down" else upper
+                if net not in channel:
+                    channel.append(net)
+        low_track = {net: y + TRACK / 2 + i * TRACK for i, net in enumerate(lower)}
+        origin = y + len(lower) * TRACK + CHANNEL - bottom
+        up_start = origin + top + CHANNEL
+        up_track = {net: up_start + TRACK / 2 + i * TRACK for i, net in enumerate(upper)}
+
+        # items from the bus column outwards
+        pins, wells = [], []
+        cursor = self.edge
+        for item in items:
+            x = cursor - item.width
+            pins += [pin + (item,) for pin in item.draw(drawing, x, origin)]
+            if item.well:
+                if wells and wells[-1][0] == item.well and wells[-1][1] <= x + item.width + GAP + 0.01:
+                    wells[-1][1] = x
+                else:
+                    wells.append([item.well, x, x + item.width])
+            cursor = x - GAP
+        for net, x1, x2 in wells:
+            drawing.box("NWell", x1 - 0.5, origin - 1.0, x2 + 0.5, origin + top + 0.3)
+
+        # stubs to the channels, tracks to the buses
+        reach = {}
+        for net, px, py, layer, side, item in pins:
+            track = low_track if side == "down" else up_track
+            ty = track[net]
+            drawing.box(layer, px - WIRE / 2, py, px + WIRE / 2, ty)
+            drawing.via("Metal2" if layer == "Metal2" else "Metal3", "Metal3" if layer == "Metal2" else "Metal4", px, ty)
+            reach.setdefault((net, ty), []).append(px)
+        for (net, ty), xs in reach.items():
+            if "." in net:
+                drawing.box("Metal3", min(xs), ty - WIRE / 2, max(xs), ty + WIRE / 2)
+                continue
+            bus = self.bus[net]
+            drawing.box("Metal3", min(xs), ty - WIRE / 2, bus, ty + WIRE / 2)
+            drawing.via("Metal3", "Metal4", bus, ty)
+            side, name = ("right", mirror(net)) if drawing.flip else ("left", net)
+            self.joins.setdefault((side, name), []).append(ty)
+        return up_start + len(upper) * TRACK + CHANNEL + ROW_GAP
+
+    def draw(self):
+        self.slots()
+        drawing = self.drawing
+        y = 0.0
+        for items, right in self.rows:
+            drawing.flip = False
+            top = self.draw_row(items, y)
+            self.account(items, lambda name: name)
+            drawing.flip = True
+            if right is None:
+                self.draw_row(items, y)
+                self.account(items, partner)
+            else:
+                for item in right:
+                    item.nets = tuple(mirror(n) for n in item.nets)
+                top = max(top, self.draw_row(right, y))
+                self.account(right, lambda name: name)
+            y = top
+        drawing.flip = False
+        self.buses()
+
+    def buses(self):
+        """Metal4 buses beside the axis, joined across it in Metal5."""
+        drawing = self.drawing
+        bridged = set()
+        for (side, net), ys in sorted(self.joins.items()):
+            if side != "left" or ("right", net) not in self.joins or net in bridged:
+                continue
+
+            # The bridge runs at a join of the left bus, which belongs to this
+            # net alone, and within the right bus, so that neither bus of a
+            # pair is lengthened by its bridge.
+            ys = sorted(ys)
+            other = self.joins[("right", net)]
+            inside = [y for y in ys if min(other) <= y <= max(other)]
+            if inside:
+                bridge = inside[len(inside) // 2]
+            else:
+                bridge = min(ys, key=lambda y: min(abs(y - min(other)), abs(y - max(other))))
+            left, right = self.bus[net], -self.bus[mirror(net)]
+            drawing.box("Metal5", left, bridge - WIRE / 2, right, bridge + WIRE / 2)
+            drawing.via("Metal4", "Metal5", left, bridge)
+            drawing.via("Metal4", "Metal5", right, bridge)
+            self.joins[("right", net)].append(bridge)
+            bridged.add(net)
+        for (side, net), ys in self.joins.items():
+            x = self.bus[net] if side == "left" else -self.bus[mirror(net)]
+            y1, y2 = min(ys), max(ys)
+            if y2 - y1 < 2.0:
+                y2 = y1 + 2.0
+            drawing.box("Metal4", x - 0.15, y1, x + 0.15, y2)
+            if net in PORTS:
+                drawing.square("Metal4.pin", x, y2 - 0.5, 0.3)
+                text = pya.DText(net, pya.DTrans(snap(x), snap(y2 - 0.5)))
+                drawing.top.shapes(drawing.index["Metal4.text"]).insert(text)
 
 
 def sides(item):
@@ -333,448 +470,215 @@ def sides(item):
     if isinstance(item, Mos):
         drain, gate, source = item.nets
         return [(gate, "up"), (source, "down"), (drain, "down")]
-    if isinstance(item, Tap):
-        return [(item.net, "down")]
     if isinstance(item, Resistor):
-        top, bottom = item.ends
+        top, bottom = item.nets
         return [(top, "up"), (bottom, "down" if item.count % 2 else "up")]
     if isinstance(item, Capacitor):
         top, bottom = item.nets
         return [(bottom, "down"), (top, "up")]
-    return []
+    return [(item.nets[0], "down")]
 
 
-# --------------------------------------------------------------------------
-# Rows, channels and spines
-# --------------------------------------------------------------------------
-def side_order(net, nets):
-    """Positive sides first and negative sides last, so that partners never run side by side."""
-    partner = {"p": net[:-1] + "n", "n": net[:-1] + "p"}.get(net[-1:])
-    if partner in nets:
-        return (0 if net.endswith("p") else 2, net)
-    return (1, net)
+def partner(name):
+    """The netlist device that the mirror image of a device is."""
+    return PARTNERS.get(name, name)
 
 
-# --------------------------------------------------------------------------
-# Router
-# --------------------------------------------------------------------------
-class Router:
-    def __init__(self, drawing):
-        self.drawing = drawing
-        self.tracks = []          # (net, y, [x])
-        self.direct = []          # (net, x, y)
-
-    def row(self, items, x, y):
-        """Place a row with its lower and upper channel from y up; returns the next free y."""
-        drawing = self.drawing
-        for item in items:
-            if isinstance(item, Mos) and item.width is None:
-                item.measure(drawing)
-        lower, upper = [], []
-        for item in items:
-            for net, side in sides(item):
-                channel = lower if side == "down" else upper
-                if net not in channel:
-                    channel.append(net)
-        bottom = min(item.bottom for item in items if not isinstance(item, Spacer))
-        top = max(item.top for item in items if not isinstance(item, Spacer))
-        lower.sort(key=lambda n: side_order(n, lower))
-        upper.sort(key=lambda n: side_order(n, upper))
-        low_track = {net: y + TRACK / 2 + i * TRACK for i, net in enumerate(lower)}
-        origin = y + len(lower) * TRACK + CHANNEL - bottom
-        up_start = origin + top + CHANNEL
-        up_track = {net: up_start + TRACK / 2 + i * TRACK for i, net in enumerate(upper)}
-
-        pins = []
-        cursor = x
-        wells = []
-        for item in items:
-            pins += item.draw(drawing, cursor, origin)
-            if item.nwell:
-                if wells and wells[-1][0] == item.nwell and wells[-1][2] >= cursor - GAP - 0.01:
-                    wells[-1][2] = cursor + item.width
-                else:
-                    wells.append([item.nwell, cursor, cursor + item.width])
-            cursor += item.width + GAP
-        for net, x1, x2 in wells:
-            drawing.box("NWell", x1 - 0.5, origin - 1.0, x2 + 0.5, origin + top + 0.3)
-
-        for net, px, py, layer, side in pins:
-            ty = (low_track if side == "down" else up_track)[net]
-            drawing.box(layer, px - WIRE / 2, py, px + WIRE / 2, ty)
-            if layer == "Metal2":
-                drawing.via("Metal2", "Metal3", px, ty)
-            else:
-                drawing.via("Metal3", "Metal4", px, ty)
-        for channel in (low_track, up_track):
-            for net, ty in channel.items():
-                xs = [px for n, px, py, layer, side in pins if n == net and (low_track if side == "down" else up_track) is channel]
-                self.tracks.append((net, ty, xs))
-        return {"next": up_start + len(upper) * TRACK + CHANNEL, "origin": origin,
-                "low": y, "high": up_start + len(upper) * TRACK, "right": cursor - GAP}
-
-    def spines(self, x0, ports):
-        drawing = self.drawing
-        count = {}
-        for net, ty, xs in self.tracks:
-            count[net] = count.get(net, 0) + 1
-        for net, x, y in self.direct:
-            count[net] = count.get(net, 0) + 2
-        nets = sorted(ports, key=lambda n: side_order(n, ports)) + sorted(
-            (n for n in count if count[n] > 1 and n not in ports), key=lambda n: side_order(n, count))
-        spine_x = {net: x0 + i * TRACK for i, net in enumerate(nets)}
-        end = x0 + len(nets) * TRACK + 0.6
-        reach = {net: [] for net in nets}
-
-        # Connections from the right cross the spine column on Metal5, so
-        # that they never meet a left-hand track at the same height.
-        def join(net, ty, xs):
-            if min(xs) > end:
-                drawing.box("Metal3", end, ty - WIRE / 2, max(xs), ty + WIRE / 2)
-                drawing.via("Metal3", "Metal5", end, ty)
-                drawing.box("Metal5", spine_x[net], ty - WIRE / 2, end, ty + WIRE / 2)
-                drawing.via("Metal4", "Metal5", spine_x[net], ty)
-            else:
-                drawing.box("Metal3", min(xs + [spine_x[net]]), ty - WIRE / 2, max(xs + [spine_x[net]]), ty + WIRE / 2)
-                drawing.via("Metal3", "Metal4", spine_x[net], ty)
-            reach[net].append(ty)
-
-        for net, ty, xs in self.tracks:
-            if net in spine_x:
-                join(net, ty, list(xs))
-            elif len(xs) > 1:
-                drawing.box("Metal3", min(xs), ty - WIRE / 2, max(xs), ty + WIRE / 2)
-        for net, x, y in self.direct:
-            join(net, y, [x])
-        for net in nets:
-            xs = spine_x[net]
-            if not reach[net]:
-                sys.exit(f"net {net} reaches no spine")
-            y1, y2 = min(reach[net]), max(reach[net])
-            if y2 - y1 < 2.0:
-                y2 = y1 + 2.0
-            drawing.box("Metal4", xs - 0.15, y1, xs + 0.15, y2)
-            if net in ports:
-                drawing.label(net, xs, y2 - 0.5)
-        return x0 + len(nets) * TRACK
-
-
-# --------------------------------------------------------------------------
-# Guard ring
-# --------------------------------------------------------------------------
-def ring(drawing, x1, y1, x2, y2, width=0.8):
-    outer = pya.Region(pya.Box(*(round(v / 0.001) for v in (x1 - width, y1 - width, x2 + width, y2 + width))))
-    inner = pya.Region(pya.Box(*(round(v / 0.001) for v in (x1, y1, x2, y2))))
-    band = outer - inner
-    for layer, grow in (("Activ", 0), ("pSD", 30), ("Metal1", -50)):
-        shapes = drawing.top.shapes(drawing.index[layer])
-        shapes.insert(band.sized(grow) if grow else band)
-    step = 0.36
-    for cx0, cy0, cx1, cy1 in ((x1 - width, y1 - width, x2 + width, y1),
-                                (x1 - width, y2, x2 + width, y2 + width)):
-        count = int((cx1 - cx0 - 0.46) / step)
-        for i in range(count + 1):
-            drawing.square("Cont", cx0 + 0.23 + i * step, (cy0 + cy1) / 2, 0.16)
-    for cx0, cy0, cx1, cy1 in ((x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)):
-        count = int((cy1 - cy0 - 0.76) / step)
-        for i in range(count + 1):
-            drawing.square("Cont", (cx0 + cx1) / 2, cy0 + 0.38 + i * step, 0.16)
-    drawing.via("Metal1", "Metal3", x1 - width / 2, y1 - width / 2)
-    return ("vss", x1 - width / 2, y1 - width / 2)
+PARTNERS = {}
 
 
 # --------------------------------------------------------------------------
 # Device groups
 # --------------------------------------------------------------------------
-def mos_parts(device, drain, gate, source, count=None):
+def shares(total, count):
+    return [total // count + (1 if i < total % count else 0) for i in range(count)]
+
+
+def parts(floor, name, ng, well=None):
+    """A device's ng fingers as parts of at most MAX_WIDTH, with their netlist nets."""
+    device = floor.devices[name]
     pitch = device["l"] + 0.38
-    ng = int(device.get("ng", 1))
-    if count is None:
-        count = max(1, math.ceil(ng * pitch / MAX_WIDTH))
-    finger = device["w"] / ng
-    shares = [ng // count + (1 if i < ng % count else 0) for i in range(count)]
-    return [Mos(device["model"], finger * share, device["l"], share, drain, gate, source)
-            for share in shares if share]
+    count = max(1, math.ceil(ng * pitch / MAX_WIDTH))
+    return [Mos(name, device, share, tuple(device["nodes"][:3]), well) for share in shares(ng, count) if share]
 
 
-def dummy(device, rail):
-    finger = device["w"] / int(device.get("ng", 1))
-    return Mos(device["model"], finger * 2, device["l"], 2, rail, rail, rail)
+def dummy(device, rail, well=None):
+    return Mos(None, device, 2, (rail, rail, rail), well)
 
 
-def mos_row(devices, names, rail, well=None):
-    """Devices side by side, taps between them, dummies at both ends."""
-    tap = (lambda: Tap(rail, 1.0, "p")) if well is None else (lambda: Tap(well, 1.0, "n"))
-    first, last = devices[names[0]], devices[names[-1]]
-    items = [tap(), dummy(first, rail)]
-    for name in names:
-        device = devices[name]
-        drain, gate, source, _ = device["nodes"]
-        for part in mos_parts(device, drain, gate, source):
-            items += [part, tap()]
-    items += [dummy(last, rail), tap()]
-    height = max(i.finger for i in items if isinstance(i, Mos))
+def tapped(items, rail, well=None):
+    """Ties between the parts and at both ends."""
+    kind = "n" if well else "p"
+    out = [Tap(rail, kind, well)]
     for item in items:
-        if isinstance(item, Tap):
-            item.height = item.top = height
-        if well and isinstance(item, (Mos, Tap)):
-            item.nwell = well
-    return items
+        out += [item, Tap(rail, kind, well)]
+    return out
 
 
-def well_row(devices, groups):
-    """PMOS groups that each sit in their own n-well."""
+def mos_row(floor, names, rail, well=None, end_dummy=False):
+    """Whole devices of one half, one after the other."""
     items = []
-    for index, (names, well) in enumerate(groups):
-        if index:
-            items.append(Spacer(3.0))
-        items += mos_row(devices, names, well, well)
-    return items
+    for name in names:
+        items += parts(floor, name, floor.devices[name]["ng"], well)
+    if end_dummy:
+        items.append(dummy(floor.devices[names[-1]], rail, well))
+    return tapped(items, rail, well)
 
 
-def pair_rows(devices, first, second, parts=4):
-    """Common-centroid input pair: ABBA over BAAB with end dummies."""
-    a = devices[first]
-    b = devices[second]
-    a_parts = mos_parts(a, a["nodes"][0], a["nodes"][1], a["nodes"][2], parts)
-    b_parts = mos_parts(b, b["nodes"][0], b["nodes"][1], b["nodes"][2], parts)
+def split_row(floor, names, rail, well=None):
+    """Devices shared by both halves, half of each on either side of the axis."""
+    items = []
+    for name in names:
+        device = floor.devices[name]
+        if device["ng"] % 2 == 0:
+            items += parts(floor, name, device["ng"] // 2, well)
+        else:
+            finger = device["w"] / device["ng"] / 2
+            items.append(Mos(name, device, device["ng"], tuple(device["nodes"][:3]), well, finger))
+    return tapped(items, rail, well)
+
+
+def interdigitated(floor, first, second, rail, well=None):
+    """p and n fingers alternating, with the mirror half making ABAB across the axis."""
+    a, b = floor.devices[first], floor.devices[second]
+    high, low = shares(a["ng"], 2)
+    a_parts = parts(floor, first, high, well)
+    b_parts = parts(floor, second, low, well)
+    items = []
+    for index in range(max(len(a_parts), len(b_parts))):
+        items += a_parts[index:index + 1] + b_parts[index:index + 1]
+    items.append(dummy(a, rail, well))
+    return tapped(items, rail, well)
+
+
+def quad(floor, first, second):
+    """Input pair as ABBA here and BAAB in the mirror half, one part a row."""
+    a = floor.devices[first]
     rows = []
-    for order in ("ABBA", "BAAB"):
-        items = [Tap("vss", 1.0, "p"), dummy(a, "vss")]
-        for letter in order:
-            items.append((a_parts if letter == "A" else b_parts).pop(0))
-        items += [dummy(a, "vss"), Tap("vss", 1.0, "p")]
-        height = max(i.finger for i in items if isinstance(i, Mos))
-        for item in items:
-            if isinstance(item, Tap):
-                item.height = item.top = height
+    for letter, share in zip("ABBA", shares(a["ng"], 4)):
+        name = first if letter == "A" else second
+        items = [Tap("vss", "p"), Mos(name, floor.devices[name], share, tuple(floor.devices[name]["nodes"][:3])),
+                 dummy(a, "vss"), Tap("vss", "p")]
         rows.append(items)
     return rows
 
 
-def resistor_pairs(devices, names):
-    """Interleaved halves of matched resistors, dummies at both ends."""
-    halves = []
-    for name in names:
-        device = devices[name]
-        top, bottom, _ = device["nodes"]
-        middle = f"{name}_mid"
-        halves.append((Resistor(device["w"], device["l"] / 2, top, middle),
-                       Resistor(device["w"], device["l"] / 2, middle, bottom)))
-    w, l = devices[names[0]]["w"], devices[names[0]]["l"] / 2
-    items = [Resistor(w, l, "vss", "vss")]
-    items += [first for first, _ in halves]
-    items += [second for _, second in reversed(halves)]
-    items += [Resistor(w, l, "vss", "vss")]
-    return items
+def resistor(floor, name, fraction=1.0, ends=None, mid=None):
+    device = floor.devices[name]
+    top, bottom = ends or device["nodes"][:2]
+    return Resistor(name, device["w"], device["l"] * fraction, top, bottom)
 
 
-def resistor_row(devices, names):
-    items = []
-    first = devices[names[0]]
-    items.append(Resistor(first["w"], min(first["l"], MAX_RES), "vss", "vss"))
-    for name in names:
-        device = devices[name]
-        top, bottom, _ = device["nodes"]
-        items.append(Resistor(device["w"], device["l"], top, bottom))
-    last = devices[names[-1]]
-    items.append(Resistor(last["w"], min(last["l"], MAX_RES), "vss", "vss"))
-    return items
+def input_resistors(floor, first, second):
+    """R_in and R_dac1 halves of one side as ABBA, dummies at both ends."""
+    a, b = floor.devices[first], floor.devices[second]
+    halves = {}
+    for name, device in ((first, a), (second, b)):
+        outer, inner = device["nodes"][:2]
+        halves[name] = [resistor(floor, name, 0.5, (outer, f"{name}.mid")),
+                        resistor(floor, name, 0.5, (inner, f"{name}.mid"))]
+    spare = Resistor(None, a["w"], a["l"] / 2, "vss", "vss")
+    return [spare, halves[first][0], halves[second][0], halves[second][1], halves[first][1],
+            Resistor(None, a["w"], a["l"] / 2, "vss", "vss")]
 
 
-def capacitor_row(devices, names):
-    items = []
-    for name in names:
-        device = devices[name]
-        top, bottom = device["nodes"][:2]
-        items.append(Capacitor(device["w"], device["l"], top, bottom))
-    return items
-
-
-# --------------------------------------------------------------------------
-# C1 array
-# --------------------------------------------------------------------------
-def c1_array(drawing, router, devices, x, y):
-    """Common-centroid C1 units inside a ring of dummy units."""
-    side_p = sorted(n for n in devices if n.startswith("xc1p"))
-    side_n = sorted(n for n in devices if n.startswith("xc1n"))
-    unit = devices[side_p[0]]
-    size_w, size_l = unit["w"], unit["l"]
-    plate_w, plate_l = size_w + 1.2, size_l + 1.2
-    pitch_x, pitch_y = plate_w + CAP_GAP, plate_l + CAP_GAP
-    columns = len(side_p)
-    pattern = ["".join("ABBA"[i % 4] for i in range(columns)), "".join("BAAB"[i % 4] for i in range(columns))]
-    nets = {"A": devices[side_p[0]]["nodes"][:2], "B": devices[side_n[0]]["nodes"][:2]}
-    ax = x + 6.0
-    ay = y + 3.0
-    params = {"w": f"{size_w:.3f}u", "l": f"{size_l:.3f}u"}
-    lines = {}
-    for row in range(4):
-        for column in range(columns + 2):
-            ux = ax + column * pitch_x
-            uy = ay + row * pitch_y
-            drawing.pcell("cmim", params, ux + 0.6, uy + 0.6)
-            active = 0 < row < 3 and 0 < column <= columns
-            if not active:
-                # dummy: both plates on the ring, tab outwards
-                if column in (0, columns + 1):
-                    sign = -1 if column == 0 else 1
-                    edge = ux if column == 0 else ux + plate_w
-                    middle = uy + plate_l / 2
-                    drawing.box("Metal5", edge, middle - 1.0, edge + sign * 1.2, middle + 1.0)
-                    drawing.box("TopMetal1", edge - sign * 1.5, middle - 0.82, edge + sign * 1.25, middle + 0.82)
-                    drawing.square("TopVia1", edge + sign * 0.6, middle, 0.42)
-                    drawing.via("Metal1", "Metal5", edge + sign * 0.6, middle + 0.6)
-                    drawing.box("Metal1", edge + sign * 0.6, middle + 0.455, edge + sign * 2.2, middle + 0.745)
-                else:
-                    sign = -1 if row == 0 else 1
-                    edge = uy if row == 0 else uy + plate_l
-                    middle = ux + plate_w / 2
-                    drawing.box("Metal5", middle - 1.0, edge, middle + 1.0, edge + sign * 1.2)
-                    drawing.box("TopMetal1", middle - 0.82, edge - sign * 1.5, middle + 0.82, edge + sign * 1.25)
-                    drawing.square("TopVia1", middle, edge + sign * 0.6, 0.42)
-                    drawing.via("Metal1", "Metal5", middle + 0.6, edge + sign * 0.6)
-                    drawing.box("Metal1", middle + 0.455, edge + sign * 0.6, middle + 0.745, edge + sign * 2.2)
-                continue
-            letter = pattern[row - 1][column - 1]
-            top, bottom = nets[letter]
-            ty = uy + 8.0 + {"A": 0, "B": 1}[letter] * 8.0
-            drawing.square("TopVia2", ux + plate_w / 2, ty, 0.9)
-            lines[(top, ty)] = max(lines.get((top, ty), 0), ux + plate_w / 2)
-
-            # Bottom plates reach their Metal4 line in the gap next to the
-            # row, so that no line runs under a plate of the other side.
-            down = (row == 1) == (letter == "A")
-            edge = uy if down else uy + plate_l
-            gap = edge - CAP_GAP / 2 if down else edge + CAP_GAP / 2
-            cx = ux + plate_w / 2
-            drawing.box("Metal5", cx - 0.5, edge, cx + 0.5, gap - 0.3 if down else gap + 0.3)
-            drawing.via("Metal4", "Metal5", cx, gap)
-            lines[(bottom, gap)] = max(lines.get((bottom, gap), 0), cx)
-
-    stack = ax - 4.0
-    for (net, line_y), reach in sorted(lines.items(), key=lambda item: item[0][1]):
-        if net in (nets["A"][0], nets["B"][0]):
-            drawing.box("TopMetal2", stack - 0.95, line_y - 1.0, reach + 0.95, line_y + 1.0)
-            drawing.square("TopVia2", stack, line_y, 0.9)
-            drawing.square("TopMetal1", stack, line_y, 1.9)
-            drawing.square("TopVia1", stack, line_y, 0.42)
-            drawing.square("Metal5", stack, line_y, 0.8)
-            drawing.via("Metal3", "Metal5", stack, line_y)
-        else:
-            drawing.box("Metal4", stack, line_y - 0.25, reach, line_y + 0.25)
-            drawing.via("Metal3", "Metal4", stack, line_y)
-        router.direct.append((net, stack, line_y))
-    right = ax + (columns + 2) * pitch_x - CAP_GAP
-    top_y = ay + 4 * pitch_y - CAP_GAP
-    router.direct.append(ring(drawing, ax - 1.8, ay - 1.8, right + 1.8, top_y + 1.8))
-    return top_y + 4.0, right + 2.6
+def capacitor(floor, name, nets=None):
+    device = floor.devices[name]
+    top, bottom = nets or device["nodes"][:2]
+    return Capacitor(name, device["w"], device["l"], top, bottom)
 
 
 # --------------------------------------------------------------------------
 # Floorplan
 # --------------------------------------------------------------------------
-PAIR       = ["xm1p", "xm1n"]
-INTERLEAVE = ["xrinp", "xrdacp", "xrinn", "xrdacn"]
-NMOS_ROWS  = [["xm7", "xm8", "xm9", "xmb", "xmt"],
-              ["xm6p", "xm6n", "xm6cp", "xm6cn"],
-              ["xrin", "xswpn", "xswnn"]]
-PMOS_ROWS  = [["xm4p", "xm4n", "xm3p", "xm3n"],
-              ["xrip", "xm11", "xm10", "xm5p", "xm5n"]]
-ROW_BUDGET = 130.0
+PAIRS = [("xrinp", "xrinn"), ("xrdacp", "xrdacn"), ("xm1p", "xm1n"), ("xm3p", "xm3n"),
+         ("xm4p", "xm4n"), ("xr4p", "xr4n"), ("xrlp", "xrln"), ("xclp", "xcln"),
+         ("xlsp", "xlsn"), ("xlrp", "xlrn"), ("xm5p", "xm5n"), ("xm6p", "xm6n"),
+         ("xm6cp", "xm6cn"), ("xrzp", "xrzn"), ("xccp", "xccn"), ("xrsp", "xrsn"),
+         ("xcsp", "xcsn"), ("xswpp", "xswnp"), ("xswpn", "xswnn")]
+PAIRS += [(f"xc1p{i}", f"xc1n{i}") for i in range(1, 5)]
+for p_name, n_name in PAIRS:
+    PARTNERS[p_name], PARTNERS[n_name] = n_name, p_name
 
 
-def groups(devices):
-    """Every device of the netlist in exactly one place; new ones join the last row of their kind."""
-    c1 = [n for n in devices if n.startswith("xc1")]
-    taken = set(PAIR + INTERLEAVE + c1)
-    nmos = [[n for n in row if n in devices] for row in NMOS_ROWS]
-    pmos = [[n for n in row if n in devices] for row in PMOS_ROWS]
-    taken |= {n for row in nmos + pmos for n in row}
-    wells = {}
-    for name, device in devices.items():
-        if name in taken:
-            continue
-        model = device["model"]
-        if model.endswith("nmos"):
-            nmos[-1].append(name)
-        elif model.endswith("pmos") and device["nodes"][3] == "vdd":
-            pmos[-1].append(name)
-        elif model.endswith("pmos"):
-            wells.setdefault(device["nodes"][3], []).append(name)
-    resistors = [n for n, d in devices.items() if d["model"] == "rppd" and n not in taken]
-    capacitors = [n for n, d in devices.items() if d["model"] == "cap_cmim" and n not in taken]
-    return nmos, pmos, wells, resistors, capacitors
+def check_pairs(devices):
+    for first, second in PAIRS:
+        for name in (first, second):
+            if name not in devices:
+                sys.exit(f"{name} is placed but not in {NETLIST}")
+        a, b = devices[first], devices[second]
+        if any(a[k] != b[k] for k in ("model", "w", "l", "ng")):
+            sys.exit(f"{first} and {second} differ in size, so the halves cannot mirror")
+        if [mirror(n) for n in a["nodes"]] != b["nodes"]:
+            sys.exit(f"{second} is not the mirror image of {first}: {a['nodes']} against {b['nodes']}")
+    units = [devices[f"xc1{side}{i}"] for side in "pn" for i in range(1, 5)]
+    if len({(u["w"], u["l"]) for u in units}) != 1:
+        sys.exit("C1 units differ in size")
 
 
-def width(drawing, items):
-    for item in items:
-        if isinstance(item, Mos) and item.width is None:
-            item.measure(drawing)
-    return sum(item.width for item in items) + GAP * (len(items) - 1)
+def floorplan(floor):
+    devices = floor.devices
+    for name in ("xmt", "xmb", "xm9", "xm7", "xm8", "xm10", "xm11", "xrin", "xrip", "xrb", "xr10", "xr11"):
+        if name not in devices:
+            sys.exit(f"{name} is placed but not in {NETLIST}")
+
+    # shared bias, CMFB and reset logic at the bottom, away from the pairs
+    floor.add(split_row(floor, ["xm10", "xm11", "xrip"], "vdd", "vdd"))
+    floor.add(split_row(floor, ["xmt", "xmb", "xm9", "xm7", "xm8", "xrin"], "vss"))
+    xrb = devices["xrb"]
+    floor.add([resistor(floor, "xr11"), resistor(floor, "xrb")],
+              [resistor(floor, "xr10"), Resistor(None, xrb["w"], xrb["l"], "vss", "vss")])
+
+    # second stage sinks, input quad, switches
+    floor.add(interdigitated(floor, "xm6p", "xm6n", "vss"))
+    floor.add(interdigitated(floor, "xm6cp", "xm6cn", "vss"))
+    for items in quad(floor, "xm1p", "xm1n"):
+        floor.add(items)
+    floor.add(mos_row(floor, ["xswpn"], "vss"))
+    floor.add(mos_row(floor, ["xswpp"], "sp", "sp"))
+
+    # loads, trim and second stage
+    floor.add(mos_row(floor, ["xm4p", "xlsp"], "vdd", "vdd"))
+    floor.add(interdigitated(floor, "xm3p", "xm3n", "vdd", "vdd"))
+    floor.add(interdigitated(floor, "xm5p", "xm5n", "vdd", "vdd"))
+
+    # passives of one side
+    floor.add(input_resistors(floor, "xrinp", "xrdacp"))
+    floor.add([resistor(floor, n) for n in ("xrzp", "xr4p", "xlrp", "xrlp", "xrsp")])
+    floor.add([capacitor(floor, n) for n in ("xccp", "xclp", "xcsp")])
+
+    # C1 as a checkerboard of units, A (sp side) and B (sn side), with the
+    # mirror half completing each row as ABAB or BABA; dummy row on top
+    floor.add([capacitor(floor, "xc1p1"), capacitor(floor, "xc1n3")])
+    floor.add([capacitor(floor, "xc1n4"), capacitor(floor, "xc1p2")])
+    unit = devices["xc1p1"]
+    floor.add([Capacitor(None, unit["w"], unit["l"], "vss", "vss") for _ in range(2)])
 
 
-def resistor_rows(devices, names):
-    rows, current, used = [], [], 0.0
-    for name in names:
+def check_placed(floor):
+    devices = floor.devices
+    for name in devices:
+        if name not in floor.placed:
+            sys.exit(f"{name} of {NETLIST} is not placed")
+    for name, amount in floor.placed.items():
+        if name not in devices:
+            sys.exit(f"{name} is placed but not in {NETLIST}")
         device = devices[name]
-        size = math.ceil(device["l"] / MAX_RES) * (device["w"] + RES_GAP)
-        if current and used + size > ROW_BUDGET:
-            rows.append(current)
-            current, used = [], 0.0
-        current.append(name)
-        used += size
-    return rows + [current] if current else rows
+        need = {"rppd": device["l"], "cap_cmim": 1}.get(device["model"], device["w"])
+        if abs(amount - need) > 0.02 * max(1.0, need / 10):
+            sys.exit(f"{name}: drawn {amount:.3f} against {need:.3f} in the netlist")
 
 
 def main():
     devices = read_devices(NETLIST)
-    drawing = Drawing()
-    router = Router(drawing)
-    nmos, pmos, wells, resistors, capacitors = groups(devices)
-    nets = {n for d in devices.values() for n in d["nodes"] if not n.startswith("sg13")}
-    spine_x = 0.0
-    spine_room = (len(nets) + len(INTERLEAVE) + 4) * TRACK
-
-    # left column, right-aligned to the spines
-    def left(items, y, margin=3.0):
-        x = spine_x - margin - width(drawing, items)
-        return router.row(items, x, y)
-
-    y = 0.0
-    placed = left(resistor_pairs(devices, INTERLEAVE), y)
-    for names in resistor_rows(devices, resistors):
-        placed = left(resistor_row(devices, names), placed["next"])
-
-    # input pair inside its guard ring
-    ring_low = placed["next"] + 1.0
-    first, second = pair_rows(devices, *PAIR)
-    pair_x = spine_x - 6.0 - max(width(drawing, first), width(drawing, second))
-    low = router.row(first, pair_x, ring_low + 1.0)
-    placed = router.row(second, pair_x, low["next"])
-    ring_right = max(low["right"], placed["right"]) + 2.0
-    router.direct.append(ring(drawing, pair_x - 2.2, ring_low + 0.8, ring_right, placed["high"] + 1.0))
-    y = placed["high"] + 3.0
-
-    # nmos rows, then pmos rows with the switch wells on the summing nodes
-    for names in nmos:
-        placed = left(mos_row(devices, names, "vss"), y)
-        y = placed["next"]
-    for names in pmos:
-        placed = left(mos_row(devices, names, "vdd", "vdd"), y + 1.0)
-        y = placed["next"]
-    if wells:
-        placed = left(well_row(devices, [(names, net) for net, names in wells.items()]), y + 1.0)
-
-    # right column: compensation, load and sense capacitors, then C1
-    x = spine_x + spine_room
-    placed = router.row(capacitor_row(devices, capacitors), x, 0.0)
-    c1_array(drawing, router, devices, x - 4.0, placed["next"] + 2.0)
-
-    router.spines(spine_x, PORTS)
+    check_pairs(devices)
+    floor = Floor(devices)
+    floorplan(floor)
+    floor.draw()
+    check_placed(floor)
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    drawing.layout.write(GDS)
-    bbox = drawing.top.dbbox()
+    floor.drawing.layout.write(GDS)
+    bbox = floor.drawing.top.dbbox()
     print(f"int1: {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.width() * bbox.height():.0f} um2 -> {GDS}")
 
 
