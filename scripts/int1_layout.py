@@ -151,12 +151,6 @@ class Drawing:
             for j in range(rows):
                 self.square("Cont", x0 + i * pitch, y0 + j * pitch, 0.16)
 
-    def label(self, net, x, y):
-        xt = -x if self.flip else x
-        text = pya.DText(mirror(net) if self.flip else net, pya.DTrans(snap(xt), snap(y)))
-        self.top.shapes(self.index["Metal4.text"]).insert(text)
-        self.square("Metal4.pin", x, y, 0.3)
-
 
 # --------------------------------------------------------------------------
 # Row items
@@ -563,7 +557,7 @@ def quad(floor, first, second):
     return rows
 
 
-def resistor(floor, name, fraction=1.0, ends=None, mid=None):
+def resistor(floor, name, fraction=1.0, ends=None):
     device = floor.devices[name]
     top, bottom = ends or device["nodes"][:2]
     return Resistor(name, device["w"], device["l"] * fraction, top, bottom)
@@ -577,9 +571,8 @@ def input_resistors(floor, first, second):
         outer, inner = device["nodes"][:2]
         halves[name] = [resistor(floor, name, 0.5, (outer, f"{name}.mid")),
                         resistor(floor, name, 0.5, (inner, f"{name}.mid"))]
-    spare = Resistor(None, a["w"], a["l"] / 2, "vss", "vss")
-    return [spare, halves[first][0], halves[second][0], halves[second][1], halves[first][1],
-            Resistor(None, a["w"], a["l"] / 2, "vss", "vss")]
+    spares = [Resistor(None, a["w"], a["l"] / 2, "vss", "vss") for _ in range(2)]
+    return [spares[0], halves[first][0], halves[second][0], halves[second][1], halves[first][1], spares[1]]
 
 
 def capacitor(floor, name, nets=None):
