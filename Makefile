@@ -43,9 +43,10 @@ build/int1.gds: scripts/int1_layout.py spice/int1.sp
 
 # Magic extracts every finger as a device of its own, which made the loop
 # runs 1.75 times slower. The fingers are joined back into one device each.
-build/int1_pex.spice: build/int1.gds scripts/merge_fingers.py signoff/int1.toml
+build/int1_pex.spice: build/int1.gds scripts/merge_fingers.py scripts/pair_caps.py signoff/int1.toml
 	signoff extract signoff/int1.toml int1 -D pex=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/int1.spice $@
+	$(PYTHON) scripts/pair_caps.py $@
 
 # The picture is committed, so it is made on request only.
 doc/int1_layout.png: build/int1.gds scripts/layout_png.py
