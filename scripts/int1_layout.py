@@ -50,6 +50,12 @@ MIRROR = {"inp": "inn", "dn": "dp", "sp": "sn", "gp": "gn", "x1p": "x1n", "outp"
 MIRROR.update({n: p for p, n in list(MIRROR.items())})
 
 
+# KLayout returns 0 from sys.exit with a message, so the exit code is given.
+def fail(message):
+    print(f"int1_layout: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
 def mirror(net):
     return MIRROR.get(net, net)
 
@@ -123,7 +129,7 @@ class Drawing:
         if key not in self.cells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None:
-                sys.exit(f"PCell {name} not found (KLAYOUT_PATH?)")
+                fail(f"PCell {name} not found (KLAYOUT_PATH?)")
             self.cells[key] = cell
         return self.cells[key]
 
@@ -598,22 +604,22 @@ def check_pairs(devices):
     for first, second in PAIRS:
         for name in (first, second):
             if name not in devices:
-                sys.exit(f"{name} is placed but not in {NETLIST}")
+                fail(f"{name} is placed but not in {NETLIST}")
         a, b = devices[first], devices[second]
         if any(a[k] != b[k] for k in ("model", "w", "l", "ng")):
-            sys.exit(f"{first} and {second} differ in size, so the halves cannot mirror")
+            fail(f"{first} and {second} differ in size, so the halves cannot mirror")
         if [mirror(n) for n in a["nodes"]] != b["nodes"]:
-            sys.exit(f"{second} is not the mirror image of {first}: {a['nodes']} against {b['nodes']}")
+            fail(f"{second} is not the mirror image of {first}: {a['nodes']} against {b['nodes']}")
     units = [devices[f"xc1{side}{i}"] for side in "pn" for i in range(1, 5)]
     if len({(u["w"], u["l"]) for u in units}) != 1:
-        sys.exit("C1 units differ in size")
+        fail("C1 units differ in size")
 
 
 def floorplan(floor):
     devices = floor.devices
     for name in ("xmt", "xmb", "xm9", "xm7", "xm8", "xm10", "xm11", "xrin", "xrip", "xrb", "xr10", "xr11"):
         if name not in devices:
-            sys.exit(f"{name} is placed but not in {NETLIST}")
+            fail(f"{name} is placed but not in {NETLIST}")
 
     # shared bias, CMFB and reset logic at the bottom, away from the pairs
     floor.add(split_row(floor, ["xm10", "xm11", "xrip"], "vdd", "vdd"))
@@ -652,14 +658,14 @@ def check_placed(floor):
     devices = floor.devices
     for name in devices:
         if name not in floor.placed:
-            sys.exit(f"{name} of {NETLIST} is not placed")
+            fail(f"{name} of {NETLIST} is not placed")
     for name, amount in floor.placed.items():
         if name not in devices:
-            sys.exit(f"{name} is placed but not in {NETLIST}")
+            fail(f"{name} is placed but not in {NETLIST}")
         device = devices[name]
         need = {"rppd": device["l"], "cap_cmim": 1}.get(device["model"], device["w"])
         if abs(amount - need) > 0.02 * max(1.0, need / 10):
-            sys.exit(f"{name}: drawn {amount:.3f} against {need:.3f} in the netlist")
+            fail(f"{name}: drawn {amount:.3f} against {need:.3f} in the netlist")
 
 
 def main():
