@@ -432,27 +432,26 @@ class Floor:
     def buses(self):
         """Metal4 buses beside the axis, joined across it in Metal5."""
         drawing = self.drawing
-        bridged = set()
+        used = []
         for (side, net), ys in sorted(self.joins.items()):
-            if side != "left" or ("right", net) not in self.joins or net in bridged:
+            if side != "left" or ("right", net) not in self.joins:
                 continue
 
-            # The bridge runs at a join of the left bus, which belongs to this
-            # net alone, and within the right bus, so that neither bus of a
-            # pair is lengthened by its bridge.
-            ys = sorted(ys)
+            # The bridge runs where both buses of the net already are, so
+            # that neither bus of a pair is lengthened by it. Only Metal5
+            # bridges share the bus column on Metal5.
             other = self.joins[("right", net)]
-            inside = [y for y in ys if min(other) <= y <= max(other)]
-            if inside:
-                bridge = inside[len(inside) // 2]
-            else:
-                bridge = min(ys, key=lambda y: min(abs(y - min(other)), abs(y - max(other))))
+            low, high = max(min(ys), min(other)), min(max(ys), max(other))
+            bridge = snap((low + high) / 2 if low <= high else (low if min(ys) > max(other) else high))
+            while any(abs(bridge - y) < TRACK - 0.01 for y in used):
+                bridge += TRACK
+            used.append(bridge)
             left, right = self.bus[net], -self.bus[mirror(net)]
             drawing.box("Metal5", left, bridge - WIRE / 2, right, bridge + WIRE / 2)
             drawing.via("Metal4", "Metal5", left, bridge)
             drawing.via("Metal4", "Metal5", right, bridge)
             self.joins[("right", net)].append(bridge)
-            bridged.add(net)
+            ys.append(bridge)
         for (side, net), ys in self.joins.items():
             x = self.bus[net] if side == "left" else -self.bus[mirror(net)]
             y1, y2 = min(ys), max(ys)
