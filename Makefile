@@ -50,7 +50,7 @@ build/int1_pex.spice: build/int1.gds scripts/merge_fingers.py scripts/pair_caps.
 
 # The picture is committed, so it is made on request only.
 doc/int1_layout.png: build/int1.gds scripts/layout_png.py
-	$(KLAYOUT_ENV) LAYOUT_GDS=$< LAYOUT_PNG=$@ LAYOUT_WIDTH=600 \
+	$(KLAYOUT_ENV) LAYOUT_GDS=$< LAYOUT_PNG=$@ LAYOUT_WIDTH=400 \
 	  $(KLAYOUT) -zz -r scripts/layout_png.py
 
 # ---- checks --------------------------------------------------------------

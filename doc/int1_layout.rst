@@ -10,204 +10,197 @@ int1 first integrator layout
 
 The first integrator (int1, spice/int1.sp) is drawn by scripts/int1_layout.py
 in KLayout from the IHP SG13G2 PCells (sg13_lv_nmos, sg13_lv_pmos, rppd and
-cap_cmim). The script reads the device lines of spice/int1.sp and takes every
-w, l and ng from them, so a resized device only needs a rerun. Devices the
-floorplan does not name join the last row of their kind. `make layout` (part
-of `make all`) writes build/int1.gds and the extracted netlist
-build/int1_pex.spice, and `make doc/int1_layout.png` redraws the picture
-below.
+cap_cmim). The cell is built as two mirror images about one vertical axis.
+The left half holds the p side of every pair (xm1p, xrinp, xc1p1 and so on),
+and the right half is the same drawing reflected, with the n side in place of
+the p side. Every device is placed by its name, and its w, l and ng, the
+resistor lengths and the C1 unit size are read from spice/int1.sp when the
+script runs. The script stops with an error when a device of the netlist is
+not placed, when a placed name is missing from the netlist, or when the two
+devices of a pair differ in size or are not each other's mirror in their nets.
+
+`make layout` (part of `make all`) writes build/int1.gds and the extracted
+netlist build/int1_pex.spice, and prints the wiring capacitance of the three
+differential pairs. `make doc/int1_layout.png` redraws the picture below.
 
 .. image:: int1_layout.png
-   :width: 600
+   :width: 400
 
-The cell measured 422.0 um x 264.8 um (111,740 um2 of bounding box) at commit
-49e3a73, with ota1 sized for noise (input pair 128u/0.7u, loads 120u/1.5u).
-The load gate switches of ota1 and their resistors took it to 424.4 um x
-273.2 um (115,939 um2).
-A large part of that box is empty, because both columns are aligned to the
-spine column between them.
+The cell measures 227.9 um x 540.5 um (123,201 um2 of bounding box) at commit
+b794424. The row layout that it replaced measured 424.4 um x 273.2 um
+(115,939 um2).
 
 2. Floorplan
 ------------
 
-The devices sit in rows. Each row has a routing channel below it, which takes
-the sources, drains and lower resistor ends, and one above it, which takes
-the gates and upper ends. Every net that leaves a row runs in its channel as
-a Metal3 track to its own Metal4 spine. The spines stand side by side at a
-1.2 um pitch in one column. The rows on the left of the spines are listed
-below from bottom to top.
+The devices sit in rows, stacked upwards. In each row the left half is placed
+from the bus column outwards, and the right half is its reflection. Each row
+has a routing channel below it, which takes the sources, drains and lower
+resistor ends, and one above it, which takes the gates and upper ends. A net
+that leaves a row runs in its channel as a Metal3 track to its own Metal4 bus.
+The buses stand at a 1.2 um pitch on both sides of the axis, with the
+differential nets nearest to it. A net that has a bus on both sides is joined
+across the axis by a Metal5 bridge at a height that both of its buses already
+cover, so a bridge never lengthens one bus of a pair.
 
-=====  =========================================================  ===========
-Row    Devices                                                    Well / tie
-=====  =========================================================  ===========
-1      xrinp, xrdacp, xrinn, xrdacn, interleaved                  substrate
-2      the other rppd (xrb, xrlp/n, xrzp/n, xrsp/n)               substrate
-3, 4   xm1p, xm1n, common centroid inside a ptap ring             vss ring
-5      xm7, xm8, xm9, xmb, xmt                                    ptap
-6      xm6p, xm6n, xm6cp, xm6cn                                   ptap
-7      xrin, xswpn, xswnn                                         ptap
-8      xm4p, xm4n, xm3p, xm3n                                     NWell vdd
-9      xrip, xm11, xm10, xm5p, xm5n                               NWell vdd
-10     xswpp, xswnp                                               NWell sp, sn
-=====  =========================================================  ===========
+The rows are listed below from bottom to top, with the devices of the left
+half. The right half holds the same devices with n for p.
 
-The right-hand column holds the capacitor row (xclp/n, xccp/n, xcsp/n) and
-the C1 array above it. Its connections cross the spine column in Metal5,
-so they never meet a left-hand track. The reset-switch PMOS devices keep
-their own n-wells, tied to sp and to sn, 4.4 um apart.
+=====  ========================================================  ============
+Row    Devices of the left half                                  Well / tie
+=====  ========================================================  ============
+1      halves of xm10, xm11, xrip                                NWell vdd
+2      halves of xmt, xmb, xm9, xm7, xm8, xrin                   ptap
+3      xr11, xrb (right half: xr10 and an unused rppd on vss)    substrate
+4      xm6p and xm6n, interdigitated, one dummy                  ptap
+5      xm6cp and xm6cn, interdigitated, one dummy                ptap
+6-9    xm1p, xm1n, xm1n, xm1p, one part a row, one dummy each    ptap
+10     xswpn                                                     ptap
+11     xswpp                                                     NWell sp
+12     xm4p, xlsp                                                NWell vdd
+13     xm3p and xm3n, interdigitated, one dummy                  NWell vdd
+14     xm5p and xm5n, interdigitated, one dummy                  NWell vdd
+15     xrinp and xrdacp halves, two unused rppd on vss           substrate
+16     xrzp, xr4p, xlrp, xrlp, xrsp                              substrate
+17     xccp, xclp, xcsp                                          -
+18-19  C1 units, two a row                                       -
+20     two dummy C1 units                                        -
+=====  ========================================================  ============
 
-Every MOS row has a tie strip between its devices and a dummy at each end.
-A MOS of more than 30 um of fingers is split into parallel parts with a tie
-between them, which keeps every P+ Activ within the 20 um latch-up distance.
-rppd segments are at most 40.5 um long and are joined head to head, and each
-segment carries EXTBlock from the PCell.
+The devices that both halves share (bias, CMFB and reset inverter) are split
+into two equal halves, one in each half of the cell. A device with an even
+ng keeps its finger width, and one with an odd ng keeps its ng at half the
+finger width. LVS joins the halves back into one device. Only the three
+rppd of row 3 (xrb, xr10 and xr11) can't be split this way, because a series
+chain through the axis has different nets at its two ends. They are placed
+unmirrored at the bottom, where none of the checked pairs runs, and an unused
+rppd on vss stands opposite xrb.
+
+Every MOS row has a tie strip between its devices and at both ends. A MOS of
+more than 30 um of fingers is split into parallel parts with a tie between
+them, which keeps every P+ Activ within the 20 um latch-up distance. rppd
+segments are at most 40.5 um long and are joined head to head. The reset
+switch PMOS devices keep their own n-wells, tied to sp and to sn.
 
 3. Matching structures
 ----------------------
 
-The matched groups are listed below.
+Because the right half is the reflection of the left with every p net
+exchanged for its n net, a pair that straddles the axis is a mirror image
+of itself only in patterns such as ABAB, and a column pattern ABBA needs
+BAAB beside it. The matched groups are listed below.
 
 ===============  ======================================================  ==============
 Group            Structure                                               Dummies
 ===============  ======================================================  ==============
-xm1p, xm1n       4 parts each, ABBA over BAAB, one ptap ring around      2 per row, vss
-xm3, xm4, xm5    p and n devices side by side in one row                 row ends, vdd
-xm6, xm6c        p and n devices side by side in one row                 row ends, vss
-R_in, R_dac1     halves in the order A B C D D C B A                     2, on vss
-C1               8 units, ABBA over BAAB, inside a ring of 16 units      16, on vss
+xm1p, xm1n       4 parts a side, ABBA upwards on the left, BAAB on       1 a part, vss
+                 the right, common centroid
+xm3, xm5         half of each device a side, ABAB across the axis        1 a side, vdd
+xm6, xm6c        half of each device a side, ABAB across the axis        1 a side, vss
+R_in, R_dac1     halves of one side in the order A B B A                 2 a side, vss
+C1               8 units, ABAB over BABA across the axis                 1 row of 4, vss
 ===============  ======================================================  ==============
 
-For R_in and R_dac1, A to D stand for xrinp, xrdacp, xrinn and xrdacn. In
-the C1 array, A is the sp side (top plate sp, bottom plate outn) and B the
-sn side. The top plates are joined by TopMetal2 lines over the rows, and the
-bottom plates by Metal4 lines in the gaps between the rows, so that no line
-runs under a bottom plate of the other side. The dummy units have both plates
-tied to the array's ptap ring. A pair dummy has its gate, source and drain on
-its rail, and LVS drops it as a shorted device.
+For R_in and R_dac1, A stands for xrinp (xrinn on the right) and B for
+xrdacp (xrdacn). In the C1 array, A is the sp side (top plate sp, bottom
+plate outn) and B the sn side. Each unit has a Metal5 tab from its bottom
+plate and a TopMetal1 tab from its top plate into the channels of its row.
+The dummy units have both plates on vss, and LVS drops them as shorted
+devices, as it does the MOS dummies with gate, source and drain on their
+rail.
 
-4. Verification
+The bus column lies between the two columns of the quad, so the parts of
+the input pair are about 95 um apart across the axis. The quad is still a
+common centroid in both directions, and a linear gradient cancels.
+
+4. Pair capacitance
+-------------------
+
+scripts/pair_caps.py reads build/int1_pex.spice and sums every capacitor
+that touches a net. The difference is taken over the smaller of the two
+values. The table gives the figures of `make layout` at commit b794424,
+extracted layout, against those of the row layout.
+
+=========  ==============  ==============  ==============
+Pair       Mirrored (fF)   Difference      Row layout (fF)
+=========  ==============  ==============  ==============
+sp / sn    112.3 / 112.3   0.00 %          138.6 / 141.6
+x1p / x1n  148.4 / 148.5   0.04 %          133.5 / 141.4
+outp/outn  258.9 / 258.9   0.02 %          207.4 / 220.9
+=========  ==============  ==============  ==============
+
+gp/gn (46.3 fF), zp/zn (19.1 fF), s4p/s4n (18.7 fF) and lrp/lrn (20.6 fF)
+agree within 0.01 fF. s6p and s6n read 45.90 and 45.84 fF. The outputs carry
+38 to 52 fF more than in the row layout. Their buses run most of the height
+of the cell, from the cascodes in row 5 to the C1 units in rows 18 and 19.
+
+The same figures were checked with a copy of the netlist in which the C1
+units had 1.4 times their area (37.3 um), the input resistors were 45.2 um
+long, xm1 was 150u with 30 fingers, xm5 176u with 44, xm6 and xm6c 108u with
+27 and xmt 84u with 21. That layout measured 134,930 um2 and passed DRC and
+LVS against its netlist, and the pairs agreed within 0.25 %.
+
+5. Verification
 ---------------
 
-The configuration signoff/int1.toml (kind analog, kit ihp-sg13g2, corners typ,
-slow and fast of the specification) checks the layout. The run below is
-`signoff run signoff/int1.toml -j 1` at commit 8fc9a4a. It took 26 s and
-ended in SIGNOFF PASS.
+The configuration signoff/int1.toml checks the layout. The run below is
+`signoff run signoff/int1.toml -j 2 --out build/runs/int1` at commit
+b794424. It ended in SIGNOFF PASS.
 
 ==============  =========================================================
 Check           Result
 ==============  =========================================================
 drc             no violation (kit KLayout deck, density and antenna off)
-lvs             50 devices and 17 ports match (Magic and netgen)
-pex             1344 fF of wiring in build/int1_pex.spice
-spec            noise 32.84 / 31.66 / 37.76 uVrms at typ / slow / fast
+lvs             58 devices and 17 ports match (Magic and netgen)
+pex             1822 fF of wiring
+spec            noise 24.59 / 24.38 / 26.98 uVrms at typ / slow / fast
 faults          int1_layout_cross caught by lvs
 ==============  =========================================================
-
-In the sign-off run of commit 49e3a73 (`.ci/run` on a clean clone) the
-same configuration ended in SIGNOFF PASS again, with the resized ota1. Its
-noise row read 24.59, 24.38 and 26.98 uVrms at typ, slow and fast on the
-extracted int1, and the planted layout fault was caught by LVS.
-The sign-off run of commit 20ac4ea, with the load gate switches of ota1 and
-their resistors placed by the same script, ended in SIGNOFF PASS as well,
-with the noise row at 24.59, 24.38 and 26.98 uVrms and the layout fault
-caught by LVS.
 
 The noise row uses benches/int1_noise.sp. It holds the extracted int1 alone,
 loaded by the int2 input resistors (2 x 21 k a side) to a node at vcm, and
 integrates the input-referred noise from 100 Hz to 500 kHz. The planted
-fault tests/faults/int1_layout_cross.patch wires the drain of one xm1p part
-to x1n, and only the GDS is rebuilt before LVS.
+fault tests/faults/int1_layout_cross.patch wires the drain of the top xm1p
+part of the quad to x1n. The mirror half repeats it on the matching xm1n
+part, and only the GDS is rebuilt before LVS.
 
-The floorplan was also drawn from the resized int1.sp of the noise study
-(xm1 128u/0.7u, xm3 120u/1.5u, new source resistors). That layout passed DRC
-and LVS with no change to the script.
-
-5. Extracted netlist
+6. Extracted netlist
 --------------------
 
-Magic extracts every gate finger as a device of its own, 382 in all. The
-whole-loop pilot bench at typ took 6.29 CPU seconds a clock with that
-netlist, against 3.58 with the schematic of int1. `make layout` therefore
-extracts int1 with `signoff extract` and joins the fingers that share their
-nets, width and length into one device with ng fingers
-(scripts/merge_fingers.py). Drain and source areas and perimeters are summed
-per net, every capacitor is kept, and devices with all four terminals on one
-net (the dummies) are left out. The result, build/int1_pex.spice, has 25
-MOS devices like the schematic, and both configurations simulate it
-(`extracted`). The pilot then took 4.30 CPU seconds a clock.
-
-The table gives the wiring capacitance of the main nets in that netlist,
-each net summed over all its neighbours. The estimate column is the wire load
-that spice/int1.sp carried before the layout existed.
-
-=========  ============  ============
-Net        Extracted fF  Estimate fF
-=========  ============  ============
-outp       197           10
-outn       211           10
-sp         135           50
-sn         140           50
-x1p        104           3
-x1n        105           3
-lg         87            3
-nbr        121           -
-tail       44            2
-gp, gn     20, 21        3
-zp, zn     18, 20        -
-cms        41            2
-cmo, cmg   32, 11        3
-=========  ============  ============
-
-About 30 fF of each output is the edge of the C1 plates to the other side's
-summing node, in parallel with C1. The bottom plates of C1 and of the Miller
-capacitors are on the outputs, as the order of their nodes in int1.sp sets.
+Magic extracts every gate finger as a device of its own, 436 in all.
+`make layout` therefore extracts int1 with `signoff extract` and joins the
+fingers that share their nets, width and length into one device with ng
+fingers (scripts/merge_fingers.py). Drain and source areas and perimeters are
+summed per net, every capacitor is kept, and devices with all four terminals
+on one net (the dummies) are left out. The result has 27 MOS devices like the
+schematic, and both configurations simulate it (`extracted`). A shared device
+split into halves of odd ng comes out with twice its ng at half the finger
+width, and the same total width.
 
 The rppd bodies come out of the extraction as nodes with capacitors alone,
-held only by 1e15 ohm. Every operating point then needs gmin stepping, and in
-the first extracted run the DC sweep of the ota1 swing had not finished after
-14 minutes. The models configuration therefore sets rshunt = 1e12 ohm. A
-hand rerun with it gave the same ota1 figures to four digits, and the whole
-ota1 bench at typ then took 17 s.
+held only by 1e15 ohm, so the models configuration sets rshunt = 1e12 ohm.
 
-6. Extracted performance
+7. Extracted performance
 ------------------------
 
 The rows that int1 sets were run with `signoff sim signoff/meitrak.toml BENCH
---samples 0` at commit 79f87e4, where int1 is the merged extracted netlist
-and int2 and the comparator are schematics. The schematic column is the
-datasheet's (estimated wire loads).
+--corner CORNER -j 2` at commit b794424, where int1 is the merged extracted
+netlist and int2 and the comparator are schematics. The row layout column is
+the sign-off run of commit e73995a, with the same netlist of int1.
 
 =======================  ===================  ===================  =======
-Figure (typ/slow/fast)   Schematic            Extracted int1       Limit
+Figure (typ/slow/fast)   Row layout           Mirrored layout      Limit
 =======================  ===================  ===================  =======
-ota1 gain (dB)           59.0 / 58.2 / 58.5   59.1 / 58.2 / 58.5   55 min
-int1 loop UGF (MHz)      215 / 233 / 177      200 / 214 / 167      150 min
-int1 loop PM (deg)       70.9 / 73.2 / 67.5   66.6 / 69.2 / 63.4   60 min
-int1 CM loop PM (deg)    64.4 / 65.9 / 63.4   60.0 / - / 58.8      45 min
-ota1 swing (V)           -                    0.635/0.566/0.748
-noise (uVrms, typ)       32.8                 32.9                 40 max
+ota1 gain (dB)           59.6 / 58.6 / 59.1   59.6 / 58.6 / 59.1   55 min
+ota1 UGF (MHz)           208 / 212 / 173      210 / 214 / 175      150 min
+ota1 phase margin (deg)  65.9 / 67.4 / 64.6   65.3 / 66.9 / 63.9   60 min
+noise (uVrms)            24.6 / 24.4 / 27.0   - / - / 26.95        40 max
 =======================  ===================  ===================  =======
 
-Ten mismatch samples of the ota1 bench at typ gave a gain of 59.02 to 59.10
-dB, a UGF of 193 to 204 MHz and a phase margin of 66.3 to 66.8 degrees. The
-CM loop was not run at slow.
-
-The stability bench at typ (commit 79f87e4, whole loop on transistors with
-the merged int1) gave a DC error of 0 FS, an int1 swing share of 46.3 %
-(47.1 % on the schematic), a loop delay of 0.507 Ts and 1611 CPU seconds,
-against 1271 s for the schematic in the sign-off run of commit 5d6c047.
-Another loop run shared the machine. The other loop benches and corners
-were not run on the extracted int1.
-
-Before the fingers were joined, the same decks on Magic's netlist gave
-188 / 200 / 159 MHz and 64.0 / 66.9 / 60.9 degrees, and a CM phase margin of
-56.4 and 55.2 degrees at typ and fast. The wiring capacitance is the same in
-both netlists, so the difference comes from the devices alone, and the merged
-netlist describes each device as the schematic does, with ng fingers. On
-Magic's netlist at typ, the phase margin rose by 4.5 degrees in a hand rerun
-without the extracted capacitance of outp and outn, by 2.5 degrees without
-that of x1p and x1n, and by 3.2 degrees without that of sp, sn, gp and gn
-(layout of commit 8b4e501).
-
-With the resized int1.sp of the noise study, the merged extraction gave
-200 / 161 MHz and 66.9 / 65.0 degrees at typ / fast.
+The ten mismatch samples of each ota1 run gave a worst gain, UGF and phase
+margin of 59.49 dB, 202 MHz and 64.6 deg at typ (59.50 dB, 194 MHz and 65.2
+deg with the row layout), 58.49 dB, 205 MHz and 65.5 deg at slow, and
+59.04 dB, 171 MHz and 63.8 deg at fast. The phase margin is 0.5 to 0.7 deg
+lower than with the row layout, in line with the higher output capacitance.
+The noise bench was run at fast alone. The loop benches were not run on
+the mirrored layout.

@@ -6,9 +6,9 @@ int1 layout: Metal area of stacked vias
 
 The first DRC run of the drawn int1 failed M2.d and M4.d (minimum area
 0.144 um2) at the via stacks that join the guard rings and the C1 lines to
-their Metal3 connections. Once the right-hand connections crossed the spine
-column in Metal5 (see the note on the spine crossing), M4.b (0.21 um
-spacing) failed between the stacks of neighbouring tracks.
+their Metal3 connections. Once the right-hand connections of the row layout
+crossed its spine column in Metal5, M4.b (0.21 um spacing) failed between
+the stacks of neighbouring tracks.
 
 2 Cause
 -------
@@ -28,4 +28,5 @@ at 0.29 um, because they join a wire.
 ---------
 
 M2.d and M4.d were clean from commit 6686f13, and M4.b from commit 934e35a.
-All three stayed clean at the 1.2 um pitch of commit 8b4e501.
+All three stayed clean at the 1.2 um pitch of commit 8b4e501, and in the
+mirrored layout, whose bridges and capacitor tabs use the same stacks.
