@@ -359,10 +359,10 @@ class Floor:
                 item.measure(drawing)
         bottom = min(item.bottom for item in items)
         top = max(item.top for item in items)
+        fingers = [item.finger for item in items if isinstance(item, Mos)]
         for item in items:
             if isinstance(item, Tap):
-                item.top = max(i.finger for i in items if isinstance(i, Mos)) if any(
-                    isinstance(i, Mos) for i in items) else 1.0
+                item.top = max(fingers, default=1.0)
         lower, upper = [], []
         for item in items:
             for net, side in sides(item):
@@ -478,14 +478,6 @@ def sides(item):
     return [(item.nets[0], "down")]
 
 
-def partner(name):
-    """The netlist device that the mirror image of a device is."""
-    return PARTNERS.get(name, name)
-
-
-PARTNERS = {}
-
-
 # --------------------------------------------------------------------------
 # Device groups
 # --------------------------------------------------------------------------
@@ -514,13 +506,11 @@ def tapped(items, rail, well=None):
     return out
 
 
-def mos_row(floor, names, rail, well=None, end_dummy=False):
+def mos_row(floor, names, rail, well=None):
     """Whole devices of one half, one after the other."""
     items = []
     for name in names:
         items += parts(floor, name, floor.devices[name]["ng"], well)
-    if end_dummy:
-        items.append(dummy(floor.devices[names[-1]], rail, well))
     return tapped(items, rail, well)
 
 
@@ -539,7 +529,7 @@ def split_row(floor, names, rail, well=None):
 
 def interdigitated(floor, first, second, rail, well=None):
     """p and n fingers alternating, with the mirror half making ABAB across the axis."""
-    a, b = floor.devices[first], floor.devices[second]
+    a = floor.devices[first]
     high, low = shares(a["ng"], 2)
     a_parts = parts(floor, first, high, well)
     b_parts = parts(floor, second, low, well)
@@ -580,9 +570,9 @@ def input_resistors(floor, first, second):
     return [spares[0], halves[first][0], halves[second][0], halves[second][1], halves[first][1], spares[1]]
 
 
-def capacitor(floor, name, nets=None):
+def capacitor(floor, name):
     device = floor.devices[name]
-    top, bottom = nets or device["nodes"][:2]
+    top, bottom = device["nodes"][:2]
     return Capacitor(name, device["w"], device["l"], top, bottom)
 
 
@@ -595,8 +585,13 @@ PAIRS = [("xrinp", "xrinn"), ("xrdacp", "xrdacn"), ("xm1p", "xm1n"), ("xm3p", "x
          ("xm6cp", "xm6cn"), ("xrzp", "xrzn"), ("xccp", "xccn"), ("xrsp", "xrsn"),
          ("xcsp", "xcsn"), ("xswpp", "xswnp"), ("xswpn", "xswnn")]
 PAIRS += [(f"xc1p{i}", f"xc1n{i}") for i in range(1, 5)]
-for p_name, n_name in PAIRS:
-    PARTNERS[p_name], PARTNERS[n_name] = n_name, p_name
+PARTNERS = {p: n for p, n in PAIRS}
+PARTNERS.update({n: p for p, n in PAIRS})
+
+
+def partner(name):
+    """The netlist device that the mirror image of a device is."""
+    return PARTNERS.get(name, name)
 
 
 def check_pairs(devices):
