@@ -53,8 +53,10 @@ def main():
 
     print(f"weighted mean {mean:.4f} FS for {INPUT_FS} FS in", flush=True)
     figure("mean_error_fs", abs(mean - INPUT_FS))
-    figure("int1_swing_pct", measure.swing_share_pct(o1[window], *swing["int1"]))
-    figure("int2_swing_pct", measure.swing_share_pct(o2[window], *swing["int2"]))
+    peaks = {"int1": measure.swing_share_pct(o1[window], *swing["int1"]),
+             "int2": measure.swing_share_pct(o2[window], *swing["int2"])}
+    figure("int1_swing_pct", peaks["int1"])
+    figure("int2_swing_pct", peaks["int2"])
     figure("settled_clock", settled)
     figure("tau_d_ts", float(np.mean(delays)) / TS)
     figure("tau_d_spread_ps", float(np.ptp(delays)) * 1e12)
@@ -71,10 +73,11 @@ def main():
     model_mean = measure.triangular_mean(model_bits)
     print(f"model weighted mean {model_mean:.4f} FS, tau_d {values['tau_d']:.3f} Ts", flush=True)
     figure("model_delta_fs", abs(model_mean - mean))
-    figure("model_int1_swing_pct",
-           measure.swing_share_pct(np.array([extremes["v1_min"], extremes["v1_max"]]), *swing["int1"]))
-    figure("model_int2_swing_pct",
-           measure.swing_share_pct(np.array([extremes["v2_min"], extremes["v2_max"]]), *swing["int2"]))
+    for index, cell in ((1, "int1"), (2, "int2")):
+        share = measure.swing_share_pct(np.array([extremes[f"v{index}_min"], extremes[f"v{index}_max"]]),
+                                        *swing[cell])
+        figure(f"model_{cell}_swing_pct", share)
+        figure(f"model_{cell}_peak_delta_pts", abs(share - peaks[cell]))
     figure("cpu_s", trim_cpu + table["cpu_s"] + resource_seconds() - model_started)
 
 

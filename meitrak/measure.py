@@ -345,6 +345,39 @@ def residue_fractions(edge_currents, charges, tau):
 
 # ---- spectrum of a short record -----------------------------------------
 
+def feedthrough_ohms(time, vout, t_step, current, capacitance, gain, gbw, span=4.0):
+    """Peak of an integrator's output bump against its integration after a current step.
+
+    The reference is the model's own OTA: a ramp of gain/(gain+1) times
+    current/capacitance that lags by tau = gain/(2 pi gbw (gain+1)). The
+    bump runs against the integration, and its largest excess within span
+    tau of the step, per unit current, is returned in ohms.
+    """
+    t = _array(time, "time", 3)
+    v = _array(vout, "vout", 3)
+    if t.size != v.size:
+        raise MeasureError("time and vout differ in length")
+    if not (current != 0 and capacitance > 0 and gain > 0 and gbw > 0):
+        raise MeasureError("current, capacitance, gain and gbw must be set")
+    tau = gain / (2 * np.pi * gbw * (gain + 1))
+    window = (t > t_step) & (t <= t_step + span * tau)
+    if window.sum() < 20 or t[-1] < t_step + span * tau:
+        raise MeasureError("too few points after the step")
+    late = t > t_step + span * tau
+    if late.sum() < 10:
+        raise MeasureError("too few points after the bump")
+    slope = gain / (gain + 1) * current / capacitance
+    if not 0.7 < np.polyfit(t[late], v[late], 1)[0] / slope < 1.3:
+        raise MeasureError("the output does not integrate the step as its OTA and capacitor give")
+    elapsed = np.clip(t - t_step, 0.0, None)
+    ramp = slope * (elapsed - tau * (1 - np.exp(-elapsed / tau)))
+    excess = (v - np.interp(t_step, t, v) - ramp) / current
+    peak = -float(excess[window].min())
+    if not peak > 0:
+        raise MeasureError("no bump against the integration")
+    return peak
+
+
 def lowpass_taps(cutoff, rate, length):
     """Blackman-windowed sinc low-pass, unity gain at DC."""
     if length % 2 == 0 or not 0 < cutoff < rate / 2:

@@ -111,6 +111,32 @@ def ota(corner, index):
     return gain, ugf
 
 
+# A step of summing current, 25 uA a side, 2 ns into the transient. The
+# integrator's output bump against the integration is the model's z.
+STEP_AT = 2e-9
+STEP_SIDE = 25e-6
+
+
+def feedthrough(corner, index, gain, gbw, capacitance):
+    """Output bump of ota1 or ota2 as loaded, per unit differential summing current (ohm)."""
+    text = (BENCHES / f"ota{index}.sp").read_text()
+    lines = deck_body(text, corner_values(corner)) + [
+        f"istepp 0 s{index}p pwl(0 0 {STEP_AT:.6g} 0 {STEP_AT + 50e-12:.6g} {STEP_SIDE:.6g})",
+        f"istepn 0 s{index}n pwl(0 0 {STEP_AT:.6g} 0 {STEP_AT + 50e-12:.6g} {-STEP_SIDE:.6g})",
+        ".options method=gear",
+    ]
+    stop = STEP_AT + 10e-9
+    name = f"model_step{index}"
+    control = [f"tran 5p {stop:.6g} 0 10p", "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=9", f"wrdata {name}.dat v(out{index}p) v(out{index}n)"]
+    deck = write_deck(corner, name, lines, control)
+    run_ngspice(deck, 5)
+    table = read_table(deck.parent / f"{name}.dat", ["time", f"v(out{index}p)", f"v(out{index}n)"])
+    vout = table[f"v(out{index}p)"] - table[f"v(out{index}n)"]
+    return measure.feedthrough_ohms(table["time"], vout, STEP_AT + 25e-12, 2 * STEP_SIDE,
+                                    capacitance, gain, gbw)
+
+
 # ---- comparator -------------------------------------------------------------------
 
 # Four periods at +-10 mV for the resolution time, then a staircase of
@@ -337,6 +363,8 @@ def measure_all(corner, tau_d=None, swing=None, log=print):
     values["vref_comp"] = corner.vrefp - corner.vcm
     values["a1"], values["gbw1"] = ota(corner, 1)
     values["a2"], values["gbw2"] = ota(corner, 2)
+    values["z1"] = feedthrough(corner, 1, values["a1"], values["gbw1"], values["c1"])
+    values["z2"] = feedthrough(corner, 2, values["a2"], values["gbw2"], values["c2"])
 
     if swing is None:
         swing = {}

@@ -32,6 +32,8 @@ module sdm_analog (
   real gbw1           = 250e6;
   real a2             = 1000.0;
   real gbw2           = 250e6;
+  real z1             = 0.0;            // peak output feedthrough per unit summing current
+  real z2             = 0.0;
   real swing1         = 0.8;
   real swing2         = 0.8;
   real cmp_offset     = 0.0;
@@ -72,6 +74,8 @@ module sdm_analog (
     else if (key == "gbw1"       ) gbw1        = x;
     else if (key == "a2"         ) a2          = x;
     else if (key == "gbw2"       ) gbw2        = x;
+    else if (key == "z1"         ) z1          = x;
+    else if (key == "z2"         ) z2          = x;
     else if (key == "swing1"     ) swing1      = x;
     else if (key == "swing2"     ) swing2      = x;
     else if (key == "cmp_offset" ) cmp_offset  = x;
@@ -122,7 +126,9 @@ module sdm_analog (
   // node minus output, with the inversion of each half folded in), q the
   // charge on the ccp plate of Cc against vcm. ccn holds -q.
   real vc1, vc2, q;
+  real s1, s2;
   real x1, x2;
+  real high1, high2, bump1, bump2;
   real t_last;
   real noise_in;
   real pink [0:6];
@@ -135,7 +141,9 @@ module sdm_analog (
   initial begin
     vc1 = 0.0; vc2 = 0.0; q = 0.0;
     v1 = 0.0;  v2 = 0.0;
+    s1 = 0.0;  s2 = 0.0;
     x1 = 0.0;  x2 = 0.0;
+    high1 = 0.0; high2 = 0.0; bump1 = 0.0; bump2 = 0.0;
     t_last = 0.0;
     noise_in = 0.0;
     for (int k = 0; k < 7; k++) pink[k] = 0.0;
@@ -191,15 +199,23 @@ module sdm_analog (
 
   // ---- integrators and Cc -------------------------------------------------
   // Each OTA is a single pole, A/(1 + s A / (2 pi GBW)), driving its
-  // integrating capacitor. Its output follows the capacitor voltage with
+  // integrating capacitor. Its state s follows the capacitor voltage with
   // the closed-loop time constant, solved exactly over each step.
+  //
+  // A step of summing current first flows through the capacitor into the
+  // output's load, before the OTA takes it over, so the output moves
+  // against the integration for about one time constant. The bump is the
+  // current through s tau/(1 + s tau)^2, scaled to the peak z measured on
+  // the loaded integrator. The summing-node error x still follows s.
   task automatic integrate(real h);
-    real i1, i2, vdac1, vdac2, i_comp, decay, dumped, tau1, tau2, g1, g2;
+    real i1, i2, vdac1, vdac2, i_comp, decay, dumped, tau1, tau2, g1, g2, a, b;
 
     vdac1 = dac_q ? vref : -vref;
     vdac2 = dac_q ? vref : -vref;
     g1 = 1.0 / r_in + 1.0 / r_dac1;
     g2 = 1.0 / r2 + 1.0 / r_dac2;
+    tau1 = a1 / (6.283185307179586 * gbw1 * (a1 + 1.0));
+    tau2 = a2 / (6.283185307179586 * gbw2 * (a2 + 1.0));
 
     // int1
     i1  = (vin_q + noise_in) / r_in - vdac1 / r_dac1 - x1 * g1;
@@ -212,8 +228,8 @@ module sdm_analog (
       dumped = q * (1.0 - decay);
       q      = q * decay;
     end
-    i2  = v1 / r2 - vdac2 / r_dac2 - x2 * g2;
-    vc2 = vc2 + i2 * h / c2 + 2.0 * dumped / c2;
+    i2  = v1 / r2 - vdac2 / r_dac2 - x2 * g2 + 2.0 * dumped / h;
+    vc2 = vc2 + i2 * h / c2;
 
     // Cc, charged by the steered sources
     i_comp = 2.0 * vref_comp / r_dac2 * charge_gain;
@@ -221,22 +237,32 @@ module sdm_analog (
     if (dn_q) q = q + i_comp * h;
     if (rst3_q) q = 0.0;
 
-    // OTA outputs, clipped at the linear swing
-    tau1 = a1 / (6.283185307179586 * gbw1 * (a1 + 1.0));
-    tau2 = a2 / (6.283185307179586 * gbw2 * (a2 + 1.0));
-    v1 = a1 / (a1 + 1.0) * vc1 + (v1 - a1 / (a1 + 1.0) * vc1) * $exp(-h / tau1);
-    v2 = a2 / (a2 + 1.0) * vc2 + (v2 - a2 / (a2 + 1.0) * vc2) * $exp(-h / tau2);
-    if (v1 >  swing1) v1 =  swing1;
-    if (v1 < -swing1) v1 = -swing1;
-    if (v2 >  swing2) v2 =  swing2;
-    if (v2 < -swing2) v2 = -swing2;
-    x1 = vc1 - v1;
-    x2 = vc2 - v2;
+    // OTA states, clipped at the linear swing
+    s1 = a1 / (a1 + 1.0) * vc1 + (s1 - a1 / (a1 + 1.0) * vc1) * $exp(-h / tau1);
+    s2 = a2 / (a2 + 1.0) * vc2 + (s2 - a2 / (a2 + 1.0) * vc2) * $exp(-h / tau2);
+    if (s1 >  swing1) s1 =  swing1;
+    if (s1 < -swing1) s1 = -swing1;
+    if (s2 >  swing2) s2 =  swing2;
+    if (s2 < -swing2) s2 = -swing2;
+    x1 = vc1 - s1;
+    x2 = vc2 - s2;
+
+    // feedthrough bumps
+    a = $exp(-h / tau1);
+    b = $exp(-h / tau2);
+    high1 = a * high1 + (1.0 - a) * i1;
+    high2 = b * high2 + (1.0 - b) * i2;
+    bump1 = a * bump1 + (1.0 - a) * (i1 - high1);
+    bump2 = b * bump2 + (1.0 - b) * (i2 - high2);
+    v1 = s1 - 2.718281828459045 * z1 * bump1;
+    v2 = s2 - 2.718281828459045 * z2 * bump2;
 
     if (!rst_n_q) begin
       vc1 = 0.0; vc2 = 0.0; q = 0.0;
       v1 = 0.0;  v2 = 0.0;
+      s1 = 0.0;  s2 = 0.0;
       x1 = 0.0;  x2 = 0.0;
+      high1 = 0.0; high2 = 0.0; bump1 = 0.0; bump2 = 0.0;
     end
   endtask
 

@@ -100,8 +100,9 @@ module sdm_model;
   integer fd;
   real v1_max, v1_min, v2_max, v2_min;
 
-  // The outputs are sampled at every input step after the settling clocks.
-  always #(input_step)
+  // The outputs are sampled at every model step after the settling clocks,
+  // which catches the feedthrough bumps that last about a nanosecond.
+  always #(analog.step * 1e9)
     if (period >= settle) begin
       if (v1 > v1_max) v1_max = v1;
       if (v1 < v1_min) v1_min = v1;

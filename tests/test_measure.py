@@ -361,3 +361,43 @@ def test_coverage_gaps_below_three_over_the_sweep():
         m.coverage_gaps({})
     with pytest.raises(m.MeasureError):
         m.coverage_gaps({1: {"rise_after_repeat": 4}})
+
+
+# ---- integrator feedthrough ------------------------------------------------
+
+def bumped_step(z, current=50e-6, capacitance=6e-12, gain=950.0, gbw=208e6, step=2e-9):
+    """The model's lagging ramp with an alpha-shaped bump of peak z times current."""
+    tau = gain / (2 * np.pi * gbw * (gain + 1))
+    t = np.linspace(0, step + 10e-9, 2401)
+    elapsed = np.clip(t - step, 0, None)
+    ramp = gain / (gain + 1) * current / capacitance * (elapsed - tau * (1 - np.exp(-elapsed / tau)))
+    bump = z * current * (elapsed / tau) * np.exp(1 - elapsed / tau)
+    return t, 0.01 + ramp - bump
+
+
+def test_feedthrough_reads_the_bump_peak():
+    t, v = bumped_step(330.0)
+    assert m.feedthrough_ohms(t, v, 2e-9, 50e-6, 6e-12, 950.0, 208e6) == pytest.approx(330, rel=0.01)
+    t, v = bumped_step(660.0)
+    assert m.feedthrough_ohms(t, v, 2e-9, 50e-6, 6e-12, 950.0, 208e6) == pytest.approx(660, rel=0.01)
+
+
+def test_feedthrough_against_a_negative_step_keeps_its_sign():
+    t, v = bumped_step(410.0, current=-50e-6, capacitance=2e-12)
+    assert m.feedthrough_ohms(t, v, 2e-9, -50e-6, 2e-12, 950.0, 208e6) == pytest.approx(410, rel=0.01)
+
+
+def test_feedthrough_with_the_step_sign_swapped_fails():
+    t, v = bumped_step(330.0)
+    with pytest.raises(m.MeasureError):
+        m.feedthrough_ohms(t, v, 2e-9, -50e-6, 6e-12, 950.0, 208e6)
+
+
+def test_feedthrough_of_a_short_or_garbled_record_fails():
+    t, v = bumped_step(330.0)
+    with pytest.raises(m.MeasureError):
+        m.feedthrough_ohms(t[:300], v[:300], 2e-9, 50e-6, 6e-12, 950.0, 208e6)
+    with pytest.raises(m.MeasureError):
+        m.feedthrough_ohms(t, v[:-1], 2e-9, 50e-6, 6e-12, 950.0, 208e6)
+    with pytest.raises(m.MeasureError):
+        m.feedthrough_ohms(t, v, 2e-9, 50e-6, 0.0, 950.0, 208e6)
