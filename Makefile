@@ -8,7 +8,7 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic layout test loop blocks crossings clean model-run model-sweeps
+.PHONY: all logic layout test loop blocks crossings clean model-run model-sweeps speed-sample
 
 all: logic layout
 
@@ -76,6 +76,14 @@ blocks: logic layout
 # typ, slow and fast, outside the sign-off; writes doc/crossings.rst.
 crossings: logic layout
 	$(PYTHON) scripts/crossings.py --jobs 2
+
+# CPU seconds of the pilot deck cut at four clocks, a sample of the
+# machine's speed to set beside the CPU time of a sign-off run.
+SAMPLE ?= sample
+speed-sample: logic layout
+	MEITRAK_PILOT_CLOCKS=4 signoff sim signoff/meitrak.toml pilot --corner typ --samples 0 \
+	  --out build/speed/$(SAMPLE) > build/speed-$(SAMPLE).log 2>&1 || { cat build/speed-$(SAMPLE).log; exit 1; }
+	@grep -o "cpu_s=[0-9.e+-]*" build/speed-$(SAMPLE).log | sed "s/^/speed sample $(SAMPLE) at $$(date -u +%H:%M): /"
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log build/int1.gds build/int1_pex.spice

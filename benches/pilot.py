@@ -1,13 +1,16 @@
 # ==========================================================================
 # pilot.py  Twenty-clock whole-loop run for time steps and CPU cost
 # ==========================================================================
+import os
 from pathlib import Path
 
 from meitrak import measure
 from meitrak.bench import TS, BenchError, Corner, fail, figure
 from meitrak import loop
 
-CLOCKS = 20
+# A speed sample of the machine runs the same deck cut at four clocks
+# (make speed-sample), so that a CPU figure can be set beside it.
+CLOCKS = int(os.environ.get("MEITRAK_PILOT_CLOCKS", "20"))
 CODE = 16
 
 
@@ -59,6 +62,7 @@ def main():
     figure("steps_per_ts", inside.sum() / periods)
     figure("cpu_s_per_clock", table["cpu_s"] / (table["time"][-1] / TS))
     figure("tau_d_ts", float(loop.loop_delays(table, corner).mean()) / TS)
+    figure("cpu_s", table["cpu_s"])
 
 
 if __name__ == "__main__":
