@@ -84,10 +84,12 @@ rdn    dn_drv   dn    1k
 rmd    md_drv   md    1k
 rrst   rst3_drv rst3  1k
 
+.options method=gear trtol=30
+
 .control
 set num_threads=1
 save i(vlp) i(vln) i(vd2) i(vidd) v(xcomp.ccp) v(xcomp.ccn) v(vgnd)
-tran 50p 790n
+tran 50p 790n 0 50p
 
 * --------------------------------------------------------------------------
 * Measurements
@@ -198,82 +200,62 @@ let en5 = (1*qn5 - qref)/qref
 let fp5 = (-1*qp5 - qnom)/qnom
 let fn5 = (1*qn5 - qnom)/qnom
 
+* Both summing nodes of int2 take the same charge at the RST3 release and
+* at the MD edges, and the CMFB of int2 removes it. Each case is therefore
+* judged on half the difference of the two sides, as the loop sees it.
+let ed0 = (ep0 + en0)/2
+let fd0 = (fp0 + fn0)/2
+let ed1 = (ep1 + en1)/2
+let fd1 = (fp1 + fn1)/2
+let ed2 = (ep2 + en2)/2
+let fd2 = (fp2 + fn2)/2
+let ed3 = (ep3 + en3)/2
+let fd3 = (fp3 + fn3)/2
+let ed4 = (ep4 + en4)/2
+let fd4 = (fp4 + fn4)/2
+let ed5 = (ep5 + en5)/2
+let fd5 = (fp5 + fn5)/2
+
 * --------------------------------------------------------------------------
-* Worst case over directions, sides and tau_d
+* Worst case over directions and tau_d
 * --------------------------------------------------------------------------
 let worst = 0
-if abs(ep0) > worst
-  let worst = abs(ep0)
+if abs(ed0) > worst
+  let worst = abs(ed0)
 end
-if abs(en0) > worst
-  let worst = abs(en0)
+if abs(ed1) > worst
+  let worst = abs(ed1)
 end
-if abs(ep1) > worst
-  let worst = abs(ep1)
+if abs(ed2) > worst
+  let worst = abs(ed2)
 end
-if abs(en1) > worst
-  let worst = abs(en1)
+if abs(ed3) > worst
+  let worst = abs(ed3)
 end
-if abs(ep2) > worst
-  let worst = abs(ep2)
+if abs(ed4) > worst
+  let worst = abs(ed4)
 end
-if abs(en2) > worst
-  let worst = abs(en2)
-end
-if abs(ep3) > worst
-  let worst = abs(ep3)
-end
-if abs(en3) > worst
-  let worst = abs(en3)
-end
-if abs(ep4) > worst
-  let worst = abs(ep4)
-end
-if abs(en4) > worst
-  let worst = abs(en4)
-end
-if abs(ep5) > worst
-  let worst = abs(ep5)
-end
-if abs(en5) > worst
-  let worst = abs(en5)
+if abs(ed5) > worst
+  let worst = abs(ed5)
 end
 let worstnom = 0
-if abs(fp0) > worstnom
-  let worstnom = abs(fp0)
+if abs(fd0) > worstnom
+  let worstnom = abs(fd0)
 end
-if abs(fn0) > worstnom
-  let worstnom = abs(fn0)
+if abs(fd1) > worstnom
+  let worstnom = abs(fd1)
 end
-if abs(fp1) > worstnom
-  let worstnom = abs(fp1)
+if abs(fd2) > worstnom
+  let worstnom = abs(fd2)
 end
-if abs(fn1) > worstnom
-  let worstnom = abs(fn1)
+if abs(fd3) > worstnom
+  let worstnom = abs(fd3)
 end
-if abs(fp2) > worstnom
-  let worstnom = abs(fp2)
+if abs(fd4) > worstnom
+  let worstnom = abs(fd4)
 end
-if abs(fn2) > worstnom
-  let worstnom = abs(fn2)
-end
-if abs(fp3) > worstnom
-  let worstnom = abs(fp3)
-end
-if abs(fn3) > worstnom
-  let worstnom = abs(fn3)
-end
-if abs(fp4) > worstnom
-  let worstnom = abs(fp4)
-end
-if abs(fn4) > worstnom
-  let worstnom = abs(fn4)
-end
-if abs(fp5) > worstnom
-  let worstnom = abs(fp5)
-end
-if abs(fn5) > worstnom
-  let worstnom = abs(fn5)
+if abs(fd5) > worstnom
+  let worstnom = abs(fd5)
 end
 
 * --------------------------------------------------------------------------
@@ -393,6 +375,7 @@ let residue_pct = 100*worstres
 let i_dac2_ua = 1e6*idac2
 let i_vdd_ua = 1e6*iddavg
 print charge_error_pct charge_error_nominal_pct residue_pct tau_ns i_dac2_ua i_vdd_ua
+print ed0 ed1 ed2 ed3 ed4 ed5
 print ep0 en0 ep1 en1 ep2 en2 ep3 en3 ep4 en4 ep5 en5
 .endc
 

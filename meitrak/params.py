@@ -270,11 +270,13 @@ def comp_figures(time, i_p, i_n, i_dac2_wave, window, cases):
         span = (time >= case["from"]) & (time <= case["to"])
         if span.sum() < 3:
             raise ParamsError("comp_block: a charge window holds too few points")
-        for wave, sign in ((i_p, case["sign_p"]), (i_n, case["sign_n"])):
-            q = sign * np.trapezoid(wave[span], time[span])
-            delivered += q
-            expected += 2 * i_dac2 * case["tau"]
-            ratios.append(q / (2 * i_dac2 * case["tau"]))
+        # Charge common to both sides goes to the int2 CMFB, so each case
+        # is judged on half the difference of the two sides.
+        q = (case["sign_p"] * np.trapezoid(i_p[span], time[span])
+             + case["sign_n"] * np.trapezoid(i_n[span], time[span])) / 2
+        delivered += q
+        expected += 2 * i_dac2 * case["tau"]
+        ratios.append(q / (2 * i_dac2 * case["tau"]))
     # The MD switch edges put spikes of their own into the virtual ground,
     # so the decay is fitted from 0.4 ns after the window opens to 1.2 ns
     # before it closes (md falls about 1 ns before the end of the window).

@@ -150,7 +150,21 @@ def test_comp_known_gain_and_tau():
         assert found == pytest.approx(gain, rel=0.01)
         assert i_dac2 == pytest.approx(3.125e-6, rel=1e-6)
         assert tau_found == pytest.approx(tau, rel=0.05)
-        assert len(ratios) == 6
+        assert ratios == pytest.approx([gain] * 3, rel=0.01)
+
+
+def test_comp_common_charge_is_not_counted():
+    time, i_p, i_n, i_d, window, cases = comp_waves(1.0, 0.66e-9)
+    spike = np.where((time > cases[0]["from"]) & (time < cases[0]["from"] + 0.2e-9), 5e-6, 0.0)
+    found, _, _, ratios = params.comp_figures(time, i_p + spike, i_n + spike, i_d, window, cases)
+    assert found == pytest.approx(1.0, rel=0.01)
+    assert ratios == pytest.approx([1.0] * 3, rel=0.01)
+
+
+def test_comp_one_side_short_halves_its_case():
+    time, i_p, i_n, i_d, window, cases = comp_waves(1.0, 0.66e-9)
+    found, _, _, ratios = params.comp_figures(time, i_p, 0.8 * i_n, i_d, window, cases)
+    assert ratios == pytest.approx([0.9] * 3, rel=0.01)
 
 
 def test_comp_swapped_sources_give_negative_gain():
