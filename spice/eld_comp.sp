@@ -25,26 +25,26 @@ xmmp   mdd   mdb   vdd vdd sg13_lv_pmos w=2u    l=0.13u
 * --------------------------------------------------------------------------
 * Current sources, mirrors of the replica
 * --------------------------------------------------------------------------
-xsrcp  srcp  pb    vdd vdd sg13_lv_pmos w=8.28u l=2u    ng=2  $ xsrc in eld_bias plus 3.5 %, trimmed on the comp bench
-xsrcn  srcn  pb    vdd vdd sg13_lv_pmos w=8.28u l=2u    ng=2
-xsnkp  snkp  nb    vss vss sg13_lv_nmos w=1.035u l=4u         $ xsink plus 3.5 %, DIBL is the largest ratio error
-xsnkn  snkn  nb    vss vss sg13_lv_nmos w=1.035u l=4u
+xsrcp  srcp  pb    vdd vdd sg13_lv_pmos w=16.32u l=4u   ng=4  $ xsrc in eld_bias plus 2 %, trimmed on comp_block
+xsrcn  srcn  pb    vdd vdd sg13_lv_pmos w=16.32u l=4u   ng=4
+xsnkp  snkp  nb    vss vss sg13_lv_nmos w=3.06u l=12u          $ xnbd plus 2 %
+xsnkn  snkn  nb    vss vss sg13_lv_nmos w=3.06u l=12u
 
 * --------------------------------------------------------------------------
 * Steering, outp side
 * --------------------------------------------------------------------------
-xspc   ccp   dnb   srcp vdd sg13_lv_pmos w=4u    l=0.13u
-xspd   vcm   dn    srcp vdd sg13_lv_pmos w=4u    l=0.13u
-xnpc   ccp   up    snkp vss sg13_lv_nmos w=2u    l=0.13u
-xnpd   vcm   upb   snkp vss sg13_lv_nmos w=2u    l=0.13u
+xspc   ccp   dnb   srcp vdd sg13_lv_pmos w=2u    l=0.13u      $ narrow, for less charge at each edge
+xspd   vcm   dn    srcp vdd sg13_lv_pmos w=2u    l=0.13u
+xnpc   ccp   up    snkp vss sg13_lv_nmos w=1u    l=0.13u
+xnpd   vcm   upb   snkp vss sg13_lv_nmos w=1u    l=0.13u
 
 * --------------------------------------------------------------------------
 * Steering, outn side
 * --------------------------------------------------------------------------
-xsnc   ccn   upb   srcn vdd sg13_lv_pmos w=4u    l=0.13u
-xsnd   vcm   up    srcn vdd sg13_lv_pmos w=4u    l=0.13u
-xnnc   ccn   dn    snkn vss sg13_lv_nmos w=2u    l=0.13u
-xnnd   vcm   dnb   snkn vss sg13_lv_nmos w=2u    l=0.13u
+xsnc   ccn   upb   srcn vdd sg13_lv_pmos w=2u    l=0.13u
+xsnd   vcm   up    srcn vdd sg13_lv_pmos w=2u    l=0.13u
+xnnc   ccn   dn    snkn vss sg13_lv_nmos w=1u    l=0.13u
+xnnd   vcm   dnb   snkn vss sg13_lv_nmos w=1u    l=0.13u
 
 * --------------------------------------------------------------------------
 * Cc and RST3 switches
