@@ -8,7 +8,7 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic layout test loop blocks crossings clean model-run model-sweeps
+.PHONY: all logic layout test loop blocks crossings comp-mismatch clean model-run model-sweeps
 
 all: logic layout
 
@@ -75,6 +75,11 @@ blocks: logic layout
 # typ, slow and fast, outside the sign-off; writes doc/crossings.rst.
 crossings: logic layout
 	$(PYTHON) scripts/crossings.py --jobs 2
+
+# Compensation block with 30 mismatch samples at typ and once at every
+# crossing corner; writes doc/comp_mismatch.rst.
+comp-mismatch:
+	$(PYTHON) scripts/comp_mismatch.py --jobs 2
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log build/int1.gds build/int1_pex.spice

@@ -19,6 +19,7 @@ import numpy as np
 CELL = "eld_bias"
 SENSE_DEVICE = "xinfb"
 SENSE_NODE = "rep"
+RESISTOR = "xrep"
 OPEN_CELL = "eld_bias_open"
 
 
@@ -26,7 +27,10 @@ OPEN_CELL = "eld_bias_open"
 # Netlist surgery
 # --------------------------------------------------------------------------
 def open_loop_copy(netlist):
-    """Return a copy of eld_bias with the feedback gate on the new port loop_in."""
+    """Return a copy of eld_bias with the feedback gate on the new port loop_in.
+
+    The replica resistor is also fed through vprobe, a zero-volt source from
+    the replica node, so that its current can be read."""
     pattern = re.compile(r"^\.subckt\s+%s\s+(.*?)$(.*?)^\.ends\b.*?$" % CELL,
                          re.IGNORECASE | re.MULTILINE | re.DOTALL)
     match = pattern.search(netlist)
@@ -34,7 +38,7 @@ def open_loop_copy(netlist):
         raise ValueError("no .subckt %s in the netlist" % CELL)
     ports, body = match.group(1).split(), match.group(2)
 
-    lines, moved = [], 0
+    lines, moved, probed = [], 0, 0
     for line in body.splitlines():
         tokens = line.split()
         if tokens and tokens[0].lower() == SENSE_DEVICE:
@@ -43,9 +47,18 @@ def open_loop_copy(netlist):
             tokens[2] = "loop_in"
             line = " ".join(tokens)
             moved += 1
+        elif tokens and tokens[0].lower() == RESISTOR:
+            if SENSE_NODE not in tokens[1:3]:
+                raise ValueError("%s does not end on %s" % (RESISTOR, SENSE_NODE))
+            tokens[tokens.index(SENSE_NODE, 1)] = "rep_probe"
+            lines.append("vprobe %s rep_probe 0" % SENSE_NODE)
+            line = " ".join(tokens)
+            probed += 1
         lines.append(line)
     if moved != 1:
         raise ValueError("found %d lines for %s" % (moved, SENSE_DEVICE))
+    if probed != 1:
+        raise ValueError("found %d lines for %s" % (probed, RESISTOR))
 
     header = ".subckt %s %s %s loop_in" % (OPEN_CELL, " ".join(ports), SENSE_NODE)
     return "\n".join([header] + lines + [".ends %s" % OPEN_CELL]) + "\n"
@@ -139,7 +152,7 @@ iinj   0     loop_in dc 0 ac {{inj_i}}
 .control
 set num_threads=1
 op
-let i_replica_ua = -1e6*i(vref)
+let i_replica_ua = 1e6*i(v.xbias.vprobe)
 print i_replica_ua
 alterparam inj_v=1
 alterparam inj_i=0

@@ -108,7 +108,8 @@ NETLIST = """* cells
 .subckt eld_bias ibias vrefp vcm ib1 ib2 pb nb vdd vss
 xinref gate vcm tail vss sg13_lv_nmos w=2u l=8u
 xinfb amid rep tail vss sg13_lv_nmos w=2u l=8u
-xsink rep gate vss vss sg13_lv_nmos w=1u l=4u
+xrep rep vcm vss rppd w=1u l=154.5u
+xrsrc rep gate vdd vdd sg13_lv_pmos w=16u l=4u
 .ends
 """
 
@@ -117,7 +118,17 @@ def test_open_loop_moves_only_the_feedback_gate():
     opened = replica.open_loop_copy(NETLIST)
     assert opened.startswith(".subckt eld_bias_open ibias vrefp vcm ib1 ib2 pb nb vdd vss rep loop_in")
     assert "xinfb amid loop_in tail vss" in opened
-    assert "xsink rep gate vss vss" in opened
+    assert "xrsrc rep gate vdd vdd" in opened
+
+
+def test_open_loop_probes_the_resistor_current():
+    opened = replica.open_loop_copy(NETLIST)
+    assert "vprobe rep rep_probe 0" in opened
+    assert "xrep rep_probe vcm vss rppd" in opened
+    with pytest.raises(ValueError):
+        replica.open_loop_copy(NETLIST.replace("xrep rep vcm", "xrep vrefp vcm"))
+    with pytest.raises(ValueError):
+        replica.open_loop_copy(NETLIST.replace("xrep", "xother"))
 
 
 def test_open_loop_fails_without_the_cell_or_the_device():
