@@ -18,20 +18,21 @@ xib2   ib2   pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ int2 bias, 1:1
 * The output is pb itself, and the gates of the PMOS mirrors on it (about
 * 3 pF) form the dominant pole. The loop closes through a PMOS copy alone,
 * so the large NMOS mirror gates on nb stay outside it. The loads run at
-* the current density of xsrc, so that amid and pb sit at one level and
+* the current density of xrsrc, so that amid and pb sit at one level and
 * the systematic offset vanishes.
 xtail  tail  ibias vss vss sg13_lv_nmos w=2u   l=2u          $ 10 uA, slews pb faster
 xinfb  amid  rep   tail vss sg13_lv_nmos w=4u   l=8u          $ 0.4 % of I_DAC2 per sigma of offset
 xinref pb    vrefp tail vss sg13_lv_nmos w=4u   l=8u
-xldd   amid  amid  vdd vdd sg13_lv_pmos w=12.8u l=4u         $ 5 uA at the density of xsrc
+xldd   amid  amid  vdd vdd sg13_lv_pmos w=12.8u l=4u         $ 5 uA at the density of xrsrc
 xldo   pb    amid  vdd vdd sg13_lv_pmos w=12.8u l=4u
 
 * --------------------------------------------------------------------------
 * Replica of R_dac2/2 and its mirrors
 * --------------------------------------------------------------------------
 * xrsrc drives the resistor from rep, which the loop holds at vrefp, to
-* vcm. xsrc and xnbd set nb for the sinks. xsrc and the sinks have their
-* drains near the mean level of Cc, as their copies in eld_comp do.
+* vcm. xsrc1, xsrc2 and the nb diodes set nb for the sinks outside the
+* loop. Their drains sit near the mean level of Cc, as those of the copies
+* in eld_comp do.
 xrep   rep   vcm   vss rppd w=1u l=154.5u                     $ one R_dac2 unit (40 kohm), so it tracks R_dac2/2
 xrsrc  rep   pb    vdd vdd sg13_lv_pmos w=16u  l=4u   ng=4   $ as the eld_comp sources, 0.3 % per sigma
 xsrc1  nb    pb    vdd vdd sg13_lv_pmos w=16u  l=4u   ng=4
@@ -42,10 +43,10 @@ xnbd2  nb    nb    vss vss sg13_lv_nmos w=3u   l=12u         $ two units, so tha
 * --------------------------------------------------------------------------
 * Start-up of pb
 * --------------------------------------------------------------------------
-* pb comes up with vdd through the source gates. Until the sense
-* copy of xsrc carries more than 1.5 uA, kickb stays low and xkd draws up to
-* 40 uA from pb. In operation kickb sits at vdd.
-xks    kickb pb    vdd vdd sg13_lv_pmos w=8u   l=4u   ng=2   $ half of xsrc
+* pb comes up with vdd through the source gates. Until the sense copy of
+* xrsrc carries more than 1.5 uA, kickb stays low and xkd draws up to 40 uA
+* from pb. In operation kickb sits at vdd.
+xks    kickb pb    vdd vdd sg13_lv_pmos w=8u   l=4u   ng=2   $ half of xrsrc
 xkr    kickb ibias vss vss sg13_lv_nmos w=0.6u l=4u          $ 1.5 uA threshold
 xkd    kx    kickb pb  vdd sg13_lv_pmos w=1u   l=0.5u
 xkc    kx    ibias vss vss sg13_lv_nmos w=8u   l=2u          $ 40 uA limit on the pull-down

@@ -25,9 +25,9 @@ xmmp   mdd   mdb   vdd vdd sg13_lv_pmos w=2u    l=0.13u
 * --------------------------------------------------------------------------
 * Current sources, mirrors of the replica
 * --------------------------------------------------------------------------
-xsrcp  srcp  pb    vdd vdd sg13_lv_pmos w=16.21u l=4u   ng=4  $ xsrc in eld_bias plus 1.3 %, trimmed on comp_block and comp
+xsrcp  srcp  pb    vdd vdd sg13_lv_pmos w=16.21u l=4u   ng=4  $ xrsrc in eld_bias plus 1.3 %, trimmed on comp_block and comp
 xsrcn  srcn  pb    vdd vdd sg13_lv_pmos w=16.21u l=4u   ng=4
-xsnkp  snkp  nb    vss vss sg13_lv_nmos w=3.04u l=12u          $ xnbd plus 1.3 %
+xsnkp  snkp  nb    vss vss sg13_lv_nmos w=3.04u l=12u          $ xnbd1 plus 1.3 %
 xsnkn  snkn  nb    vss vss sg13_lv_nmos w=3.04u l=12u
 
 * --------------------------------------------------------------------------
