@@ -35,3 +35,13 @@ categories after a repeat were +2.8 % and +3.2 % over the sweep and
 
 With commit bdf335b comp_block read 1.37 % at typ, 2.80 % at slow,
 1.69 % at fast and 2.98 % at ff, 1.08 V, 100 C (schematic).
+
+The comp bench on the same commit read 3.76 % at slow and 4.19 % at fast
+(schematic). At fast the categories after a transition were -2.1 % and
+-2.8 % over the sweep and -4.19 % at 0.095 Ts, from a single transition,
+while those after a repeat stayed within 0.5 %. The block bench starts
+every case from a Cc reset by RST3, so it has no transition after a
+transition, and at fast it reads 2.5 points below the loop. The 4 % line
+is missed at fast by 0.19 points. The two corners err in opposite
+directions, so a trim 0.2 % higher would leave both near 4.0 %, and the
+trim was left at 1.3 %.
