@@ -61,8 +61,8 @@ replica pair                     4u/8u           offset 0.4 %
 amplifier loads                  12.8u/4u        density of xsrc
 ===============================  ==============  ================
 
-The DC run above, with these sizes and the 3.5 % trim of the time, then
-gave 0.67 to 0.92 % per current, and the nominal error of each current
+The DC run above gave 0.68 to 0.80 % per current with commit a36748a,
+and with the 3.5 % trim of the time the nominal error of each current
 stayed within 0.8 points over typ, slow and fast. The replica bench
 read 60.3, 65.7 and 66.6 degrees and the startup bench 165, 198 and
 181 ns at typ, slow and fast (commit 86379b8, schematic). The sources of
