@@ -36,8 +36,8 @@ categories after a repeat were +2.8 % and +3.2 % over the sweep and
 With commit bdf335b comp_block read 1.37 % at typ, 2.80 % at slow,
 1.69 % at fast and 2.98 % at ff, 1.08 V, 100 C (schematic).
 
-The comp bench on the same commit read 3.76 % at slow and 4.19 % at fast
-(schematic). At fast the categories after a transition were -2.1 % and
+The comp bench on the same commit read 2.87 % at typ, 3.76 % at slow and
+4.19 % at fast (schematic). At fast the categories after a transition were -2.1 % and
 -2.8 % over the sweep and -4.19 % at 0.095 Ts, from a single transition,
 while those after a repeat stayed within 0.5 %. The block bench starts
 every case from a Cc reset by RST3, so it has no transition after a
