@@ -8,7 +8,8 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic layout test loop blocks crossings clean model-run model-sweeps speed-sample
+.PHONY: all logic layout test loop blocks crossings comp-mismatch clean model-run model-sweeps \
+        speed-sample
 
 all: logic layout
 
@@ -84,6 +85,11 @@ speed-sample: logic layout
 	MEITRAK_PILOT_CLOCKS=4 signoff sim signoff/meitrak.toml pilot --corner typ --samples 0 \
 	  --out build/speed/$(SAMPLE) > build/speed-$(SAMPLE).log 2>&1 || { cat build/speed-$(SAMPLE).log; exit 1; }
 	@grep -o "cpu_s=[0-9.e+-]*" build/speed-$(SAMPLE).log | sed "s/^/speed sample $(SAMPLE) at $$(date -u +%H:%M): /"
+
+# Compensation block with 30 mismatch samples at typ and once at every
+# crossing corner; writes doc/comp_mismatch.rst.
+comp-mismatch:
+	$(PYTHON) scripts/comp_mismatch.py --jobs 2
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log build/int1.gds build/int1_pex.spice
