@@ -22,9 +22,18 @@ every input event:
 
 - dvc1/dt = ((vin + vn)/R_in - vdac/R_dac1 - x1 (1/R_in + 1/R_dac1)) / C1
 - dvc2/dt = (v1/R2 - vdac/R_dac2 - x2 (1/R2 + 1/R_dac2)) / C2 + 2 i_Rc / C2
-- tau dv/dt = A/(A + 1) vc - v, with tau = A / (2 pi f_u (A + 1)) and x = vc - v
+- tau ds/dt = A/(A + 1) vc - s, with tau = A / (2 pi f_u (A + 1)) and x = vc - s
+- v = s - e z i_f, with i_f the summing current through s tau/(1 + s tau)^2
 
-Each output v is clipped at the linear swing of its integrator. vdac is
+The OTA state s is clipped at the linear swing of its integrator. A step of
+summing current first flows through the integrating capacitor into the
+output's load, before the OTA answers, so the output v moves against the
+integration for about one time constant and then returns to s. The bump
+peaks at z times the current step, one tau after it. On int1 the step is
+the DAC1 current, and on int2 the DAC2 current and the dump of Cc through
+Rc. Without the bump the model's integrator peaks were 6 to 7 points of
+swing below the transistors' (failure note on the model's integrator
+peaks). vdac is
 +-(vrefp - vrefn) and follows dout after the DAC switch delay t_dac. The
 comparator decides on the rising edge of clk0 against its offset, and its
 threshold moves by the measured hysteresis against its last decision. The
@@ -67,6 +76,9 @@ rc                   the capacitors
 a1, gbw1, a2, gbw2   OTA gain at 1 kHz and integrator loop UGF, in the ota1 and ota2
                      benches (both integrators, comparator, bias and compensation
                      network as loads)
+z1, z2               largest output excess over the model's lagging ramp after a
+                     step of 25 uA a side into the summing nodes, per unit
+                     current, in the circuits of the ota1 and ota2 benches
 swing1, swing2       linear swing of each integrator, the smaller of its two ends
 t_cmp                mean resolution time at +-10 mV with the load of the retiming
                      flip-flop
