@@ -8,7 +8,7 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic layout test loop blocks crossings clean model-run model-sweeps
+.PHONY: all logic layout test loop blocks crossings dc-runs clean model-run model-sweeps
 
 all: logic layout
 
@@ -75,6 +75,15 @@ blocks: logic layout
 # typ, slow and fast, outside the sign-off; writes doc/crossings.rst.
 crossings: logic layout
 	$(PYTHON) scripts/crossings.py --jobs 2
+
+# The stability bench at fast with the DC input at -0.25 and +0.3 FS, outside
+# the sign-off, both at once; about 50 CPU minutes each.
+dc-runs: logic layout
+	STABILITY_INPUT_FS=-0.25 signoff sim signoff/meitrak.toml stability --corner fast \
+	  --samples 0 --out build/runs/stab_fast_minus025 & \
+	STABILITY_INPUT_FS=0.3 signoff sim signoff/meitrak.toml stability --corner fast \
+	  --samples 0 --out build/runs/stab_fast_plus030 & \
+	wait
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log build/int1.gds build/int1_pex.spice

@@ -1,6 +1,7 @@
 # ==========================================================================
 # stability.py  DC tracking and integrator swing, whole loop
 # ==========================================================================
+import os
 import sys
 
 import numpy as np
@@ -11,7 +12,9 @@ from meitrak import loop, model, params
 
 SETTLE = 32
 RECORD = 256
-INPUT_FS = 0.25
+# The sign-off input is +0.25 FS. STABILITY_INPUT_FS moves it for the DC runs
+# outside the sign-off (make dc-runs).
+INPUT_FS = float(os.environ.get("STABILITY_INPUT_FS", "0.25"))
 FULL_SCALE = 0.5
 SETTLED_PCT = 50
 

@@ -9,8 +9,29 @@
 xin    ibias ibias vss vss sg13_lv_nmos w=4u   l=2u   $ 20 uA diode, long for mirror ratio
 xmir   pbias ibias vss vss sg13_lv_nmos w=4u   l=2u   $ 1:1 into the PMOS diode
 xpdio  pbias pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ 20 uA at about 0.5 V source-gate
-xib1   ib1   pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ int1 bias, 1:1
+xib1   ib1   gmp   vdd vdd sg13_lv_pmos w=16u  l=2u   ng=4   $ int1 bias, 1:1 from the constant-gm cell
 xib2   ib2   pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ int2 bias, 1:1
+
+* ota1's pair runs in weak inversion, where a fixed current leaves its gm
+* falling with temperature. The cell below sets gm = ln(4)/R on xgn1, which
+* runs at the current density of the int1 pair, so that pair follows the
+* rppd resistor instead of the corner.
+xgn1   gmn   gmn   vss vss sg13_lv_nmos w=73u  l=2u   ng=8   $ int1 pair density, long to hold the current against vdd
+xgn2   gmp   gmn   gms vss sg13_lv_nmos w=292u l=2u   ng=32  $ 4x xgn1
+xgr    gms   vss   vss rppd w=1u l=8.9u                       $ 2.3 k, 25 uA at typ, 1.25x the int1 currents
+xgp1   gmn   gmp   vdd vdd sg13_lv_pmos w=16u  l=2u   ng=4
+xgp2   gmp   gmp   vdd vdd sg13_lv_pmos w=16u  l=2u   ng=4
+
+* Start-up. Until xgn1 carries more than 5 uA, gmk stays high and xgkd pulls
+* gmp down. Without it the cell sits at zero current, and a trickle alone
+* left ib1 settling for 300 ns at slow through the gate of xgn1 and xgn2.
+xgks   gmk   pbias vdd vdd sg13_lv_pmos w=4u   l=2u           $ 5 uA, a quarter of xpdio
+xgkn   gmk   gmn   vss vss sg13_lv_nmos w=73u  l=2u   ng=8   $ copy of xgn1
+xgkd   gmp   gmk   vss vss sg13_lv_nmos w=1u   l=1u
+xw12   gmn   vss cparasitic c=3f
+xw13   gmp   vss cparasitic c=5f
+xw14   gms   vss cparasitic c=2f
+xw15   gmk   vss cparasitic c=2f
 
 * --------------------------------------------------------------------------
 * Replica amplifier

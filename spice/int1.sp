@@ -13,22 +13,24 @@ xrdacp  dn   sp   vss  rppd  w=1u  l=38.5u
 xrinn   inn  sn   vss  rppd  w=1u  l=38.5u
 xrdacn  dp   sn   vss  rppd  w=1u  l=38.5u
 
-* C1 = 6 pF as four 1.5 pF units per side
-xc1p1   sp   outn  cap_cmim  w=31.55u  l=31.55u
-xc1p2   sp   outn  cap_cmim  w=31.55u  l=31.55u
-xc1p3   sp   outn  cap_cmim  w=31.55u  l=31.55u
-xc1p4   sp   outn  cap_cmim  w=31.55u  l=31.55u
-xc1n1   sn   outp  cap_cmim  w=31.55u  l=31.55u
-xc1n2   sn   outp  cap_cmim  w=31.55u  l=31.55u
-xc1n3   sn   outp  cap_cmim  w=31.55u  l=31.55u
-xc1n4   sn   outp  cap_cmim  w=31.55u  l=31.55u
+* C1 = 8.4 pF as four 2.1 pF units per side. C1 is 1.4x larger and R2 in
+* int2 1.4x smaller than the loop needs alone, so the int1 state shrinks at
+* the same coefficients and stays inside ota1's linear range at fast.
+xc1p1   sp   outn  cap_cmim  w=37.35u  l=37.35u
+xc1p2   sp   outn  cap_cmim  w=37.35u  l=37.35u
+xc1p3   sp   outn  cap_cmim  w=37.35u  l=37.35u
+xc1p4   sp   outn  cap_cmim  w=37.35u  l=37.35u
+xc1n1   sn   outp  cap_cmim  w=37.35u  l=37.35u
+xc1n2   sn   outp  cap_cmim  w=37.35u  l=37.35u
+xc1n3   sn   outp  cap_cmim  w=37.35u  l=37.35u
+xc1n4   sn   outp  cap_cmim  w=37.35u  l=37.35u
 
 * --------------------------------------------------------------------------
 * ota1 bias
 * --------------------------------------------------------------------------
 xrb     ib   nbr  vss  rppd          w=1u   l=53.9u                      $ ib x R lifts the cascode gates above nbr
-xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=8u   l=1u    ng=2            $ 20 uA reference, low Vov leaves room under the cascodes
-xmt     tail nbr  vss  vss  sg13_lv_nmos  w=80u  l=1u    ng=20           $ 10x reference, 200 uA tail
+xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=8u   l=1u    ng=2            $ 25 uA reference at typ from the constant-gm cell, low Vov leaves room under the cascodes
+xmt     tail nbr  vss  vss  sg13_lv_nmos  w=80u  l=1u    ng=20           $ 10x reference, 250 uA tail at typ
 
 * --------------------------------------------------------------------------
 * ota1 first stage
@@ -37,7 +39,7 @@ xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=128u l=0.7u  ng=32           $ twice
 xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=128u l=0.7u  ng=32           $ as xm1p
 xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=120u l=1.5u  ng=30           $ W/L of 80 keeps x1 near 0.71 V, 2.25x the area of 80u/1u for flicker
 xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=120u l=1.5u  ng=30           $ as xm3p
-xm4p    x1p  cmg  s4p  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ CMFB trim, 30 uA of the 100 uA load current
+xm4p    x1p  cmg  s4p  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ CMFB trim, about 38 uA of the 125 uA load current at typ
 xm4n    x1n  cmg  s4n  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ as xm4p
 xr4p    vdd  s4p  vss  rppd          w=1u   l=11.6u                      $ 3 k degeneration cuts the trim's flicker 3.5x in power, 0.3 V left at fast
 xr4n    vdd  s4n  vss  rppd          w=1u   l=11.6u                      $ as xr4p
@@ -46,8 +48,8 @@ xr4n    vdd  s4n  vss  rppd          w=1u   l=11.6u                      $ as xr
 * holds its own common mode at 1/gm of the loads. Without it the output
 * common mode fed back through C1 and the tail conductance is integrated on
 * Cc, a positive loop that leaves a right-half-plane pole when cmo/cmg is open.
-xrlp    x1p  lg   vss  rppd      w=0.5u  l=77.5u                         $ 40 k, halves the lg settling at start-up for about 1 dB of gain
-xrln    x1n  lg   vss  rppd      w=0.5u  l=77.5u                         $ as xrlp
+xrlp    x1p  lg   vss  rppd      w=0.5u  l=155u                          $ 80 k, 0.7 dB of gain at ss, 1.08 V, 100 C, the reset switches keep lg quick
+xrln    x1n  lg   vss  rppd      w=0.5u  l=155u                          $ as xrlp
 xclp    x1p  lg        cap_cmim  w=9u   l=9u                             $ 0.12 pF, enough above the 40 k x gate pole, less slow tail in the CM loop
 xcln    x1n  lg        cap_cmim  w=9u   l=9u                             $ as xclp
 
@@ -64,27 +66,27 @@ xlrn    lrn  lg   vss  rppd          w=1u   l=11.6u                      $ as xl
 * --------------------------------------------------------------------------
 * ota1 second stage and Miller compensation
 * --------------------------------------------------------------------------
-xm5p    outp x1p  vdd  vdd  sg13_lv_pmos  w=160u l=0.5u  ng=40           $ 250 uA, wide so that x1p sits high and xm1p stays saturated
+xm5p    outp x1p  vdd  vdd  sg13_lv_pmos  w=160u l=0.5u  ng=40           $ 310 uA at typ, wide so that x1p sits high and xm1p stays saturated
 xm5n    outn x1n  vdd  vdd  sg13_lv_pmos  w=160u l=0.5u  ng=40           $ as xm5p
-xm6p    s6p  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ 12.5x reference, 250 uA sink
-xm6cp   outp ib   s6p  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ cascode, needed for 55 dB with the 42 k load
+xm6p    s6p  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ 12.5x reference, 310 uA sink at typ
+xm6cp   outp ib   s6p  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ cascode, needed for 55 dB with the 30 k load
 xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ as xm6p
 xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ as xm6cp
 
-xrzp    x1p  zp   vss  rppd      w=1u  l=3u                              $ nulling resistor, puts the zero near 2x UGF
-xccp    zp   outp      cap_cmim  w=31u  l=31u                            $ 1.44 pF Miller capacitor, holds the wider pair near 230 MHz
-xrzn    x1n  zn   vss  rppd      w=1u  l=3u                              $ as xrzp
-xccn    zn   outn      cap_cmim  w=31u  l=31u                            $ as xccp
+xrzp    x1p  zp   vss  rppd      w=1u  l=2.6u                            $ nulling resistor, 0.7 k; longer raises the UGF and costs phase at ff, 1.32 V, 0 C
+xccp    zp   outp      cap_cmim  w=34.7u  l=34.7u                           $ 1.8 pF Miller capacitor, 1.25x with the bias current, so the second pole moves out
+xrzn    x1n  zn   vss  rppd      w=1u  l=2.6u                            $ as xrzp
+xccn    zn   outn      cap_cmim  w=34.7u  l=34.7u                           $ as xccp
 
 * --------------------------------------------------------------------------
 * Common-mode feedback
 * --------------------------------------------------------------------------
-xrsp    outp cms  vss  rppd      w=0.5u  l=311u                          $ 160 k sense, light next to the 42 k load
+xrsp    outp cms  vss  rppd      w=0.5u  l=311u                          $ 160 k sense, light next to the 30 k load
 xrsn    outn cms  vss  rppd      w=0.5u  l=311u                          $ as xrsp
 xcsp    outp cms       cap_cmim  w=8u  l=8u                              $ feedforward zero in the CM loop
 xcsn    outn cms       cap_cmim  w=8u  l=8u                              $ as xcsp
 
-xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=16u  l=1u    ng=4            $ 2x reference, 40 uA CMFB tail
+xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=16u  l=1u    ng=4            $ 2x reference, 50 uA CMFB tail at typ
 xm7     ycm  vcm  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the vcm side
 xm8     cmo  cms  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the sense side
 xm11    ycm  ycm  s11  vdd  sg13_lv_pmos  w=8u   l=0.5u  ng=2            $ matches xm10

@@ -7,13 +7,13 @@
 * --------------------------------------------------------------------------
 * Input and DAC resistors, integrating capacitors
 * --------------------------------------------------------------------------
-* R2 = 2 x 21 k and R_dac2 = 2 x 40 k, the 40 k unit shared with the bias replica
-xr2p1   inp  r2p  vss  rppd  w=1u  l=81u
-xr2p2   r2p  sp   vss  rppd  w=1u  l=81u
+* R2 = 2 x 15 k (1.4x below the loop's 42 k, beside C1 1.4x larger) and R_dac2 = 2 x 40 k, the 40 k unit shared with the bias replica
+xr2p1   inp  r2p  vss  rppd  w=1u  l=57.8u
+xr2p2   r2p  sp   vss  rppd  w=1u  l=57.8u
 xrdacp1 dn   rdp  vss  rppd  w=1u  l=154.5u
 xrdacp2 rdp  sp   vss  rppd  w=1u  l=154.5u
-xr2n1   inn  r2n  vss  rppd  w=1u  l=81u
-xr2n2   r2n  sn   vss  rppd  w=1u  l=81u
+xr2n1   inn  r2n  vss  rppd  w=1u  l=57.8u
+xr2n2   r2n  sn   vss  rppd  w=1u  l=57.8u
 xrdacn1 dp   rdn  vss  rppd  w=1u  l=154.5u
 xrdacn2 rdn  sn   vss  rppd  w=1u  l=154.5u
 
