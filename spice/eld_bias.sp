@@ -9,7 +9,8 @@
 xin    ibias ibias vss vss sg13_lv_nmos w=4u   l=2u   $ 20 uA diode, long for mirror ratio
 xmir   pbias ibias vss vss sg13_lv_nmos w=4u   l=2u   $ 1:1 into the PMOS diode
 xpdio  pbias pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ 20 uA at about 0.5 V source-gate
-xib1   ib1   gmp   vdd vdd sg13_lv_pmos w=16u  l=2u   ng=4   $ int1 bias, 1:1 from the constant-gm cell
+xib1   ib1   gmp   vdd vdd sg13_lv_pmos w=8u   l=2u   ng=2   $ int1 bias, half of the constant-gm cell
+xib1f  ib1   pbias vdd vdd sg13_lv_pmos w=10u  l=2u   ng=2   $ int1 bias, fixed part, 12.5 uA
 xib2   ib2   pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ int2 bias, 1:1
 
 * ota1's pair runs in weak inversion, where a fixed current leaves its gm
@@ -18,7 +19,7 @@ xib2   ib2   pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ int2 bias, 1:1
 * rppd resistor instead of the corner.
 xgn1   gmn   gmn   vss vss sg13_lv_nmos w=73u  l=2u   ng=8   $ int1 pair density, long to hold the current against vdd
 xgn2   gmp   gmn   gms vss sg13_lv_nmos w=292u l=2u   ng=32  $ 4x xgn1
-xgr    gms   vss   vss rppd w=1u l=8.9u                       $ 2.3 k, 25 uA at typ, 1.25x the int1 currents
+xgr    gms   vss   vss rppd w=1u l=8.5u                       $ 2.3 k, 25 uA at typ, 1.25x the int1 currents
 xgp1   gmn   gmp   vdd vdd sg13_lv_pmos w=16u  l=2u   ng=4
 xgp2   gmp   gmp   vdd vdd sg13_lv_pmos w=16u  l=2u   ng=4
 
