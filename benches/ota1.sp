@@ -6,7 +6,7 @@ Meitrak ota1 loop gain, first integrator loaded by the second
 * --------------------------------------------------------------------------
 * Supplies, references and bias
 * --------------------------------------------------------------------------
-vsup1   vdd1x  0      {vdd}
+vsup1   vdd1x  0      dc {vdd} ac 0
 rsup1   vdd1x  vdd1   0.5
 vsup2   vdd2x  0      {vdd}
 rsup2   vdd2x  vdd2   0.5
@@ -129,9 +129,21 @@ else
   echo loop phase reaches $&phase_max deg, pm_deg withheld
 end
 
-* linear swing, the servo steps the differential output
 alter iprbp acmag=0
 alter iprbn acmag=0
+
+* supply rejection of int1 at 100 kHz, loop closed, servos on
+* psrr_db is the differential int1 output over the ripple on int1's vdd, in
+* dB, so more negative is better.
+alter vsup1 acmag=1
+ac dec 20 10k 1meg
+let psrr_v   = (v(out1p)-v(out1n))/v(vdd1x)
+let psrr_mag = vdb(psrr_v)
+meas ac psrr_db find psrr_mag at=100k
+print psrr_db
+alter vsup1 acmag=0
+
+* linear swing, the servo steps the differential output
 dc vtarget -1.0 1.0 0.01
 * the servo clips at the ends, where both slopes vanish and the ratio goes to zero
 let slope_out = abs(deriv(v(out1p)-v(out1n)))

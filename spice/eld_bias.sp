@@ -15,11 +15,12 @@ xib2   ib2   pbias vdd vdd sg13_lv_pmos w=16u  l=2u   $ int2 bias, 1:1
 
 * ota1's pair runs in weak inversion, where a fixed current leaves its gm
 * falling with temperature. The cell below sets gm = ln(4)/R on xgn1, which
-* runs at the current density of the int1 pair, so that pair follows the
-* rppd resistor instead of the corner.
+* runs at the current density of the int1 pair, and half of its current goes
+* to ib1 beside a fixed part from ibias. The cell alone lifted the int1
+* current at fast so far that the ota1 common-mode loop lost its margin.
 xgn1   gmn   gmn   vss vss sg13_lv_nmos w=73u  l=2u   ng=8   $ int1 pair density, long to hold the current against vdd
 xgn2   gmp   gmn   gms vss sg13_lv_nmos w=292u l=2u   ng=32  $ 4x xgn1
-xgr    gms   vss   vss rppd w=1u l=8.5u                       $ 2.3 k, 25 uA at typ, 1.25x the int1 currents
+xgr    gms   vss   vss rppd w=1u l=8.5u                       $ 2.2 k, about 26 uA in the cell at typ
 xgp1   gmn   gmp   vdd vdd sg13_lv_pmos w=16u  l=2u   ng=4
 xgp2   gmp   gmp   vdd vdd sg13_lv_pmos w=16u  l=2u   ng=4
 

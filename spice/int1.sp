@@ -29,7 +29,7 @@ xc1n4   sn   outp  cap_cmim  w=37.35u  l=37.35u
 * ota1 bias
 * --------------------------------------------------------------------------
 xrb     ib   nbr  vss  rppd          w=1u   l=53.9u                      $ ib x R lifts the cascode gates above nbr
-xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=8u   l=1u    ng=2            $ 25 uA reference at typ from the constant-gm cell, low Vov leaves room under the cascodes
+xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=8u   l=1u    ng=2            $ about 25 uA at typ from eld_bias, low Vov leaves room under the cascodes
 xmt     tail nbr  vss  vss  sg13_lv_nmos  w=80u  l=1u    ng=20           $ 10x reference, 250 uA tail at typ
 
 * --------------------------------------------------------------------------
@@ -48,7 +48,7 @@ xr4n    vdd  s4n  vss  rppd          w=1u   l=11.6u                      $ as xr
 * holds its own common mode at 1/gm of the loads. Without it the output
 * common mode fed back through C1 and the tail conductance is integrated on
 * Cc, a positive loop that leaves a right-half-plane pole when cmo/cmg is open.
-xrlp    x1p  lg   vss  rppd      w=0.5u  l=77.5u                         $ 80 k, 0.7 dB of gain at ss, 1.08 V, 100 C, the reset switches keep lg quick
+xrlp    x1p  lg   vss  rppd      w=0.5u  l=77.5u                         $ 40 k, 60 k and 80 k lost the common-mode margin at typ and fast
 xrln    x1n  lg   vss  rppd      w=0.5u  l=77.5u                         $ as xrlp
 xclp    x1p  lg        cap_cmim  w=9u   l=9u                             $ 0.12 pF, enough above the 40 k x gate pole, less slow tail in the CM loop
 xcln    x1n  lg        cap_cmim  w=9u   l=9u                             $ as xclp
@@ -73,10 +73,10 @@ xm6cp   outp ib   s6p  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ casco
 xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ as xm6p
 xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ as xm6cp
 
-xrzp    x1p  zp   vss  rppd      w=1u  l=2.5u                            $ nulling resistor, 0.7 k; longer raises the UGF and costs phase at ff, 1.32 V, 0 C
-xccp    zp   outp      cap_cmim  w=34.7u  l=34.7u                           $ 1.8 pF Miller capacitor, 1.25x with the bias current, so the second pole moves out
+xrzp    x1p  zp   vss  rppd      w=1u  l=2.5u                            $ nulling resistor, longer raises the UGF and costs phase at ff, 1.32 V, 0 C
+xccp    zp   outp      cap_cmim  w=34.7u  l=34.7u                        $ 1.8 pF Miller capacitor, raised with the 25 uA reference
 xrzn    x1n  zn   vss  rppd      w=1u  l=2.5u                            $ as xrzp
-xccn    zn   outn      cap_cmim  w=34.7u  l=34.7u                           $ as xccp
+xccn    zn   outn      cap_cmim  w=34.7u  l=34.7u                        $ as xccp
 
 * --------------------------------------------------------------------------
 * Common-mode feedback

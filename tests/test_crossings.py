@@ -77,3 +77,31 @@ def test_project_crossing_corners():
     corners = crossings.read_corners(SCRIPT.parent.parent / crossings.CONFIG)
     assert list(corners) == ["ss_hot", "ff_cold", "ff_hot_low", "ff_wcs", "ss_bcs"]
     assert corners["ff_hot_low"] == "ff MOS, 1.08 V, 100 C"
+
+
+MISMATCH = """\
+ota1 ss_hot: power_mw=0.76568, gain_db=55.594, ugf_mhz=136.04, pm_deg=70.064
+ota1 ss_hot mismatch: power_mw=0.73016..0.78614(sigma 0.0183), gain_db=55.566..55.695(sigma 0.0437), ugf_mhz=129.9..139.71(sigma 3.42), pm_deg=69.954..70.49(sigma 0.157)
+row ota1_gain_mismatch, met on the schematic: 55.5661 dB (at least 55) at ss_hot sample 10; 10 values from 55.566 to 55.695
+"""
+
+
+def test_mismatch_worst_is_the_lowest():
+    worst = crossings.parse_mismatch(MISMATCH, "ota1", "ss_hot", ["gain_db", "ugf_mhz", "pm_deg"])
+    assert worst == {"gain_db": 55.566, "ugf_mhz": 129.9, "pm_deg": 69.954}
+    swapped = MISMATCH.replace("ugf_mhz=129.9..139.71", "ugf_mhz=139.71..129.9")
+    assert crossings.parse_mismatch(swapped, "ota1", "ss_hot", ["ugf_mhz"]) == {"ugf_mhz": 129.9}
+
+
+def test_mismatch_line_missing_or_garbled_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_mismatch(MISMATCH, "ota1", "ff_cold", ["gain_db"])
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_mismatch(MISMATCH.replace("pm_deg=69.954..70.49", "pm_deg=nan"),
+                                 "ota1", "ss_hot", ["pm_deg"])
+
+
+def test_sample_count_from_the_mismatch_row():
+    assert crossings.sample_count(MISMATCH, "ota1_gain_mismatch") == 10
+    with pytest.raises(crossings.CrossingError):
+        crossings.sample_count(MISMATCH, "ota1_pm_mismatch")
