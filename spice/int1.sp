@@ -102,9 +102,9 @@ xrip    rst   rst_n vdd  vdd  sg13_lv_pmos  w=2u   l=0.13u
 
 * The PMOS wells sit on the summing nodes, which removes the body effect at
 * 0.6 V and puts the output junction across C1 instead of on ground.
-xswpp   outn rst_n sp   sp   sg13_lv_pmos  w=144u  l=0.13u ng=24          $ 124 ohm at ss, 1.08 V, 0 C with xswpn, 7.7 mV with the 31 uA of reset
+xswpp   outn rst_n sp   sp   sg13_lv_pmos  w=168u  l=0.13u ng=28          $ 168u for the hold at slow with the 25 uA ota1 reference, 144u read 10.5 mV
 xswpn   outn rst   sp   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ adds little at ss, lowers R_on at typ and fast
-xswnp   outp rst_n sn   sn   sg13_lv_pmos  w=144u  l=0.13u ng=24          $ as xswpp
+xswnp   outp rst_n sn   sn   sg13_lv_pmos  w=168u  l=0.13u ng=28          $ as xswpp
 xswnn   outp rst   sn   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ as xswpn
 
 .ends int1
