@@ -16,7 +16,7 @@ BENCHES = ["ota1", "ota2", "cmfb", "noise", "replica", "startup",
 
 # figures shown in the table, each bench's own names
 KEYS = {
-    "ota1":       ["gain_db", "ugf_mhz", "pm_deg", "power_mw"],
+    "ota1":       ["gain_db", "ugf_mhz", "pm_deg", "psrr_db", "power_mw"],
     "ota2":       ["gain_db", "ugf_mhz", "pm_deg", "power_mw"],
     "cmfb":       ["pm1_deg", "pm2_deg"],
     "noise":      ["vn_uvrms", "rppd_noise_ratio"],
