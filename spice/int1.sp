@@ -29,7 +29,7 @@ xc1n4   sn   outp  cap_cmim  w=37.35u  l=37.35u
 * ota1 bias
 * --------------------------------------------------------------------------
 xrb     ib   nbr  vss  rppd          w=1u   l=53.9u                      $ ib x R lifts the cascode gates above nbr
-xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=8u   l=1u    ng=2            $ about 25 uA at typ from eld_bias, low Vov leaves room under the cascodes
+xmb     nbr  nbr  vss  vss  sg13_lv_nmos  w=8u   l=1u    ng=2            $ about 26 uA at typ from eld_bias, low Vov leaves room under the cascodes
 xmt     tail nbr  vss  vss  sg13_lv_nmos  w=80u  l=1u    ng=20           $ 10x reference, 250 uA tail at typ
 
 * --------------------------------------------------------------------------
@@ -74,7 +74,7 @@ xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ as xm
 xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ as xm6cp
 
 xrzp    x1p  zp   vss  rppd      w=1u  l=2.5u                            $ nulling resistor, longer raises the UGF and costs phase at ff, 1.32 V, 0 C
-xccp    zp   outp      cap_cmim  w=34.7u  l=34.7u                        $ 1.8 pF Miller capacitor, raised with the 25 uA reference
+xccp    zp   outp      cap_cmim  w=34.7u  l=34.7u                        $ 1.8 pF Miller capacitor, raised with the 26 uA reference
 xrzn    x1n  zn   vss  rppd      w=1u  l=2.5u                            $ as xrzp
 xccn    zn   outn      cap_cmim  w=34.7u  l=34.7u                        $ as xccp
 
@@ -102,7 +102,7 @@ xrip    rst   rst_n vdd  vdd  sg13_lv_pmos  w=2u   l=0.13u
 
 * The PMOS wells sit on the summing nodes, which removes the body effect at
 * 0.6 V and puts the output junction across C1 instead of on ground.
-xswpp   outn rst_n sp   sp   sg13_lv_pmos  w=168u  l=0.13u ng=28          $ 168u for the hold at slow with the 25 uA ota1 reference, 144u read 10.5 mV
+xswpp   outn rst_n sp   sp   sg13_lv_pmos  w=168u  l=0.13u ng=28          $ 168u for the hold at slow with the 26 uA ota1 reference, 144u read 10.5 mV
 xswpn   outn rst   sp   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ adds little at ss, lowers R_on at typ and fast
 xswnp   outp rst_n sn   sn   sg13_lv_pmos  w=168u  l=0.13u ng=28          $ as xswpp
 xswnn   outp rst   sn   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ as xswpn

@@ -20,7 +20,7 @@ The int1 reference (ib1) is now the sum of two currents. A constant-gm cell
 xgp2) sets gm = ln(4)/R on xgn1, which runs in weak inversion at the
 current density of the int1 pair, so its current rises with temperature.
 Half of the cell's current reaches ib1 through xib1. The other part,
-12.5 uA, comes from ibias through xib1f. ib1 is about 25 uA at typ.
+12.5 uA, comes from ibias through xib1f. ib1 is about 26 uA at typ.
 
 The cell has a state at zero current. xgks, xgkn and xgkd form its start-up
 path. While xgn1 carries less than 5 uA, gmk stays high and xgkd pulls gmp

@@ -14,7 +14,7 @@ against 60 deg (commit 0b6f106, extracted int1).
 --------
 
 ib1 now comes half from a constant-gm cell in eld_bias and half from ibias,
-as the failure note on the constant-gm bias describes. It is about 25 uA at
+as the failure note on the constant-gm bias describes. It is about 26 uA at
 typ. int1 follows with a 1.8 pF Miller capacitor (was 1.44 pF) and a
 2.5 um nulling resistor (was 3 um). C1 is 8.4 pF and R2 2 x 15 k for the
 int1 swing (failure note on the int1 swing at fast).

@@ -49,10 +49,18 @@ it reports one draw of that excursion, between about 66 and 80 % here.
 4 Fix
 -----
 
-The 128u pair and 1.44 pF Miller capacitors were kept, because the 64u pair
+The 128u pair and its Miller capacitors were kept, because the 64u pair
 gave 47.2 degrees of int1 common-mode phase margin at fast and 31.95 uVrms
-of noise, against about 58 degrees and 26.9 uVrms. The row is met in the
-run of the final tree only as long as the rare excursion stays under 80 %.
-A lasting fix needs more linear output range of ota1 at fast, or a smaller
-int1 swing at the same coefficient (a larger C1 with smaller resistors),
-and is not made yet.
+of noise, against about 58 degrees and 26.9 uVrms. Instead the int1 state is
+scaled down at the same loop coefficients. C1 is 1.4 times larger (8.4 pF,
+still four units a side, each 37.35 um square) and R2 in int2 is 1.4 times
+smaller (2 x 15 k), so k2/k1 = R_dac1 C1 R2 / (R_dac2 Ts) is unchanged and
+every int1 excursion is 1.4 times smaller. The integrator's noise is set by
+R_in, R_dac1 and ota1, which do not change. The heavier R2 load lowers the
+ota1 gain, and the larger C1 moves the int1 loop, so both are part of the
+ota1 rows in the failure note on the int1 crossing margins.
+
+5 Results
+---------
+
+RESULTS_TABLE
