@@ -82,5 +82,7 @@ now 168u wide instead of 144u, which brought the hold to 8.85 mV at slow and
 9.59 mV at ss, 1.08 V, 0 C, bcs (commit 00ed4d0, `signoff sim` startup
 bench). Its larger junctions cost little: the ota1 bench at commit 00ed4d0
 read 155.6 MHz at ss, 1.08 V, 100 C and 62.38 deg at ff, 1.32 V, 0 C,
-nominal, against 156.2 MHz and 62.40 deg above. The mismatch samples were
-not rerun after this change.
+nominal, against 156.2 MHz and 62.40 deg above. Over ten samples at that
+commit the worst figures were 55.58 dB and 153.9 MHz at ss, 1.08 V, 100 C
+and 61.04 deg at ff, 1.32 V, 0 C. The startup bench read 1.11 and -1.24 mV
+of hold and 162.3 and 149.3 ns of settling at typ and fast.

@@ -63,4 +63,27 @@ ota1 rows in the failure note on the int1 crossing margins.
 5 Results
 ---------
 
-RESULTS_TABLE
+The table below gives the stability bench at fast on the extracted int1
+with C1 and R2 scaled and the ota1 bias of the failure note on the
+constant-gm bias (commit 50d4b27, which differs from the final tree only in
+the width of the int1 reset switches). STABILITY_INPUT_FS sets the DC input
+of the bench, and `make dc-runs` runs the two inputs outside the sign-off.
+The linear swing read by the bench is +-0.611 V differential in every run.
+
+=========  ==========  ======================================================
+Input      int1 share  Command
+=========  ==========  ======================================================
++0.25 FS   48.15 %     `signoff sim signoff/meitrak.toml stability --corner
+                       fast --samples 0 --out build/runs/stab_fast`
+-0.25 FS   48.59 %     the same with STABILITY_INPUT_FS=-0.25
+                       (--out build/runs/stab_fast_minus025)
++0.3 FS    PLUS030     the same with STABILITY_INPUT_FS=0.3 at commit 00ed4d0
+                       (--out build/runs/stab_fast_plus030)
+=========  ==========  ======================================================
+
+Both sign-off inputs stay within the 60 % of the architecture's swing
+budget. The share came down from 54.5 % and within a point of 80 %, less than
+the factor of 1.4 alone would give, because the excursion still depends on
+the bit pattern. The other rows of the +0.25 FS run held: dc_tracking
+0.00109 FS, int2_swing 29.14 %, loop_delay 0.5022 Ts and model_agreement
+0.000969 FS. Each run took 56 to 58 CPU minutes (cpu_s 3362 and 3487).
