@@ -81,8 +81,9 @@ Input      int1 share  Command
                        (--out build/runs/stab_fast_plus030)
 =========  ==========  ======================================================
 
-All three inputs stay within the 60 % of the architecture's swing budget. The share came down from 54.5 % and within a point of 80 %, less than
-the factor of 1.4 alone would give, because the excursion still depends on
+All three inputs stay within the 60 % of the architecture's swing budget.
+The share came down from 54.5 % and within a point of 80 %, less than the
+factor of 1.4 alone would give, because the excursion still depends on
 the bit pattern. The other rows of the +0.25 FS run held: dc_tracking
 0.00109 FS, int2_swing 29.14 %, loop_delay 0.5022 Ts and model_agreement
 0.000969 FS. Each run took 52 to 58 CPU minutes (cpu_s 3362, 3487 and 3096).
