@@ -8,8 +8,8 @@ KITSPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
 PYTHON  ?= python3
 YOSYS   ?= yosys
 
-.PHONY: all logic layout test loop blocks crossings comp-mismatch clean model-run model-sweeps \
-        speed-sample
+.PHONY: all logic layout test loop blocks crossings comp-mismatch dc-runs clean model-run \
+        model-sweeps speed-sample
 
 all: logic layout
 
@@ -90,6 +90,15 @@ speed-sample: logic layout
 # crossing corner; writes doc/comp_mismatch.rst.
 comp-mismatch:
 	$(PYTHON) scripts/comp_mismatch.py --jobs 2
+
+# The stability bench at fast with the DC input at -0.25 and +0.3 FS, outside
+# the sign-off, both at once; about 50 CPU minutes each.
+dc-runs: logic layout
+	STABILITY_INPUT_FS=-0.25 signoff sim signoff/meitrak.toml stability --corner fast \
+	  --samples 0 --out build/runs/stab_fast_minus025 & minus=$$!; \
+	STABILITY_INPUT_FS=0.3 signoff sim signoff/meitrak.toml stability --corner fast \
+	  --samples 0 --out build/runs/stab_fast_plus030 & plus=$$!; \
+	wait $$minus; first=$$?; wait $$plus && exit $$first
 
 clean:
 	rm -f build/eld_ctrl.json build/eld_ctrl.sp build/eld_ctrl.yosys.log build/int1.gds build/int1_pex.spice

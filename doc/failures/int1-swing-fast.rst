@@ -49,10 +49,41 @@ it reports one draw of that excursion, between about 66 and 80 % here.
 4 Fix
 -----
 
-The 128u pair and 1.44 pF Miller capacitors were kept, because the 64u pair
+The 128u pair and its Miller capacitors were kept, because the 64u pair
 gave 47.2 degrees of int1 common-mode phase margin at fast and 31.95 uVrms
-of noise, against about 58 degrees and 26.9 uVrms. The row is met in the
-run of the final tree only as long as the rare excursion stays under 80 %.
-A lasting fix needs more linear output range of ota1 at fast, or a smaller
-int1 swing at the same coefficient (a larger C1 with smaller resistors),
-and is not made yet.
+of noise, against about 58 degrees and 26.9 uVrms. Instead the int1 state is
+scaled down at the same loop coefficients. C1 is 1.4 times larger (8.4 pF,
+still four units a side, each 37.35 um square) and R2 in int2 is 1.4 times
+smaller (2 x 15 k), so k2/k1 = R_dac1 C1 R2 / (R_dac2 Ts) is unchanged and
+every int1 excursion is 1.4 times smaller. The integrator's noise is set by
+R_in, R_dac1 and ota1, which do not change. The heavier R2 load lowers the
+ota1 gain, and the larger C1 moves the int1 loop, so both are part of the
+ota1 rows in the failure note on the int1 crossing margins.
+
+5 Results
+---------
+
+The table below gives the stability bench at fast on the extracted int1
+with C1 and R2 scaled and the ota1 bias of the failure note on the
+constant-gm bias (commit 50d4b27, which differs from the final tree only in
+the width of the int1 reset switches). STABILITY_INPUT_FS sets the DC input
+of the bench, and `make dc-runs` runs the two inputs outside the sign-off.
+The linear swing read by the bench is +-0.611 V differential in every run.
+
+=========  ==========  ======================================================
+Input      int1 share  Command
+=========  ==========  ======================================================
++0.25 FS   48.15 %     `signoff sim signoff/meitrak.toml stability --corner
+                       fast --samples 0 --out build/runs/stab_fast`
+-0.25 FS   48.59 %     the same with STABILITY_INPUT_FS=-0.25
+                       (--out build/runs/stab_fast_minus025)
++0.3 FS    49.23 %     the same with STABILITY_INPUT_FS=0.3 at commit 00ed4d0
+                       (--out build/runs/stab_fast_plus030)
+=========  ==========  ======================================================
+
+All three inputs stay within the 60 % of the architecture's swing budget.
+The share came down from 54.5 % and within a point of 80 %, less than the
+factor of 1.4 alone would give, because the excursion still depends on
+the bit pattern. The other rows of the +0.25 FS run held: dc_tracking
+0.00109 FS, int2_swing 29.14 %, loop_delay 0.5022 Ts and model_agreement
+0.000969 FS. Each run took 52 to 58 CPU minutes (cpu_s 3362, 3487 and 3096).
