@@ -158,15 +158,22 @@ def probe_delays(corner):
 def swing_sweep(corner, cell, span=0.02, points=801):
     """DC sweep of an integrator's OTA input; returns differential output and gain."""
     name = f"swing_{cell}"
+    # The cell takes its bias from eld_bias, as in the loop, and the other
+    # integrator's bias output drives a diode.
+    other = "ib2" if cell == "int1" else "ib1"
     lines = [
         f"vsup vdd 0 {corner.vdd}",
         f"vcms vcm 0 {corner.vcm}",
-        f"ibias vdd ib {20e-6}",
-        "rbias vdd ib 1meg",
+        f"vrefps vrefp 0 {corner.vrefp}",
+        f"ibias vdd ibias {corner.ibias}",
+        "rbias vdd ibias 1meg",
+        "xbias ibias vrefp vcm ib1 ib2 pb nb vdd 0 eld_bias",
+        f"xload {other} {other} 0 0 sg13_lv_nmos w=2u l=1u",
         "vdiff vd 0 0",
         "egp gp vcm vd 0 0.5",
         "egn gn vcm vd 0 -0.5",
-        f"x1 vcm vcm vcm vcm sp sn gp gn outp outn cm cm ib vcm vdd vdd 0 {cell}",
+        f"x1 vcm vcm vcm vcm sp sn gp gn outp outn cm cm {'ib1' if cell == 'int1' else 'ib2'} vcm"
+        f" vdd vdd 0 {cell}",
     ]
     control = [f"dc vdiff {-span} {span} {2 * span / (points - 1):.6g}",
                "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
