@@ -67,8 +67,15 @@ def corner_values(corner):
             "vrefn": corner.vrefn, "ibias": corner.ibias}
 
 
+# ngspice writes its notes to stderr unbuffered and its prints to stdout
+# buffered, so a note can land inside a printed line of the shared log
+# ("gain_dNote: Starting dynamic gmin stepping" on one line, "b = 61.9" on
+# the next). The notes are taken out before the value is read.
+NOTE = re.compile(r"(?:Note|Warning|OSDI\(debug\))[^\n]*\n")
+
+
 def printed(log, name):
-    found = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    found = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", NOTE.sub("", log), re.M)
     if not found:
         raise BenchError(f"the deck printed no {name}")
     return float(found.group(1))

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from meitrak import params
-from meitrak.bench import ROOT, TS
+from meitrak.bench import ROOT, TS, BenchError
 
 VDD = 1.2
 
@@ -196,3 +196,18 @@ def test_printed_value_and_missing():
         params.printed(log, "pm_deg")
     with pytest.raises(params.BenchError):
         params.printed("gain_db = nan\n", "gain_db")
+
+
+def test_printed_value_split_by_an_ngspice_note_is_read():
+    log = ("No. of Data Rows : 141\n"
+           "gain_dNote: Starting dynamic gmin stepping\n"
+           "Note: Dynamic gmin stepping completed\n"
+           "b             =  6.186390e+01\n"
+           "loop_ugf            =  1.212659e+08\n")
+    assert params.printed(log, "gain_db") == pytest.approx(61.8639)
+    assert params.printed(log, "loop_ugf") == pytest.approx(1.212659e8)
+
+
+def test_printed_value_missing_fails():
+    with pytest.raises(BenchError):
+        params.printed("gain_db = \nloop_ugf = 1e8\n", "gain_db")
