@@ -48,6 +48,11 @@ at every model step (0.125 ns) instead of every 1.95 ns, which alone
 moved the peaks by about 1 %.
 
 The stability bench prints the difference of each peak as
-model_int1_peak_delta_pts and model_int2_peak_delta_pts, and the project
-rows model_int1_peak and model_int2_peak hold both within 3 points at
-every corner.
+model_int1_peak_delta_pts and model_int2_peak_delta_pts. The same model
+with its block runs against the stability run at fast of the same commit
+(run again outside the sign-off from that run's netlist) read 54.69 %
+against 67.63 % on int1 and 23.36 % against 29.53 % on int2, 12.9 and 6.2
+points low, where the transistors' int1 peak came from a rare excursion of
+the bit pattern (failure note on the int1 swing at fast). The slow run of
+the same commit read 2.49 and 1.18 points. No row judges the difference
+yet, and the fast corner is listed in the pending list.
