@@ -55,12 +55,18 @@ clk0          out        64 MHz sampling clock
 3.1 Loop coefficients
 ~~~~~~~~~~~~~~~~~~~~~
 
-The first integrator has R_in = R_dac1 = 10 kOhm and C1 = 6 pF, the second
-R2 = 42 kOhm, R_dac2 = 80 kOhm and C2 = 2 pF. The ratio of the DAC2 path to
+The first integrator has R_in = R_dac1 = 10 kOhm and C1 = 8.4 pF, the second
+R2 = 30 kOhm, R_dac2 = 80 kOhm and C2 = 2 pF. The ratio of the DAC2 path to
 the double-integration path is k2/k1 = R_dac1 C1 R2 / (R_dac2 Ts) = 2.0. The
 zero-delay value is 1.5. The compensation restores every DAC2 transition,
 but the DAC1 error is left, and it lowers the effective k2 by about
 k1 tau_d, so k2/k1 is raised by 0.5.
+
+k2/k1 depends on the product C1 R2 alone. C1 is 1.4 times and R2 1.4 times
+below the values that the loop needs on their own (6 pF and 42 kOhm), which
+keeps the coefficients and the noise and scales the int1 state down by 1.4,
+so that int1 stays well inside the linear range of ota1 at fast, where that
+range is smallest against the loop's R C of 0.82.
 
 3.2 Clock and reset signals
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -112,7 +118,7 @@ While rst_n is low, the control logic holds clk0 and dout low and clears the
 window flip-flops, md is asserted and rst3 stays open, and a transmission
 gate across each integrating capacitor holds both integrators at zero. The
 C1 gate carries the DAC1 and input current of about 31 uA into each int1
-summing node, so its PMOS is 144 um wide with its well on the summing node,
+summing node, so its PMOS is 168 um wide with its well on the summing node,
 which removes the body effect at 0.6 V. The bias, the replica amplifier and
 both common-mode loops must settle before rst_n is released, which the
 benches do 200 ns after the supply ramp. eld_ctrl takes the release on the next clk
@@ -127,9 +133,8 @@ switch has 3 k in series, which keeps enough first-stage gain for the hold
 across C1.
 
 The table below gives the startup bench in the sign-off run of commit
-49e3a73 and in that of commit 20ac4ea, with the load gate switches (int1
-drawn and extracted). It ramps vdd, the references, vcm
-and ibias from zero in 20 ns with rst_n held low and +0.25 FS at the input.
+8dc49ca (int1 drawn and extracted). It ramps vdd, the references, vcm and
+ibias from zero in 20 ns with rst_n held low and +0.25 FS at the input.
 settle_ns is the last time after the ramp at which any bias node,
 common-mode output or integrator output is more than 5 mV from its final
 value, and hold_mv is the differential output held by the switches.
@@ -138,16 +143,17 @@ startup_settle and reset_hold_int1 are project rows of the sign-off.
 ======================  ======  ======  ======  ========
 Figure                  typ     slow    fast    Target
 ======================  ======  ======  ======  ========
-settle_ns, 49e3a73      403.1   423.7   400.5   200 max
-settle_ns, 20ac4ea      164.3   123.7   151.7   200 max
-hold_mv, int1           0.46    8.95    -3.11   10 max
-hold_mv, int2           2.29    7.03    -0.22
+settle_ns               163.3   197.7   180.1   200 max
+hold_mv, int1           1.11    8.84    -1.24   10 max
 ======================  ======  ======  ======  ========
+
+At slow the nb node of the replica mirrors is the last to settle. The
+constant-gm cell of the ota1 bias (Section 4) has a state at zero current,
+and its start-up path pulls it out of that state within the ramp.
 
 At typ and fast the int2 outputs are the last to enter the band, because
 the int2 bias charges its large tail and sink gates from the 20 uA
-reference. At the five crossing corners the same bench read 117.5 to
-188.8 ns (doc/crossings.rst, commit 1a22c35).
+reference. The five crossing corners are in doc/crossings.rst.
 
 The faults met on the way (the reset switch load on ota1, the slow replica
 and int1 load gates, the common mode of int2 in reset and the load gates of
@@ -172,8 +178,14 @@ flip-flops are clocked by a copy of that buffer with the same load, through
 one delay cell each. The copy follows the DAC2 gate edge over the corners,
 and the delay cell makes up the time by which the DAC2 output crosses
 after its gates and the open path is slower than the close path. The
-sources and sinks of eld_comp are 3.5 % wider than their replicas in
+sources and sinks of eld_comp are 1.3 % wider than their copies in
 eld_bias, which trims the remaining ratio error of the charge.
+
+The replica amplifier forces vrefp - vcm across one 40 kOhm unit of
+R_dac2 through a PMOS copy of the sources, so the gates of the large
+mirrors on nb stay outside its loop. The sources are 16u/4u and the sinks
+3u/12u, sized for a ratio error of 1 % or less a current (about 0.7 to
+0.8 % at typ over 30 samples), and the replica pair is 4u/8u.
 
 3.6 Noise budget
 ~~~~~~~~~~~~~~~~
@@ -214,14 +226,14 @@ resistors and one input device, each with 13.2 to 14.3 % of the power. The
 devices of int2, the comparator and eld_comp add less than 0.1 uVrms at the
 int1 output, where the bench takes its figure. The switched kT/C of Cc does
 not appear in .noise and must be added by the model. In the sign-off run of
-commit 20ac4ea, on the drawn and extracted int1, the noise row read 24.6,
-24.4 and 27.0 uVrms at typ, slow and fast.
+commit 8dc49ca, on the drawn and extracted int1, the noise row read 24.5,
+24.4 and 26.8 uVrms at typ, slow and fast.
 
 4. Block characteristics
 ------------------------
 
 The figures in this section come from the block benches of the sign-off
-run of commit e73995a, with int1 drawn and extracted (capacitance only) and
+run of commit 8dc49ca, with int1 drawn and extracted (capacitance only) and
 the other blocks as schematics with estimated wire loads. The loop gains
 and margins are taken by Tian's method with the loop opened at the split
 ports of each integrator and every load in place, the int2 summing nodes
@@ -230,22 +242,36 @@ loaded by eld_comp with md asserted.
 =========================  ======  ======  ======  ===========
 Figure                     typ     slow    fast    Limit
 =========================  ======  ======  ======  ===========
-ota1 DC gain (dB)          59.6    58.6    59.1    55 min
-int1 loop UGF (MHz)        208     212     173     150 min
-int1 loop PM (deg)         65.9    67.4    64.6    60 min
-int1 CM loop PM (deg)      53.6    55.8    51.8    45 min
-ota2 DC gain (dB)          62.2    61.0    61.9
-int2 loop UGF (MHz)        145     157     121
-int2 loop PM (deg)         71.6    73.8    67.8    60 min
-int2 CM loop PM (deg)      53.8    56.4    54.1    45 min
-replica loop PM (deg)      65.8    65.6    69.2    60 min
-noise, 100 Hz-500 kHz      24.6    24.4    27.0    40 max
+ota1 DC gain (dB)          59.6    58.5    58.9    55 min
+int1 loop UGF (MHz)        230     201     230     150 min
+int1 loop PM (deg)         70.4    75.2    67.9    60 min
+int1 CM loop PM (deg)      53.5    56.7    46.8    45 min
+int1 supply rejection      -124.8  -126.1  -123.0
+at 100 kHz (dB)
+ota2 DC gain (dB)          62.3    61.1    62.0
+int2 loop UGF (MHz)        145     159     121
+int2 loop PM (deg)         72.0    73.8    68.2    60 min
+int2 CM loop PM (deg)      53.5    56.1    53.8    45 min
+replica loop PM (deg)      60.2    65.6    66.6    60 min
+noise, 100 Hz-500 kHz      24.5    24.4    26.8    40 max
 (uVrms, input-referred)
+int1 power (mW)            1.17    0.84    1.73
 =========================  ======  ======  ======  ===========
 
-Ten mismatch samples of the ota1 bench at typ gave a gain of 59.50 to
-59.63 dB, a UGF of 194 to 216 MHz and a phase margin of 65.2 to 67.0
-degrees. ota2's input offset is 0.39 mV (one sigma, ten samples of the ota2
+ota1's reference current (ib1, about 26 uA at typ) is half from a
+constant-gm cell in eld_bias and half fixed from ibias. The cell sets
+gm = ln(4)/R on a device at the current density of the ota1 pair, against
+an rppd resistor, so the pair's gm, and with it the int1 loop UGF, no
+longer falls with temperature as with a fixed current. The cell alone
+would hold the UGF still better, but it raises the current at fast so far
+that the ota1 common-mode loop loses its margin (failure note on the
+constant-gm bias). The supply rejection is the differential int1 output
+over an AC source on int1's supply, with the loop closed. Nominal, the
+mirrored layout leaves only mismatch to convert the supply into a
+differential signal. Ten mismatch samples of the ota1 bench at typ gave
+59.54 to 59.64 dB of gain, a UGF of 219 to 242 MHz, a phase margin of 69.2
+to 71.3 degrees and a supply rejection of -46.2 to -81.6 dB.
+ota2's input offset is 0.39 mV (one sigma, ten samples of the ota2
 bench at typ, commit 1c787e9, schematic). Its pair was widened and
 lengthened for that offset, which lowered the int2 loop UGF from about
 280 MHz to the figures above. The noise is an estimate from .noise, which
@@ -269,7 +295,7 @@ figures in the block notes (doc/quantizer_blocks.rst).
 -----------------------------
 
 The figures in this section come from the whole loop on transistors in the
-sign-off run of commit e73995a (int1 drawn and extracted, the other blocks
+sign-off run of commit 8dc49ca (int1 drawn and extracted, the other blocks
 schematics with estimated wire loads, control logic as the synthesised
 sg13g2 netlist). Each loop bench first measures the loop delay of the
 single delay sections on the quantizer path alone and picks the dsel code
@@ -277,33 +303,36 @@ nearest its target. It then runs the loop from the supply ramp, releases
 rst_n 200 ns after it, and counts the settling clocks from the first clk0
 edge after the release. The stability bench holds +0.25 FS at the input
 for 32 settling and 256 recorded clocks, and runs the loop model on the
-same input, setting and record with parameters from block runs at its
-corner (the model bench's runs of the same decks, copied).
+same input, setting and record with parameters from its own block runs at
+its corner. The linear swing of each integrator is swept with the bias
+that eld_bias gives it in the loop.
 
 =================================  =======  =======  =======  ============
 Figure                             typ      slow     fast     Limit
 =================================  =======  =======  =======  ============
 dsel code                          21       12       26
-tau_d (Ts)                         0.503    0.516    0.502    0.45 to 0.55
-tau_d spread over the run (ps)     41       81       25
-weighted mean error (FS)           0.0004   0.0015   0.0012   0.02 max
-model minus transistors (FS)       0.0001   0.0017   0.0010   0.01 max
-int1 peak, share of swing (%)      49.6     46.6     54.5     80 max
-int1 peak in the model (%)         43.4     40.1     48.5
-int2 peak, share of swing (%)      23.0     19.6     25.3     80 max
-int2 peak in the model (%)         16.5     14.6     18.1
-int1 linear swing (V, diff.)       +-0.57   +-0.52   +-0.61
-int2 linear swing (V, diff.)       +-0.61   +-0.55   +-0.70
-first clock inside 50 % of swing   8        0        285
-CPU time (s)                       3144     2977     3563
+tau_d (Ts)                         0.504    0.516    0.502    0.45 to 0.55
+tau_d spread over the run (ps)     41       77       24
+weighted mean error (FS)           0.0004   0.0012   0.0012   0.02 max
+model minus transistors (FS)       0.0001   0.0015   0.0011   0.01 max
+int1 peak, share of swing (%)      48.1     41.4     69.3     80 max
+int1 peak in the model (%)         47.7     37.9     70.3
+int2 peak, share of swing (%)      22.8     20.6     30.5     80 max
+int2 peak in the model (%)         21.9     19.2     28.5
+int1 linear swing (V, diff.)       +-0.43   +-0.46   +-0.42
+int2 linear swing (V, diff.)       +-0.60   +-0.55   +-0.65
+first clock inside 50 % of swing   0        0        272
+CPU time (s)                       2977     2807     3218
 =================================  =======  =======  =======  ============
 
 The clock from which both integrators stay inside half of their linear
 swing marks the last peak above half, which int1 passes in normal operation
 with this input, and not a recovery from reset. The int1 peak at fast comes
-from rare excursions of the bit pattern, which read between 66 and 80 %
-over small changes of the loop before this revision (failure note on the
-int1 swing at fast). The model's peaks are lower than the transistors'.
+from a rare excursion of the bit pattern, and the model, which now carries
+the output bump of each integrator after a current step, reaches the same
+peak on its own bits. The model's peaks agree with the transistors' within
+1 point at typ, 3.5 and 1.5 points at slow, and 1.0 and 2.0 points at
+fast.
 
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
 0.5 Ts, 16 clocks each after 8 of settling, in one run with a square wave
@@ -318,18 +347,18 @@ beside it for the designer and gates nothing.
 =================================  =======  =======  =======  ============
 Figure                             typ      slow     fast     Limit
 =================================  =======  =======  =======  ============
-charge error, worst (%)            2.62     3.07     3.33     10 max
-category gaps                      0        0        2        0 max
-rise mean error (%)                -0.19    +0.17    -0.38
-fall mean error (%)                -0.47    +0.04    -0.79
-t_off (ps)                         +10      -102     -13
-g (%)                              -0.06    -2.20    -0.82
+charge error, worst (%)            2.42     4.00     3.80     10 max
+category gaps                      0        0        7        0 max
+rise mean error (%)                -0.32    +0.75    -1.88
+fall mean error (%)                -0.49    +0.53    -2.16
+t_off (ps)                         +8       -116     -2
+g (%)                              -0.20    -2.01    -1.00
 shortest setting (Ts)              0.108    0.116    0.094
 longest setting (Ts)               0.505    0.518    0.503
-dump time constant (ns)            0.81     1.32     0.90
-residue at next clk0 (%)           0.13     1.47     0.16
-I_DAC2 (uA)                        3.12     2.84     3.42
-CPU time (s)                       1245     917      977
+dump time constant (ns)            0.81     1.47     0.91
+residue at next clk0 (%)           0.16     1.89     0.17
+I_DAC2 (uA)                        3.11     2.84     3.42
+CPU time (s)                       1054     945      1162
 =================================  =======  =======  =======  ============
 
 The figure below gives the worst category error of every setting against
@@ -339,32 +368,33 @@ its tau_d (scripts/plots.py, same run).
    :width: 600
 
 Three mismatch samples at typ, run at the settings nearest 0.1 and 0.5 Ts,
-gave 2.44, 2.58 and 5.51 %. The first two lacked a transition after a
-transition of one sign at the setting nearest 0.5 Ts, and the third judged
-every category. At fast the setting nearest 0.1 Ts had no rise after a
-transition, and the setting nearest 0.5 Ts none either. The sweep cannot start at 0.1 Ts at slow, where the shortest
-setting is 0.116 Ts.
+gave 1.94, 2.69 and 2.96 %, with 4, 0 and 2 categories short of the rule.
+The compensation block bench over 30 samples at typ and at the crossing
+corners is recorded in doc/comp_mismatch.rst. The sweep cannot start at
+0.1 Ts at slow, where the shortest setting is 0.116 Ts.
 
 The sine bench drives a -6 dBFS sine at 400 kHz and records 128 clocks
 after 16 settling clocks at typ. The bitstream is filtered to the band by a
 61-tap windowed-sinc low-pass, decimated by 4 and fitted with a sine of the
-known frequency. A sampled-data second-order loop in Python reads 47 to
-62 dB through the same filter and fit over 13 phases of the sine. The short record shows
-that the loop converts, and it is not the 500 kHz-band SNDR of the
+known frequency. The loop model runs on the same input, with the sine's
+phase at the first clk0 edge and parameters from the bench's own block
+runs, and its record is judged the same way. The short record shows that
+the loop converts, and it is not the 500 kHz-band SNDR of the
 specification, which the model gives (Section 6).
 
 =============================  =========  ========
 Figure                         typ        Limit
 =============================  =========  ========
-SINAD of the short record      55.2 dB    40 min
-power (vdd, vrefp and vrefn)   1.88 mW    5 max
-tau_d at dsel = 21             0.503 Ts
+SINAD of the short record      48.6 dB    40 min
+SINAD of the model's record    47.4 dB
+power (vdd, vrefp and vrefn)   2.23 mW    5 max
+tau_d at dsel = 21             0.504 Ts
 =============================  =========  ========
 
-The record of 160 clocks after 32 read 62.5 dB in the sign-off run of
-commit eb41f22, and 54.2 dB before the comparator lost its memory of the
-last decision (sign-off run of commit 20ac4ea). The record is now shorter
-for the CPU time of the run (simulation cost document, Section 4).
+The power rose from 1.88 mW, mostly by the larger ota1 current, and stays
+within the budget of 2.4 mW. The SINAD of the short record moves by several
+dB with the phase of the sine and small changes of the loop (55.2 dB in the
+sign-off run of commit e73995a).
 
 6. Loop model
 -------------
@@ -384,41 +414,38 @@ of the transistors, each once, and runs the model with a -6 dBFS sine on
 bin 101 of 2^16 clocks (98.6 kHz) after 256 settling clocks. The bitstream
 is weighted with a Hann window, the signal takes bins 98 to 104, and bins 3
 to 512 (500 kHz at OSR 64) outside them count as noise and distortion. The
-table below gives the sign-off run of commit e73995a (model, with
+table below gives the sign-off run of commit 8dc49ca (model, with
 parameters from block runs on the extracted int1 and the other blocks as
 schematics).
 
 ==================================  =======  =======  =======  ==========
 Figure                              typ      slow     fast     Limit
 ==================================  =======  =======  =======  ==========
-SNDR, -6 dBFS, own tau_d (dB)       70.12    69.05    69.46    64 min
-SNDR without compensation (dB)      58.80    59.80    52.00
-SNDR at tau_d = 0.10 Ts (dB)        69.10    67.83    67.05
-SNDR at tau_d = 0.55 Ts (dB)        70.14    69.46    69.05
+SNDR, -6 dBFS, own tau_d (dB)       69.55    69.48    68.35    64 min
+SNDR without compensation (dB)      58.47    60.73    50.74
+SNDR at tau_d = 0.10 Ts (dB)        69.00    68.81    66.96
+SNDR at tau_d = 0.55 Ts (dB)        69.13    70.24    69.38
 tau_d of the chosen code (Ts)       0.500    0.508    0.499
-charge gain of the block run        1.002    1.000    1.011
-int1 loop UGF as loaded (MHz)       208      212      173
-comparator decision, 10 mV (ns)     0.293    0.499    0.188
-model bench CPU time (s)            132      139      136
+charge gain of the block run        1.000    1.007    0.991
+model bench CPU time (s)            191      197      189
 ==================================  =======  =======  =======  ==========
 
-The stretch row (68 dB) is met at every corner. The model bench took
-about 2.3 CPU minutes a corner with two runs on two cores, against the 2
-aimed at, and its delay probe alone takes about 75 s. The stability, comp
-and sine benches at the same corner copy that probe, and the stability
-bench its block runs, instead of running the same decks again
-(simulation cost document, Section 4). The model
+The stretch row (68 dB) is met at every corner. Each bench runs its own
+block runs and delay probe, and none copies the runs of another. The model
 itself runs a record of 2^16 clocks in about 6 s under Verilator.
 
-The stability bench runs the model on its own input, setting and record,
-with parameters from block runs at its corner, and compares the weighted mean
-with that of the transistors (model_agreement). The weighted mean is close
-to the input for any loop that works, so the model's integrator peaks are
-printed beside the transistors' (Section 5).
+Each integrator output in the model carries the bump that a step of
+summing current makes before the OTA answers, measured at the corner on
+the loaded integrator (loop model document, Section 1). The stability
+bench runs the model on its own input, setting and record and compares the
+weighted mean (model_agreement) and both integrator peaks with the
+transistors' (Section 5), and the sine bench runs it on the sine bench's
+input and record and prints its SINAD beside the transistors'.
 
 The figure below gives the SNDR against tau_d with and without the
 compensation at the three corners (model, parameter files of the model
-bench of the same run, `make model-sweeps`, recorded in
+bench of the sign-off run of commit eb41f22, before the output bump entered
+the model and before this revision's circuit changes, `make model-sweeps`, recorded in
 doc/model_sweeps.rst with the SNDR against input level). Without
 compensation the loop keeps converting but reads 58.0, 59.9 and 46.9 dB at
 0.55 Ts at typ, slow and fast. With it the SNDR stays between 67.0 and
@@ -454,7 +481,7 @@ The flow bench takes the synthesised netlist through the kit's stock
 OpenROAD flow for ihp-sg13g2, with the constraints of the architecture
 (Section 5.2) in flow/constraints.sdc, each exception with its reason, and
 times the routed block with OpenSTA at the slow and fast Liberty corners
-with 5 % derate. The table below gives the sign-off run of commit e73995a
+with 5 % derate. The table below gives the sign-off run of commit 8dc49ca
 (routed layout, OpenSTA, slow Liberty at 1.08 V and 125 C, fast at
 1.32 V and -40 C).
 
@@ -491,47 +518,43 @@ over both corners and both edges.
 ---------
 
 The first integrator is drawn by scripts/int1_layout.py from the kit's
-PCells, with the input pair as a common-centroid array (four parts of each
-device, ABBA over BAAB, with dummies), R_in and R_dac1 interleaved, and C1
-as a common-centroid array of eight units inside a ring of 16 dummy units.
-The drawing, its checks and the extracted wiring are described in the
-int1 layout datasheet (doc/int1_layout.rst). Every bench simulates the
-extracted int1, with its fingers joined into one device each.
+PCells as two halves that are mirror images about one vertical axis, each
+device placed by name. The input pair is a common-centroid quad with
+dummies, the second stage and loads are interdigitated across the axis,
+R_in and R_dac1 are interleaved, and C1 is a common-centroid checkerboard
+of eight units with a dummy row. The extracted wiring capacitance of
+sp/sn, x1p/x1n and outp/outn agrees within 0.04 % between the halves
+(`make layout`). The drawing, its checks and the extracted wiring are
+described in the int1 layout datasheet (doc/int1_layout.rst). Every bench
+simulates the extracted int1, with its fingers joined into one device
+each.
 
 .. image:: int1_layout.png
-   :width: 600
+   :width: 400
 
 9. Limitations of this revision
 -------------------------------
 
 The comp bench cannot judge every category of transition at every setting
 in its 16 clocks. The loop makes runs of two equal bits near zero input and
-runs of four to six after a step of the input, so a transition after a
-transition is missed at two settings at fast and at one in each of two
-mismatch samples, and the rows comp_categories and
-comp_categories_mismatch are in the pending list (Section 5).
-The charge of every category that occurs is judged (failure note on the comp
-bench categories).
+runs of four to six after a step of the input, so transitions after a
+transition are missed at fast and in two of three mismatch samples, and the
+rows comp_categories and comp_categories_mismatch are in the pending list
+(Section 5). The charge of every category that occurs is judged (failure
+note on the comp bench categories). The shortest delay setting at slow is
+0.116 Ts instead of 0.1 Ts.
 
-At the crossing corners ota1's loop UGF falls to 136 MHz at ss, 1.08 V,
-100 C, and its phase margin to 58.1 degrees at ff, 1.32 V, 0 C
-(doc/crossings.rst). ota1 runs from a bias current that is fixed over
-temperature, and no mend was tried in this revision. The compensation
-block bench reads 12.15 % at ff, 1.08 V, 100 C, where the whole loop reads
-4.33 %; the block bench judges each side alone, while the loop sees the
-mean of the two sides (loop model document, Section 2). The shortest delay
-setting at slow is 0.116 Ts instead of 0.1 Ts, and three attempts show
-that it needs a faster retiming stage than the kit's flip-flops. These are
-listed in the pending list.
+At the crossing corners (doc/crossings.rst) every ota1 row holds nominal,
+but one of ten samples at ff, 1.32 V, 0 C has a phase margin of 59.8
+degrees, and the margins that the architecture asks for (5 % of UGF,
+2 degrees, 1 dB) are not kept at ss, 1.08 V, 100 C and ff, 1.32 V, 0 C.
+The replica loop reads 56.5 degrees at ff, 1.32 V, 0 C, and the start-up
+takes 201.5 to 258.9 ns at three crossing corners with 1.08 V, against
+200 ns. The ctrl bench at ff, 1.32 V, 0 C ran past its time limit in that
+run and has no figure.
 
-The crossing table is that of commit 1a22c35, before the comparator was
-given its inverters and NOR latch. The comparator bench alone was run again
-at the five crossing corners (`signoff sim` on the crossing configuration,
-schematic): the 10 mV decision took 0.188 to 0.502 ns, and no decision
-kept a memory of the last one.
-
-int1's peak at fast comes from rare excursions of the bit pattern, which
-read between 66 and 80 % over small changes of the loop before this
-revision (failure note on the int1 swing at fast). The model's int1 peaks
-are lower than the transistors' (Section 6), so the model does not yet
-predict this margin.
+The int1 peak at fast is 69.3 % of its linear swing, against the 60 % that
+the architecture asks for, because the linear range of ota1 as biased in
+the loop is +-0.42 V at fast. The systematic charge error reads 4.00 % at
+slow, on the 4 % line of the architecture. These items are listed in the
+pending list with their figures.

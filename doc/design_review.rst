@@ -251,7 +251,7 @@ test or run that covers it, and its state in this landing.
      - Hold ota1's gm over temperature (constant-gm bias or tracking
        nulling resistor).
      - crossing table with ten ota1 samples.
-     - open, in the pending list (crossings-ota1)
+     - see 6; open, in the pending list (crossings-ota1-margin)
    * - DR31
      - moderate
      - The compensation current has little room for mismatch, and the
@@ -259,14 +259,13 @@ test or run that covers it, and its state in this landing.
        100 C.
      - Mirrors sized for 1 % per current; the bench or block mended.
      - compensation block bench with 30 samples; comp_charge_mismatch.
-     - open, in the pending list (crossings-comp-block); the cause of
-       the disagreement is given in the loop model document
+     - see 6
    * - DR32
      - serious
      - int1's swing at fast has no lasting margin.
      - More linear range of ota1 or a smaller int1 state.
      - stability bench at fast and two more DC runs.
-     - open
+     - see 6; open, in the pending list (int1-swing-fast)
    * - DR33
      - serious
      - The comp bench's slow sine leaves categories of transition
@@ -536,3 +535,62 @@ comparator, 6.0 mV at fast, which cost the model 5 dB of SNDR there. The
 comparator now buffers its StrongARM outputs into a NOR latch (failure note
 on the comparator memory), and the project rows comparator_resolve and
 comparator_memory judge its bench at every corner.
+
+6. State of this landing
+------------------------
+
+The findings marked "see 6" have their fix in this landing, and the
+figures come from the sign-off run of commit 8dc49ca (README), the
+crossing table of commit 680eac4 and the compensation block document of
+the same commit.
+
+DR30. ota1's reference is half from a constant-gm cell in eld_bias and
+half fixed from ibias (failure note on the constant-gm bias). Every ota1
+row now holds at every crossing corner nominal, and at four of five over
+ten samples. One sample at ff, 1.32 V, 0 C reads 59.82 deg, and the
+margins of 5 % of UGF, 2 degrees and 1 dB are not kept at ss, 1.08 V,
+100 C (152.5 MHz, 55.56 dB) and ff, 1.32 V, 0 C. The cell alone keeps the
+margins but costs the ota1 common-mode loop its margin at fast.
+
+DR31. The compensation block bench judged each side alone, while the
+loop sees half their difference; both Cc nodes take the same charge when
+RST3 releases and MD closes (failure note on the block sides). Judged the
+same way, the block and the loop agreed within 1.5 points at typ and slow
+and 2.5 at fast. The replica loop closes through a PMOS copy into the
+resistor, with the large NMOS mirrors outside it, and every current is
+sized for 1 % or less (0.7 to 0.8 % measured at typ). Over 30 samples at
+typ the block reads a mean of 1.94 % and a sigma of 0.51 %, and at every
+crossing corner 3.0 % or less (doc/comp_mismatch.rst). The loop's
+systematic error is 2.42, 4.00 and 3.80 % at typ, slow and fast. The new
+replica loop reads 56.5 deg at ff, 1.32 V, 0 C, and three attempts to add
+margin cost the start-up at slow (failure note on the replica loop
+margin).
+
+DR32. C1 is 8.4 pF and R2 30 kOhm, 1.4 times either way, which scales the
+int1 state down at the same coefficients. The stability bench now sweeps
+the linear swing with the bias that the loop gives ota1, which reads
++-0.42 V at fast instead of +-0.61 V, and the int1 peak at fast read
+69.3 %, within the row's 80 % but not the 60 % of the architecture.
+
+DR35. The int1 layout is drawn as two mirror-image halves with the paired
+nets routed alike, and the extracted wiring capacitance of sp/sn, x1p/x1n
+and outp/outn agrees within 0.04 % (`make layout`). The ota1 bench prints
+the supply rejection of int1 at 100 kHz: -124.8 dB nominal at typ, and
+-46.2 to -81.6 dB over ten mismatch samples.
+
+DR36. meitrak/bench.py runs every deck that it is given. The hashes, the
+stored runs and their tests are removed, and the unit tests of the runner
+now check that the same deck in two benches runs twice.
+
+DR37. The model's output now carries the bump that a step of summing
+current makes before the OTA answers, measured at each corner on the
+loaded integrator (failure note on the model's integrator peaks). The
+model's peaks agree with the transistors' within 0.4 and 0.9 points at
+typ, 3.5 and 1.4 at slow and 1.0 and 2.0 at fast, where they read 6 to 7
+points low before. The stability bench prints both differences, and no row
+judges them yet, because int1 at slow is 0.5 points outside. The sine
+bench runs the model on its own input and record: 47.4 dB against 48.6 dB
+on transistors.
+
+DR38. scripts/plots.py draws the model sweep plot with matplotlib, and
+scripts/sweep_png.py is removed.

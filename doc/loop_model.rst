@@ -192,24 +192,23 @@ typ), the block run gives a charge gain of -1.002 and the model reads
 The stability bench runs the model on its own input (+0.25 FS), setting
 (dsel code and the loop delay measured in its transistor run) and record
 (32 settling and 256 recorded clocks, triangular-weighted mean), with
-parameters from its own block runs. The table below gives its run at typ
-(commit 06825ee, before the comparator hysteresis entered the model, so the
-model ran with none).
+parameters from its own block runs. The table below gives the sign-off run
+of commit 8dc49ca, with the output bump of each integrator in the model.
 
-================================  ===========  ===========  =========
-Figure                            Transistors  Model        Limit
-================================  ===========  ===========  =========
-weighted mean (FS)                0.2495       0.2496
-model_delta_fs                                 0.00012      0.01 max
-int1 peak, share of swing (%)     53.5         43.4
-int2 peak, share of swing (%)     24.9         16.6
-================================  ===========  ===========  =========
+================================  ===========  ===========  ===========
+Figure                            typ          slow         fast
+================================  ===========  ===========  ===========
+model_delta_fs (0.01 max)         0.0001       0.0015       0.0011
+int1 peak, transistors (%)        48.1         41.4         69.3
+int1 peak, model (%)              47.7         37.9         70.3
+int2 peak, transistors (%)        22.8         20.6         30.5
+int2 peak, model (%)              21.9         19.2         28.5
+================================  ===========  ===========  ===========
 
-The same record with the typ parameters of the model bench (hysteresis
-3.5 mV) gives 0.2498 FS and 43.4 and 17.0 %. The int1 peak of the
-transistors comes from rare excursions of the bit pattern (the datasheet's
-whole-loop section gives 36 to 54 % for groups of eight clocks), and the
-model's record does not reach it.
+Before the bump entered the model, its peaks were 6 to 7 points of swing
+below the transistors' at typ (43.4 and 16.5 % against 49.6 and 23.0 %,
+sign-off run of commit e73995a). The sine bench's short record read
+47.4 dB in the model against 48.6 dB on transistors in the same run.
 
 5. Use
 ------

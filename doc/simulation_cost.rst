@@ -208,16 +208,13 @@ both integrators at DC for their linear swing and runs the block benches
 and the loop model. The model bench runs the delay probe and the block
 benches once a corner and four model records of 2^16 clocks.
 
-From commit e73995a on, a deck that has already run in the same sign-off
-run is not run again: the benches hash each deck with its included files
-read in, keep the log and data files of every run in the run's folder
-(shared_runs), and copy them when the same hash comes again (the section
-on runs shared within one sign-off run in meitrak/bench.py). The model,
-stability, comp and sine benches at a corner run the same delay probe, and
-the model and stability benches the same swing sweeps and block runs of
-the loop model, so whichever bench runs them first runs them once a
-corner. The mismatch samples and the
-planted fault's runs have other circuits and run their own.
+Commits e73995a to 0ce85f7 did not run a deck that had already run in the
+same sign-off run, and copied its log and data from the run's folder
+instead. A bench's figures then depended on which bench ran first, and a
+bench run alone took another path, so the copies were removed again: every
+bench runs every deck that it reads, and the model, stability, comp and
+sine benches each run their own delay probe, and the stability and sine
+benches their own block runs of the loop model.
 
 The table below gives the CPU time of every loop run in the sign-off run of
 commit e73995a (`.ci/run` on a clean clone with an empty HOME, restricted
@@ -317,3 +314,36 @@ Earlier two-core runs took 5890 s (98 minutes, commit 20ac4ea) and 3812 s (64
 minutes, commit 5d6c047, schematic int1). A two-core run of commit a0276ab
 was stopped after 56 minutes with other simulations on the machine. The
 item stays in the pending list with the figures above.
+
+6. Eight-core run of this revision
+----------------------------------
+
+`.ci/run` of commit 8dc49ca on a clean clone with an empty HOME, on all
+eight cores, took 58 minutes of wall time (58:01) and 285 CPU minutes
+(17078 s user and 68 s system, GNU time). The crossing corners (`make
+crossings`) ran beside it at the lowest priority for most of that time.
+Every bench ran every deck that it reads, so each loop bench ran its own
+delay probe, and the stability and sine benches their own block runs of
+the loop model. `.ci/run` now times the pilot deck cut at four clocks
+before and after the sign-off runs (`make speed-sample`), as a sample of
+the machine's speed beside the CPU figure.
+
+The table below gives the CPU seconds of the loop runs, printed by
+scripts/run_cost.py.
+
+=======================  =======  =======  =======
+Bench                    typ      slow     fast
+=======================  =======  =======  =======
+stability                2977     2807     3218
+comp                     1054     945      1162
+comp mismatch samples    603, 607, 589
+sine                     1697
+model                    190      197      188
+=======================  =======  =======  =======
+
+Every bench run together took 16821 s (280 minutes). The speed sample took
+87.8 CPU seconds at 18:54, before the sign-off runs, and 101.7 at 19:50,
+after them. The faults of the models configuration stopped at their
+patches in this run (README), so their model and ota1 reruns, about 10
+CPU minutes, are not in the figure. The two-core budget was not run
+again, and its item stays in the pending list.

@@ -95,7 +95,7 @@ def test_the_same_deck_in_two_benches_runs_twice(tmp_path, fake_ngspice):
     assert calls(fake_ngspice) == [str(first), str(second)]
     assert "No. of Data Rows : 12" in text
     assert (second.parent / "probe.log").read_text() == text
-    assert not (tmp_path / "shared_runs").exists()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bin", "calls.txt", "spec"]
 
 
 def test_each_bench_reads_its_own_data(tmp_path, fake_ngspice):

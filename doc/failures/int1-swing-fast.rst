@@ -87,3 +87,13 @@ factor of 1.4 alone would give, because the excursion still depends on
 the bit pattern. The other rows of the +0.25 FS run held: dc_tracking
 0.00109 FS, int2_swing 29.14 %, loop_delay 0.5022 Ts and model_agreement
 0.000969 FS. Each run took 52 to 58 CPU minutes (cpu_s 3362, 3487 and 3096).
+
+In the sign-off run of commit 8dc49ca the stability bench swept the
+linear swing with the bias that eld_bias gives ota1 in the loop (about
+26 uA at typ and more at fast from the constant-gm cell), where the runs
+above used a fixed 20 uA. The linear range then read +-0.42 V at fast
+instead of +-0.61 V, and the int1 peak read 69.3 % at +0.25 FS, within the
+row's 80 % but not the 60 % of the architecture. The loop model read
+70.3 % on the same input. The scaling by 1.4 is therefore not enough
+against the linear range of ota1 as biased in the loop, and the item stays
+in the pending list.
