@@ -85,9 +85,12 @@ In that run the planted faults of the models configuration did not apply:
 their patches still named the circuits before this revision's changes of
 int1 and eld_comp, so signoff/meitrak.toml ended in SIGNOFF FAIL and
 `.ci/run` exited 1. The patches were rebuilt against the new circuits
-(commit 55635ea), and `signoff run signoff/meitrak.toml --only faults`
-on the final commit is given in the simulation cost document, Section 5.
-The whole `.ci/run` was not run again on the final commit.
+(commit 55635ea). `signoff run signoff/meitrak.toml --only faults` on
+that commit showed both caught: with Sp and Sn swapped the model's sndr
+read 34.5 to 54.6 dB over the corners, and with the ota1 Miller capacitors
+halved ota1_pm read 39.9 to 47.2 deg. The RST2 fault was caught in both
+runs. The whole `.ci/run` was started again on a clean clone of commit
+c64a6cc, and its result is not recorded here.
 
 This revision biases ota1 partly from a constant-gm cell, scales C1 up and
 R2 down by 1.4, redraws the int1 layout as mirror-image halves, closes the
