@@ -329,14 +329,15 @@ before and after the sign-off runs (`make speed-sample`), as a sample of
 the machine's speed beside the CPU figure.
 
 The table below gives the CPU seconds of the loop runs, printed by
-scripts/run_cost.py.
+scripts/run_cost.py. The three comp mismatch samples ran at typ, and are
+given in the order of their seeds.
 
 =======================  =======  =======  =======
 Bench                    typ      slow     fast
 =======================  =======  =======  =======
 stability                2977     2807     3218
 comp                     1054     945      1162
-comp mismatch samples    603, 607, 589
+comp mismatch samples    603      607      589
 sine                     1697
 model                    190      197      188
 =======================  =======  =======  =======

@@ -1,5 +1,5 @@
 eld_bias: replica loop margin at ff, 1.32 V, 0 C
-===============================================
+================================================
 
 Seen
 ----
