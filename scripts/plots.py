@@ -121,14 +121,14 @@ def plot_spectrum(run, out, corner="typ"):
 
 
 def plot_sweeps(data_path, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     data_path = pathlib.Path(data_path)
     if not data_path.is_file():
         raise PlotError(f"missing {data_path}")
     curves = sweep_curves(json.loads(data_path.read_text()))
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
     colours = dict(zip(CORNERS, ("tab:blue", "tab:red", "tab:green")))
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for corner, state, tau, sndr in curves:
