@@ -49,6 +49,13 @@ dout          out        bitstream, launched by clkd
 clk0          out        64 MHz sampling clock
 ============  =========  ==================================================
 
+The benches verify dout and clk0 with the estimated wire loads inside sdm
+alone, 6 fF on dout and 10 fF on clk0, which every whole-loop bench
+carries and with which the compensation charge row is met (Section 5). A
+larger load on either pin moves the compensation charge away from
+2 I_DAC2 tau_d, so any further load, the decimator included, must be
+driven through a buffer placed at the IP.
+
 3. Operation
 ------------
 
