@@ -62,6 +62,13 @@ rdac2n  d2nx   d2n   50
 xint1   in1p in1n d1p d1n s1p s1n g1p g1n out1p out1n cm1 cm1 ib1 vcm vdd1 vdd1 0 int1
 xint2   out1p out1n d2p d2n s2p s2n s2p s2n out2p out2n cm2 cm2 ib2 vcm vdd2 vdd2 0 int2
 
+* In the modulator the loop holds the int2 summing nodes across the band.
+* Here int2 has no loop, and below about 10 kHz its summing nodes would
+* follow int1's output, so that R2 would hardly load ota1 and the gain
+* would read about 2 dB high. A resistor across each C2 holds them.
+rhold2p s2p    out2n  100k
+rhold2n s2n    out2p  100k
+
 * comparator in its reset phase, clock held low
 vclk    clkx   0     0
 rclk    clkx   clk   50

@@ -55,28 +55,35 @@ CLOCK_START = 20e-9
 RESET_RELEASE = SUPPLY_RAMP + 200e-9
 
 
-def ramp(value):
-    return f"pwl(0 0 {SUPPLY_RAMP:.6g} {value})"
+def ramp(value, rise=SUPPLY_RAMP):
+    return f"pwl(0 0 {rise:.6g} {value})"
 
 
-def board(corner, inp, inn, dsel, stop, release=RESET_RELEASE):
-    """Sources of a board around the sdm top level, as ngspice lines."""
+def board(corner, inp, inn, dsel, stop, release=RESET_RELEASE, rise=SUPPLY_RAMP,
+          inputs_rise=False):
+    """Sources of a board around the sdm top level, as ngspice lines.
+
+    The supplies, references and bias ramp up together over rise, and the
+    inputs with them where inputs_rise is set. The clock starts at
+    CLOCK_START or at the end of a longer ramp.
+    """
+    clock = max(CLOCK_START, rise)
     lines = [
-        f"vsup vsup 0 {ramp(corner.vdd)}",
+        f"vsup vsup 0 {ramp(corner.vdd, rise)}",
         "rsup vsup vdd 0.5",
-        f"vclk clks 0 pulse(0 {corner.vdd} {CLOCK_START:.6g} 50p 50p {TCLK / 2 - 50e-12:.6g} {TCLK:.6g})",
+        f"vclk clks 0 pulse(0 {corner.vdd} {clock:.6g} 50p 50p {TCLK / 2 - 50e-12:.6g} {TCLK:.6g})",
         "rclk clks clk 50",
-        f"vrefps vrefps 0 {ramp(corner.vrefp)}",
+        f"vrefps vrefps 0 {ramp(corner.vrefp, rise)}",
         "rrefp vrefps vrefp 10",
-        f"vrefns vrefns 0 {ramp(corner.vrefn)}",
+        f"vrefns vrefns 0 {ramp(corner.vrefn, rise)}",
         "rrefn vrefns vrefn 10",
-        f"vcms vcms 0 {ramp(corner.vcm)}",
+        f"vcms vcms 0 {ramp(corner.vcm, rise)}",
         "rcm vcms vcm 10",
-        f"ibias vdd ibias {ramp(corner.ibias)}",
+        f"ibias vdd ibias {ramp(corner.ibias, rise)}",
         "rbias vdd ibias 1meg",
-        f"vinp inps 0 {inp}",
+        f"vinp inps 0 {ramp(inp, rise) if inputs_rise else inp}",
         "rinp inps inp 100",
-        f"vinn inns 0 {inn}",
+        f"vinn inns 0 {ramp(inn, rise) if inputs_rise else inn}",
         "rinn inns inn 100",
         f"vrst rsts 0 pwl(0 0 {release:.6g} 0 {release + 100e-12:.6g} {corner.vdd})",
         "rrst rsts rst_n 1k",

@@ -6,21 +6,22 @@ import math
 import numpy as np
 
 from meitrak import measure
-from meitrak.bench import (CLOCK_START, TCLK, TS, RESET_RELEASE, BenchError, board, read_table,
-                           resource_seconds, run_ngspice, write_deck)
+from meitrak.bench import (CLOCK_START, TCLK, TS, RESET_RELEASE, SUPPLY_RAMP, BenchError, board,
+                           read_table, resource_seconds, run_ngspice, write_deck)
 
 LOOP_NODES = ["clk0", "dout", "xdut.d2p", "xdut.d2n", "xdut.o1p", "xdut.o1n",
               "xdut.o2p", "xdut.o2n"]
 
 
-def first_clock(release=RESET_RELEASE):
+def first_clock(release=RESET_RELEASE, clock=CLOCK_START):
     """Approximate time of the first clk0 rising edge after reset.
 
     The synchroniser in eld_ctrl takes the release of rst_n on the next clk
-    edge, and the divider raises clk0 one clk period later.
+    edge, and the divider raises clk0 one clk period later. clock is the
+    time of the first clk edge.
     """
-    taken = math.ceil((release - CLOCK_START) / TCLK)
-    return CLOCK_START + (taken + 1) * TCLK
+    taken = math.ceil((release - clock) / TCLK)
+    return clock + (taken + 1) * TCLK
 
 
 # In an early pilot run, Gear with trtol=30 took 233 steps a period against
@@ -33,12 +34,18 @@ TSTEP = 500e-12
 MAX_STEP = 100e-12
 
 
-def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40):
-    """Run the whole loop for a number of clk0 periods and return its waveforms."""
-    stop = first_clock() + clocks * TS + TS / 2
+def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40,
+             rise=SUPPLY_RAMP, inputs_rise=False):
+    """Run the whole loop for a number of clk0 periods and return its waveforms.
+
+    The supplies ramp up over rise, the inputs with them where inputs_rise
+    is set, and rst_n is released 200 ns after the ramp.
+    """
+    release = rise + RESET_RELEASE - SUPPLY_RAMP
+    stop = first_clock(release, max(CLOCK_START, rise)) + clocks * TS + TS / 2
     nodes = list(LOOP_NODES) + list(extra_nodes)
     vectors = " ".join(f"v({n})" for n in nodes) + " i(vsup) i(vrefps) i(vrefns)"
-    lines = board(corner, inp, inn, dsel, stop)
+    lines = board(corner, inp, inn, dsel, stop, release, rise, inputs_rise)
     return transient(corner, name, lines, vectors, stop, minutes)
 
 

@@ -11,8 +11,8 @@ import sys
 import tomllib
 
 CONFIG = "signoff/crossings/meitrak.toml"
-BENCHES = ["ota1", "ota2", "cmfb", "noise", "replica", "startup",
-           "comparator", "comp_block", "dline", "ctrl"]
+BENCHES = ["ota1", "ota2", "cmfb", "noise", "replica", "startup", "startup_ramp",
+           "reset_state", "comparator", "comp_block", "dline", "ctrl"]
 
 # figures shown in the table, each bench's own names
 KEYS = {
@@ -22,6 +22,9 @@ KEYS = {
     "noise":      ["vn_uvrms", "rppd_noise_ratio"],
     "replica":    ["i_replica_ua", "pm_deg"],
     "startup":    ["settle_ns", "hold_mv", "hold2_mv"],
+    "startup_ramp": ["cm1_1us_mv", "cm2_1us_mv", "hold_1us_mv", "cm1_10us_mv",
+                     "cm2_10us_mv", "hold_10us_mv"],
+    "reset_state": ["cm1_mv", "cm2_mv", "hold_mv"],
     "comparator": ["t_resolve_ns", "kickback_mv"],
     "comp_block": ["charge_error_pct", "residue_pct", "tau_ns"],
     "dline":      ["delay_min_ns", "delay_max_ns", "step_max_ns"],

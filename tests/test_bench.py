@@ -115,3 +115,42 @@ def test_an_error_line_fails(tmp_path, fake_ngspice):
     stop = "doAnalyses: TRAN:  Timestep too small; time = 8.4e-07, timestep = 2.5e-22"
     with pytest.raises(BenchError, match="Timestep too small"):
         run_ngspice(bench_deck(tmp_path, "sine", "typ", 0.25, extra=f"* say {stop}\n"), 1)
+
+
+# ---- board sources and the first clock -------------------------------------
+
+from types import SimpleNamespace
+
+from meitrak.bench import CLOCK_START, TCLK, board
+from meitrak.loop import first_clock
+
+CORNER = SimpleNamespace(vdd=1.2, vcm=0.6, vrefp=0.85, vrefn=0.35, ibias=20e-6)
+
+
+def source(lines, name):
+    return next(line for line in lines if line.split()[0] == name)
+
+
+def test_slow_ramp_moves_every_supply_and_the_clock():
+    lines = board(CORNER, 0.6, 0.6, 21, 2e-6, release=1.2e-6, rise=1e-6)
+    for name in ("vsup", "vrefps", "vrefns", "vcms", "ibias"):
+        assert "pwl(0 0 1e-06 " in source(lines, name)
+    assert "pulse(0 1.2 1e-06 " in source(lines, "vclk")
+    assert "pwl(0 0 1.2e-06 0 1.2001e-06 1.2)" in source(lines, "vrst")
+    assert source(lines, "vinp").endswith(" 0.6")
+    lines = board(CORNER, 0.66, 0.54, 21, 2e-6, release=1.2e-6, rise=1e-6, inputs_rise=True)
+    assert "pwl(0 0 1e-06 0.66)" in source(lines, "vinp")
+    assert "pwl(0 0 1e-06 0.54)" in source(lines, "vinn")
+
+
+def test_fast_ramp_keeps_the_clock_start():
+    lines = board(CORNER, 0.6, 0.6, 21, 1e-6)
+    assert "pwl(0 0 2e-08 1.2)" in source(lines, "vsup")
+    assert f"pulse(0 1.2 {CLOCK_START:.6g} " in source(lines, "vclk")
+
+
+def test_first_clock_follows_the_clock_start():
+    # release in the middle of a clk period: taken on the next clk edge,
+    # clk0 one clk period later
+    assert first_clock(1.2e-6 + TCLK / 2, 1e-6) == pytest.approx(1e-6 + 28 * TCLK)
+    assert first_clock(1.2e-6 + TCLK / 2) == pytest.approx(CLOCK_START + 153 * TCLK)

@@ -81,4 +81,4 @@ def test_doc_judges_both_targets(tmp_path):
 
 def test_project_crossing_corners():
     assert comp_mismatch.crossing_corners(ROOT / "signoff" / "crossings" / "meitrak.toml") == [
-        "ss_hot", "ff_cold", "ff_hot_low", "ff_wcs", "ss_bcs"]
+        "ss_hot", "ff_cold", "ff_hot_low", "ss_hot_wcs", "ff_hot_low_bcs", "ff_wcs", "ss_bcs"]

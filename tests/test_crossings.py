@@ -75,7 +75,7 @@ def test_corners_come_from_the_configuration(tmp_path):
 
 def test_project_crossing_corners():
     corners = crossings.read_corners(SCRIPT.parent.parent / crossings.CONFIG)
-    assert list(corners) == ["ss_hot", "ff_cold", "ff_hot_low", "ff_wcs", "ss_bcs"]
+    assert list(corners) == ["ss_hot", "ff_cold", "ff_hot_low", "ss_hot_wcs", "ff_hot_low_bcs", "ff_wcs", "ss_bcs"]
     assert corners["ff_hot_low"] == "ff MOS, 1.08 V, 100 C"
 
 
