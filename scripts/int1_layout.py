@@ -581,9 +581,9 @@ def capacitor(floor, name):
 # --------------------------------------------------------------------------
 PAIRS = [("xrinp", "xrinn"), ("xrdacp", "xrdacn"), ("xm1p", "xm1n"), ("xm3p", "xm3n"),
          ("xm4p", "xm4n"), ("xr4p", "xr4n"), ("xrlp", "xrln"), ("xclp", "xcln"),
-         ("xlsp", "xlsn"), ("xlrp", "xlrn"), ("xm5p", "xm5n"), ("xm6p", "xm6n"),
+         ("xlsp", "xlsn"), ("xmxp", "xmxn"), ("xlrp", "xlrn"), ("xm5p", "xm5n"), ("xm6p", "xm6n"),
          ("xm6cp", "xm6cn"), ("xrzp", "xrzn"), ("xccp", "xccn"), ("xrsp", "xrsn"),
-         ("xcsp", "xcsn"), ("xswpp", "xswnp"), ("xswpn", "xswnn")]
+         ("xcsp", "xcsn"), ("xswpp", "xswnp")]
 PAIRS += [(f"xc1p{i}", f"xc1n{i}") for i in range(1, 5)]
 PARTNERS = {p: n for p, n in PAIRS}
 PARTNERS.update({n: p for p, n in PAIRS})
@@ -611,13 +611,13 @@ def check_pairs(devices):
 
 def floorplan(floor):
     devices = floor.devices
-    for name in ("xmt", "xmb", "xm9", "xm7", "xm8", "xm10", "xm11", "xrin", "xrip", "xrb", "xr10", "xr11"):
+    for name in ("xmt", "xmb", "xm9", "xm7", "xm8", "xm10", "xm11", "xrb", "xr10", "xr11"):
         if name not in devices:
             fail(f"{name} is placed but not in {NETLIST}")
 
-    # shared bias, CMFB and reset logic at the bottom, away from the pairs
-    floor.add(split_row(floor, ["xm10", "xm11", "xrip"], "vdd", "vdd"))
-    floor.add(split_row(floor, ["xmt", "xmb", "xm9", "xm7", "xm8", "xrin"], "vss"))
+    # shared bias and CMFB at the bottom, away from the pairs
+    floor.add(split_row(floor, ["xm10", "xm11"], "vdd", "vdd"))
+    floor.add(split_row(floor, ["xmt", "xmb", "xm9", "xm7", "xm8"], "vss"))
     xrb = devices["xrb"]
     floor.add([resistor(floor, "xr11"), resistor(floor, "xrb")],
               [resistor(floor, "xr10"), Resistor(None, xrb["w"], xrb["l"], "vss", "vss")])
@@ -627,11 +627,10 @@ def floorplan(floor):
     floor.add(interdigitated(floor, "xm6cp", "xm6cn", "vss"))
     for items in quad(floor, "xm1p", "xm1n"):
         floor.add(items)
-    floor.add(mos_row(floor, ["xswpn"], "vss"))
     floor.add(mos_row(floor, ["xswpp"], "sp", "sp"))
 
     # loads, trim and second stage
-    floor.add(mos_row(floor, ["xm4p", "xlsp"], "vdd", "vdd"))
+    floor.add(mos_row(floor, ["xm4p", "xlsp", "xmxp"], "vdd", "vdd"))
     floor.add(interdigitated(floor, "xm3p", "xm3n", "vdd", "vdd"))
     floor.add(interdigitated(floor, "xm5p", "xm5n", "vdd", "vdd"))
 

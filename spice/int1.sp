@@ -37,12 +37,20 @@ xmt     tail nbr  vss  vss  sg13_lv_nmos  w=80u  l=1u    ng=20           $ 10x r
 * --------------------------------------------------------------------------
 xm1p    x1p  gp   tail vss  sg13_lv_nmos  w=128u l=0.7u  ng=32           $ twice the gate area of 64u/0.7u halves the flicker, 0.23 V on the tail at slow
 xm1n    x1n  gn   tail vss  sg13_lv_nmos  w=128u l=0.7u  ng=32           $ as xm1p
-xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=120u l=1.5u  ng=30           $ W/L of 80 keeps x1 near 0.71 V, 2.25x the area of 80u/1u for flicker
-xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=120u l=1.5u  ng=30           $ as xm3p
-xm4p    x1p  cmg  s4p  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ CMFB trim, about 38 uA of the 125 uA load current at typ
+xm3p    x1p  lg   vdd  vdd  sg13_lv_pmos  w=112u l=1.5u  ng=28           $ 96 uA at typ beside xmxp, 2.1x the area of 80u/1u for flicker
+xm3n    x1n  lg   vdd  vdd  sg13_lv_pmos  w=112u l=1.5u  ng=28           $ as xm3p
+xm4p    x1p  cmg  s4p  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ CMFB trim, about 27 uA of the 125 uA load current at typ
 xm4n    x1n  cmg  s4n  vdd  sg13_lv_pmos  w=12u  l=0.5u  ng=3            $ as xm4p
-xr4p    vdd  s4p  vss  rppd          w=1u   l=11.6u                      $ 3 k degeneration cuts the trim's flicker 3.5x in power, 0.3 V left at fast
-xr4n    vdd  s4n  vss  rppd          w=1u   l=11.6u                      $ as xr4p
+xr4p    vdd  s4p  vss  rppd          w=1u   l=17u                        $ 4.5 k, 3 k left the reset hold at 11 mV at slow
+xr4n    vdd  s4n  vss  rppd          w=1u   l=17u                        $ as xr4p
+
+* The cross-coupled pair cancels part of the first stage's differential
+* conductance, most of which is the input pair's own (gm/gds of about 17 at
+* 100 C), so that the gain holds at low supply and high temperature. It runs
+* at the density of the loads, whose width it takes, so that the CMFB trim
+* keeps its range and the reset hold its level.
+xmxp    x1p  x1n  vdd  vdd  sg13_lv_pmos  w=2.7u l=0.5u  ng=1            $ 6 uA at typ, gm 35 to 49 % of the conductance it cancels
+xmxn    x1n  x1p  vdd  vdd  sg13_lv_pmos  w=2.7u l=0.5u  ng=1            $ as xmxp
 
 * The load gates sit at the common mode of x1p and x1n, so the first stage
 * holds its own common mode at 1/gm of the loads. Without it the output
@@ -66,16 +74,16 @@ xlrn    lrn  lg   vss  rppd          w=1u   l=11.6u                      $ as xl
 * --------------------------------------------------------------------------
 * ota1 second stage and Miller compensation
 * --------------------------------------------------------------------------
-xm5p    outp x1p  vdd  vdd  sg13_lv_pmos  w=160u l=0.5u  ng=40           $ 310 uA at typ, wide so that x1p sits high and xm1p stays saturated
-xm5n    outn x1n  vdd  vdd  sg13_lv_pmos  w=160u l=0.5u  ng=40           $ as xm5p
+xm5p    outp x1p  vdd  vdd  sg13_lv_pmos  w=144u l=0.45u  ng=36          $ 333 uA at typ, short so that little gate hangs on x1 beside Rz
+xm5n    outn x1n  vdd  vdd  sg13_lv_pmos  w=144u l=0.45u  ng=36          $ as xm5p
 xm6p    s6p  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ 12.5x reference, 310 uA sink at typ
 xm6cp   outp ib   s6p  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ cascode, needed for 55 dB with the 30 k load
 xm6n    s6n  nbr  vss  vss  sg13_lv_nmos  w=100u l=1u    ng=25           $ as xm6p
 xm6cn   outn ib   s6n  vss  sg13_lv_nmos  w=100u l=0.5u  ng=25           $ as xm6cp
 
-xrzp    x1p  zp   vss  rppd      w=1u  l=2.5u                            $ nulling resistor, longer raises the UGF and costs phase at ff, 1.32 V, 0 C
+xrzp    x1p  zp   vss  rppd      w=2u  l=5.2u                            $ 0.71 k, the UGF follows it nearly one to one, so 2u wide for matching
 xccp    zp   outp      cap_cmim  w=34.7u  l=34.7u                        $ 1.8 pF Miller capacitor, raised with the 26 uA reference
-xrzn    x1n  zn   vss  rppd      w=1u  l=2.5u                            $ as xrzp
+xrzn    x1n  zn   vss  rppd      w=2u  l=5.2u                            $ as xrzp
 xccn    zn   outn      cap_cmim  w=34.7u  l=34.7u                        $ as xccp
 
 * --------------------------------------------------------------------------
@@ -83,8 +91,8 @@ xccn    zn   outn      cap_cmim  w=34.7u  l=34.7u                        $ as xc
 * --------------------------------------------------------------------------
 xrsp    outp cms  vss  rppd      w=0.5u  l=311u                          $ 160 k sense, light next to the 30 k load
 xrsn    outn cms  vss  rppd      w=0.5u  l=311u                          $ as xrsp
-xcsp    outp cms       cap_cmim  w=8u  l=8u                              $ feedforward zero in the CM loop
-xcsn    outn cms       cap_cmim  w=8u  l=8u                              $ as xcsp
+xcsp    outp cms       cap_cmim  w=9u  l=9u                              $ feedforward zero in the CM loop
+xcsn    outn cms       cap_cmim  w=9u  l=9u                              $ as xcsp
 
 xm9     tcm  nbr  vss  vss  sg13_lv_nmos  w=16u  l=1u    ng=4            $ 2x reference, 50 uA CMFB tail at typ
 xm7     ycm  vcm  tcm  vss  sg13_lv_nmos  w=8u   l=0.5u  ng=2            $ CMFB pair at the vcm side
@@ -97,14 +105,13 @@ xr10    vdd  s10  vss  rppd          w=1u   l=17.3u                      $ as xr
 * --------------------------------------------------------------------------
 * Reset switches across C1
 * --------------------------------------------------------------------------
-xrin    rst   rst_n vss  vss  sg13_lv_nmos  w=1u   l=0.13u
-xrip    rst   rst_n vdd  vdd  sg13_lv_pmos  w=2u   l=0.13u
-
-* The PMOS wells sit on the summing nodes, which removes the body effect at
-* 0.6 V and puts the output junction across C1 instead of on ground.
+* The switches are PMOS alone, with their wells on the summing nodes, which
+* removes the body effect at 0.6 V and puts the output junction across C1.
+* A switch that conducts near ground would let the summing nodes follow the
+* outputs down to where the input pair is off, a second reset state that a
+* slow supply ramp reaches. A PMOS switch opens there, and R_in and R_dac1
+* lift the summing nodes until the pair conducts.
 xswpp   outn rst_n sp   sp   sg13_lv_pmos  w=168u  l=0.13u ng=28          $ 168u for the hold at slow with the 26 uA ota1 reference, 144u read 10.5 mV
-xswpn   outn rst   sp   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ adds little at ss, lowers R_on at typ and fast
 xswnp   outp rst_n sn   sn   sg13_lv_pmos  w=168u  l=0.13u ng=28          $ as xswpp
-xswnn   outp rst   sn   vss  sg13_lv_nmos  w=8u    l=0.13u ng=2           $ as xswpn
 
 .ends int1

@@ -114,12 +114,10 @@ xm10    cmo  cmo  vdd  vdd  sg13_lv_pmos  w=4u   l=0.5u  ng=1            $ diode
 xrin    rst   rst_n vss  vss  sg13_lv_nmos  w=1u   l=0.13u
 xrip    rst   rst_n vdd  vdd  sg13_lv_pmos  w=2u   l=0.13u
 
-* The PMOS wells sit on the summing nodes, which removes the body effect at
-* 0.6 V and puts the output junction across C2 instead of on ground.
-xswpp   outn rst_n sp   sp   sg13_lv_pmos  w=16u   l=0.13u ng=4           $ 1.1 k at ss with xswpn, 7 mV with the 3.2 uA of DAC2 in reset
-xswpn   outn rst   sp   vss  sg13_lv_nmos  w=2u    l=0.13u ng=1           $ as in int1
+* PMOS switches alone, with their wells on the summing nodes, as in int1, so
+* that no reset state holds the summing nodes near ground.
+xswpp   outn rst_n sp   sp   sg13_lv_pmos  w=16u   l=0.13u ng=4           $ 7 mV at slow with the 3.2 uA of DAC2 in reset
 xswnp   outp rst_n sn   sn   sg13_lv_pmos  w=16u   l=0.13u ng=4           $ as xswpp
-xswnn   outp rst   sn   vss  sg13_lv_nmos  w=2u    l=0.13u ng=1           $ as xswpn
 
 * --------------------------------------------------------------------------
 * Estimated wire loads
