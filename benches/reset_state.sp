@@ -1,6 +1,6 @@
 Meitrak reset state entered with both integrators low
 * ==========================================================================
-* reset_state.sp  Reset released from the state with the input pairs off
+* reset_state.sp  Reset held from a start with the input pairs off
 * ==========================================================================
 
 * --------------------------------------------------------------------------
@@ -59,7 +59,6 @@ xw_d2p  d2p  0 cparasitic c=4f
 xw_d2n  d2n  0 cparasitic c=4f
 xw_dout dout 0 cparasitic c=6f
 xw_doutb doutb 0 cparasitic c=4f
-
 
 * Both integrator outputs and summing nodes start near ground, where the
 * input pairs are off. The operating point is found with them held there.
