@@ -52,7 +52,8 @@ class Corner:
 # within 200 ns, and rst_n is released then, in a low phase of clk.
 SUPPLY_RAMP = 20e-9
 CLOCK_START = 20e-9
-RESET_RELEASE = SUPPLY_RAMP + 200e-9
+RESET_HOLD = 200e-9
+RESET_RELEASE = SUPPLY_RAMP + RESET_HOLD
 
 
 def ramp(value, rise=SUPPLY_RAMP):

@@ -6,8 +6,9 @@ import math
 import numpy as np
 
 from meitrak import measure
-from meitrak.bench import (CLOCK_START, TCLK, TS, RESET_RELEASE, SUPPLY_RAMP, BenchError, board,
-                           read_table, resource_seconds, run_ngspice, write_deck)
+from meitrak.bench import (CLOCK_START, TCLK, TS, RESET_HOLD, RESET_RELEASE, SUPPLY_RAMP,
+                           BenchError, board, read_table, resource_seconds, run_ngspice,
+                           write_deck)
 
 LOOP_NODES = ["clk0", "dout", "xdut.d2p", "xdut.d2n", "xdut.o1p", "xdut.o1n",
               "xdut.o2p", "xdut.o2n"]
@@ -41,7 +42,7 @@ def run_loop(corner, name, inp, inn, dsel, clocks, extra_nodes=(), minutes=40,
     The supplies ramp up over rise, the inputs with them where inputs_rise
     is set, and rst_n is released 200 ns after the ramp.
     """
-    release = rise + RESET_RELEASE - SUPPLY_RAMP
+    release = rise + RESET_HOLD
     stop = first_clock(release, max(CLOCK_START, rise)) + clocks * TS + TS / 2
     nodes = list(LOOP_NODES) + list(extra_nodes)
     vectors = " ".join(f"v({n})" for n in nodes) + " i(vsup) i(vrefps) i(vrefns)"
