@@ -18,13 +18,16 @@ def transistors(netlist):
     """MOS instances under each subcircuit, expanded through the hierarchy."""
     cells = {}
     current = None
-    lines = netlist.read_text().lower().splitlines()
+    lines = netlist.read_text().splitlines()
     while lines:
-        words = lines.pop(0).split()
+        line = lines.pop(0)
+        words = line.lower().split()
         if not words:
             continue
+
+        # an included path keeps its case
         if words[0] == ".include":
-            lines[:0] = Path(words[1].strip('"')).read_text().lower().splitlines()
+            lines[:0] = Path(line.split()[1].strip('"')).read_text().splitlines()
         elif words[0] == ".subckt":
             current = cells.setdefault(words[1], [])
         elif words[0] == ".ends":
