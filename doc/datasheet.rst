@@ -104,7 +104,7 @@ the technique and samples at 64 MS/s for a 500 kHz band, for four reasons.
 - The telemetry of the power manager needs 500 kHz. A faster clock would
   widen a band that is not used and raise the power of every block.
 - An active-RC integrator needs a loop UGF of a few times fs. ota1 reaches
-  173 to 212 MHz as loaded at 0.9 mA (Section 4), and 250 MS/s would need
+  209 to 240 MHz as loaded at about 1 mA (Section 4), and 250 MS/s would need
   about four times that from the sg13_lv devices at 1.2 V.
 - The window is made of kit flip-flops and gates, whose delays are 0.2 to
   0.6 ns at the slow corner. At Ts = 4 ns the shortest setting of 0.1 Ts
@@ -122,11 +122,16 @@ the technique and samples at 64 MS/s for a 500 kHz band, for four reasons.
 
 vrefp, vrefn, vcm and ibias come up with vdd, as an on-chip reference would.
 While rst_n is low, the control logic holds clk0 and dout low and clears the
-window flip-flops, md is asserted and rst3 stays open, and a transmission
-gate across each integrating capacitor holds both integrators at zero. The
-C1 gate carries the DAC1 and input current of about 31 uA into each int1
-summing node, so its PMOS is 168 um wide with its well on the summing node,
-which removes the body effect at 0.6 V. The bias, the replica amplifier and
+window flip-flops, md is asserted and rst3 stays open, and a PMOS switch
+across each integrating capacitor holds both integrators at zero. Each
+switch has its well on its summing node, which removes the body effect at
+0.6 V. The C1 switch carries the DAC1 and input current of about 31 uA
+into each int1 summing node, so it is 168 um wide. The switches have no
+NMOS half. One that conducts near ground would let the summing nodes,
+which are the OTA inputs, follow the outputs down to where the input pairs
+are off, a second reset state that a slow supply ramp reaches. A PMOS
+switch opens there, and the input and DAC resistors lift the summing nodes
+until the pairs conduct. The bias, the replica amplifier and
 both common-mode loops must settle before rst_n is released, which the
 benches do 200 ns after the supply ramp. eld_ctrl takes the release on the next clk
 edge (rst_sync_n), which also opens the integrator switches, and clk0 rises
@@ -139,20 +144,39 @@ its own resistors would bring it down only in about 400 ns. In ota1 the
 switch has 3 k in series, which keeps enough first-stage gain for the hold
 across C1.
 
-The table below gives the startup bench in the sign-off run of commit
-8dc49ca (int1 drawn and extracted). It ramps vdd, the references, vcm and
-ibias from zero in 20 ns with rst_n held low and +0.25 FS at the input.
-settle_ns is the last time after the ramp at which any bias node,
-common-mode output or integrator output is more than 5 mV from its final
-value, and hold_mv is the differential output held by the switches.
-startup_settle and reset_hold_int1 are project rows of the sign-off.
+The supply may rise at any rate. The startup bench ramps vdd, the
+references, vcm and ibias from zero in 20 ns with rst_n held low and
++0.25 FS at the input. settle_ns is the last time after the ramp at which
+any bias node, common-mode output or integrator output is more than 5 mV
+from its final value, and hold_mv is the differential output held by the
+switches. The startup_ramp bench ramps the same sources and the input in
+1 us and in 10 us and reads both integrators 200 ns after the ramp, and
+the reset_state bench starts with both integrators and their summing
+nodes at 50 mV and the supplies up. The common modes are given less vcm.
+The table below gives the sign-off run of commit cc2aa63 (int1 drawn and
+extracted), where every figure is a project row.
 
-======================  ======  ======  ======  ========
-Figure                  typ     slow    fast    Target
-======================  ======  ======  ======  ========
-settle_ns               163.3   197.7   180.1   200 max
-hold_mv, int1           1.11    8.84    -1.24   10 max
-======================  ======  ======  ======  ========
+=====================================  ======  ======  ======  ==========
+Figure                                 typ     slow    fast    Target
+=====================================  ======  ======  ======  ==========
+settle_ns, 20 ns ramp                  163.1   197.7   180.1   200 max
+hold_mv, int1, 20 ns ramp              1.42    8.42    -0.85   +-10
+int1 common mode, 1 us ramp (mV)       -11.4   -34.8   35.8    +-150
+int2 common mode, 1 us ramp (mV)       19.6    -7.9    69.9    +-150
+hold_mv, int1, 1 us ramp               1.42    8.42    -0.85   +-10
+int1 common mode, 10 us ramp (mV)      -11.4   -34.8   35.8    +-150
+int2 common mode, 10 us ramp (mV)      19.6    -8.0    69.9    +-150
+hold_mv, int1, 10 us ramp              1.42    8.42    -0.85   +-10
+int1 common mode from near ground      -11.4   -34.8   35.8    +-150
+int2 common mode from near ground      19.6    -8.0    69.9    +-150
+=====================================  ======  ======  ======  ==========
+
+Each integrator reaches the same reset state from every start. The
+startup_loop bench runs the whole loop at typ after a 1 us ramp with the
+input rising with vcm, releases rst_n 200 ns after the ramp and reads the
+weighted mean of 32 clocks after 16 settling clocks. In the same run it
+read the +0.25 FS input with no error, and int1's output common mode was
+4.3 mV below vcm at the first clk0 edge.
 
 At slow the nb node of the replica mirrors is the last to settle. The
 constant-gm cell of the ota1 bias (Section 4) has a state at zero current,
@@ -160,11 +184,12 @@ and its start-up path pulls it out of that state within the ramp.
 
 At typ and fast the int2 outputs are the last to enter the band, because
 the int2 bias charges its large tail and sink gates from the 20 uA
-reference. The five crossing corners are in doc/crossings.rst.
+reference. The seven crossing corners are in doc/crossings.rst.
 
 The faults met on the way (the reset switch load on ota1, the slow replica
 and int1 load gates, the common mode of int2 in reset and the load gates of
-the resized OTAs) have their notes in doc/failures.
+the resized OTAs, and the second reset state after a slow ramp) have
+their notes in doc/failures.
 
 3.5 Choice of Cc and Rc
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -225,22 +250,22 @@ total                                24.5    24.4    26.9
 ===================================  ======  ======  ======
 
 Flicker noise makes most of the ota1 share, so the input pair (128u/0.7u)
-and the loads (120u/1.5u) are sized by gate area, and the CMFB trim devices
-have 3 kOhm of source resistance. Before this sizing the same bench read
+and the loads (112u/1.5u) are sized by gate area, and the CMFB trim devices
+have 4.5 kOhm of source resistance. Before this sizing the same bench read
 32.8, 31.7 and 37.7 uVrms, with the trim devices alone at 20.2 uVrms at
 fast. The five largest single contributors at every corner are now the four
 resistors and one input device, each with 13.2 to 14.3 % of the power. The
 devices of int2, the comparator and eld_comp add less than 0.1 uVrms at the
 int1 output, where the bench takes its figure. The switched kT/C of Cc does
 not appear in .noise and must be added by the model. In the sign-off run of
-commit 8dc49ca, on the drawn and extracted int1, the noise row read 24.5,
-24.4 and 26.8 uVrms at typ, slow and fast.
+commit cc2aa63, on the drawn and extracted int1, the noise row read 24.8,
+24.6 and 27.0 uVrms at typ, slow and fast.
 
 4. Block characteristics
 ------------------------
 
 The figures in this section come from the block benches of the sign-off
-run of commit 8dc49ca, with int1 drawn and extracted (capacitance only) and
+run of commit cc2aa63, with int1 drawn and extracted (capacitance only) and
 the other blocks as schematics with estimated wire loads. The loop gains
 and margins are taken by Tian's method with the loop opened at the split
 ports of each integrator and every load in place, the int2 summing nodes
@@ -249,21 +274,29 @@ loaded by eld_comp with md asserted.
 =========================  ======  ======  ======  ===========
 Figure                     typ     slow    fast    Limit
 =========================  ======  ======  ======  ===========
-ota1 DC gain (dB)          59.6    58.5    58.9    55 min
-int1 loop UGF (MHz)        230     201     230     150 min
-int1 loop PM (deg)         70.4    75.2    67.9    60 min
-int1 CM loop PM (deg)      53.5    56.7    46.8    45 min
-int1 supply rejection      -124.8  -126.1  -123.0
+ota1 DC gain (dB)          61.5    60.5    60.6    55 min
+int1 loop UGF (MHz)        239     209     240     150 min
+int1 loop PM (deg)         71.9    76.4    69.6    60 min
+int1 CM loop PM (deg)      58.8    62.1    54.0    45 min
+int1 supply rejection      -117.5  -118.7  -115.8
 at 100 kHz (dB)
-ota2 DC gain (dB)          62.3    61.1    62.0
-int2 loop UGF (MHz)        145     159     121
-int2 loop PM (deg)         72.0    73.8    68.2    60 min
-int2 CM loop PM (deg)      53.5    56.1    53.8    45 min
+ota2 DC gain (dB)          62.2    61.0    61.7
+int2 loop UGF (MHz)        145     158     121
+int2 loop PM (deg)         71.9    74.0    68.1    60 min
+int2 CM loop PM (deg)      53.8    56.3    54.6    45 min
 replica loop PM (deg)      60.2    65.6    66.6    60 min
-noise, 100 Hz-500 kHz      24.5    24.4    26.8    40 max
+noise, 100 Hz-500 kHz      24.8    24.6    27.0    40 max
 (uVrms, input-referred)
-int1 power (mW)            1.17    0.84    1.73
+int1 power (mW)            1.17    0.84    1.74
 =========================  ======  ======  ======  ===========
+
+ota1's DC gain is read at 1 kHz with 100 kOhm across each C2 of the
+bench, which holds the int2 summing nodes as the modulator loop does in
+the band, so that R2 loads ota1 as it does in the loop. A cross-coupled
+PMOS pair on the first-stage outputs cancels 35 to 49 % of their
+differential conductance, most of which is the input pair's own at 100 C,
+so that the gain holds at 1.08 V and 100 C (56.02 dB at the worst sample
+of the crossing table, ff, 1.08 V, 100 C with bcs passives).
 
 ota1's reference current (ib1, about 26 uA at typ) is half from a
 constant-gm cell in eld_bias and half fixed from ibias. The cell sets
@@ -276,8 +309,8 @@ constant-gm bias). The supply rejection is the differential int1 output
 over an AC source on int1's supply, with the loop closed. Nominal, the
 mirrored layout leaves only mismatch to convert the supply into a
 differential signal. Ten mismatch samples of the ota1 bench at typ gave
-59.54 to 59.64 dB of gain, a UGF of 219 to 242 MHz, a phase margin of 69.2
-to 71.3 degrees and a supply rejection of -46.2 to -81.6 dB.
+61.41 to 61.63 dB of gain, a UGF of 229 to 253 MHz, a phase margin of 70.5
+to 72.9 degrees and a supply rejection of -44.6 to -69.3 dB.
 ota2's input offset is 0.39 mV (one sigma, ten samples of the ota2
 bench at typ, commit 1c787e9, schematic). Its pair was widened and
 lengthened for that offset, which lowered the int2 loop UGF from about
@@ -302,7 +335,7 @@ figures in the block notes (doc/quantizer_blocks.rst).
 -----------------------------
 
 The figures in this section come from the whole loop on transistors in the
-sign-off run of commit 8dc49ca (int1 drawn and extracted, the other blocks
+sign-off run of commit cc2aa63 (int1 drawn and extracted, the other blocks
 schematics with estimated wire loads, control logic as the synthesised
 sg13g2 netlist). Each loop bench first measures the loop delay of the
 single delay sections on the quantizer path alone and picks the dsel code
@@ -319,27 +352,28 @@ Figure                             typ      slow     fast     Limit
 =================================  =======  =======  =======  ============
 dsel code                          21       12       26
 tau_d (Ts)                         0.504    0.516    0.502    0.45 to 0.55
-tau_d spread over the run (ps)     41       77       24
-weighted mean error (FS)           0.0004   0.0012   0.0012   0.02 max
-model minus transistors (FS)       0.0001   0.0015   0.0011   0.01 max
-int1 peak, share of swing (%)      48.1     41.4     69.3     80 max
-int1 peak in the model (%)         47.7     37.9     70.3
-int2 peak, share of swing (%)      22.8     20.6     30.5     80 max
-int2 peak in the model (%)         21.9     19.2     28.5
-int1 linear swing (V, diff.)       +-0.43   +-0.46   +-0.42
+tau_d spread over the run (ps)     41       76       26
+weighted mean error (FS)           0.0002   0.0015   0.0011   0.02 max
+model minus transistors (FS)       0.0001   0.0016   0.0008   0.01 max
+int1 peak, share of swing (%)      44.9     39.4     56.1     80 max
+int1 peak in the model (%)         44.2     36.9     65.8
+int2 peak, share of swing (%)      23.1     19.9     28.4     80 max
+int2 peak in the model (%)         22.1     19.0     28.7
+int1 linear swing (V, diff.)       +-0.46   +-0.47   +-0.45
 int2 linear swing (V, diff.)       +-0.60   +-0.55   +-0.65
-first clock inside 50 % of swing   0        0        272
-CPU time (s)                       2977     2807     3218
+first clock inside 50 % of swing   0        0        181
+CPU time (s)                       2519     2376     2708
 =================================  =======  =======  =======  ============
 
 The clock from which both integrators stay inside half of their linear
 swing marks the last peak above half, which int1 passes in normal operation
-with this input, and not a recovery from reset. The int1 peak at fast comes
-from a rare excursion of the bit pattern, and the model, which now carries
-the output bump of each integrator after a current step, reaches the same
-peak on its own bits. The model's peaks agree with the transistors' within
-1 point at typ, 3.5 and 1.5 points at slow, and 1.0 and 2.0 points at
-fast.
+with this input, and not a recovery from reset. The int1 peak at fast
+comes from rare excursions of the bit pattern. The model's peaks agree
+with the transistors' within 1 point at typ and 2.5 points at slow, and
+int2's within 0.3 points at fast, but at fast the model's own bits reach an
+int1 excursion 9.8 points higher than the transistors' record. With -0.25
+and +0.3 FS at the input (`make dc-runs`, commit 44e2a9c) the transistors
+read 64.9 and 54.7 % at fast and the model agreed within 0.9 points.
 
 The comp bench steps dsel through the codes nearest 0.1, 0.2, 0.3, 0.4 and
 0.5 Ts, 16 clocks each after 8 of settling, in one run with a square wave
@@ -354,18 +388,18 @@ beside it for the designer and gates nothing.
 =================================  =======  =======  =======  ============
 Figure                             typ      slow     fast     Limit
 =================================  =======  =======  =======  ============
-charge error, worst (%)            2.42     4.00     3.80     10 max
-category gaps                      0        0        7        0 max
-rise mean error (%)                -0.32    +0.75    -1.88
-fall mean error (%)                -0.49    +0.53    -2.16
-t_off (ps)                         +8       -116     -2
-g (%)                              -0.20    -2.01    -1.00
+charge error, worst (%)            2.83     3.89     4.81     10 max
+category gaps                      0        0        2        0 max
+rise mean error (%)                -0.49    +0.87    -1.65
+fall mean error (%)                -0.70    +0.68    -1.98
+t_off (ps)                         +10      -98      -21
+g (%)                              -0.31    -1.75    -2.25
 shortest setting (Ts)              0.108    0.116    0.094
 longest setting (Ts)               0.505    0.518    0.503
-dump time constant (ns)            0.81     1.47     0.91
-residue at next clk0 (%)           0.16     1.89     0.17
-I_DAC2 (uA)                        3.11     2.84     3.42
-CPU time (s)                       1054     945      1162
+dump time constant (ns)            0.81     1.41     0.90
+residue at next clk0 (%)           0.16     1.65     0.17
+I_DAC2 (uA)                        3.12     2.84     3.42
+CPU time (s)                       974      874      1013
 =================================  =======  =======  =======  ============
 
 The figure below gives the worst category error of every setting against
@@ -375,7 +409,7 @@ its tau_d (scripts/plots.py, same run).
    :width: 600
 
 Three mismatch samples at typ, run at the settings nearest 0.1 and 0.5 Ts,
-gave 1.94, 2.69 and 2.96 %, with 4, 0 and 2 categories short of the rule.
+gave 1.61, 1.98 and 2.55 %, with 5, 3 and 1 categories short of the rule.
 The compensation block bench over 30 samples at typ and at the crossing
 corners is recorded in doc/comp_mismatch.rst. The sweep cannot start at
 0.1 Ts at slow, where the shortest setting is 0.116 Ts.
@@ -392,9 +426,9 @@ specification, which the model gives (Section 6).
 =============================  =========  ========
 Figure                         typ        Limit
 =============================  =========  ========
-SINAD of the short record      48.6 dB    40 min
-SINAD of the model's record    47.4 dB
-power (vdd, vrefp and vrefn)   2.23 mW    5 max
+SINAD of the short record      47.4 dB    40 min
+SINAD of the model's record    49.6 dB
+power (vdd, vrefp and vrefn)   2.22 mW    5 max
 tau_d at dsel = 21             0.504 Ts
 =============================  =========  ========
 
@@ -421,20 +455,20 @@ of the transistors, each once, and runs the model with a -6 dBFS sine on
 bin 101 of 2^16 clocks (98.6 kHz) after 256 settling clocks. The bitstream
 is weighted with a Hann window, the signal takes bins 98 to 104, and bins 3
 to 512 (500 kHz at OSR 64) outside them count as noise and distortion. The
-table below gives the sign-off run of commit 8dc49ca (model, with
+table below gives the sign-off run of commit cc2aa63 (model, with
 parameters from block runs on the extracted int1 and the other blocks as
 schematics).
 
 ==================================  =======  =======  =======  ==========
 Figure                              typ      slow     fast     Limit
 ==================================  =======  =======  =======  ==========
-SNDR, -6 dBFS, own tau_d (dB)       69.55    69.48    68.35    64 min
-SNDR without compensation (dB)      58.47    60.73    50.74
-SNDR at tau_d = 0.10 Ts (dB)        69.00    68.81    66.96
-SNDR at tau_d = 0.55 Ts (dB)        69.13    70.24    69.38
+SNDR, -6 dBFS, own tau_d (dB)       69.02    69.03    68.26    64 min
+SNDR without compensation (dB)      58.91    60.58    52.31
+SNDR at tau_d = 0.10 Ts (dB)        68.49    68.87    66.63
+SNDR at tau_d = 0.55 Ts (dB)        69.56    69.85    67.96
 tau_d of the chosen code (Ts)       0.500    0.508    0.499
 charge gain of the block run        1.000    1.007    0.991
-model bench CPU time (s)            191      197      189
+model bench CPU time (s)            168      179      172
 ==================================  =======  =======  =======  ==========
 
 The stretch row (68 dB) is met at every corner. Each bench runs its own
@@ -488,7 +522,7 @@ The flow bench takes the synthesised netlist through the kit's stock
 OpenROAD flow for ihp-sg13g2, with the constraints of the architecture
 (Section 5.2) in flow/constraints.sdc, each exception with its reason, and
 times the routed block with OpenSTA at the slow and fast Liberty corners
-with 5 % derate. The table below gives the sign-off run of commit 8dc49ca
+with 5 % derate. The table below gives the sign-off run of commit cc2aa63
 (routed layout, OpenSTA, slow Liberty at 1.08 V and 125 C, fast at
 1.32 V and -40 C).
 
@@ -530,7 +564,7 @@ device placed by name. The input pair is a common-centroid quad with
 dummies, the second stage and loads are interdigitated across the axis,
 R_in and R_dac1 are interleaved, and C1 is a common-centroid checkerboard
 of eight units with a dummy row. The extracted wiring capacitance of
-sp/sn, x1p/x1n and outp/outn agrees within 0.04 % between the halves
+sp/sn, x1p/x1n and outp/outn agrees within 0.11 % between the halves
 (`make layout`). The drawing, its checks and the extracted wiring are
 described in the int1 layout datasheet (doc/int1_layout.rst). Every bench
 simulates the extracted int1, with its fingers joined into one device
@@ -545,23 +579,22 @@ each.
 The comp bench cannot judge every category of transition at every setting
 in its 16 clocks. The loop makes runs of two equal bits near zero input and
 runs of four to six after a step of the input, so transitions after a
-transition are missed at fast and in two of three mismatch samples, and the
-rows comp_categories and comp_categories_mismatch are in the pending list
+transition are missed at fast and in every mismatch sample, and the rows
+comp_categories and comp_categories_mismatch are in the pending list
 (Section 5). The charge of every category that occurs is judged (failure
 note on the comp bench categories). The shortest delay setting at slow is
 0.116 Ts instead of 0.1 Ts.
 
-At the crossing corners (doc/crossings.rst) every ota1 row holds nominal,
-but one of ten samples at ff, 1.32 V, 0 C has a phase margin of 59.8
-degrees, and the margins that the architecture asks for (5 % of UGF,
-2 degrees, 1 dB) are not kept at ss, 1.08 V, 100 C and ff, 1.32 V, 0 C.
-The replica loop reads 56.5 degrees at ff, 1.32 V, 0 C, and the start-up
-takes 201.5 to 258.9 ns at three crossing corners with 1.08 V, against
-200 ns. The ctrl bench at ff, 1.32 V, 0 C ran past its time limit in that
-run and has no figure.
+At the crossing corners (doc/crossings.rst) every ota1 row holds, nominal
+and over ten samples, but the worst samples miss the margins that the
+architecture asks for by a little: 153.8 MHz against 157.5 MHz at ss,
+1.08 V, 100 C with wcs passives and 61.2 degrees against 62 at ff, 1.32 V,
+0 C. The replica loop reads 56.5 degrees at ff, 1.32 V, 0 C, and the
+start-up takes 201.5 to 259.5 ns at five crossing corners with 1.08 V,
+against 200 ns.
 
-The int1 peak at fast is 69.3 % of its linear swing, against the 60 % that
-the architecture asks for, because the linear range of ota1 as biased in
-the loop is +-0.42 V at fast. The systematic charge error reads 4.00 % at
-slow, on the 4 % line of the architecture. These items are listed in the
-pending list with their figures.
+The int1 peak at fast reads 64.9 % of its linear swing with -0.25 FS at
+the input, against the 60 % that the architecture asks for (56.1 % at
++0.25 FS in the sign-off run). The systematic charge error reads 4.81 % at
+fast, over the 4 % line of the architecture. These items are listed in
+the pending list with their figures.

@@ -10,7 +10,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, and the first landing
 was reviewed again (DR14 to DR26), the corners landing once more (DR27
-to DR35), and the model, logic and flow landing after it (DR36 to DR40). Each finding below was shown with a
+to DR35), and the model, logic and flow landing after it (DR36 to DR40),
+and two faults were found on that landing's tree (DR41 and DR42). Each finding below was shown with a
 worked case, and revisions 2 and 4 of the architecture carry the fixes. The table gives the failing case in short, its severity, the fix, the
 test or run that covers it, and its state in this landing.
 
@@ -328,6 +329,19 @@ test or run that covers it, and its state in this landing.
      - A stimulus, setting length or order that gives every category.
      - comp_categories and comp_categories_mismatch.
      - open, in the pending list
+   * - DR41
+     - serious
+     - After a slow supply ramp both integrators stay in reset with their
+       input pairs off, and the loop converts 0.074 FS off.
+     - Reset switches PMOS alone.
+     - startup_ramp, reset_state and startup_loop rows.
+     - met
+   * - DR42
+     - serious
+     - With int2 held as in the loop, ota1 reads 53.2 dB at 1.08 V, 100 C.
+     - Cross-coupled load on x1.
+     - ota1 bench, ten samples at every crossing.
+     - met; margins pending
 
 2. State of the first landing
 -----------------------------
@@ -536,10 +550,10 @@ comparator now buffers its StrongARM outputs into a NOR latch (failure note
 on the comparator memory), and the project rows comparator_resolve and
 comparator_memory judge its bench at every corner.
 
-6. State of this landing
-------------------------
+6. State after the margins and model work
+-----------------------------------------
 
-The findings marked "see 6" have their fix in this landing, and the
+The findings marked "see 6" have their fix in that landing, and the
 figures come from the sign-off run of commit 8dc49ca (README), the
 crossing table of commit 680eac4 and the compensation block document of
 the same commit.

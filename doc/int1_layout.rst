@@ -26,8 +26,8 @@ differential pairs. `make doc/int1_layout.png` redraws the picture below.
 .. image:: int1_layout.png
    :width: 400
 
-The cell measures 227.9 um x 540.5 um (123,201 um2 of bounding box) at commit
-b794424. The row layout that it replaced measured 424.4 um x 273.2 um
+The cell measures 236.6 um x 542.9 um (128,458 um2 of bounding box) at commit
+44e2a9c. The row layout that it replaced measured 424.4 um x 273.2 um
 (115,939 um2).
 
 2. Floorplan
@@ -49,25 +49,24 @@ half. The right half holds the same devices with n for p.
 =====  ========================================================  ============
 Row    Devices of the left half                                  Well / tie
 =====  ========================================================  ============
-1      halves of xm10, xm11, xrip                                NWell vdd
-2      halves of xmt, xmb, xm9, xm7, xm8, xrin                   ptap
+1      halves of xm10, xm11                                      NWell vdd
+2      halves of xmt, xmb, xm9, xm7, xm8                         ptap
 3      xr11, xrb (right half: xr10 and an unused rppd on vss)    substrate
 4      xm6p and xm6n, interdigitated, one dummy                  ptap
 5      xm6cp and xm6cn, interdigitated, one dummy                ptap
 6-9    xm1p, xm1n, xm1n, xm1p, one part a row, one dummy each    ptap
-10     xswpn                                                     ptap
-11     xswpp                                                     NWell sp
-12     xm4p, xlsp                                                NWell vdd
-13     xm3p and xm3n, interdigitated, one dummy                  NWell vdd
-14     xm5p and xm5n, interdigitated, one dummy                  NWell vdd
-15     xrinp and xrdacp halves, two unused rppd on vss           substrate
-16     xrzp, xr4p, xlrp, xrlp, xrsp                              substrate
-17     xccp, xclp, xcsp                                          -
-18-19  C1 units, two a row                                       -
-20     two dummy C1 units                                        -
+10     xswpp                                                     NWell sp
+11     xm4p, xlsp, xmxp                                          NWell vdd
+12     xm3p and xm3n, interdigitated, one dummy                  NWell vdd
+13     xm5p and xm5n, interdigitated, one dummy                  NWell vdd
+14     xrinp and xrdacp halves, two unused rppd on vss           substrate
+15     xrzp, xr4p, xlrp, xrlp, xrsp                              substrate
+16     xccp, xclp, xcsp                                          -
+17-18  C1 units, two a row                                       -
+19     two dummy C1 units                                        -
 =====  ========================================================  ============
 
-The devices that both halves share (bias, CMFB and reset inverter) are split
+The devices that both halves share (bias and CMFB) are split
 into two equal halves, one in each half of the cell. A device with an even
 ng keeps its finger width, and one with an odd ng keeps its ng at half the
 finger width. LVS joins the halves back into one device. Only the three
@@ -118,21 +117,23 @@ common centroid in both directions, and a linear gradient cancels.
 
 scripts/pair_caps.py reads build/int1_pex.spice and sums every capacitor
 that touches a net. The difference is taken over the smaller of the two
-values. The table gives the figures of `make layout` at commit b794424,
+values. The table gives the figures of `make layout` at commit 44e2a9c,
 extracted layout, against those of the row layout.
 
 =========  ==============  ==============  ==============
 Pair       Mirrored (fF)   Difference      Row layout (fF)
 =========  ==============  ==============  ==============
-sp / sn    112.3 / 112.3   0.00 %          138.6 / 141.6
-x1p / x1n  148.4 / 148.5   0.04 %          133.5 / 141.4
-outp/outn  258.9 / 258.9   0.02 %          207.4 / 220.9
+sp / sn    113.0 / 113.0   0.00 %          138.6 / 141.6
+x1p / x1n  145.4 / 145.6   0.11 %          133.5 / 141.4
+outp/outn  272.1 / 272.1   0.00 %          207.4 / 220.9
 =========  ==============  ==============  ==============
 
-gp/gn (46.3 fF), zp/zn (19.1 fF), s4p/s4n (18.7 fF) and lrp/lrn (20.6 fF)
-agree within 0.01 fF. s6p and s6n read 45.90 and 45.84 fF. The outputs carry
-38 to 52 fF more than in the row layout. Their buses run most of the height
-of the cell, from the cascodes in row 5 to the C1 units in rows 18 and 19.
+gp/gn (45.8 fF), zp/zn (20.3 fF), s4p/s4n (18.8 fF) and lrp/lrn (20.7 fF)
+agree within 0.01 fF. s6p and s6n read 45.06 and 45.05 fF. The outputs carry
+51 to 65 fF more than in the row layout. Their buses run most of the height
+of the cell, from the cascodes in row 5 to the C1 units in rows 17 and 18.
+x1p and x1n, which now also reach the cross-coupled pair in row 11, differ
+by 0.2 fF.
 
 The same figures were checked with a copy of the netlist in which the C1
 units had 1.4 times their area (37.3 um), the input resistors were 45.2 um
@@ -144,16 +145,16 @@ LVS against its netlist, and the pairs agreed within 0.25 %.
 ---------------
 
 The configuration signoff/int1.toml checks the layout. The run below is
-`signoff run signoff/int1.toml -j 2 --out build/runs/int1` at commit
-b794424. It ended in SIGNOFF PASS.
+`signoff run signoff/int1.toml` in `.ci/run` of commit cc2aa63. It ended in
+SIGNOFF PASS.
 
 ==============  =========================================================
 Check           Result
 ==============  =========================================================
 drc             no violation (kit KLayout deck, density and antenna off)
-lvs             58 devices and 17 ports match (Magic and netgen)
-pex             1822 fF of wiring
-spec            noise 24.59 / 24.38 / 26.98 uVrms at typ / slow / fast
+lvs             56 devices and 17 ports match (Magic and netgen)
+pex             1749 fF of wiring
+spec            noise 24.79 / 24.65 / 27.06 uVrms at typ / slow / fast
 faults          int1_layout_cross caught by lvs
 ==============  =========================================================
 
@@ -167,12 +168,12 @@ part, and only the GDS is rebuilt before LVS.
 6. Extracted netlist
 --------------------
 
-Magic extracts every gate finger as a device of its own, 436 in all.
+Magic extracts every gate finger as a device of its own, 426 in all.
 `make layout` therefore extracts int1 with `signoff extract` and joins the
 fingers that share their nets, width and length into one device with ng
 fingers (scripts/merge_fingers.py). Drain and source areas and perimeters are
 summed per net, every capacitor is kept, and devices with all four terminals
-on one net (the dummies) are left out. The result has 27 MOS devices like the
+on one net (the dummies) are left out. The result has 25 MOS devices like the
 schematic, and both configurations simulate it (`extracted`). A shared device
 split into halves of odd ng comes out with twice its ng at half the finger
 width, and the same total width.
@@ -183,24 +184,19 @@ held only by 1e15 ohm, so the models configuration sets rshunt = 1e12 ohm.
 7. Extracted performance
 ------------------------
 
-The rows that int1 sets were run with `signoff sim signoff/meitrak.toml BENCH
---corner CORNER -j 2` at commit b794424, where int1 is the merged extracted
-netlist and int2 and the comparator are schematics. The row layout column is
-the sign-off run of commit e73995a, with the same netlist of int1.
+The ota1 bench was run with `signoff sim signoff/crossings/meitrak.toml ota1
+--corner CORNER --samples 10` at commit 44e2a9c, where int1 is the merged extracted
+netlist and the other blocks are schematics. The table gives the nominal
+figure and the worst of the ten samples.
 
-=======================  ===================  ===================  =======
-Figure (typ/slow/fast)   Row layout           Mirrored layout      Limit
-=======================  ===================  ===================  =======
-ota1 gain (dB)           59.6 / 58.6 / 59.1   59.6 / 58.6 / 59.1   55 min
-ota1 UGF (MHz)           208 / 212 / 173      210 / 214 / 175      150 min
-ota1 phase margin (deg)  65.9 / 67.4 / 64.6   65.3 / 66.9 / 63.9   60 min
-noise (uVrms)            24.6 / 24.4 / 27.0   - / - / 26.95        40 max
-=======================  ===================  ===================  =======
+=======================  ==============  ==============  ==============  =======
+Figure                   typ             slow            fast            Limit
+=======================  ==============  ==============  ==============  =======
+ota1 gain (dB)           61.52 / 61.41   60.54 / 60.41   60.62 / 60.53   55 min
+ota1 UGF (MHz)           238.8 / 229.0   208.7 / 197.8   240.4 / 234.1   150 min
+ota1 phase margin (deg)  71.9 / 70.5     76.4 / 74.7     69.6 / 69.0     60 min
+=======================  ==============  ==============  ==============  =======
 
-The ten mismatch samples of each ota1 run gave a worst gain, UGF and phase
-margin of 59.49 dB, 202 MHz and 64.6 deg at typ (59.50 dB, 194 MHz and 65.2
-deg with the row layout), 58.49 dB, 205 MHz and 65.5 deg at slow, and
-59.04 dB, 171 MHz and 63.8 deg at fast. The phase margin is 0.5 to 0.7 deg
-lower than with the row layout, in line with the higher output capacitance.
-The noise bench was run at fast alone. The loop benches were not run on
-the mirrored layout.
+The crossing corners are in the crossing table and in the failure note on
+the ota1 gain at low supply and high temperature. The loop benches run on
+this layout in the sign-off (README).

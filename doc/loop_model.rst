@@ -75,7 +75,8 @@ r_dac2, c1, c2, cc,  operating point for the resistors and one AC point at 1 MHz
 rc                   the capacitors
 a1, gbw1, a2, gbw2   OTA gain at 1 kHz and integrator loop UGF, in the ota1 and ota2
                      benches (both integrators, comparator, bias and compensation
-                     network as loads)
+                     network as loads, and in the ota1 bench 100 k across each C2,
+                     which holds the int2 summing nodes as the loop does)
 z1, z2               largest output excess over the model's lagging ramp after a
                      step of 25 uA a side into the summing nodes, per unit
                      current, in the circuits of the ota1 and ota2 benches
@@ -193,22 +194,27 @@ The stability bench runs the model on its own input (+0.25 FS), setting
 (dsel code and the loop delay measured in its transistor run) and record
 (32 settling and 256 recorded clocks, triangular-weighted mean), with
 parameters from its own block runs. The table below gives the sign-off run
-of commit 8dc49ca, with the output bump of each integrator in the model.
+of commit cc2aa63, with the output bump of each integrator in the model.
 
 ================================  ===========  ===========  ===========
 Figure                            typ          slow         fast
 ================================  ===========  ===========  ===========
-model_delta_fs (0.01 max)         0.0001       0.0015       0.0011
-int1 peak, transistors (%)        48.1         41.4         69.3
-int1 peak, model (%)              47.7         37.9         70.3
-int2 peak, transistors (%)        22.8         20.6         30.5
-int2 peak, model (%)              21.9         19.2         28.5
+model_delta_fs (0.01 max)         0.0001       0.0016       0.0008
+int1 peak, transistors (%)        44.9         39.4         56.1
+int1 peak, model (%)              44.2         36.9         65.8
+int2 peak, transistors (%)        23.1         19.9         28.4
+int2 peak, model (%)              22.1         19.0         28.7
 ================================  ===========  ===========  ===========
 
-Before the bump entered the model, its peaks were 6 to 7 points of swing
-below the transistors' at typ (43.4 and 16.5 % against 49.6 and 23.0 %,
-sign-off run of commit e73995a). The sine bench's short record read
-47.4 dB in the model against 48.6 dB on transistors in the same run.
+The int1 peak at fast follows rare excursions of the bit pattern, which
+the model's bits reach in this record and the transistors' do not. With
+-0.25 and +0.3 FS at the input at fast (`make dc-runs`, commit 44e2a9c)
+the int1 peaks read 64.9 and 54.7 % on transistors and 65.7 and 55.6 % in
+the model. Before the bump entered the model, its peaks were 6 to 7 points
+of swing below the transistors' at typ (43.4 and 16.5 % against 49.6 and
+23.0 %, sign-off run of commit e73995a). The sine bench's short record
+read 49.6 dB in the model against 47.4 dB on transistors in the run of
+commit cc2aa63.
 
 5. Use
 ------

@@ -318,33 +318,34 @@ item stays in the pending list with the figures above.
 6. Eight-core run of this revision
 ----------------------------------
 
-`.ci/run` of commit 8dc49ca on a clean clone with an empty HOME, on all
-eight cores, took 58 minutes of wall time (58:01) and 285 CPU minutes
-(17078 s user and 68 s system, GNU time). The crossing corners (`make
-crossings`) ran beside it at the lowest priority for most of that time.
-Every bench ran every deck that it reads, so each loop bench ran its own
-delay probe, and the stability and sine benches their own block runs of
-the loop model. `.ci/run` now times the pilot deck cut at four clocks
-before and after the sign-off runs (`make speed-sample`), as a sample of
-the machine's speed beside the CPU figure.
+`.ci/run` of commit cc2aa63 on a clean clone with an empty HOME, on all
+eight cores, took 58 minutes of wall time (58:28) and 263 CPU minutes
+(15704 s user and 57 s system, GNU time). Two stability runs at fast
+outside CI (`make dc-runs`) shared the machine at the lowest priority for
+its first 37 minutes. Every bench ran every deck that it reads, so each
+loop bench ran its own delay probe, and the stability and sine benches
+their own block runs of the loop model. The pilot deck cut at four clocks
+took 98.9 CPU seconds at 08:49, before the sign-off runs, and 69.1 at
+09:46, after them (`make speed-sample`).
 
 The table below gives the CPU seconds of the loop runs, printed by
 scripts/run_cost.py. The three comp mismatch samples ran at typ, and are
-given in the order of their seeds.
+given in the order of their seeds. startup_loop is the whole loop after a
+1 us supply ramp, 200 ns of reset and 48 clocks, with its own delay probe.
 
 =======================  =======  =======  =======
 Bench                    typ      slow     fast
 =======================  =======  =======  =======
-stability                2977     2807     3218
-comp                     1054     945      1162
-comp mismatch samples    603      607      589
-sine                     1697
-model                    190      197      188
+stability                2519     2376     2708
+comp                     974      874      1013
+comp mismatch samples    499      502      497
+sine                     1444
+startup_loop             662
+model                    168      179      172
 =======================  =======  =======  =======
 
-Every bench run together took 16821 s (280 minutes). The speed sample took
-87.8 CPU seconds at 18:54, before the sign-off runs, and 101.7 at 19:50,
-after them. The faults of the models configuration stopped at their
-patches in this run (README), so their model and ota1 reruns, about 10
-CPU minutes, are not in the figure. The two-core budget was not run
-again, and its item stays in the pending list.
+The bench runs together, CPU seconds of the command benches and wall
+seconds of the decks, the faults included, came to 15553 s (259 minutes).
+The run of commit 8dc49ca before it took 285 CPU minutes with speed samples
+of 87.8 and 101.7 s. The two-core budget was not run again, and its item
+stays in the pending list.

@@ -97,3 +97,10 @@ row's 80 % but not the 60 % of the architecture. The loop model read
 70.3 % on the same input. The scaling by 1.4 is therefore not enough
 against the linear range of ota1 as biased in the loop, and the item stays
 in the pending list.
+
+With the cross-coupled load of ota1 (failure note on the ota1 gain at low
+supply and high temperature) the linear range reads +-0.45 V at fast, and
+the int1 peak read 56.1 % at +0.25 FS in the sign-off run of commit
+cc2aa63, and 54.7 % at +0.3 FS and 64.9 % at -0.25 FS with `make dc-runs`
+at commit 44e2a9c. The -0.25 FS run misses the 60 % of the architecture,
+and the item stays in the pending list.

@@ -56,3 +56,11 @@ points low, where the transistors' int1 peak came from a rare excursion of
 the bit pattern (failure note on the int1 swing at fast). The slow run of
 the same commit read 2.49 and 1.18 points. No row judges the difference
 yet, and the fast corner is listed in the pending list.
+
+In the sign-off run of commit cc2aa63, after the ota1 change of that
+revision, the differences read 0.6 and 1.0 points at typ and 2.5 and 1.0
+at slow, but the model's int1 peak at fast read 9.8 points above the
+transistors' (65.8 against 56.1 %), the model's own bits reaching an
+excursion that the transistors' record did not. With -0.25 and +0.3 FS at
+the input at fast (`make dc-runs`, commit 44e2a9c) the int1 peaks agreed
+within 0.75 and 0.85 points. The fast corner stays in the pending list.
